@@ -1,0 +1,76 @@
+#!/usr/bin/env bash
+set -u
+
+root=$(cd "$(dirname "$0")/../.." && pwd)
+rtl=${RTL_DIR:-$root/rtl}  # a planted-bug copy can stand in
+sources=("$rtl/mash.sv" "$rtl/profile.sv" "$rtl/spread.sv")
+bench=$root/tests/rtl/spread_tb.sv
+work=$(mktemp -d)
+trap 'rm -rf "$work"' EXIT
+
+total=0
+broken=0
+
+# Each run must end with the bench's own count line, or it counts as broken.
+count_failures() {
+  local log=$1 status=$2 name=$3 line
+  line=$(grep -E '^spread_tb: [0-9]+ failures in [0-9]+ checks$' "$log" | tail -n 1)
+  if [ -z "$line" ]; then
+    echo "$name: no result line (exit $status)"
+    broken=$((broken + 1))
+    return
+  fi
+  local failed
+  failed=$(echo "$line" | awk '{print $2}')
+  total=$((total + failed))
+  if [ "$status" -ne 0 ] && [ "$failed" -eq 0 ]; then
+    echo "$name: exit $status with no failed check"
+    broken=$((broken + 1))
+  fi
+  echo "$name: $failed failures"
+}
+
+# LINT
+if verilator --lint-only -Wall --top-module spread "${sources[@]}" >"$work/lint.log" 2>&1; then
+  echo "lint: clean"
+else
+  cat "$work/lint.log"
+  echo "lint: warnings or errors"
+  broken=$((broken + 1))
+fi
+
+# VERILATOR
+if verilator --binary --timing --timescale 1ns/1ps -j 1 --x-assign unique --x-initial unique \
+     --top-module spread_tb -Mdir "$work/obj" "${sources[@]}" "$bench" >"$work/build.log" 2>&1; then
+  for seed in 1 2 3 4; do
+    "$work/obj/Vspread_tb" +verilator+rand+reset+2 +verilator+seed+$seed >"$work/verilator_$seed.log" 2>&1
+    status=$?
+    # Later seeds only differ in the random start state, so only their failures are shown
+    if [ $seed -eq 1 ]; then
+      grep -v '^- ' "$work/verilator_$seed.log" | sed "s/^/  /"
+    else
+      grep -E '^(FAIL|spread_tb:)' "$work/verilator_$seed.log" | sed "s/^/  /"
+    fi
+    count_failures "$work/verilator_$seed.log" $status "verilator seed $seed"
+  done
+else
+  cat "$work/build.log"
+  echo "verilator: build failed"
+  broken=$((broken + 1))
+fi
+
+# ICARUS
+# Icarus keeps X, so its run also checks that no output is unknown after reset.
+if iverilog -g2012 -o "$work/spread_tb.vvp" -s spread_tb "${sources[@]}" "$bench" >"$work/icarus_build.log" 2>&1; then
+  vvp -n "$work/spread_tb.vvp" >"$work/icarus.log" 2>&1
+  status=$?
+  grep -E '^(FAIL|spread_tb:)' "$work/icarus.log" | sed "s/^/  /"
+  count_failures "$work/icarus.log" $status "icarus"
+else
+  cat "$work/icarus_build.log"
+  echo "icarus: build failed"
+  broken=$((broken + 1))
+fi
+
+echo "failures = $((total + broken))"
+[ "$total" -eq 0 ] && [ "$broken" -eq 0 ]
