@@ -1,0 +1,35 @@
+* Multi-modulus divider, M = 8 + p, from three 2/3 cells.
+.subckt mmd fin p_next0 p_next1 p_next2 run div vddd vss
+
+* div is the buffered mod_out of cell 0. It rises once per M input cycles and stays high for
+* one input cycle (2 ns at 0.5 GHz). The modulus registers take p_next on the rising edge of
+* the unbuffered mod_out, and cells 0, 1 and 2 read p at least one, two and four input cycles
+* later. Cell 0's swallow path (end-of-cycle register, mod_out, swallow gate) has one input
+* cycle and sets the highest input frequency.
+
+* RUN GATE
+* With run low the divider finishes its cycle and the gate closes after the next rising edge
+* of mod_out, at most 15 input cycles later. It then stops in the same state every time, with
+* div high, and holds it (2 us checked at ss, 125 C). After run rises the next div rising edge
+* comes on the M-th input edge.
+Xgate run mod0 vss vss vddd vddd gate sky130_fd_sc_hd__nand2b_1  $ gate = run | !mod0
+Xclock fin gate vss vss vddd vddd fin_gated sky130_fd_sc_hd__dlclkp_1  $ latch on fin low, so no runt pulse
+
+* 2/3 CELLS
+Xcell0 fin_gated mod1 p0 f1 mod0 vddd vss mmd_cell
+Xcell1 f1 mod2 p1 f2 mod1 vddd vss mmd_cell
+Xcell2 f2 vddd p2 f3 mod2 vddd vss mmd_cell
+
+* MODULUS REGISTERS
+Xreg0 mod0 p_next0 vss vss vddd vddd p0 sky130_fd_sc_hd__dfxtp_1
+Xreg1 mod0 p_next1 vss vss vddd vddd p1 sky130_fd_sc_hd__dfxtp_1
+Xreg2 mod0 p_next2 vss vss vddd vddd p2 sky130_fd_sc_hd__dfxtp_1
+
+* OUTPUT BUFFER
+Xbuf mod0 vss vss vddd vddd div sky130_fd_sc_hd__clkbuf_4  $ 50 ps edges into two detector clock pins and the route
+
+* WIRES
+Cw_mod0 mod0 vss 4f  $ wire estimate, fans out to five pins
+Cw_fin fin_gated vss 2f  $ wire estimate
+Cw_div div vss 10f  $ wire estimate, route to the detector
+.ends mmd
