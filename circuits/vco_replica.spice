@@ -1,0 +1,53 @@
+.subckt vco_replica vctl en iref vbn vbp_fix vdda vss
+
+* ENABLE
+* With en low vbn is grounded, every tail is off and both ring outputs rise to vdda.
+Xenp enb en vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xoff vbn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xcut ota_tail enb ota_src vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* AMPLIFIER BIAS
+Xiref iref iref vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ terminates the 10 uA from beta_bias
+
+* FIXED LOAD BIAS
+* The reference diode matches the loads, and its current is its own Vsg over Rsense: the
+* amplifier holds sense at vbp_fix, so I = (vdda - vbp_fix) / R. The ring's rate goes as current
+* over swing, which then stays near 1/(R C) over temperature. A PTAT current from beta_bias here
+* made the ring 55% faster at 125 C than at -40 C.
+Xref vbp_fix vbp_fix vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xrefsink vbp_fix sense_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xrsense vdda sense vss sky130_fd_pr__res_high_po w=0.35 l=110 $ about 100 k, 10 uA at tt
+Xsense sense sense_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbtail bias_src iref vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xbcut bias_tail enb bias_src vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xbpairs sense_gate vbp_fix bias_tail vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbpairr bias_mirror sense bias_tail vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbmd bias_mirror bias_mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xbmo sense_gate bias_mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xbcomp vss sense_gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ dominant pole of the bias loop
+* Start-up: with no current both amplifier inputs sit at vdda and the pair is off. About 1 uA
+* through this long pair pulls vbp_fix down into the amplifier's range.
+Xkick1 vbp_fix en kick vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xkick2 kick en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* REPLICA HALF-CELL
+* Full scale: one cell with its input held on, the same follower and the same split load.
+Xin rep vdda rtail vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
+Xtail rtail vbn vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58
+Xfollow vdda vctl shift vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsink shift vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdiode rep rep vdda vdda sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+Xfix rep vbp_fix vdda vdda sky130_fd_pr__pfet_01v8 w=1.95 l=0.15 ad=0.566 as=0.566 pd=4.48 ps=4.48
+Xctl rep shift vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* SWING AMPLIFIER
+* Holds the replica's low level at vbp_fix by setting vbn.
+Xotail ota_src iref vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 uA
+Xpairr mirror rep ota_tail vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xpairf vbn vbp_fix ota_tail vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xotad mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xotao vbn mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcomp vss vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.8 pF: dominant pole, and holds vbn against ring kick-back
+
+.ends
