@@ -1,0 +1,36 @@
+.subckt pfd ref div rst up upb dn dnb vdda vss
+
+* FLIP-FLOPS
+Xffup ref vdda clear vss vss vdda vdda qup sky130_fd_sc_hd__dfrtp_1 $ kit flip-flop
+Xffdn div vdda clear vss vss vdda vdda qdn sky130_fd_sc_hd__dfrtp_1 $ kit flip-flop
+
+* RESET
+* Both outputs high for the nand2, three inverters and the nor2 before the flip-flops clear,
+* so the pump never sees a dead zone. rst holds both clear.
+Xboth qup qdn vss vss vdda vdda both_b sky130_fd_sc_hd__nand2_1 $ minimum
+Xdly1 both_b vss vss vdda vdda dly1 sky130_fd_sc_hd__inv_1 $ inv_1 stages set the 150 to 300 ps reset
+Xdly2 dly1 vss vss vdda vdda dly2 sky130_fd_sc_hd__inv_1
+Xdly3 dly2 vss vss vdda vdda dly3 sky130_fd_sc_hd__inv_1
+Xclr dly3 rst vss vss vdda vdda clear sky130_fd_sc_hd__nor2_1 $ drives both RESET_B pins
+
+* UP OUTPUTS
+* Two inverters for up and a pass gate plus an inverter for upb, so both edges see two stages.
+Xupa qup vss vss vdda vdda upa sky130_fd_sc_hd__inv_1 $ inv_1 into inv_2
+Xupo upa vss vss vdda vdda up sky130_fd_sc_hd__inv_2 $ inv_2 drives the pump switch gate
+Xupgn qup vdda upc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum pass gate, about one inv_1 delay
+Xupgp qup vss upc vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xupbo upc vss vss vdda vdda upb sky130_fd_sc_hd__inv_2 $ as Xupo
+
+* DOWN OUTPUTS
+Xdna qdn vss vss vdda vdda dna sky130_fd_sc_hd__inv_1 $ as Xupa
+Xdno dna vss vss vdda vdda dn sky130_fd_sc_hd__inv_2 $ as Xupo
+Xdngn qdn vdda dnc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as Xupgn
+Xdngp qdn vss dnc vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xdnbo dnc vss vss vdda vdda dnb sky130_fd_sc_hd__inv_2 $ as Xupo
+
+Cw_up up vss 1f $ wire estimate inside the block
+Cw_upb upb vss 1f $ wire estimate inside the block
+Cw_dn dn vss 1f $ wire estimate inside the block
+Cw_dnb dnb vss 1f $ wire estimate inside the block
+
+.ends
