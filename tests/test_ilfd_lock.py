@@ -1,0 +1,244 @@
+import pathlib
+import sys
+import tempfile
+import unittest
+
+import numpy
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+import ilfd  # noqa: E402
+
+INPUT = 1e-9
+STEP = 5e-12
+
+
+def pulses(edges, stop, high=1.8, width=0.3e-9, rise=40e-12):
+    """A pulse train with a linear rising edge starting at each of EDGES, sampled every STEP."""
+    time = numpy.arange(0, stop, STEP)
+    wave = numpy.zeros_like(time)
+    for edge in edges:
+        up = numpy.clip((time - edge) / rise, 0, 1)
+        down = numpy.clip((time - edge - width) / rise, 0, 1)
+        wave = numpy.maximum(wave, high * (up - down))
+    return time, wave
+
+
+class EdgeTest(unittest.TestCase):
+
+    def test_rising_edges_at_mid_swing(self):
+        time, wave = pulses([2e-9, 22e-9, 42e-9], 60e-9)
+        found = ilfd.rising_edges(time, wave, 0.9)
+        # mid-swing of a 40 ps ramp is 20 ps after it starts
+        numpy.testing.assert_allclose(found, [2.02e-9, 22.02e-9, 42.02e-9], atol=1e-13)
+
+    def test_falling_edges_are_not_counted(self):
+        time, wave = pulses([2e-9], 10e-9)
+        self.assertEqual(len(ilfd.rising_edges(time, wave, 0.9)), 1)
+        self.assertEqual(len(ilfd.rising_edges(time, 1.8 - wave, 0.9)), 1)
+        self.assertGreater(ilfd.rising_edges(time, 1.8 - wave, 0.9)[0], 2.3e-9)
+
+    def test_garbled_waveforms_fail(self):
+        time, wave = pulses([2e-9], 10e-9)
+        with self.assertRaises(ilfd.WaveformError):
+            ilfd.rising_edges(time, wave[:-1], 0.9)
+        with self.assertRaises(ilfd.WaveformError):
+            ilfd.rising_edges([], [], 0.9)
+        broken = wave.copy()
+        broken[10] = numpy.nan
+        with self.assertRaises(ilfd.WaveformError):
+            ilfd.rising_edges(time, broken, 0.9)
+        with self.assertRaises(ilfd.WaveformError):
+            ilfd.rising_edges(time[::-1], wave, 0.9)
+
+
+class FreeRunningTest(unittest.TestCase):
+
+    def test_mean_frequency(self):
+        edges = 5e-9 + 21e-9 * numpy.arange(6)
+        hz = ilfd.free_running_hz(edges, 4e-9, 120e-9)
+        self.assertAlmostEqual(hz / 1e6, 1e3 / 21, places=6)
+
+    def test_edges_outside_the_window_are_ignored(self):
+        edges = numpy.concatenate([[0.5e-9, 1.0e-9], 10e-9 + 20e-9 * numpy.arange(4)])
+        self.assertAlmostEqual(ilfd.free_running_hz(edges, 5e-9, 80e-9) / 1e6, 50.0, places=6)
+
+    def test_stopped_divider_counts_zero(self):
+        self.assertEqual(ilfd.free_running_hz([], 0, 64e-9), 0)
+        self.assertAlmostEqual(ilfd.free_running_hz([10e-9, 50e-9], 0, 64e-9), 2 / 64e-9)
+
+    def test_empty_window_fails(self):
+        with self.assertRaises(ilfd.WaveformError):
+            ilfd.free_running_hz([1e-9, 2e-9, 3e-9], 5e-9, 5e-9)
+
+
+class DivisionTest(unittest.TestCase):
+    RATIO = 20
+
+    def locked(self, count=9, phase=0.37e-9):
+        return phase + self.RATIO * INPUT * numpy.arange(count)
+
+    def check(self, edges):
+        return ilfd.divides(edges, INPUT, 0.1e-9, self.RATIO, 6)
+
+    def test_locked_train_divides(self):
+        self.assertTrue(self.check(self.locked()))
+
+    def test_small_jitter_divides(self):
+        edges = self.locked() + 0.05 * INPUT * numpy.array([1, -1, 1, -1, 1, -1, 1, -1, 1])
+        self.assertTrue(self.check(edges))
+
+    def test_missing_edge_fails(self):
+        self.assertFalse(self.check(numpy.delete(self.locked(12), 4)))
+
+    def test_extra_edge_fails(self):
+        edges = numpy.sort(numpy.append(self.locked(), self.locked()[3] + 7 * INPUT))
+        self.assertFalse(self.check(edges))
+
+    def test_slipped_divider_cycle_fails(self):
+        edges = self.locked()
+        edges[5:] += 2 * INPUT
+        self.assertFalse(self.check(edges))
+
+    def test_half_and_double_rate_fail(self):
+        self.assertFalse(self.check(0.37e-9 + 2 * self.RATIO * INPUT * numpy.arange(9)))
+        self.assertFalse(self.check(0.37e-9 + 0.5 * self.RATIO * INPUT * numpy.arange(18)))
+
+    def test_slow_drift_fails_on_the_grid(self):
+        # each period 0.15 input periods long passes one by one, but the phase walks 0.9 periods
+        edges = 0.37e-9 + (self.RATIO + 0.15) * INPUT * numpy.arange(9)
+        self.assertFalse(self.check(edges))
+
+    def test_settling_edges_are_left_out(self):
+        edges = numpy.concatenate([[0.2e-9, 3.1e-9], 10e-9 + self.locked()])
+        self.assertTrue(ilfd.divides(edges, INPUT, 9e-9, self.RATIO, 6))
+        self.assertFalse(ilfd.divides(edges, INPUT, 0, self.RATIO, 6))
+
+    def test_too_few_edges_fail(self):
+        self.assertFalse(self.check(self.locked(6)))
+        self.assertFalse(self.check([]))
+
+    def test_bad_arguments_fail(self):
+        with self.assertRaises(ilfd.WaveformError):
+            ilfd.divides(self.locked(), 0, 0, self.RATIO, 6)
+        with self.assertRaises(ilfd.WaveformError):
+            ilfd.divides(self.locked(), INPUT, 0, self.RATIO, 0)
+
+
+class TrimSearchTest(unittest.TestCase):
+
+    @staticmethod
+    def divider(threshold):
+        """A divider whose rate rises with the code and crosses the target above THRESHOLD."""
+        return lambda code: code <= threshold
+
+    def test_tried_codes_and_result(self):
+        code, tried = ilfd.search_trim(self.divider(5))
+        self.assertEqual(tried, [8, 4, 6, 5])
+        self.assertEqual(code, 5)
+
+    def test_every_crossing_gives_the_largest_slow_code(self):
+        for threshold in range(-1, 16):
+            code, tried = ilfd.search_trim(self.divider(threshold))
+            self.assertEqual(code, max(threshold, 0))
+            self.assertEqual(tried[0], 8)
+            self.assertEqual(len(tried), 4)
+
+    def test_verdict_sign_matters(self):
+        # a search that keeps bits when the divider is fast would run to the other end
+        self.assertEqual(ilfd.search_trim(lambda code: True)[0], 15)
+        self.assertEqual(ilfd.search_trim(lambda code: False)[0], 0)
+        self.assertNotEqual(ilfd.search_trim(lambda code: code > 5)[0], 5)
+
+
+class EdgeSearchTest(unittest.TestCase):
+
+    @staticmethod
+    def band(low, high):
+        return lambda ghz: low <= ghz <= high
+
+    def test_edges_within_resolution(self):
+        divides_at = self.band(0.62, 1.37)
+        low = ilfd.edge_search(divides_at, 1.0, 0.45)
+        high = ilfd.edge_search(divides_at, 1.0, 1.6)
+        self.assertTrue(0.62 <= low <= 0.63)
+        self.assertTrue(1.36 <= high <= 1.37)
+
+    def test_span_end_is_returned_when_it_divides(self):
+        calls = []
+
+        def divides_at(ghz):
+            calls.append(ghz)
+            return True
+
+        self.assertEqual(ilfd.edge_search(divides_at, 1.0, 1.6), 1.6)
+        self.assertEqual(calls, [1.6])
+
+    def test_step_count_is_fixed(self):
+        calls = []
+
+        def divides_at(ghz):
+            calls.append(ghz)
+            return ghz > 0.8
+
+        ilfd.edge_search(divides_at, 1.0, 0.45)
+        # the span end, then ceil(log2(0.55 / 0.01)) = 6 steps
+        self.assertEqual(len(calls), 7)
+
+    def test_no_span_fails(self):
+        with self.assertRaises(ValueError):
+            ilfd.edge_search(lambda ghz: True, 1.0, 1.0)
+        with self.assertRaises(ValueError):
+            ilfd.edge_search(lambda ghz: True, 1.0, 1.6, resolution=0)
+
+
+class ConfirmTest(unittest.TestCase):
+
+    def test_edge_that_divides_is_kept(self):
+        self.assertEqual(ilfd.confirm_edge(lambda ghz: True, 1.42, 1.0), 1.42)
+
+    def test_steps_inwards_on_both_sides(self):
+        self.assertAlmostEqual(ilfd.confirm_edge(lambda ghz: ghz <= 1.405, 1.42, 1.0), 1.40)
+        self.assertAlmostEqual(ilfd.confirm_edge(lambda ghz: ghz >= 0.615, 0.60, 1.0), 0.62)
+
+    def test_disagreement_fails(self):
+        with self.assertRaises(ilfd.WaveformError):
+            ilfd.confirm_edge(lambda ghz: False, 1.42, 1.0)
+
+
+class WorstRangeTest(unittest.TestCase):
+
+    def test_worst_of_unequal_ranges_in_both_orders(self):
+        cold, hot = (0.52, 1.48), (0.61, 1.39)
+        self.assertEqual(ilfd.worst_range([cold, hot]), (0.61, 1.39))
+        self.assertEqual(ilfd.worst_range([hot, cold]), (0.61, 1.39))
+        self.assertEqual(ilfd.worst_range([(0.5, 1.3), (0.6, 1.5)]), (0.6, 1.3))
+
+    def test_no_range_fails(self):
+        with self.assertRaises(ValueError):
+            ilfd.worst_range([])
+
+
+class WaveFileTest(unittest.TestCase):
+
+    def write(self, text):
+        folder = tempfile.mkdtemp()
+        path = pathlib.Path(folder) / "waves.dat"
+        path.write_text(text)
+        return path
+
+    def test_reads_columns(self):
+        path = self.write("time v(div)\n0 0.1\n1e-9 1.7\n2e-9 0.2\n")
+        waves = ilfd.read_waves(path, ["v(div)"])
+        numpy.testing.assert_allclose(waves["v(div)"], [0.1, 1.7, 0.2])
+
+    def test_missing_or_garbled_files_fail(self):
+        with self.assertRaises(ilfd.WaveformError):
+            ilfd.read_waves(pathlib.Path(tempfile.mkdtemp()) / "none.dat", ["v(div)"])
+        for text in ["time v(fin)\n0 0.1\n1e-9 1.7\n", "time v(div)\n0 0.1\n1e-9 x\n",
+                     "time v(div)\n0 0.1\n1e-9 1.7 3\n2e-9 0.2\n", ""]:
+            with self.assertRaises(ilfd.WaveformError):
+                ilfd.read_waves(self.write(text), ["v(div)"])
+
+
+if __name__ == "__main__":
+    unittest.main()
