@@ -1,6 +1,7 @@
 detector held in reset while the divider is stopped
 * The divider held in reset stops with div high and ref_clk keeps running. With the detector's
-* reset held, up must stay low, so the pump leaves vctl where the preset put it.
+* reset held, up must stay low, so the pump leaves vctl where the preset put it. A second run with
+* the reset low shows the case that the reset is there for (open_mv).
 
 vdda vdda 0 {vdd}
 vbench vbench 0 {vdd}
@@ -8,7 +9,8 @@ vref_source ref_source 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 xref_buffer ref_source 0 0 vbench vbench ref_clk sky130_fd_sc_hd__buf_4
 vdiv div_clk 0 {vdd}
 ven en 0 {vdd}
-vrst pfd_rst 0 {vdd}
+vrst pfd_rst 0 {vdd * held}
+.param held=1
 visel0 isel0 0 0
 visel1 isel1 0 {vdd}
 vpreset preset 0 0
@@ -32,5 +34,13 @@ meas tran vctl_end find v(vctl) at=200n
 let held_mv = 1000 * abs(vctl_end - vctl_start)
 let up_share_pct = 100 * up_mean / supply
 print held_mv up_share_pct
+
+alterparam held=0
+reset
+tran 20p 200n
+meas tran open_start find v(vctl) at=5n
+meas tran open_end find v(vctl) at=200n
+let open_mv = 1000 * abs(open_end - open_start)
+print open_mv
 .endc
 .end

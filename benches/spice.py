@@ -8,7 +8,7 @@ import subprocess
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
-FAULT = re.compile(r"error|failed!|timestep too small|singular matrix|aborted|fatal|cannot|could not|unknown",
+FAULT = re.compile(r"error|failed!|timestep too small|singular matrix|aborted|fatal|cannot|could not|unknown|non-existent",
                    re.IGNORECASE)
 
 

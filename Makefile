@@ -1,0 +1,49 @@
+PYTHON ?= python3
+CONFIG := signoff/hazel.toml
+CORNER ?= tt
+RUNS := build/signoff/hazel.sim
+
+.PHONY: test unit rtl signoff pending lock plots tuning bench loop-behavioural clean
+
+# CHECKS
+test: unit rtl signoff pending
+
+unit:
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
+
+rtl:
+	tests/rtl/run.sh
+
+signoff:
+	signoff run $(CONFIG)
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+# MAIN JOB
+# The whole transistor loop at tt, from the codes the start-up searches pick, and its plot.
+lock:
+	signoff sim $(CONFIG) loop --corner tt
+	$(PYTHON) benches/plot_lock.py $(RUNS).loop/spec/loop/tt doc/lock_tt.png
+
+# One bench at one corner while designing, e.g. make bench BENCH=vco CORNER=ss
+bench:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# PLOTS
+tuning:
+	signoff sim $(CONFIG) vco --corner tt
+	$(PYTHON) benches/plot_tuning.py $(RUNS).vco/spec/vco/tt doc/tuning_tt.png
+
+plots: tuning lock
+
+# BEHAVIOURAL LOOP
+# Transistor detector, pump, filter and bias around a behavioural oscillator and divider.
+loop-behavioural:
+	mkdir -p build/loop_behavioural
+	ngspice -b benches/loop_behavioural.sp > build/loop_behavioural/run.log 2>&1
+	$(PYTHON) benches/loop_behavioural.py build/loop_behavioural
+
+clean:
+	rm -rf build
