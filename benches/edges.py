@@ -1,5 +1,3 @@
-"""Edge times and reference-to-divider phase error from ngspice waveforms."""
-
 import math
 import pathlib
 

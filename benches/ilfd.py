@@ -8,6 +8,7 @@ import sys
 import numpy
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import edges  # noqa: E402
 import spice  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -59,41 +60,21 @@ TRIM_TEMP = 27
 
 # MEASUREMENT
 
-class WaveformError(ValueError):
-    pass
-
-
-def rising_edges(time, value, level):
-    """Times at which VALUE rises through LEVEL, linearly interpolated."""
-    time = numpy.asarray(time, dtype=float)
-    value = numpy.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise WaveformError("time and value are missing or differ in length")
-    if not (numpy.all(numpy.isfinite(time)) and numpy.all(numpy.isfinite(value))):
-        raise WaveformError("waveform holds values that are not numbers")
-    if numpy.any(numpy.diff(time) < 0):
-        raise WaveformError("time goes back")
-    offset = value - level
-    index = numpy.nonzero((offset[:-1] < 0) & (offset[1:] >= 0))[0]
-    share = offset[index] / (offset[index] - offset[index + 1])
-    return time[index] + share * (time[index + 1] - time[index])
-
-
-def free_running_hz(edges, start, stop):
+def free_running_hz(rises, start, stop):
     """Mean div frequency from the rising edges between START and STOP.
 
     With fewer than three edges the divider is stopped or too slow to time, and the count over
     the window is returned, as the logic's counter would see it.
     """
     if stop <= start:
-        raise WaveformError("empty counting window")
-    inside = [t for t in edges if start <= t <= stop]
+        raise edges.WaveformError("empty counting window")
+    inside = [t for t in rises if start <= t <= stop]
     if len(inside) < 3:
         return len(inside) / (stop - start)
     return (len(inside) - 1) / (inside[-1] - inside[0])
 
 
-def divides(edges, input_period, start, ratio, periods):
+def divides(rises, input_period, start, ratio, periods):
     """True when the first PERIODS periods after START each last RATIO input periods.
 
     Each period must be within PERIOD_TOLERANCE of an input period, and each edge within
@@ -101,8 +82,8 @@ def divides(edges, input_period, start, ratio, periods):
     missing or an extra edge. Too few edges is a failure to divide.
     """
     if input_period <= 0 or ratio <= 0 or periods < 1:
-        raise WaveformError("input period, ratio and period count must be positive")
-    inside = numpy.array([t for t in edges if t >= start])
+        raise edges.WaveformError("input period, ratio and period count must be positive")
+    inside = numpy.array([t for t in rises if t >= start])
     if len(inside) < periods + 1:
         return False
     inside = inside[:periods + 1]
@@ -160,7 +141,7 @@ def confirm_edge(divides_at, edge, inside, resolution=RESOLUTION_GHZ, steps=CONF
             break
         if divides_at(ghz):
             return ghz
-    raise WaveformError(f"the whole MMD does not divide near {edge:.3f} GHz, where the converter output did")
+    raise edges.WaveformError(f"the whole MMD does not divide near {edge:.3f} GHz, where the converter output did")
 
 
 def worst_range(ranges):
@@ -168,23 +149,6 @@ def worst_range(ranges):
     if not ranges:
         raise ValueError("no range to combine")
     return max(low for low, _ in ranges), min(high for _, high in ranges)
-
-
-def read_waves(path, names):
-    """An ngspice wrdata file written with wr_singlescale and wr_vecnames, as arrays by name."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise WaveformError(f"{path}: no waveform")
-    lines = path.read_text(errors="replace").splitlines()
-    if len(lines) < 3 or lines[0].split() != ["time", *names]:
-        raise WaveformError(f"{path}: missing or unexpected header")
-    try:
-        data = numpy.array([[float(field) for field in line.split()] for line in lines[1:] if line.strip()])
-    except ValueError as error:
-        raise WaveformError(f"{path}: unreadable line ({error})") from None
-    if data.ndim != 2 or data.shape[1] != len(names) + 1:
-        raise WaveformError(f"{path}: ragged columns")
-    return {"time": data[:, 0], **{name: data[:, i + 1] for i, name in enumerate(names)}}
 
 
 # DECK
@@ -284,13 +248,13 @@ class Bench:
         if missing:
             raise spice.SimulationError(f"{name}: no {' '.join(missing)}")
         probe = "v(div)" if whole_mmd else "v(fin)"
-        waves = read_waves(self.corner.workdir / "waves.dat", [probe])
-        return rising_edges(waves["time"], waves[probe], 0.5 * self.corner.vdd), found
+        waves = edges.read_wrdata(self.corner.workdir / "waves.dat", [probe])
+        return edges.crossings(waves["time"], waves[probe], edges.level(self.corner.vdd)), found
 
     def free_hz(self, code, temp):
         stop = FREE_SETTLE + FREE_WINDOW
-        edges, _ = self.simulate(code, False, None, temp, True, stop, FREE_STEP, "free")
-        hz = free_running_hz(edges, FREE_SETTLE, stop)
+        rises, _ = self.simulate(code, False, None, temp, True, stop, FREE_STEP, "free")
+        hz = free_running_hz(rises, FREE_SETTLE, stop)
         print(f"trim {code:2d} at {temp:g} C: div {hz / 1e6:.2f} MHz", file=sys.stderr)
         return hz
 
@@ -313,9 +277,9 @@ class Bench:
     def fin_divides(self, ghz, code, boost, temp):
         period = 1e-9 / ghz
         stop = (FIN_SETTLE_CYCLES + 2 * FIN_CHECK_PERIODS + 3) * period
-        edges, _ = self.simulate(code, boost, ghz, temp, False, stop, period / STEPS_PER_CYCLE,
+        rises, _ = self.simulate(code, boost, ghz, temp, False, stop, period / STEPS_PER_CYCLE,
                                  f"{ghz * 1000:.0f}mhz_fin")
-        good = divides(edges, period, FIN_SETTLE_CYCLES * period, 2, FIN_CHECK_PERIODS)
+        good = divides(rises, period, FIN_SETTLE_CYCLES * period, 2, FIN_CHECK_PERIODS)
         print(f"{ghz:.4f} GHz trim {code} {'boost ' if boost else ''}at {temp:g} C: "
               f"fin {'divides' if good else 'fails'}", file=sys.stderr)
         return good
@@ -324,9 +288,9 @@ class Bench:
         period = 1e-9 / ghz
         ratio = 2 * MODULUS
         stop = (DIV_SETTLE_PERIODS + DIV_CHECK_PERIODS + 1.5) * ratio * period
-        edges, found = self.simulate(code, False, ghz, temp, True, stop, period / STEPS_PER_CYCLE,
+        rises, found = self.simulate(code, False, ghz, temp, True, stop, period / STEPS_PER_CYCLE,
                                      f"{ghz * 1000:.0f}mhz_div")
-        good = divides(edges, period, DIV_SETTLE_PERIODS * ratio * period, ratio, DIV_CHECK_PERIODS)
+        good = divides(rises, period, DIV_SETTLE_PERIODS * ratio * period, ratio, DIV_CHECK_PERIODS)
         if ghz == CENTRE_GHZ:
             self.currents[temp] = (-found["core_a"], -found["bias_a"])
         print(f"{ghz:.4f} GHz trim {code} at {temp:g} C: div {'divides' if good else 'fails'}",
@@ -338,7 +302,7 @@ class Bench:
             return self.fin_divides(ghz, code, boost, temp)
 
         if not test(CENTRE_GHZ):
-            raise WaveformError(f"trim {code} at {temp:g} C does not divide at {CENTRE_GHZ} GHz")
+            raise edges.WaveformError(f"trim {code} at {temp:g} C does not divide at {CENTRE_GHZ} GHz")
         return edge_search(test, CENTRE_GHZ, span[0]), edge_search(test, CENTRE_GHZ, span[1])
 
     def confirmed_range(self, code, temp, span):
@@ -349,7 +313,7 @@ class Bench:
             return self.div_divides(ghz, code, temp)
 
         if not test(CENTRE_GHZ):
-            raise WaveformError(f"trim {code} at {temp:g} C: the MMD output fails at {CENTRE_GHZ} GHz")
+            raise edges.WaveformError(f"trim {code} at {temp:g} C: the MMD output fails at {CENTRE_GHZ} GHz")
         return confirm_edge(test, low, CENTRE_GHZ), confirm_edge(test, high, CENTRE_GHZ)
 
 
@@ -390,5 +354,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, WaveformError) as fault:
+    except (spice.SimulationError, edges.WaveformError) as fault:
         raise SystemExit(str(fault))

@@ -1,5 +1,3 @@
-"""Whole transistor loop at one corner: start-up codes from the blocks, then a phase step to lock."""
-
 import pathlib
 import sys
 

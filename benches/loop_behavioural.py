@@ -1,5 +1,3 @@
-"""Phase error of the behavioural loop run that make loop-behavioural leaves in a folder."""
-
 import pathlib
 import sys
 

@@ -7,6 +7,7 @@ import statistics
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import edges  # noqa: E402
 import spice  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -20,6 +21,7 @@ RUN_CYCLES = 3        # input cycles with run low at the start
 SKIP_EDGES = 1        # div edges after the release of run before the count starts
 SETTLE_CYCLES = 30    # longest wait for those edges, as the operating point leaves any state
 CODES = range(8)
+PROBES = ["v(src_p)-v(src_n)", "v(fin)", "v(div)", "v(p_next0)", "v(p_next1)", "v(p_next2)", "i(vdda)", "i(vddd)"]
 
 LOW_GHZ = 0.40        # slowest divide-by-2 output; duty cycle and supply currents are measured here
 HIGH_GHZ = 1.68       # more than twice the highest input the divider sees
@@ -32,20 +34,6 @@ class CountError(ValueError):
     pass
 
 
-def rising_edges(times, values, level):
-    """Times at which VALUES crosses LEVEL upwards, linearly interpolated."""
-    if len(times) != len(values) or len(times) < 2:
-        raise CountError("waveform is missing or its columns differ in length")
-    edges = []
-    for i in range(1, len(times)):
-        if times[i] <= times[i - 1]:
-            raise CountError(f"time does not increase at row {i}")
-        if values[i - 1] < level <= values[i]:
-            share = (level - values[i - 1]) / (values[i] - values[i - 1])
-            edges.append(times[i - 1] + share * (times[i] - times[i - 1]))
-    return edges
-
-
 def code_at(times, bits, when, low, high):
     """Value of the bus BITS (bit 0 first) at time WHEN; a bit between LOW and HIGH is an error."""
     index = bisect.bisect_left(times, when)
@@ -56,7 +44,7 @@ def code_at(times, bits, when, low, high):
         level = bit[index]
         if low < level < high:
             raise CountError(f"p_next bit {weight} at {level:.3f} V at {when:.4g} s")
-        code |= (level >= high) << weight
+        code |= int(level >= high) << weight
     return code
 
 
@@ -108,18 +96,9 @@ def verdict(periods, held):
     return all(expected == counted for start, expected, counted, previous in periods)
 
 
-def read_columns(path):
-    lines = pathlib.Path(path).read_text().split("\n")
-    names = lines[0].split()
-    rows = [[float(x) for x in line.split()] for line in lines[1:] if line.strip()]
-    if not rows or any(len(row) != len(names) for row in rows):
-        raise CountError(f"{path}: garbled data")
-    return {name: [row[i] for row in rows] for i, name in enumerate(names)}
-
-
 def duty_percent(times, values, level, begin):
-    rises = [t for t in rising_edges(times, values, level) if t > begin]
-    falls = rising_edges(times, [-v for v in values], -level)
+    rises = [t for t in edges.crossings(times, values, level) if t > begin]
+    falls = edges.crossings(times, values, level, rising=False)
     if len(rises) < 3:
         raise CountError("too few edges for the duty cycle")
     high = 0.0
@@ -245,7 +224,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 tran {step:.4e} {stop:.6e} 0 {step:.4e}
-wrdata waves.dat v(src_p)-v(src_n) v(fin) v(div) v(p_next0) v(p_next1) v(p_next2) i(vdda) i(vddd)
+wrdata waves.dat {' '.join(PROBES)}
 .endc
 """
 
@@ -254,19 +233,18 @@ def simulate(corner, ghz, held):
     """Run one input frequency; return the periods counted and the waveforms."""
     name = f"mmd_{'held' if held else 'counting'}_{ghz * 1000:.0f}mhz"
     spice.run(corner, name, deck(corner, ghz, held), includes=[ROOT / "circuits" / "mmd.spice"], kit=True)
-    data = read_columns(corner.workdir / "waves.dat")
-    names = list(data)
-    times = data[names[0]]
-    source, fin, div, bit0, bit1, bit2 = (data[n] for n in names[1:7])
+    waves = edges.read_wrdata(corner.workdir / "waves.dat", PROBES)
+    times = waves["time"]
+    bits = [waves[f"v(p_next{bit})"] for bit in range(3)]
     period = 1e-9 / ghz
-    fin_edges = rising_edges(times, source, 0.0)
+    fin_edges = edges.crossings(times, waves["v(src_p)-v(src_n)"], 0.0)
     # the operating point leaves the cells in any state, so the first periods are not counted
-    div_edges = [t for t in rising_edges(times, div, corner.vdd / 2) if t > RUN_CYCLES * period]
+    rises = edges.crossings(times, waves["v(div)"], edges.level(corner.vdd))
+    div_edges = [t for t in rises if t > RUN_CYCLES * period]
     div_edges = div_edges[SKIP_EDGES:]
     # p_next settles within a few hundred ps of a div edge and is taken on the next one
-    codes = [code_at(times, (bit0, bit1, bit2), edge - 2 * period, 0.2 * corner.vdd, 0.8 * corner.vdd)
-             for edge in div_edges]
-    return count_cycles(fin_edges, div_edges, codes), data
+    codes = [code_at(times, bits, edge - 2 * period, 0.2 * corner.vdd, 0.8 * corner.vdd) for edge in div_edges]
+    return count_cycles(fin_edges, div_edges, codes), waves
 
 
 def passes(corner, ghz, held=False):
@@ -285,15 +263,14 @@ def passes(corner, ghz, held=False):
 def main():
     corner = spice.Corner.from_environment()
 
-    good, data = passes(corner, LOW_GHZ)
+    good, waves = passes(corner, LOW_GHZ)
     if not good:
         raise SystemExit(f"mmd fails at {LOW_GHZ} GHz, the bottom of the search")
-    names = list(data)
-    times = data[names[0]]
+    times = waves["time"]
     begin = (RUN_CYCLES + SETTLE_CYCLES) / LOW_GHZ * 1e-9
-    duty = duty_percent(times, data[names[2]], corner.vdd / 2, begin)
-    converter_ua = -1e6 * mean_current(times, data[names[7]], begin, times[-1])
-    divider_ua = -1e6 * mean_current(times, data[names[8]], begin, times[-1])
+    duty = duty_percent(times, waves["v(fin)"], edges.level(corner.vdd), begin)
+    converter_ua = -1e6 * mean_current(times, waves["i(vdda)"], begin, times[-1])
+    divider_ua = -1e6 * mean_current(times, waves["i(vddd)"], begin, times[-1])
 
     low = search(lambda ghz: passes(corner, ghz)[0], LOW_GHZ, HIGH_GHZ, STEPS, low_known=True)
     if low == HIGH_GHZ:
@@ -310,5 +287,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, CountError) as fault:
+    except (spice.SimulationError, edges.WaveformError, CountError) as fault:
         raise SystemExit(str(fault))

@@ -1,5 +1,3 @@
-"""Lock transient of a loop run: vctl and the phase error at each reference edge."""
-
 import pathlib
 import sys
 

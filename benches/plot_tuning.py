@@ -1,5 +1,3 @@
-"""Tuning curves of every band from a vco bench run folder."""
-
 import pathlib
 import sys
 

@@ -11,6 +11,7 @@ import numpy
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import edges  # noqa: E402
 import spice  # noqa: E402
+import vco  # noqa: E402
 
 FREF = 50e6
 PERIOD = 1 / FREF
@@ -19,16 +20,7 @@ RST_RELEASE = 1e-9  # while ref_clk is low, as the start-up logic releases it
 MARGIN = 0.45  # working range of vctl is MARGIN to vdd - MARGIN
 ISEL_DEFAULT = (0, 1)  # (isel0, isel1): 50 uA
 SETTINGS = ((0, 0), (1, 0), (0, 1), (1, 1))
-VCO_SPICE = pathlib.Path(__file__).resolve().parent.parent / "circuits" / "vco.spice"
-
-# VCO RUN
-TARGET_HZ = 1.0e9
-BAND_BITS = 5
 KVCO_STEP = 0.02  # V either side of vmid
-ILFD_TRIM = 8  # mid code; the trim moves the divider's clock-pair load only slightly
-VCO_SETTLE = 3e-9
-VCO_RUN = 20e-9  # six cycles after settling down to 0.4 GHz
-VCO_STEP = 10e-12  # at least 50 steps a cycle up to 2 GHz
 
 # filter capacitors at nominal density; only their ratio sets the balance point
 C1_NOMINAL = 33 * 2e-15 * 32.15 ** 2
@@ -146,35 +138,6 @@ def ramp_samples(time, vctl, current, start, stop, points):
     if points.min() < vctl[0] or points.max() > vctl[-1]:
         raise BenchError("ramp does not cover the working range")
     return numpy.interp(points, vctl, current)
-
-
-def oscillation_hz(time, outp, outn, settle, cycles=5):
-    """Frequency from the rising zero crossings of OUTP - OUTN after SETTLE."""
-    difference = numpy.asarray(outp, dtype=float) - numpy.asarray(outn, dtype=float)
-    if numpy.asarray(time).shape != difference.shape or difference.size < 3:
-        raise BenchError("oscillator waveform is empty or ragged")
-    rising = edges.crossings(time, difference, 0.0, rising=True)
-    rising = rising[rising > settle]
-    if rising.size < cycles + 1:
-        raise BenchError(f"{rising.size} rising crossings after {settle:.3g} s: the ring does not oscillate")
-    periods = numpy.diff(rising)
-    period = (rising[-1] - rising[0]) / (rising.size - 1)
-    if numpy.max(numpy.abs(periods - period)) > 0.05 * period:
-        raise BenchError("cycle lengths vary by more than 5%: the ring has not settled")
-    return 1.0 / period
-
-
-def band_code(frequency_at, target=TARGET_HZ, bits=BAND_BITS):
-    """Successive approximation from the top bit, as the start-up logic runs it at vmid.
-
-    Code 0 is the fastest band, so a bit is kept while the VCO still runs above TARGET with it set.
-    """
-    code = 0
-    for bit in reversed(range(bits)):
-        trial = code | (1 << bit)
-        if frequency_at(trial) > target:
-            code = trial
-    return code
 
 
 # DECKS
@@ -410,66 +373,13 @@ echo "pump_cap_ff = $&pump_ff"
     return figures
 
 
-def vco_frequencies(corner, tag, code, controls):
-    """VCO frequency in Hz at band CODE for each vctl in CONTROLS, loaded by the divider and converter."""
-    vdd = corner.vdd
-    bands = "\n".join(f"Vband{bit} band{bit} 0 {vdd if (code >> bit) & 1 else 0}" for bit in range(BAND_BITS))
-    trims = "\n".join(f"Vtrim{bit} trim{bit} 0 {vdd if (ILFD_TRIM >> bit) & 1 else 0}" for bit in range(4))
-    runs = []
-    names = []
-    for index, vctl in enumerate(controls):
-        names.append(f"pump_vco_{tag}_{index}.txt")
-        runs.append(f"""alter vctl_src dc={vctl:.5f}
-tran {VCO_STEP} {VCO_RUN} 0 {VCO_STEP}
-wrdata {names[-1]} v(vco_p) v(vco_n)
-destroy all
-""")
-    body = f"""
-Vdd vdda 0 {vdd}
-Ven en 0 {vdd}
-Vctl_src vctl 0 {vdd / 2}
-Vboost boost 0 0
-{bands}
-{trims}
-
-* BIAS
-xbias en iref_cp iref_vco iref_ilfd vref vdda 0 beta_bias
-Xcp_load iref_cp iref_cp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
-* OSCILLATOR AND ITS LOADS
-xvco vctl en band0 band1 band2 band3 band4 iref_vco vco_p vco_n vdda 0 vco
-xilfd_bias en trim0 trim1 trim2 trim3 boost iref_ilfd vref vtail vdda 0 ilfd_bias
-xilfd vco_p vco_n scl_p scl_n vtail vdda 0 ilfd_core
-xout vco_p vco_n clk_int vdda 0 diff_to_cmos
-xbuf clk_int 0 0 vdda vdda clk_out sky130_fd_sc_hd__clkbuf_16
-Cload clk_out 0 150f
-Cw_vco_p vco_p 0 6f
-Cw_vco_n vco_n 0 6f
-Cw_clk_int clk_int 0 3f
-
-* a symmetric ring can sit balanced in a noiseless run
-.ic v(xvco.ring1p)={vdd - 0.3} v(xvco.ring1n)={vdd - 0.7}
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-{''.join(runs)}
-.endc
-"""
-    spice.run(corner, f"pump_vco_{tag}", body, includes=[VCO_SPICE], kit=True)
-    result = []
-    for name in names:
-        waves = edges.read_wrdata(corner.workdir / name, ["v(vco_p)", "v(vco_n)"])
-        result.append(oscillation_hz(waves["time"], waves["v(vco_p)"], waves["v(vco_n)"], VCO_SETTLE))
-    return result
-
-
 def vco_gain(corner):
     """Kvco in Hz/V at vmid, in the band that the start-up search picks at this corner."""
     mid = corner.vdd / 2
-    code = band_code(lambda trial: vco_frequencies(corner, f"search{trial}", trial, [mid])[0])
-    below, above = vco_frequencies(corner, "gain", code, [mid - KVCO_STEP, mid + KVCO_STEP])
-    return (above - below) / (2 * KVCO_STEP), code
+    oscillator = vco.Vco(corner, tag="pump_vco")
+    code, _ = vco.band_search(lambda trial: oscillator.measure([(trial, mid)])[0])
+    below, above = oscillator.measure([(code, mid - KVCO_STEP), (code, mid + KVCO_STEP)])
+    return (above - below) * 1e9 / (2 * KVCO_STEP), code
 
 
 def main():
@@ -500,6 +410,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, edges.WaveformError, BenchError) as error:
+    except (spice.SimulationError, edges.WaveformError, BenchError, vco.BenchError) as error:
         print(f"pump: {error}", file=sys.stderr)
         sys.exit(1)

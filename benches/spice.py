@@ -1,5 +1,3 @@
-"""ngspice runs for the command benches: the corner's models, the cells and one deck."""
-
 import os
 import pathlib
 import re

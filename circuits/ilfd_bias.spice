@@ -1,4 +1,3 @@
-* Adaptive tail bias of the divide-by-2, with a 4-bit trim of its centre and a boost for the band search.
 .subckt ilfd_bias en trim0 trim1 trim2 trim3 boost iref vref vtail vdda vss
 
 * The output diode is one eighth of a core latch tail. Its current is

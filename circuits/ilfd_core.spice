@@ -1,4 +1,3 @@
-* Injection-locked divide-by-2: an SCL master-slave D flip-flop in negative feedback.
 .subckt ilfd_core inp inn outp outn vtail vdda vss
 
 * With inp = inn the two latches form a two-stage ring. Its rate is set by the output capacitance

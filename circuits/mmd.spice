@@ -1,4 +1,3 @@
-* Multi-modulus divider, M = 8 + p, from three 2/3 cells.
 .subckt mmd fin p_next0 p_next1 p_next2 run div vddd vss
 
 * div is the buffered mod_out of cell 0. It rises once per M input cycles and stays high for

@@ -1,4 +1,3 @@
-* SCL to CMOS converter for the divide-by-2 outputs, which sit between vdda - 0.6 V and vdda.
 .subckt scl_to_cmos inp inn out vdda vss
 
 * The inputs are AC coupled onto gates held at vcm, about 1.15 V. Taken straight from the

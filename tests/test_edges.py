@@ -8,6 +8,7 @@ import numpy
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
 import edges  # noqa: E402
 
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
 PERIOD = 20e-9
 STEP = 10e-12
 
@@ -40,6 +41,27 @@ class CrossingTest(unittest.TestCase):
         rising = edges.crossings(time, wave, 0.9)
         falling = edges.crossings(time, wave, 0.9, rising=False)
         self.assertAlmostEqual(falling[0] - rising[0], 4e-9, delta=1e-12)
+
+    def test_wave_starting_high_has_no_first_rise(self):
+        time = numpy.arange(0, 50e-9, STEP)
+        wave = square(time, -2e-9)
+        rising = edges.crossings(time, wave, 0.9)
+        falling = edges.crossings(time, wave, 0.9, rising=False)
+        self.assertEqual((len(rising), len(falling)), (2, 3))
+        self.assertAlmostEqual(rising[0], 18.04e-9, delta=1e-13)
+        self.assertAlmostEqual(falling[0], 2.04e-9, delta=1e-13)
+
+    def test_zero_crossings_of_a_sine(self):
+        time = numpy.arange(251) * 20e-12
+        found = edges.crossings(time, 0.2 * numpy.sin(2 * numpy.pi * time / 1e-9), 0.0)
+        numpy.testing.assert_allclose(found, [1e-9, 2e-9, 3e-9, 4e-9], atol=1e-13)
+
+    def test_ragged_or_empty_input_fails(self):
+        time = numpy.arange(0, 10e-9, STEP)
+        with self.assertRaises(edges.WaveformError):
+            edges.crossings(time, square(time, 1e-9)[:-1], 0.9)
+        with self.assertRaises(edges.WaveformError):
+            edges.crossings([], [], 0.9)
 
 
 class PhaseErrorTest(unittest.TestCase):
@@ -108,29 +130,34 @@ class ReadTest(unittest.TestCase):
         divider = edges.crossings(waves["time"], waves["div"], 0.9)
         numpy.testing.assert_allclose(edges.phase_errors(reference, divider, PERIOD), 3e-9, atol=1e-12)
 
+    def test_ngspice_vector_names(self):
+        names = ["v(src_p)-v(src_n)", "v(fin)", "v(div)"]
+        waves = edges.read_wrdata(CASES / "mmd_waves_short.dat", names)
+        numpy.testing.assert_allclose(waves["v(src_p)-v(src_n)"], [-0.4, 0.4, -0.4])
+        numpy.testing.assert_allclose(waves["v(div)"], [0.0, 0.0, 1.8])
+
     def test_missing_file_fails(self):
         with self.assertRaises(edges.WaveformError):
             edges.read_wrdata(self.path, ["ref", "div"])
 
-    def test_garbled_line_fails(self):
-        self.path.write_text("time ref div\n0 0 0\n1e-12 0.1 zz\n2e-12 0.2 0.2\n")
+    def test_short_ngspice_row_fails(self):
         with self.assertRaises(edges.WaveformError):
-            edges.read_wrdata(self.path, ["ref", "div"])
+            edges.read_wrdata(CASES / "mmd_waves_garbled.dat", ["v(src_p)-v(src_n)", "v(fin)", "v(div)"])
 
-    def test_wrong_header_fails(self):
-        self.path.write_text("time div ref\n0 0 0\n1e-12 0.1 0.1\n2e-12 0.2 0.2\n")
-        with self.assertRaises(edges.WaveformError):
-            edges.read_wrdata(self.path, ["ref", "div"])
-
-    def test_time_going_back_fails(self):
-        self.path.write_text("time ref div\n0 0 0\n2e-12 0.1 0.1\n1e-12 0.2 0.2\n")
-        with self.assertRaises(edges.WaveformError):
-            edges.read_wrdata(self.path, ["ref", "div"])
-
-    def test_not_a_number_fails(self):
-        self.path.write_text("time ref div\n0 0 0\n1e-12 nan 0.1\n2e-12 0.2 0.2\n")
-        with self.assertRaises(edges.WaveformError):
-            edges.read_wrdata(self.path, ["ref", "div"])
+    def test_bad_files_fail(self):
+        bad = {
+            "empty": "",
+            "garbled line": "time ref div\n0 0 0\n1e-12 0.1 zz\n2e-12 0.2 0.2\n",
+            "long row": "time ref div\n0 0 0\n1e-12 0.1 0.1 0.1\n2e-12 0.2 0.2\n",
+            "wrong header": "time div ref\n0 0 0\n1e-12 0.1 0.1\n2e-12 0.2 0.2\n",
+            "time going back": "time ref div\n0 0 0\n2e-12 0.1 0.1\n1e-12 0.2 0.2\n",
+            "not a number": "time ref div\n0 0 0\n1e-12 nan 0.1\n2e-12 0.2 0.2\n",
+        }
+        for name, content in bad.items():
+            with self.subTest(name):
+                self.path.write_text(content)
+                with self.assertRaises(edges.WaveformError):
+                    edges.read_wrdata(self.path, ["ref", "div"])
 
 
 if __name__ == "__main__":

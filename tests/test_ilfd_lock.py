@@ -1,73 +1,33 @@
 import pathlib
 import sys
-import tempfile
 import unittest
 
 import numpy
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+import edges  # noqa: E402
 import ilfd  # noqa: E402
 
 INPUT = 1e-9
-STEP = 5e-12
-
-
-def pulses(edges, stop, high=1.8, width=0.3e-9, rise=40e-12):
-    """A pulse train with a linear rising edge starting at each of EDGES, sampled every STEP."""
-    time = numpy.arange(0, stop, STEP)
-    wave = numpy.zeros_like(time)
-    for edge in edges:
-        up = numpy.clip((time - edge) / rise, 0, 1)
-        down = numpy.clip((time - edge - width) / rise, 0, 1)
-        wave = numpy.maximum(wave, high * (up - down))
-    return time, wave
-
-
-class EdgeTest(unittest.TestCase):
-
-    def test_rising_edges_at_mid_swing(self):
-        time, wave = pulses([2e-9, 22e-9, 42e-9], 60e-9)
-        found = ilfd.rising_edges(time, wave, 0.9)
-        # mid-swing of a 40 ps ramp is 20 ps after it starts
-        numpy.testing.assert_allclose(found, [2.02e-9, 22.02e-9, 42.02e-9], atol=1e-13)
-
-    def test_falling_edges_are_not_counted(self):
-        time, wave = pulses([2e-9], 10e-9)
-        self.assertEqual(len(ilfd.rising_edges(time, wave, 0.9)), 1)
-        self.assertEqual(len(ilfd.rising_edges(time, 1.8 - wave, 0.9)), 1)
-        self.assertGreater(ilfd.rising_edges(time, 1.8 - wave, 0.9)[0], 2.3e-9)
-
-    def test_garbled_waveforms_fail(self):
-        time, wave = pulses([2e-9], 10e-9)
-        with self.assertRaises(ilfd.WaveformError):
-            ilfd.rising_edges(time, wave[:-1], 0.9)
-        with self.assertRaises(ilfd.WaveformError):
-            ilfd.rising_edges([], [], 0.9)
-        broken = wave.copy()
-        broken[10] = numpy.nan
-        with self.assertRaises(ilfd.WaveformError):
-            ilfd.rising_edges(time, broken, 0.9)
-        with self.assertRaises(ilfd.WaveformError):
-            ilfd.rising_edges(time[::-1], wave, 0.9)
 
 
 class FreeRunningTest(unittest.TestCase):
 
     def test_mean_frequency(self):
-        edges = 5e-9 + 21e-9 * numpy.arange(6)
-        hz = ilfd.free_running_hz(edges, 4e-9, 120e-9)
+        rises = 5e-9 + 21e-9 * numpy.arange(6)
+        hz = ilfd.free_running_hz(rises, 4e-9, 120e-9)
         self.assertAlmostEqual(hz / 1e6, 1e3 / 21, places=6)
 
     def test_edges_outside_the_window_are_ignored(self):
-        edges = numpy.concatenate([[0.5e-9, 1.0e-9], 10e-9 + 20e-9 * numpy.arange(4)])
-        self.assertAlmostEqual(ilfd.free_running_hz(edges, 5e-9, 80e-9) / 1e6, 50.0, places=6)
+        rises = numpy.concatenate([[0.5e-9, 1.0e-9], 10e-9 + 20e-9 * numpy.arange(4)])
+        self.assertAlmostEqual(ilfd.free_running_hz(rises, 5e-9, 80e-9) / 1e6, 50.0, places=6)
 
     def test_stopped_divider_counts_zero(self):
         self.assertEqual(ilfd.free_running_hz([], 0, 64e-9), 0)
         self.assertAlmostEqual(ilfd.free_running_hz([10e-9, 50e-9], 0, 64e-9), 2 / 64e-9)
 
     def test_empty_window_fails(self):
-        with self.assertRaises(ilfd.WaveformError):
+        with self.assertRaises(edges.WaveformError):
             ilfd.free_running_hz([1e-9, 2e-9, 3e-9], 5e-9, 5e-9)
 
 
@@ -77,27 +37,27 @@ class DivisionTest(unittest.TestCase):
     def locked(self, count=9, phase=0.37e-9):
         return phase + self.RATIO * INPUT * numpy.arange(count)
 
-    def check(self, edges):
-        return ilfd.divides(edges, INPUT, 0.1e-9, self.RATIO, 6)
+    def check(self, rises):
+        return ilfd.divides(rises, INPUT, 0.1e-9, self.RATIO, 6)
 
     def test_locked_train_divides(self):
         self.assertTrue(self.check(self.locked()))
 
     def test_small_jitter_divides(self):
-        edges = self.locked() + 0.05 * INPUT * numpy.array([1, -1, 1, -1, 1, -1, 1, -1, 1])
-        self.assertTrue(self.check(edges))
+        rises = self.locked() + 0.05 * INPUT * numpy.array([1, -1, 1, -1, 1, -1, 1, -1, 1])
+        self.assertTrue(self.check(rises))
 
     def test_missing_edge_fails(self):
         self.assertFalse(self.check(numpy.delete(self.locked(12), 4)))
 
     def test_extra_edge_fails(self):
-        edges = numpy.sort(numpy.append(self.locked(), self.locked()[3] + 7 * INPUT))
-        self.assertFalse(self.check(edges))
+        rises = numpy.sort(numpy.append(self.locked(), self.locked()[3] + 7 * INPUT))
+        self.assertFalse(self.check(rises))
 
     def test_slipped_divider_cycle_fails(self):
-        edges = self.locked()
-        edges[5:] += 2 * INPUT
-        self.assertFalse(self.check(edges))
+        rises = self.locked()
+        rises[5:] += 2 * INPUT
+        self.assertFalse(self.check(rises))
 
     def test_half_and_double_rate_fail(self):
         self.assertFalse(self.check(0.37e-9 + 2 * self.RATIO * INPUT * numpy.arange(9)))
@@ -105,22 +65,22 @@ class DivisionTest(unittest.TestCase):
 
     def test_slow_drift_fails_on_the_grid(self):
         # each period 0.15 input periods long passes one by one, but the phase walks 0.9 periods
-        edges = 0.37e-9 + (self.RATIO + 0.15) * INPUT * numpy.arange(9)
-        self.assertFalse(self.check(edges))
+        rises = 0.37e-9 + (self.RATIO + 0.15) * INPUT * numpy.arange(9)
+        self.assertFalse(self.check(rises))
 
     def test_settling_edges_are_left_out(self):
-        edges = numpy.concatenate([[0.2e-9, 3.1e-9], 10e-9 + self.locked()])
-        self.assertTrue(ilfd.divides(edges, INPUT, 9e-9, self.RATIO, 6))
-        self.assertFalse(ilfd.divides(edges, INPUT, 0, self.RATIO, 6))
+        rises = numpy.concatenate([[0.2e-9, 3.1e-9], 10e-9 + self.locked()])
+        self.assertTrue(ilfd.divides(rises, INPUT, 9e-9, self.RATIO, 6))
+        self.assertFalse(ilfd.divides(rises, INPUT, 0, self.RATIO, 6))
 
     def test_too_few_edges_fail(self):
         self.assertFalse(self.check(self.locked(6)))
         self.assertFalse(self.check([]))
 
     def test_bad_arguments_fail(self):
-        with self.assertRaises(ilfd.WaveformError):
+        with self.assertRaises(edges.WaveformError):
             ilfd.divides(self.locked(), 0, 0, self.RATIO, 6)
-        with self.assertRaises(ilfd.WaveformError):
+        with self.assertRaises(edges.WaveformError):
             ilfd.divides(self.locked(), INPUT, 0, self.RATIO, 0)
 
 
@@ -201,7 +161,7 @@ class ConfirmTest(unittest.TestCase):
         self.assertAlmostEqual(ilfd.confirm_edge(lambda ghz: ghz >= 0.615, 0.60, 1.0), 0.62)
 
     def test_disagreement_fails(self):
-        with self.assertRaises(ilfd.WaveformError):
+        with self.assertRaises(edges.WaveformError):
             ilfd.confirm_edge(lambda ghz: False, 1.42, 1.0)
 
 
@@ -216,28 +176,6 @@ class WorstRangeTest(unittest.TestCase):
     def test_no_range_fails(self):
         with self.assertRaises(ValueError):
             ilfd.worst_range([])
-
-
-class WaveFileTest(unittest.TestCase):
-
-    def write(self, text):
-        folder = tempfile.mkdtemp()
-        path = pathlib.Path(folder) / "waves.dat"
-        path.write_text(text)
-        return path
-
-    def test_reads_columns(self):
-        path = self.write("time v(div)\n0 0.1\n1e-9 1.7\n2e-9 0.2\n")
-        waves = ilfd.read_waves(path, ["v(div)"])
-        numpy.testing.assert_allclose(waves["v(div)"], [0.1, 1.7, 0.2])
-
-    def test_missing_or_garbled_files_fail(self):
-        with self.assertRaises(ilfd.WaveformError):
-            ilfd.read_waves(pathlib.Path(tempfile.mkdtemp()) / "none.dat", ["v(div)"])
-        for text in ["time v(fin)\n0 0.1\n1e-9 1.7\n", "time v(div)\n0 0.1\n1e-9 x\n",
-                     "time v(div)\n0 0.1\n1e-9 1.7 3\n2e-9 0.2\n", ""]:
-            with self.assertRaises(ilfd.WaveformError):
-                ilfd.read_waves(self.write(text), ["v(div)"])
 
 
 if __name__ == "__main__":

@@ -1,4 +1,3 @@
-import math
 import pathlib
 import sys
 import unittest
@@ -6,7 +5,6 @@ import unittest
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
 import mmd  # noqa: E402
 
-CASES = pathlib.Path(__file__).resolve().parent / "cases"
 PERIOD = 1e-9
 VDD = 1.8
 
@@ -26,35 +24,6 @@ def div_edges(moduli, delay, start=2.25 * PERIOD):
     for modulus in moduli:
         edges.append(edges[-1] + modulus * PERIOD)
     return edges
-
-
-class EdgeTest(unittest.TestCase):
-
-    def test_sine_crossings(self):
-        times, values = sampled(lambda t: 0.2 * math.sin(2 * math.pi * t / PERIOD), 5 * PERIOD)
-        edges = mmd.rising_edges(times, values, 0.0)
-        self.assertEqual(len(edges), 4)
-        for k, edge in enumerate(edges, start=1):
-            self.assertAlmostEqual(edge, k * PERIOD, delta=1e-13)
-
-    def test_falling_edges_are_not_rising(self):
-        times, values = sampled(lambda t: 1.8 if (t % PERIOD) < 0.3 * PERIOD else 0.0, 2.9 * PERIOD)
-        rises = mmd.rising_edges(times, values, 0.9)
-        falls = mmd.rising_edges(times, [-v for v in values], -0.9)
-        self.assertEqual(len(rises), 2)
-        self.assertEqual(len(falls), 3)
-        for got, want in zip(rises, (1.0, 2.0)):
-            self.assertAlmostEqual(got / PERIOD, want, delta=0.02)
-        for got, want in zip(falls, (0.3, 1.3, 2.3)):
-            self.assertAlmostEqual(got / PERIOD, want, delta=0.02)
-
-    def test_garbled_waveforms_fail(self):
-        with self.assertRaises(mmd.CountError):
-            mmd.rising_edges([0.0, 1.0, 2.0], [0.0, 1.0], 0.5)
-        with self.assertRaises(mmd.CountError):
-            mmd.rising_edges([0.0, 2.0, 1.0], [0.0, 1.0, 0.0], 0.5)
-        with self.assertRaises(mmd.CountError):
-            mmd.rising_edges([], [], 0.5)
 
 
 class CodeTest(unittest.TestCase):
@@ -202,15 +171,6 @@ class MeasureTest(unittest.TestCase):
     def test_mean_current(self):
         times, values = sampled(lambda t: -1e-4 if (t % PERIOD) < 0.5 * PERIOD else -3e-4, 10 * PERIOD)
         self.assertAlmostEqual(mmd.mean_current(times, values, 0.0, 10 * PERIOD), -2e-4, delta=2e-6)
-
-    def test_garbled_data_file_fails(self):
-        with self.assertRaises(mmd.CountError):
-            mmd.read_columns(CASES / "mmd_waves_garbled.dat")
-
-    def test_short_data_file_reads(self):
-        data = mmd.read_columns(CASES / "mmd_waves_short.dat")
-        self.assertEqual(list(data)[0], "time")
-        self.assertEqual(data["v(div)"], [0.0, 0.0, 1.8])
 
 
 if __name__ == "__main__":

@@ -173,51 +173,5 @@ class RampTest(unittest.TestCase):
             pump.ramp_samples(time, vctl, vctl, 0, 1e-8, numpy.linspace(0.45, 0.5, 10))
 
 
-class VcoTest(unittest.TestCase):
-
-    def test_frequency_of_differential_sine(self):
-        time = numpy.arange(0, 20e-9, 5e-12)
-        hz = 1.234e9
-        outp = 1.4 + 0.2 * numpy.sin(2 * math.pi * hz * time)
-        outn = 1.4 - 0.2 * numpy.sin(2 * math.pi * hz * time)
-        self.assertAlmostEqual(pump.oscillation_hz(time, outp, outn, 3e-9) / hz, 1.0, delta=1e-4)
-
-    def test_swapped_outputs_give_the_same_frequency(self):
-        time = numpy.arange(0, 20e-9, 5e-12)
-        outp = numpy.sin(2 * math.pi * 0.8e9 * time)
-        forward = pump.oscillation_hz(time, outp, -outp, 3e-9)
-        backward = pump.oscillation_hz(time, -outp, outp, 3e-9)
-        self.assertAlmostEqual(forward / backward, 1.0, delta=1e-4)
-
-    def test_still_ring_fails(self):
-        time = numpy.arange(0, 20e-9, 5e-12)
-        flat = numpy.full_like(time, 1.4)
-        with self.assertRaises(pump.BenchError):
-            pump.oscillation_hz(time, flat, flat - 0.1, 3e-9)
-
-    def test_unsettled_ring_fails(self):
-        time = numpy.arange(0, 20e-9, 5e-12)
-        # frequency doubling during the run
-        phase = 2 * math.pi * (0.5e9 * time + 0.5e9 * time ** 2 / 20e-9)
-        with self.assertRaises(pump.BenchError):
-            pump.oscillation_hz(time, numpy.sin(phase), -numpy.sin(phase), 3e-9)
-
-    def test_band_search_finds_slowest_code_above_target(self):
-        # code 0 is the fastest: 1.6 GHz falling by 20 MHz a code
-        bands = {code: 1.6e9 - 20e6 * code for code in range(32)}
-        visited = []
-
-        def frequency_at(code):
-            visited.append(code)
-            return bands[code]
-
-        self.assertEqual(pump.band_code(frequency_at), 29)
-        self.assertEqual(visited, [16, 24, 28, 30, 29])
-
-    def test_band_search_ends(self):
-        self.assertEqual(pump.band_code(lambda code: 2e9), 31)
-        self.assertEqual(pump.band_code(lambda code: 0.5e9), 0)
-
-
 if __name__ == "__main__":
     unittest.main()

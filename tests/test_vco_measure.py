@@ -97,6 +97,18 @@ class BandSearchTest(unittest.TestCase):
         self.assertEqual(visited, [16, 24, 28, 30, 31])
         self.assertEqual(code, 31)
 
+    def test_band_at_the_target_is_not_kept(self):
+        # code 30 runs at exactly 1 GHz, so its bit is tried, dropped, and the search ends on 29
+        centres = (1600 - 20 * numpy.arange(32)) / 1000
+        code, visited = vco.band_search(lambda trial: centres[trial])
+        self.assertEqual(visited, [16, 24, 28, 30, 29])
+        self.assertEqual(code, 29)
+
+    def test_every_band_too_slow_gives_code_0(self):
+        code, visited = vco.band_search(lambda trial: 0.5)
+        self.assertEqual(visited, [16, 8, 4, 2, 1])
+        self.assertEqual(code, 0)
+
     def test_not_a_number_fails(self):
         with self.assertRaises(vco.BenchError):
             vco.band_search(lambda trial: float("nan"))
