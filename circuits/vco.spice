@@ -12,27 +12,23 @@ xstage3 ring2p ring2n outp outn vctl vbp_fix vbn band0 band1 band2 band3 band4 v
 * DUMMY LOADS
 * Kit devices rather than copies of the load cells, because two copies of ilfd_core and
 * diff_to_cmos would draw about 0.6 mA more. Each ring node gets the two divider clock gates, the
-* two converter input gates and a MIM plate for the 6 fF tap wire. The NMOS gates sit in
-* inversion as the real ones do. Not yet checked by comparing stage delays.
+* converter's low-threshold input gate and a MIM plate for the 6 fF tap wire. The NMOS gates sit
+* in inversion as the real ones do. Not yet checked by comparing stage delays.
 Xd1p_a vss ring1p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xd1p_b vss ring1p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xd1p_n vss ring1p vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xd1p_p vdda ring1p vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xd1p_n vss ring1p vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Xd1p_w ring1p vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 Xd1n_a vss ring1n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xd1n_b vss ring1n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xd1n_n vss ring1n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xd1n_p vdda ring1n vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xd1n_n vss ring1n vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Xd1n_w ring1n vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 Xd2p_a vss ring2p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xd2p_b vss ring2p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xd2p_n vss ring2p vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xd2p_p vdda ring2p vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xd2p_n vss ring2p vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Xd2p_w ring2p vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 Xd2n_a vss ring2n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xd2n_b vss ring2n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xd2n_n vss ring2n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xd2n_p vdda ring2n vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xd2n_n vss ring2n vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Xd2n_w ring2n vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 
 * WIRE ESTIMATES

@@ -1,22 +1,45 @@
 .subckt vco_cell inp inn outp outn vctl vbp_fix vbn band0 band1 band2 band3 band4 vdda vss
 
-* DIFFERENTIAL PAIR AND TAIL
+* DIFFERENTIAL PAIR
 * Minimum length on the pair and loads: at twice minimum the gate load cost the fast end of the
-* bank about 20%, and the PMOS threshold rose to 0.93 V.
-Xinp outn inp tail vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ switches the whole tail at 0.8 V of swing
-Xinn outp inn tail vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
-Xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ 0.2 mA with 0.3 V across it
+* bank about 20%, and the PMOS threshold rose to 0.93 V. Low-threshold and twice the width of the
+* first cut, so the tail node sits about 0.2 V higher and leaves the cascode below it saturated.
+Xinp outn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78
+Xinn outp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78
+
+* CASCODED TAIL
+* The ring's common mode follows vdda, and so does the tail node. A plain tail sat near triode at
+* 0.3 V, so its current followed the supply, and the ring's rate with it. The cascode holds the
+* current source's drain still. The drain fingers of Xcas share diffusions, to keep the tail
+* node's junction to vss small: capacitance there draws a current proportional to dV/dt of the
+* supply, which the capacitor to vdda below opposes.
+Xcas tail vcasc mid vss sky130_fd_pr__nfet_01v8_lvt w=11 l=0.5 mult=8 m=8 ad=1.595 as=1.595 pd=11.29 ps=11.29 $ low Vdsat with 0.3 V across it at ss
+Xtail mid vbn vss vss sky130_fd_pr__nfet_01v8 w=11 l=1 mult=12 m=12 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ 0.21 mA with about 0.2 V across it
+Xctail vdda tail vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 0.4 pF to vdda, an ac ground at twice the ring rate
+
+* CASCODE BIAS
+* A 1/24 copy of the tail sets the current; the stack of a scaled cascode and a triode device puts
+* mid at about 0.2 V at every corner.
+Xcbs cbm vbn vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ 1/24 of Xtail
+Xcbd cbm cbm vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xcbp vcasc cbm vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long, so vdda ripple barely moves its current
+Xcb1 vcasc vcasc cbx vss sky130_fd_pr__nfet_01v8_lvt w=3.67 l=0.5 ad=1.064 as=1.064 pd=7.92 ps=7.92 $ 1/24 of Xcas
+Xcb2 cbx vcasc vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ sets mid
+Xcbc vss vcasc vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3 pF against coupling from the tail node
 
 * CONTROL LEVEL SHIFT
 * The PMOS threshold is close to vdda/2, so a load gate on vctl itself sits in weak inversion near
 * vmid and the gain collapses. The follower moves vctl down by one NMOS Vgs, and Vtn and |Vtp|
-* then largely cancel over process and temperature.
-Xfollow vdda vctl shift vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low Vgs keeps the low end of the pump range
-Xsink shift vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/11 of the tail
+* then largely cancel over process and temperature. Its body is tied to its source, in an isolated
+* p-well in deep n-well: with the body on vss the shift followed vctl at only 0.85 and the loads
+* saw part of the supply ripple.
+Xfollow vdda vctl shift shift sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low Vgs keeps the low end of the pump range
+Xsinkc shift vcasc smid vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsink smid vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 mult=12 m=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/11 of the tail
 
 * SYMMETRIC LOADS
 * Diode plus biased device of about equal width; a ninth of the biased width is on the shifted
-* control, which gives about -0.45 GHz/V at the lock point.
+* control, which gives about -0.6 GHz/V at the lock point.
 Xdiodep outp outp vdda vdda sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
 Xfixp outp vbp_fix vdda vdda sky130_fd_pr__pfet_01v8 w=1.95 l=0.15 ad=0.566 as=0.566 pd=4.48 ps=4.48
 Xctlp outp shift vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -27,6 +50,8 @@ Xctln outn shift vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.14
 * BAND CAPACITORS
 * Bits 1 to 4 are 1.07 um MIM plates (3.0 fF), one switch each. The smallest MIM plate is already
 * too large for the LSB, so bit 0 is an NMOS gate capacitor whose channel the switch grounds.
+* With its switch off a plate is tied to its ring node by a minimum PMOS. A floating plate charged
+* up through the switch's junction for microseconds after each start, and the rate drifted with it.
 Xcp0 bp0 outp bp0 vss sky130_fd_pr__nfet_01v8_lvt w=0.7 l=0.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
 Xcp1 outp bp1 sky130_fd_pr__cap_mim_m3_1 w=1.07 l=1.07
 Xcp2 outp bp2 sky130_fd_pr__cap_mim_m3_1 w=1.07 l=1.07 mult=2 m=2
@@ -38,6 +63,11 @@ Xsp1 bp1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 Xsp2 bp2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=2 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xsp3 bp3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=4 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xsp4 bp4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=8 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xtp0 bp0 band0 outp vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xtp1 bp1 band1 outp vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xtp2 bp2 band2 outp vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xtp3 bp3 band3 outp vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xtp4 bp4 band4 outp vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xcn0 bn0 outn bn0 vss sky130_fd_pr__nfet_01v8_lvt w=0.7 l=0.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
 Xcn1 outn bn1 sky130_fd_pr__cap_mim_m3_1 w=1.07 l=1.07
 Xcn2 outn bn2 sky130_fd_pr__cap_mim_m3_1 w=1.07 l=1.07 mult=2 m=2
@@ -48,5 +78,10 @@ Xsn1 bn1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 Xsn2 bn2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=2 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xsn3 bn3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=4 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xsn4 bn4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=8 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xtn0 bn0 band0 outn vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xtn1 bn1 band1 outn vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xtn2 bn2 band2 outn vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xtn3 bn3 band3 outn vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xtn4 bn4 band4 outn vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 .ends

@@ -14,10 +14,12 @@ Xiref iref iref vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.5
 * The reference diode matches the loads, and its current is its own Vsg over Rsense: the
 * amplifier holds sense at vbp_fix, so I = (vdda - vbp_fix) / R. The ring's rate goes as current
 * over swing, which then stays near 1/(R C) over temperature. A PTAT current from beta_bias here
-* made the ring 55% faster at 125 C than at -40 C.
+* made the ring 55% faster at 125 C than at -40 C. The diode alone cannot hold vbp_fix to vdda at
+* 20 MHz against the capacitance to vss on this node, so Xcfix ties it to vdda there.
 Xref vbp_fix vbp_fix vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xcfix vdda vbp_fix vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.8 pF: vbp_fix keeps step with vdda at 20 MHz
 Xrefsink vbp_fix sense_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xrsense vdda sense vss sky130_fd_pr__res_high_po w=0.35 l=110 $ about 100 k, 10 uA at tt
+Xrsense vdda sense vss sky130_fd_pr__res_high_po w=0.35 l=80 $ about 74 k, 14 uA at tt
 Xsense sense sense_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xbtail bias_src iref vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xbcut bias_tail enb bias_src vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -26,17 +28,30 @@ Xbpairr bias_mirror sense bias_tail vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.
 Xbmd bias_mirror bias_mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xbmo sense_gate bias_mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xbcomp vss sense_gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ dominant pole of the bias loop
-* Start-up: with no current both amplifier inputs sit at vdda and the pair is off. About 1 uA
-* through this long pair pulls vbp_fix down into the amplifier's range.
-Xkick1 vbp_fix en kick vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xkick2 kick en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Start-up: with no current both amplifier inputs sit at vdda and the pair is off. Xkick pulls
+* vbp_fix down into the amplifier's range until sense_gate rises and Xstart_dn turns it off. A
+* kick left on drew 3 uA from vbp_fix through a triode stack, and that current followed vdda.
+Xkick vbp_fix start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xstart_up1 start enb start_mid vdda sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak pull-up; l=20 has no valid bin at ss
+Xstart_up2 start_mid enb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xstart_dn start sense_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ outruns the pull-up once sense_gate is above Vt
+Xstart_off start enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * REPLICA HALF-CELL
-* Full scale: one cell with its input held on, the same follower and the same split load.
-Xin rep vdda rtail vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
-Xtail rtail vbn vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58
-Xfollow vdda vctl shift vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xsink shift vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Full scale: one cell with its input held on, the same cascoded tail and its bias, the same
+* follower and the same split load. No tail capacitor, because the replica does not switch.
+Xin rep vdda rtail vss sky130_fd_pr__nfet_01v8_lvt w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78
+Xcas rtail vcasc rmid vss sky130_fd_pr__nfet_01v8_lvt w=11 l=0.5 mult=8 m=8 ad=1.595 as=1.595 pd=11.29 ps=11.29
+Xtail rmid vbn vss vss sky130_fd_pr__nfet_01v8 w=11 l=1 mult=12 m=12 ad=3.19 as=3.19 pd=22.58 ps=22.58
+Xcbs cbm vbn vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=1 ad=1.595 as=1.595 pd=11.58 ps=11.58
+Xcbd cbm cbm vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xcbp vcasc cbm vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xcb1 vcasc vcasc cbx vss sky130_fd_pr__nfet_01v8_lvt w=3.67 l=0.5 ad=1.064 as=1.064 pd=7.92 ps=7.92
+Xcb2 cbx vcasc vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+Xcbc vss vcasc vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xfollow vdda vctl shift shift sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ isolated p-well, as in the cells
+Xsinkc shift vcasc smid vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsink smid vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 mult=12 m=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdiode rep rep vdda vdda sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
 Xfix rep vbp_fix vdda vdda sky130_fd_pr__pfet_01v8 w=1.95 l=0.15 ad=0.566 as=0.566 pd=4.48 ps=4.48
 Xctl rep shift vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
