@@ -15,7 +15,7 @@ PARENTS = [ROOT / "circuits" / name for name in ("vco.spice", "mmd.spice", "haze
 REFERENCE_PERIOD = 20e-9
 START_ERROR = 3e-9            # divider lags, so the first pulse is up (R10)
 PRE_CYCLES = 4                # divider edges seen before the detector is released
-LOOP_CYCLES = 120            # reference cycles after release
+LOOP_CYCLES = 110             # reference cycles after release; about 30 CPU minutes a corner at ff
 SETTLED_CYCLES = 20           # lock_typical and lock_all judge these last cycles
 MODULUS = 10                  # spread off
 

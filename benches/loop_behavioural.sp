@@ -17,7 +17,7 @@ vbench vbench 0 {vdd}
 
 * REFERENCE
 * The first reference edge after the detector's release leads the divider by about 3 ns.
-vref_source ref_source 0 pulse(0 {vdd} 14.2n 100p 100p 9.9n 20n)
+vref_source ref_source 0 pulse(0 {vdd} 13.5n 100p 100p 9.9n 20n)
 xref_buffer ref_source 0 0 vbench vbench ref_clk sky130_fd_sc_hd__buf_4
 
 * TRANSISTOR BLOCKS

@@ -79,8 +79,12 @@ First review
      - The supply-jitter budget missed vctl coupling and the buffer.
      - serious
      - Lower gain, capacitance from vctl to ground under 180 fF (about 42 fF measured in the
-       pump bench), MIM bottom plates on vdda.
-     - supply bench, supply_jitter at ss
+       pump bench), MIM bottom plates on vdda. The first VCO still gave 107 ps at ss. Its tails
+       followed the ring's common mode, the control follower lost part of vctl to body effect and
+       bias nodes with capacitance to vss moved with the supply's slope. Cascoded tails with a
+       capacitor to vdda, the follower's body on its source and an NMOS-pair output converter
+       brought it to 11.84 ps (doc/failures/vco-supply-*.md, runs/supply/).
+     - supply bench, tie_pp_ps (supply_jitter at ss, supply_jitter_all at every corner)
    * - R10
      - The whole-loop run started at the start-error limit, and the ILFD's wake-up state moves it.
      - moderate
