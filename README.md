@@ -18,7 +18,38 @@ This is release 0.1: the whole loop as first-cut transistor circuits, locking at
 
 ## Results
 
-The figures of every row at tt, ss and ff come from the CI run of `make test` (schematic); the table is filled from that run's report.
+Every figure below is from the schematic, in the CI run of release 0.1 (`.ci/run` on a clean clone, `make test`, recorded with each bench's per-corner output in runs/signoff/ci-release-0.1.md). Corners are tt (1.80 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C). Rows marked "own" are the project's own rows, beyond the specification's.
+
+| row | limit | tt | ss | ff | bench |
+|---|---|---|---|---|---|
+| lock_typical, lock_all: phase error over the last 20 cycles | at most 100 ps (lock_typical at tt) | 23.7 ps | 40.4 ps | 14.5 ps | loop |
+| lock_start_error | at least 1000 ps | 2984.6 ps | 2993.5 ps | 2973.3 ps | loop |
+| power (power_all at ss, ff) | at most 12 mW | 4.026 mW | 3.328 mW | 4.815 mW | loop |
+| vco_cover_low | at most 0.9 GHz | 0.5218 GHz | 0.4246 GHz | 0.6881 GHz | vco |
+| vco_cover_high | at least 1.1 GHz | 1.4739 GHz | 1.2312 GHz | 1.8438 GHz | vco |
+| vco_band_overlap | at least 25% | 690.7% | 421.4% | 1022.4% | vco |
+| vco_gain (own), Kvco at the lock point | -0.75 to -0.35 GHz/V | -0.5984 | -0.5192 | -0.6352 | vco |
+| vco_drift (own), vctl margin after 165 C with the band fixed | at least 0 mV | 419.5 mV | 369.5 mV | 394.0 mV | vco_drift |
+| supply_jitter (supply_jitter_all at tt, ff) | at most 20 ps | 9.90 ps | 11.84 ps | 12.75 ps | supply |
+| duty_cycle (stretch) | 45 to 55% | 49.10% | 49.26% | 49.29% | supply |
+| ilfd_lock_low, ilfd_lock_high, at 27 C, -40 C and 125 C | at most 0.9, at least 1.1 GHz | 0.45 to 1.60 GHz | 0.45 to 1.60 GHz | 0.45 to 1.60 GHz | ilfd |
+| ilfd_drift_low, ilfd_drift_high (stretch) | at most 0.9, at least 1.1 GHz | 0.45 to 1.60 GHz | 0.45 to 1.2156 GHz | 0.45 to 1.60 GHz | ilfd |
+| ilfd_free_rate (own) | 0.42 to 0.51 GHz | 0.4871 GHz | 0.4851 GHz | 0.4958 GHz | ilfd |
+| ilfd_boost_low, ilfd_boost_high (own) | at most 0.6, at least 1.6 GHz | 0.45 to 1.60 GHz | 0.45 to 1.60 GHz | 0.45 to 1.60 GHz | ilfd |
+| mmd_fmax | at least 0.8 GHz | 1.68 GHz | 1.44 GHz | 1.68 GHz | mmd |
+| mmd_input_duty (own) | 45 to 55% | 50.39% | 50.33% | 50.22% | mmd |
+| ref_spur | at most -35 dBc | -68.42 dBc | -68.59 dBc | -69.15 dBc | pump |
+| pump_mismatch (own) | at most 5% | 0.109% | 0.206% | 0.175% | pump |
+| filter_leakage (own) | at most 1000 pA | 12.36 pA | 12.33 pA | 12.37 pA | pump |
+| pfd_reset_hold (own), vctl moved with the detector held | at most 5 mV | 0 mV | 0.0002 mV | 0 mV | pfd_reset |
+
+Over five fixed-seed mismatch samples at tt: ref_spur -74.27 to -68.51 dBc, pump_mismatch 0.826 to 3.296%, and the ilfd locks from 0.45 to 1.60 GHz in every sample. The ilfd sweeps run from 1.0 GHz out to 0.45 and 1.60 GHz, so a lock or boost edge at those values is the end of the swept span.
+
+Not measured yet, and open in signoff/pending: loop bandwidth, peaking and phase margin, spread depth and profile error, random jitter and model agreement (the real-number model and noise budget are not built), and the logic rows (the sequencer, searches, lock detection and registers are not built). The whole transistor loop takes 28 to 33 CPU minutes a corner here (runs/loop/corners-110-cycles.md), so the two-run form the specification allows above 30 minutes is also pending.
+
+![Lock transient at tt](doc/lock_tt.png) ![VCO tuning curves at tt](doc/tuning_tt.png)
+
+Both plots are from the schematic: `make lock` (signoff sim of the loop bench at tt) and `make tuning` (the vco bench at tt).
 
 ## Running it
 
