@@ -78,12 +78,13 @@ First review
    * - R9
      - The supply-jitter budget missed vctl coupling and the buffer.
      - serious
-     - Lower gain, capacitance from vctl to ground under 180 fF (about 42 fF measured in the
-       pump bench), MIM bottom plates on vdda. The first VCO still gave 107 ps at ss. Its tails
+     - Lower gain, capacitance from vctl to ground under 180 fF (41.9 fF at tt in the pump bench,
+       schematic, CI run of runs/signoff/ci-release-0.1.md), MIM bottom plates on vdda. The first VCO still gave 107 ps at ss (schematic, runs/supply/attempt-1.md). Its tails
        followed the ring's common mode, the control follower lost part of vctl to body effect and
        bias nodes with capacitance to vss moved with the supply's slope. Cascoded tails with a
        capacitor to vdda, the follower's body on its source and an NMOS-pair output converter
-       brought it to 11.84 ps (doc/failures/vco-supply-*.md, runs/supply/).
+       brought it to 11.84 ps (schematic, runs/supply/attempt-4.md and the CI run of
+       runs/signoff/ci-release-0.1.md; causes in doc/failures/vco-supply-*.md).
      - supply bench, tie_pp_ps (supply_jitter at ss, supply_jitter_all at every corner)
    * - R10
      - The whole-loop run started at the start-error limit, and the ILFD's wake-up state moves it.
@@ -115,7 +116,8 @@ Second review
    * - S2
      - The pump is enabled while the MMD is held and ref_clk runs, so up is already latched when
        the loop closes. The pfd_reset bench runs the detector, pump and filter with the divider
-       stopped and the reset low: vctl moves by 541 mV in 200 ns at tt (open_mv, schematic).
+       stopped and the reset low: vctl moves by 541 mV in 200 ns at tt (open_mv, schematic, CI run of
+       runs/signoff/ci-release-0.1.md).
      - serious
      - The detector has a reset. The sequencer must hold it while the MMD is held and release it,
        with the pump, on the falling ref_clk edge after the MMD starts.

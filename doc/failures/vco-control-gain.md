@@ -14,6 +14,6 @@ The threshold of pfet_01v8 is close to vdda/2: about 0.93 V at L = 0.3 um and 0.
 
 ## Fix
 
-Each vco_cell (and the replica's half-cell) has an NMOS source follower (nfet_01v8_lvt, sunk from vbn) that moves vctl down by one Vgs onto the control devices' gates. The control devices then run in strong inversion over the pump range, and Vtn and |Vtp| largely cancel over process and temperature. With 0.5 um of 4.55 um biased width per side on the shifted control, the gain at the lock point was -0.46 GHz/V at tt and within about 10% of that at ss and ff. Since the supply fixes (vco-supply-*.md) the follower's body is tied to its source, so the shift follows vctl at nearly unity, and the gain at the lock point is -0.60 GHz/V at tt, -0.52 at ss and -0.63 at ff. The split is a ninth of the biased width rather than the plan's quarter, because the follower gives the control device more overdrive than the plan assumed.
+Each vco_cell (and the replica's half-cell) has an NMOS source follower (nfet_01v8_lvt, sunk from vbn) that moves vctl down by one Vgs onto the control devices' gates. The control devices then run in strong inversion over the pump range, and Vtn and |Vtp| largely cancel over process and temperature. With 0.5 um of 4.55 um biased width per side on the shifted control, the gain at the lock point was -0.46 GHz/V at tt and within about 10% of that at ss and ff. Since the supply fixes (vco-supply-*.md) the follower's body is tied to its source, so the shift follows vctl at nearly unity, and the gain at the lock point is -0.60 GHz/V at tt, -0.52 at ss and -0.64 at ff (vco bench, schematic, CI run of runs/signoff/ci-release-0.1.md). The split is a ninth of the biased width rather than the plan's quarter, because the follower gives the control device more overdrive than the plan assumed.
 
 Below vctl of about 0.6 V the follower turns off and the gain drops, so the low end of each band is compressed. The band still spans more than 15% over the working range.

@@ -16,6 +16,6 @@ The ring's rate goes roughly as current over swing. The swing is the reference d
 
 The replica now sets the reference diode's current to its own Vsg over a res_high_po resistor: a small amplifier holds the resistor's lower end at vbp_fix and mirrors the resistor current into the diode. Current and swing then fall together, and the rate stays near 1/(R C). beta_bias still biases the two amplifiers.
 
-The check is kept as the vco_drift bench: the band is picked by the start-up rule at one temperature end and the vctl for 1.0 GHz is found at the other, in both directions. drift_margin_mv was 301 mV at tt and 141 mV at ss with this fix alone; with the supply fixes (vco-supply-*.md) it is 420 mV at tt, 370 mV at ss and 394 mV at ff.
+The check is kept as the vco_drift bench: the band is picked by the start-up rule at one temperature end and the vctl for 1.0 GHz is found at the other, in both directions. drift_margin_mv was 301 mV at tt and 141 mV at ss with this fix alone; with the supply fixes (vco-supply-*.md) it is 420 mV at tt, 370 mV at ss and 394 mV at ff (schematic, CI run of runs/signoff/ci-release-0.1.md).
 
 The fix has a cost. The spec corners pair slow process with 125 C and fast with -40 C, and a rate that rose with temperature had partly cancelled the process spread. The same code now runs about 1.9 times faster at ff than at ss, so the bank had to be moved slower (code 16 at 0.9 GHz at tt rather than 1.0, now 0.85 GHz) to keep ff's slowest band under 0.9 GHz.

@@ -1,0 +1,26 @@
+# Whole loop: a corner at the edge of its CPU budget
+
+## What failed
+
+After the VCO supply fixes the whole transistor loop took 28 to 33 minutes a corner, against a
+budget of 30. The ff corner was the slowest: 32.4 minutes for 110 cycles in one set of runs.
+
+## How it was seen
+
+Wall times of the loop bench's runs at tt, ss and ff, three side by side, each ngspice process at
+full use of its core (runs/loop/corners-after-pfd-fix.md, corners-110-cycles.md). The same deck
+ran about 15% faster earlier in the day, so the machine's speed varies as well.
+
+## Cause
+
+The cascoded tails, their bias copies and the band-plate ties added about 40 devices to each ring
+cell, and the ring sets the time step. The 20 ps limit on the step (50 steps a VCO cycle) binds
+for most of each cycle: at 40 ps the open run was 23% faster, but the divider's edges drifted by
+60 ps a cycle against the 20 ps run.
+
+## Fix
+
+Partial. The run was cut from 120 to 110 cycles after release, which still ends with the largest
+error 40.4 ps at ss (lock_all allows 100 ps). The loop bench has a 45-minute wall-clock guard so
+that CI's parallel load does not stop it. The two-run form that the specification allows for a
+loop over 30 minutes is on the pending list (loop_two_runs).
