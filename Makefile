@@ -1,20 +1,30 @@
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 CONFIG := signoff/hazel.toml
 CORNER ?= tt
 RUNS := build/signoff/hazel.sim
 
-.PHONY: test unit rtl signoff pending lock plots tuning bench loop-behavioural clean
+.PHONY: test venv unit rtl signoff pending lock plots tuning bench loop-behavioural clean
+
+# PYTHON
+# The benches and tests run in a virtual environment of their own, so nothing is installed into the
+# system's Python.
+venv: $(PYTHON)
+
+$(PYTHON):
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy scipy matplotlib
 
 # CHECKS
 test: unit rtl signoff pending
 
-unit:
+unit: venv
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
 rtl:
 	tests/rtl/run.sh
 
-signoff:
+signoff: venv
 	signoff run $(CONFIG)
 
 pending:
@@ -23,16 +33,16 @@ pending:
 
 # MAIN JOB
 # The whole transistor loop at tt, from the codes the start-up searches pick, and its plot.
-lock:
+lock: venv
 	signoff sim $(CONFIG) loop --corner tt
 	$(PYTHON) benches/plot_lock.py $(RUNS).loop/spec/loop/tt doc/lock_tt.png
 
 # One bench at one corner while designing, e.g. make bench BENCH=vco CORNER=ss
-bench:
+bench: venv
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # PLOTS
-tuning:
+tuning: venv
 	signoff sim $(CONFIG) vco --corner tt
 	$(PYTHON) benches/plot_tuning.py $(RUNS).vco/spec/vco/tt doc/tuning_tt.png
 
@@ -40,7 +50,7 @@ plots: tuning lock
 
 # BEHAVIOURAL LOOP
 # Transistor detector, pump, filter and bias around a behavioural oscillator and divider.
-loop-behavioural:
+loop-behavioural: venv
 	mkdir -p build/loop_behavioural
 	ngspice -b benches/loop_behavioural.sp > build/loop_behavioural/run.log 2>&1
 	$(PYTHON) benches/loop_behavioural.py build/loop_behavioural

@@ -354,5 +354,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        spice.print_cpu()
     except (spice.SimulationError, edges.WaveformError) as fault:
         raise SystemExit(str(fault))

@@ -141,3 +141,4 @@ def main():
 
 if __name__ == "__main__":
     main()
+    spice.print_cpu()

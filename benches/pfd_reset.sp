@@ -42,5 +42,6 @@ meas tran open_start find v(vctl) at=5n
 meas tran open_end find v(vctl) at=200n
 let open_mv = 1000 * abs(open_end - open_start)
 print open_mv
+rusage all
 .endc
 .end

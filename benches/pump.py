@@ -410,6 +410,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        spice.print_cpu()
     except (spice.SimulationError, edges.WaveformError, BenchError, vco.BenchError) as error:
         print(f"pump: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,6 +1,7 @@
 import os
 import pathlib
 import re
+import resource
 import subprocess
 
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -77,3 +78,11 @@ def figures(text):
         if match:
             found[match.group(1)] = float(match.group(2))
     return found
+
+
+def print_cpu():
+    """Print the CPU seconds of this bench and of every simulation it ran, for the run-time record."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    print(f"cpu_s = {seconds:.1f}")

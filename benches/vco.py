@@ -336,6 +336,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        spice.print_cpu()
     except (BenchError, spice.SimulationError, edges.WaveformError) as error:
         print(f"vco bench: {error}", file=sys.stderr)
         sys.exit(1)

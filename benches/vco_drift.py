@@ -46,6 +46,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        spice.print_cpu()
     except (vco.BenchError, spice.SimulationError, edges.WaveformError) as error:
         print(f"vco_drift bench: {error}", file=sys.stderr)
         sys.exit(1)
