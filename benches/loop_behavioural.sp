@@ -3,8 +3,8 @@ hazel-spread loop with behavioural oscillator and dividers
 * with the plan's gain and the feedback divider a d_fdiv by 20, so the loop's dynamics can be
 * seen before the oscillator and dividers are transistors. Run from the project root by make.
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include circuits/beta_bias.spice
 .include circuits/pfd.spice
 .include circuits/charge_pump.spice
