@@ -13,7 +13,7 @@ module spread (
 
   logic [1:0] reset_sync;
   logic       local_rst_n;
-  logic [1:0] enable_sync;
+  logic [4:0] enable_sync;
   logic [7:0] step_meta;
   logic [7:0] step_sync;
   logic [7:0] step_last;
@@ -37,15 +37,18 @@ module spread (
   // while idle and only when two successive samples agree, so a sample torn by a
   // register write is never used. A write while the spread runs is applied at the
   // next idle, after spread off has been taken at the top.
+  // The enable passes five flops: four match the step's path into step_active, and
+  // one more covers a step that lands a cycle after the enable, because the two
+  // synchronisers can resolve a simultaneous write on different edges.
   always_ff @(posedge div_clk or negedge local_rst_n) begin
     if (!local_rst_n) begin
-      enable_sync <= 2'b00;
+      enable_sync <= '0;
       step_meta   <= STEP_DEFAULT;
       step_sync   <= STEP_DEFAULT;
       step_last   <= STEP_DEFAULT;
       step_active <= STEP_DEFAULT;
     end else begin
-      enable_sync <= {enable_sync[0], spread_en};
+      enable_sync <= {enable_sync[3:0], spread_en};
       step_meta   <= step;
       step_sync   <= step_meta;
       step_last   <= step_sync;
@@ -58,7 +61,7 @@ module spread (
   // The profile only stops at the top, where the fraction is 1 - 2^-20 and the mean
   // modulus matches the bypass value of 10. Away from the top it always runs, so a
   // request to turn the spread off waits there.
-  assign advance = !at_top || enable_sync[1];
+  assign advance = !at_top || enable_sync[4];
   assign idle    = !advance;
 
   always_ff @(posedge div_clk or negedge local_rst_n) begin

@@ -145,7 +145,7 @@ module spread_tb;
       if (active && !was_active) begin
         starts++;
         check(index == 0, "spread started away from the top");
-        check(enable_high >= 3, "spread started without a synchronised request");
+        check(enable_high >= 6, "spread started without a synchronised request");
         phase       = 0;
         since_start = 0;
         since_top   = 0;
@@ -158,13 +158,13 @@ module spread_tb;
       if (!active && was_active) begin
         stops++;
         check(index == 0, "spread stopped away from the top");
-        check(enable_low >= 3, "spread stopped without a synchronised request");
+        check(enable_low >= 6, "spread stopped without a synchronised request");
       end
       if (expect_stop)
         check(!active, "spread off was not taken at the top");
       if (was_active && enable_high >= 4)
         check(active, "spread stopped while requested");
-      if (!active && enable_high >= 4)
+      if (!active && enable_high >= 7)
         check(1'b0, "spread on not taken within the synchroniser latency");
 
       // Profile against the ideal triangle
@@ -235,7 +235,7 @@ module spread_tb;
         end
       end
 
-      expect_stop = active && index == 0 && enable_low >= 3;
+      expect_stop = active && index == 0 && enable_low >= 6;
       was_active  = active;
     end
   end
@@ -428,8 +428,29 @@ module spread_tb;
     stop_at(900);
     wait_div(50);
 
+    // A step written in the same reference cycle as the enable is taken at once
+    step_expected = 120;
+    @(posedge ref_clk);
+    #1 step = 8'd120;
+    spread_en = 1'b1;
+    wait_active(1'b1);
+    wait_div(PERIOD);
+    stop_at(200);
+    wait_div(20);
+
+    // So is a step written one reference cycle after the enable
+    step_expected = 90;
+    @(posedge ref_clk);
+    #1 spread_en = 1'b1;
+    @(posedge ref_clk);
+    #1 step = 8'd90;
+    wait_active(1'b1);
+    wait_div(PERIOD);
+    stop_at(100);
+    wait_div(20);
+
     // The reset while spreading ends one run without a stop
-    check(starts == 6 && stops == 5, $sformatf("%0d starts and %0d stops", starts, stops));
+    check(starts == 8 && stops == 7, $sformatf("%0d starts and %0d stops", starts, stops));
     check(periods >= 7, $sformatf("only %0d full periods", periods));
     $display("%0d starts, %0d stops, %0d full periods, worst divider phase error %.3f of a modulus step",
              starts, stops, periods, worst_phase);

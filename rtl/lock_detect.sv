@@ -1,0 +1,124 @@
+// Lock and loss of lock from the detector's pulse widths and the divider count.
+module lock_detect #(
+  parameter int DELAY_STAGES = 10   // pulse_delay stages, 5 ns at tt
+) (
+  input  logic       clk,           // ref_clk
+  input  logic       rst_n,
+  input  logic       run,
+  input  logic       up,            // asynchronous pulses from the detector
+  input  logic       dn,
+  input  logic [7:0] count,         // synchronised div_clk count
+  output logic       lock,
+  output logic       loss           // one cycle
+);
+
+  localparam logic [6:0] CLEAN_CYCLES = 7'd64;
+  localparam logic [4:0] COUNT_LAST   = 5'd31;   // 32-cycle count window
+  localparam int         LOSS_ERRORS  = 4;
+
+  logic       up_late;
+  logic       dn_late;
+  logic       up_toggle;
+  logic       dn_toggle;
+  logic [2:0] up_sync;
+  logic [2:0] dn_sync;
+  logic [6:0] clean;
+  logic [4:0] count_timer;
+  logic [7:0] count_start;
+  logic [7:0] count_difference;
+  logic       count_good;
+  logic [14:0] history;      // errors of the previous 15 cycles
+  logic [4:0] errors;
+  logic       error;              // a pulse over the limit, one cycle
+
+  // PULSE WIDTHS
+  // Each pulse clocks its own delayed copy into a toggle flop: if the pulse is still high
+  // when its delayed rising edge arrives, it lasted over the limit and the flop toggles.
+  // up and dn are measured separately, so an early and a late divider edge both count.
+  pulse_delay #(.STAGES(DELAY_STAGES)) u_up_delay (.in(up), .out(up_late));
+  pulse_delay #(.STAGES(DELAY_STAGES)) u_dn_delay (.in(dn), .out(dn_late));
+
+  always_ff @(posedge up_late or negedge rst_n) begin
+    if (!rst_n)
+      up_toggle <= 1'b0;
+    else if (up)
+      up_toggle <= !up_toggle;
+  end
+
+  always_ff @(posedge dn_late or negedge rst_n) begin
+    if (!rst_n)
+      dn_toggle <= 1'b0;
+    else if (dn)
+      dn_toggle <= !dn_toggle;
+  end
+
+  // ERROR SYNCHRONISERS
+  // A toggle flop can go metastable when a pulse ends with its delayed edge. It settles
+  // to either value, and the two flops behind it take care of the rest.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      up_sync <= '0;
+      dn_sync <= '0;
+    end else begin
+      up_sync <= {up_sync[1:0], up_toggle};
+      dn_sync <= {dn_sync[1:0], dn_toggle};
+    end
+  end
+
+  assign error = (up_sync[2] != up_sync[1]) || (dn_sync[2] != dn_sync[1]);
+
+  // ERRORS IN THE LAST 16 CYCLES
+  always_comb begin
+    errors = {4'd0, error};
+    for (int i = 0; i < 15; i++)
+      errors = errors + {4'd0, history[i]};
+  end
+
+  // COUNT OVER 32 CYCLES
+  assign count_difference = count - count_start;
+
+  // LOCK
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      clean       <= '0;
+      count_timer <= '0;
+      count_start <= '0;
+      count_good  <= 1'b0;
+      history     <= '0;
+      lock        <= 1'b0;
+      loss        <= 1'b0;
+    end else if (!run) begin
+      clean       <= '0;
+      count_timer <= '0;
+      count_start <= count;
+      count_good  <= 1'b0;
+      history     <= '0;
+      lock        <= 1'b0;
+      loss        <= 1'b0;
+    end else begin
+      loss        <= 1'b0;
+      history     <= {history[13:0], error};
+      count_timer <= count_timer + 1'b1;
+
+      if (count_timer == COUNT_LAST) begin
+        count_start <= count;
+        count_good  <= count_difference >= 8'd31 && count_difference <= 8'd33;
+      end
+
+      if (error)
+        clean <= '0;
+      else if (clean != CLEAN_CYCLES)
+        clean <= clean + 1'b1;
+
+      if (lock && errors >= 5'(LOSS_ERRORS)) begin
+        lock    <= 1'b0;
+        loss    <= 1'b1;
+        clean   <= '0;
+        history <= '0;
+      end else if (!lock && clean == CLEAN_CYCLES && count_good && !error) begin
+        lock <= 1'b1;
+      end
+    end
+  end
+
+endmodule
