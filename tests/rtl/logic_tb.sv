@@ -862,6 +862,81 @@ module logic_tb;
     end_case();
   endtask
 
+  task automatic relock();
+    int      waited;
+    int      lost;
+    logic    band_rerun;
+    logic    trim_rerun;
+    begin_case("relock",
+               "with auto_relock set, a divider knocked out of lock for 2 us after lock loses lock within 40 cycles, sets loss_of_lock, reruns from the band search (not the trim) and locks again without cal_fail");
+    set_corner(0, 1.0);
+    auto_relock = 1'b1;
+    power_up();
+    run_until_settled(60);
+    check(lock, "no first lock");
+    upset_ns = 2000.0;
+    @(posedge ref_clk);
+    #1 upset = 1'b1;
+    #1 upset = 1'b0;
+    waited = 0;
+    while (lock && waited < 100) begin
+      @(posedge ref_clk);
+      waited++;
+    end
+    check(!lock && waited <= 40, $sformatf("lock lost %0d cycles after the divider dropped out", waited));
+    lost = waited;
+    waited = 0;
+    band_rerun = 1'b0;
+    trim_rerun = 1'b0;
+    while (!(band_rerun && lock) && waited < 50 * 50) begin
+      @(posedge ref_clk);
+      if (state == 4'd3) band_rerun = 1'b1;
+      if (state == 4'd2) trim_rerun = 1'b1;
+      waited++;
+    end
+    #1;
+    check(loss_of_lock, "loss_of_lock not set");
+    check(band_rerun && !trim_rerun, $sformatf("band search rerun %0d, trim search rerun %0d", band_rerun, trim_rerun));
+    check(lock && !cal_fail && attempts == 2'd1, $sformatf("lock %0d, cal_fail %0d, %0d attempts after the loss",
+          lock, cal_fail, attempts));
+    $display("  lock lost %0d cycles after the upset and regained %.2f us after the loss", lost, real'(waited) * 0.02);
+    upset_ns = 0.0;
+    power_down();
+    end_case();
+  endtask
+
+  task automatic standby_case();
+    logic [3:0] kept_trim;
+    logic [4:0] kept_band;
+    begin_case("standby",
+               "standby after lock stops the VCO, divider, converters, MMD and pump, keeps the bias and both codes; leaving it reruns from the trim search and locks again");
+    set_corner(0, 1.0);
+    power_up();
+    run_until_settled(60);
+    check(lock, "no lock before standby");
+    kept_trim = trim;
+    kept_band = band;
+    @(posedge ref_clk);
+    #1 standby = 1'b1;
+    cycles(20);
+    check(state == 4'd7 && bias_en && !vco_en && !ilfd_en && !scl_en && !out_en && !mmd_run && !cp_en && pfd_rst,
+          "standby controls wrong");
+    check(trim == kept_trim && band == kept_band, "codes not kept in standby");
+    check(!lock, "lock reported in standby");
+    standby = 1'b0;
+    cycles(2);
+    check(state == 4'd2, $sformatf("standby left to state %0d, not the trim search", state));
+    lock_at = 0;
+    lock_rises = 0;
+    start_at = $realtime;
+    run_until_settled(60);
+    check(lock && attempts == 2'd1 && !cal_fail, "no lock after standby");
+    check(violations() == 0, $sformatf("%0d model assertions failed", violations()));
+    $display("  lock %.2f us after leaving standby", (lock_at - start_at) / 1000.0);
+    power_down();
+    end_case();
+  endtask
+
   // WATCHDOG
   // Every case waits with a limit, so this only catches a bench that hangs.
   initial begin
@@ -890,6 +965,8 @@ module logic_tb;
       lock_slip(-0.01);
       spread_top();
       step_with_enable();
+      relock();
+      standby_case();
     end
 
     $display("");
