@@ -1,8 +1,8 @@
 // Real-number model of the injection-locked divide-by-2 under its adaptive bias.
 module ilfd_model #(
-  parameter real LOCK_LOW   = 0.87,   // lock range as a share of twice the free rate
-  parameter real LOCK_HIGH  = 1.18,
-  parameter real BOOST_LOW  = 0.45,   // GHz, boosted range
+  parameter real LOCK_LOW   = 0.87,   // share of twice the free rate, 0.85 GHz at tt
+  parameter real LOCK_HIGH  = 1.18,   // 1.15 GHz at tt
+  parameter real BOOST_LOW  = 0.45,   // GHz, boosted, the ends of the ilfd bench's sweep
   parameter real BOOST_HIGH = 1.60
 ) (
   input  logic       en,

@@ -40,8 +40,9 @@ module trim_search #(
   );
 
   // THRESHOLD
-  // Each window restarts the MMD on a ref_clk edge, so it reads floor(f_free x 128 ns)
-  // at M = 10 whatever phase the divider had. A count below the target means the
+  // Each window restarts the MMD on the ref_clk edge that opens it, so the window starts
+  // at a div_clk edge of the restarted divider and reads floor(f_free x 128 ns) at
+  // M = 10, whatever phase the divider had before. A count below the target means the
   // divider is too slow, so the bit is kept, because a higher trim code runs it faster.
   // With the default target a code is kept while f_free is under 0.5 GHz.
   assign slow       = result < target;

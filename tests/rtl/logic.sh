@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Usage: tests/rtl/logic.sh [bench|reset|all]
 set -u
 
 mode=${1:-all}
