@@ -1,0 +1,120 @@
+# Start-up logic
+
+The start-up logic brings the PLL from reset to lock and keeps it there. hazel_logic drives every control input of hazel_pll. It runs on ref_clk (50 MHz) except for the spread and the divider count, which run on div_clk. The registers of the APB block are top ports for now.
+
+| module | clock | function |
+|---|---|---|
+| seq | ref_clk | states, timers, attempts and the analog controls |
+| trim_search | ref_clk | binary search of trim[3:0] with the VCO stopped, then a verifying count |
+| band_search | ref_clk | binary search of band[4:0] from code 16 with vctl preset, then a verifying count |
+| count_window | ref_clk | div_clk edges over 64 reference cycles after a divider restart |
+| lock_detect | ref_clk | pulse widths of up and dn, lock and loss |
+| pulse_delay | none | delay line that sets the 5 ns pulse limit |
+| div_count | div_clk to ref_clk | free-running div_clk count, Gray code through two flip-flops |
+| spread, profile, mash | div_clk | triangle and MASH 1-1, p_next one period early |
+
+## Sequence
+
+After reset the sequencer waits in OFF until enable is set. Each control changes on the ref_clk edge that enters its state, except cp_en, pfd_rst and preset, which change on the falling edge after it.
+
+| state | code | bias_en | vco_en, out_en | ilfd_en, scl_en | boost | mmd_run | preset | cp_en | leaves |
+|---|---|---|---|---|---|---|---|---|---|
+| OFF | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | enable |
+| BIAS | 1 | 1 | 0 | 0 | 0 | 0 | 1 | 0 | after 2 us |
+| TRIM | 2 | 1 | 0 | 1 | 0 | 1 | 1 | 0 | trim search done |
+| BAND | 3 | 1 | 1 | 1 | 1 | 1 | 1 | 0 | band search done |
+| CLOSE | 4 | 1 | 1 | 1 | 0 | 0 | 1 | 0 | after 4 cycles |
+| ACQUIRE | 5 | 1 | 1 | 1 | 0 | 1 | 0 | 1 | lock, or 10 us |
+| RUN | 6 | 1 | 1 | 1 | 0 | 1 | 0 | 1 | loss with auto_relock |
+| STANDBY | 7 | 1 | 0 | 0 | 0 | 0 | 1 | 0 | standby cleared |
+| FAIL | 8 | 1 | 0 | 0 | 0 | 0 | 1 | 0 | enable cleared |
+
+pfd_rst is the inverse of cp_en. The output converter (out_en) runs with the VCO, so the band search sees the same load on the ring as the closed loop does.
+
+An attempt starts at the trim search. It fails when a verifying count is outside its window or when lock has not come 10 us after the close. A failed attempt reruns from the trim search, and the third failure sets cal_fail. Loss of lock in RUN sets loss_of_lock and, with auto_relock set, reruns from the band search as a new first attempt. Without auto_relock the loop stays closed and lock follows the detector. Standby is taken from any state from TRIM to RUN and keeps the bias and both codes. Leaving it reruns from the trim search. Clearing enable returns to OFF, which cuts the bias, clears cal_fail, loss_of_lock and attempts, and reruns from the bias settle.
+
+The spread is held in reset outside RUN, so p_next is 2 (M = 10) during the searches and the close. In RUN the spread request passes to spread, which starts and stops only at the top of the triangle.
+
+### Loop close
+
+In CLOSE the MMD is held and boost is off. The MMD restarts on the ref_clk edge that enters ACQUIRE, and its first output edge comes about one reference period later. Detector and pump are released on the falling edge between, so the first two edges compared are neighbours and the first pulse is short. The falling-edge flops make a half-cycle path from the state register (10 ns at 50 MHz).
+
+## Searches
+
+Each trial sets its code, waits 8 cycles, holds the MMD for 4 cycles and restarts it on the ref_clk edge that opens a window of 64 cycles. The count is read 66 edges after the restart, to allow for the synchroniser, so it is floor(f_div x 1.28 us) with the window starting at the restarted divider's first phase. Only the phase of the divide-by-2 at the restart is left, at most one of its cycles (a tenth of a count). A trial takes about 81 cycles, so the trim search takes about 8.1 us and the band search 9.7 us. With the 2 us bias settle and about 1.7 us to lock, a cold start locks after 21.3 us in the model at every corner.
+
+| search | kept when | verification passes when | parameter |
+|---|---|---|---|
+| trim | count < target_count (f_free under 0.5 GHz at 64) | count within target_count ± 4 | TOLERANCE = 4 |
+| band | count ≥ 64 (f_vco at vmid at or above 1.0 GHz) | 56 ≤ count ≤ 72 (0.875 to 1.125 GHz at vmid) | PULL_LOW, PULL_HIGH |
+
+A band search that ends at code 0 or 31 is not a failure by itself. The pull-in window is set so that 1.0 GHz is reached within 0.24 V of vmid at a gain of -0.52 GHz/V, which leaves 0.16 V of the pump's working range at ss. We keep the window as a parameter of hazel_logic until the vco bench gives a range by band.
+
+target_count is a port here. Its register will reset to 64.
+
+## Lock detect
+
+up and dn are asynchronous pulses from the detector, and each is measured on its own. A pulse clocks its own delayed copy into a toggle flop, with the pulse itself as the data. If the pulse is still high when the delayed edge arrives, it lasted longer than the delay and the flop toggles. The two toggle flops cross to ref_clk through two flip-flops each, and a change is an error. An early divider edge makes a long dn pulse and a late one a long up pulse, so both signs are caught.
+
+In synthesis the delay is a chain of ten sky130_fd_sc_hd__dlygate4sd3_1 cells, which must be kept (dont_touch) and placed together. The kit's Liberty tables give 0.51 ns a stage at tt, 0.36 ns at ff -40 C 1.95 V and 1.0 ns at ss 100 C 1.60 V, so the limit is 5.1 ns at tt and 3.6 to 10 ns over corners. The toggle flops are clocked by the delayed pulses and need their own clock definitions in the constraints. Simulation uses a behavioural 5.0 ns delay.
+
+| rule | value |
+|---|---|
+| error | up or dn high for longer than the delay |
+| lock | 64 cycles without error and the last count over 32 cycles within 31 to 33 |
+| loss | 4 errors in the last 16 cycles while locked |
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| ref_clk, div_clk | in | reference and divider output |
+| up, dn | in | detector outputs, asynchronous |
+| rst_n | in | asynchronous reset, released on each clock |
+| enable, standby, auto_relock | in | CTRL |
+| spread_en, step[7:0] | in | CTRL and SPREAD |
+| pump[1:0] | in | PUMP, passed to isel |
+| trim_override, trim_code[3:0], target_count[7:0] | in | TRIM |
+| band_override, band_code[4:0] | in | BAND |
+| bias_en, vco_en, ilfd_en, scl_en, out_en | out | block enables |
+| cp_en, pfd_rst, preset, isel[1:0] | out | pump, detector and filter |
+| band[4:0], trim[3:0], boost | out | VCO band, divider trim and boost |
+| mmd_run, p_next[2:0] | out | MMD hold and modulus |
+| lock, loss_of_lock, cal_fail, state[3:0], attempts[1:0] | out | STATUS |
+
+An override skips its search and its verification.
+
+## Models
+
+The block models in model/ are real-number SystemVerilog. The VCO period is linear in the band code between band 0 and band 31 at vmid, and the gain at the lock point is used everywhere. The ends at vmid come from the coverage ends through that gain. The divide-by-2 divides when its input is within 0.87 to 1.18 of twice its free rate (0.85 to 1.15 GHz at tt) or, with boost, within 0.45 to 1.60 GHz, and otherwise runs at its free rate. The MMD places each output edge at the interpolated crossing and takes p_next at each edge for the next period. The detector has a 0.2 ns reset path, and the pump an up/down mismatch. The filter is R1 6.5 k, C1 68 pF and C2 1.7 pF, integrated in steps of at most 0.2 ns.
+
+Each model counts its failed assertions:
+
+| model | assertion |
+|---|---|
+| ilfd_model | input within the lock range whenever the VCO drives it |
+| mmd_model | modulus 8 to 15 and known, input under fmax |
+| pfd_pump_model | vctl within 0.45 V to vdd - 0.45 V while the pump is on |
+
+We typed the corner figures into tests/cases/model_corners.txt, each with its source. The model's band does not match the vco bench's band_code (at tt it picks band 12, the record has 8), because the drawn bank is not linear in the code. The trim step of 20 MHz is not in the record.
+
+## Verification
+
+`tests/rtl/run.sh` lints every module with Verilator (-Wall, and again with the kit's cells in the delay line) and runs the spread and unit testbenches. `tests/rtl/logic.sh` runs the closed-loop testbench (mode bench), the Icarus reset test (mode reset) or both (all, the default). It prints `failures = N` and `reset_unknown = N` and exits non-zero on a failure, a build error or a missing result line.
+
+| case | checks |
+|---|---|
+| cold_tt, cold_ss, cold_ff | lock within 30 us in one attempt, trim within one step of the ilfd bench, band the last at or above 1.0 GHz, output at 1.0 GHz, no assertion |
+| band_search_ss | ss with every band 3% slow: the search ends at code 0 and still locks without cal_fail |
+| cal_fail | no band reaches 1.0 GHz: cal_fail after exactly three attempts |
+| divider_drop | divider knocked out at the first pulse: no lock while it is out of lock, although the count rule passes, and lock on attempt 2 |
+| no_lock | pump stuck sinking: three lock timeouts, then cal_fail |
+| detector_release | release on the falling edge after the MMD start, first edges compared under 10 ns apart, first pulse under 5 ns |
+| lock_window | edges 4 ns early or late are clean, 6 ns are errors, three errors in 16 cycles keep lock and four lose it |
+| slip_slow, slip_fast | a 1% slip loses lock within 40 cycles while the count rule passes |
+| spread_top | spread on and off at the top, lock held, mean output 0.99748 GHz within 0.05% |
+| step_with_enable | a step written with spread_en sets the first period's depth |
+| relock | loss with auto_relock reruns the band search and locks again |
+| standby | standby keeps the bias and codes, and leaving it locks again |
+
+The reset test runs hazel_logic in Icarus from an unknown reset level through idle, a whole start-up with its lock timeouts, and a second reset. It counts the outputs found unknown on any clock edge after reset is first asserted. The fault tests/faults/band_search_sign.patch turns the band comparison round and must fail the testbench.
