@@ -10,36 +10,40 @@ module mmd_model #(
   output int         violations
 );
 
-  real phase;                       // input cycles since the last output edge
-  int  modulus;
-  real wait_ns;
+  real  phase;                      // input cycles since the last output edge
+  int   modulus;
+  real  wait_ns;
+  logic stopped;
 
   initial begin
     violations = 0;
-    div_clk    = 1'b0;
+    div_clk    = 1'b1;
+    stopped    = 1'b1;
   end
 
   // COUNTER
-  // Output edges are placed at the interpolated crossing, not on the step grid.
+  // As in the circuit, run low lets the divider finish its cycle and stop with div high
+  // after the next rising edge. After run rises div falls one input cycle later and
+  // rises again on the M-th input edge. Output edges are placed at the interpolated
+  // crossing, not on the step grid.
   always begin
-    if (!run) begin
-      div_clk = 1'b0;
-      phase   = 0.0;
+    if (stopped) begin
       @(posedge run);
+      stopped = 1'b0;
       modulus = 8 + int'(p);
+      phase   = 0.0;
     end else if (f_in > 0.0 && phase + f_in * STEP_NS >= real'(modulus)) begin
       wait_ns = (real'(modulus) - phase) / f_in;
       #(wait_ns);
-      if (run) begin
-        check_modulus();
-        modulus = 8 + int'(p);
-        phase   = 0.0;
-        div_clk = 1'b1;
-      end
+      check_modulus();
+      modulus = 8 + int'(p);
+      phase   = 0.0;
+      div_clk = 1'b1;
+      stopped = !run;
     end else begin
       #(STEP_NS);
       phase = phase + f_in * STEP_NS;
-      if (div_clk && phase >= real'(modulus) / 2.0)
+      if (div_clk && phase >= 1.0)
         div_clk = 1'b0;
     end
   end

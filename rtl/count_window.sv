@@ -1,7 +1,7 @@
 // Count of div_clk edges over 64 reference cycles from a divider restart.
 module count_window #(
   parameter int SETTLE = 8,        // cycles for the analog to follow a new code
-  parameter int HOLD   = 4,        // MMD held, so the count pipeline empties
+  parameter int HOLD   = 6,        // MMD stopped and the count pipeline settled
   parameter int WINDOW = 64
 ) (
   input  logic       clk,
@@ -14,9 +14,12 @@ module count_window #(
   output logic [7:0] result
 );
 
-  // The MMD stops on the edge after hold rises and restarts on the edge after it
-  // falls, and the count reaches ref_clk two edges late. Closing WINDOW + 2 edges after
-  // the restart therefore takes exactly the div_clk edges of WINDOW reference cycles.
+  // mmd_run falls on the edge after hold rises, and the MMD then finishes its cycle with
+  // one more div_clk edge (up to 15 input cycles, 43 ns at 0.35 GHz). HOLD leaves room for
+  // that edge to pass the synchroniser before the start count is taken. The MMD restarts
+  // on the edge after hold falls, and the count reaches ref_clk two edges late, so
+  // closing WINDOW + 2 edges after the restart takes exactly the div_clk edges of WINDOW
+  // reference cycles.
   localparam int LAST = WINDOW + 2;
 
   typedef enum logic [1:0] {IDLE, SETTLING, HOLDING, COUNTING} phase_t;

@@ -29,7 +29,7 @@ module units_tb;
   // TRIM SEARCH
   // The free rate rises by 20 MHz a code and is 0.4958 GHz at code 11, so the count
   // over 64 cycles is 63.46 there, and an unaligned window reads 63 or 64 by phase.
-  logic       trim_clk = 1'b0;
+  logic       trim_clk;
   logic [7:0] trim_count;
   logic       trim_start = 1'b0;
   logic       trim_active = 1'b0;
@@ -44,22 +44,25 @@ module units_tb;
     return trim_base + 0.02 * (real'(code) - 11.0);
   endfunction
 
-  // The MMD restarts on the edge after mmd_hold falls, its first output edge a whole
-  // period later plus up to one input cycle for the divide-by-2 phase.
-  logic trim_run = 1'b1;
+  // The MMD restarts on the edge after mmd_hold falls, and its first output edge comes
+  // a whole period later plus up to one input cycle for the divide-by-2 phase. Stopping,
+  // it finishes its period and holds div_clk high.
+  logic trim_run = 1'b0;
 
   always @(posedge ref_clk)
     trim_run <= !trim_hold;
 
   always begin
-    trim_clk = 1'b0;
+    trim_clk = 1'b1;
     wait (trim_run);
-    #(10.0 / free_ghz(trim) + 0.001 * $itor($urandom_range(2000)));
-    while (trim_run) begin
+    #2.0 trim_clk = 1'b0;
+    #(10.0 / free_ghz(trim) - 2.0 + 0.001 * $itor($urandom_range(2000)));
+    while (1'b1) begin
       trim_clk = 1'b1;
-      #(5.0 / free_ghz(trim));
-      trim_clk = 1'b0;
-      #(5.0 / free_ghz(trim));
+      if (!trim_run)
+        break;
+      #2.0 trim_clk = 1'b0;
+      #(10.0 / free_ghz(trim) - 2.0);
     end
   end
 
@@ -106,7 +109,7 @@ module units_tb;
 
   // BAND SEARCH
   // Period linear in the code from 1.25 GHz at code 0 to 0.80 GHz at code 31
-  logic       band_clk = 1'b0;
+  logic       band_clk;
   logic [7:0] band_count;
   logic       band_start = 1'b0;
   logic       band_active = 1'b0;
@@ -121,20 +124,22 @@ module units_tb;
     return band_scale / (0.80 + 0.45 * real'(code) / 31.0);
   endfunction
 
-  logic band_run = 1'b1;
+  logic band_run = 1'b0;
 
   always @(posedge ref_clk)
     band_run <= !band_hold;
 
   always begin
-    band_clk = 1'b0;
+    band_clk = 1'b1;
     wait (band_run);
-    #(20.0 / vco_ghz(band) + 0.001 * $itor($urandom_range(1000)));
-    while (band_run) begin
+    #1.0 band_clk = 1'b0;
+    #(20.0 / vco_ghz(band) - 1.0 + 0.001 * $itor($urandom_range(1000)));
+    while (1'b1) begin
       band_clk = 1'b1;
-      #(10.0 / vco_ghz(band));
-      band_clk = 1'b0;
-      #(10.0 / vco_ghz(band));
+      if (!band_run)
+        break;
+      #1.0 band_clk = 1'b0;
+      #(20.0 / vco_ghz(band) - 1.0);
     end
   end
 

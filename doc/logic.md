@@ -41,7 +41,7 @@ In CLOSE the MMD is held and boost is off. The MMD restarts on the ref_clk edge 
 
 ## Searches
 
-Each trial sets its code, waits 8 cycles, holds the MMD for 4 cycles and restarts it on the ref_clk edge that opens a window of 64 cycles. The count is read 66 edges after the restart, to allow for the synchroniser, so it is floor(f_div x 1.28 us) with the window starting at the restarted divider's first phase. Only the phase of the divide-by-2 at the restart is left, at most one of its cycles (a tenth of a count). A trial takes about 81 cycles, so the trim search takes about 8.1 us and the band search 9.7 us. With the 2 us bias settle and about 1.7 us to lock, a cold start locks after 21.3 us in the model at every corner.
+Each trial sets its code, waits 8 cycles, holds the MMD for 6 cycles and restarts it on the ref_clk edge that opens a window of 64 cycles. The hold leaves room for the MMD to finish its cycle, which takes one more div_clk edge, and for that edge to pass the synchroniser. The count is read 66 edges after the restart, to allow for the synchroniser, so it is floor(f_div x 1.28 us) with the window starting at the restarted divider's first phase. Only the phase of the divide-by-2 at the restart is left, at most one of its cycles (a tenth of a count). A trial takes about 83 cycles, so the trim search takes about 8.3 us and the band search 10 us. With the 2 us bias settle and about 1.4 us to lock, a cold start locks after 21.8 us in the model at every corner.
 
 | search | kept when | verification passes when | parameter |
 |---|---|---|---|
@@ -86,7 +86,7 @@ An override skips its search and its verification.
 
 ## Models
 
-The block models in model/ are real-number SystemVerilog. The VCO period is linear in the band code between band 0 and band 31 at vmid, and the gain at the lock point is used everywhere. The ends at vmid come from the coverage ends through that gain. The divide-by-2 divides when its input is within 0.87 to 1.18 of twice its free rate (0.85 to 1.15 GHz at tt) or, with boost, within 0.45 to 1.60 GHz, and otherwise runs at its free rate. The MMD places each output edge at the interpolated crossing and takes p_next at each edge for the next period. The detector has a 0.2 ns reset path, and the pump an up/down mismatch. The filter is R1 6.5 k, C1 68 pF and C2 1.7 pF, integrated in steps of at most 0.2 ns.
+The block models in model/ are real-number SystemVerilog. The VCO period is linear in the band code between band 0 and band 31 at vmid, and the gain at the lock point is used everywhere. The ends at vmid come from the coverage ends through that gain. The divide-by-2 divides when its input is within 0.87 to 1.18 of twice its free rate (0.85 to 1.15 GHz at tt) or, with boost, within 0.45 to 1.60 GHz, and otherwise runs at its free rate. The MMD places each output edge at the interpolated crossing and takes p_next at each edge for the next period. Like the circuit, it finishes its cycle when run falls and stops with div_clk high, and after run rises its first rising edge comes on the M-th input edge. The detector has a 0.2 ns reset path, and the pump an up/down mismatch. The filter is R1 6.5 k, C1 68 pF and C2 1.7 pF, integrated in steps of at most 0.2 ns.
 
 Each model counts its failed assertions:
 

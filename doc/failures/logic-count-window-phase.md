@@ -14,4 +14,4 @@ A slip comes once a beat period, and the beat period is 64 / |64 - f x 128 ns| r
 
 ## Fix
 
-The window no longer waits for a slip. Each window holds the MMD for four reference cycles and restarts it on the ref_clk edge that opens the window, so the divider's phase is zero at the window start. The window closes 66 edges later, to allow for the two-flop synchroniser, and reads floor(f x 64 reference periods) of div_clk. The trim search keeps a bit while the count is below the target (f_free under 0.5 GHz at 64), and the band search keeps a bit while the count is at or above it (f_vco at or above 1.0 GHz). The unit test now returns code 11 at 0.4958 GHz from every phase tried, and code 13 for a VCO that crosses 1.0 GHz between codes 13 and 14. The restart leaves one uncertain input cycle of the divide-by-2 (2 ns, a tenth of a count), so a count within a tenth of an integer can still fall either way.
+The window no longer waits for a slip. Each window holds the MMD for six reference cycles and restarts it on the ref_clk edge that opens the window, so the divider's phase is zero at the window start. The hold covers the last div_clk edge that the MMD makes as it finishes its cycle. The window closes 66 edges later, to allow for the two-flop synchroniser, and reads floor(f x 64 reference periods) of div_clk. The trim search keeps a bit while the count is below the target (f_free under 0.5 GHz at 64), and the band search keeps a bit while the count is at or above it (f_vco at or above 1.0 GHz). The unit test now returns code 11 at 0.4958 GHz from every phase tried, and code 13 for a VCO that crosses 1.0 GHz between codes 13 and 14. The restart leaves one uncertain input cycle of the divide-by-2 (2 ns, a tenth of a count), so a count within a tenth of an integer can still fall either way.
