@@ -1,49 +1,50 @@
 # Logic testbench, reset test and the band_search_sign fault
 
-`bash tests/rtl/logic.sh all` from the root of the worktree at commit f918c55, Verilator 5.046 and
+`bash tests/rtl/logic.sh all` from the root of the worktree at commit 6736d7d, Verilator 5.046 and
 Icarus 13.0, on the eight-core machine with other work running. The same script was also run as a
 signoff command bench from a scratch copy, with the [[bench]] entry below added to that copy's
 signoff/hazel.toml only (`signoff sim signoff/hazel.toml logic --corner tt`). It printed
-failures=0, reset_unknown=0 and met both logic rows at tt.
+failures=0, reset_unknown=0 and cpu_s=65.2, and met both logic rows at tt.
 
 | figure | value |
 |---|---|
 | failures | 0 (15 cases, 109 checks) |
 | reset_unknown | 0 (19 outputs, 12016 samples) |
-| cpu_s | 66.2 |
+| cpu_s | 64.1 |
 
-Most of the 66 CPU seconds go to the Verilator build (43 to 53 s in separate timings), and the
-bench itself runs in about 8 s. That is over the 1 minute that the hazel-spread architecture
-(Benches and run time) gives the logic bench.
+Most of the CPU time goes to the Verilator build (43 to 53 s in separate timings), and the bench
+itself runs in about 8 s. That is over the 1 minute that the hazel-spread architecture (Benches
+and run time) gives the logic bench.
 
 | case | result | figures printed |
 |---|---|---|
-| cold_tt | pass | lock 21.34 us, trim 8, band 12, output 0.99999 GHz |
-| cold_ss | pass | lock 21.34 us, trim 6, band 1, output 0.99999 GHz |
-| cold_ff | pass | lock 21.34 us, trim 11, band 31, output 0.99999 GHz |
+| cold_tt | pass | lock 21.78 us, trim 8, band 12, output 0.99999 GHz |
+| cold_ss | pass | lock 21.78 us, trim 6, band 1, output 0.99999 GHz |
+| cold_ff | pass | lock 21.78 us, trim 11, band 31, output 0.99999 GHz |
 | band_search_ss | pass | band 0 at 0.9903 GHz at vmid, lock at vctl 0.836 V |
-| cal_fail | pass | cal_fail after 55.74 us, three attempts |
+| cal_fail | pass | cal_fail after 57.06 us, three attempts |
 | divider_drop | pass | divider out of lock for 500 cycles, count rule passed in 436, lock on attempt 2 |
-| no_lock | pass | cal_fail after 85.98 us, count rule passed in 1308 of 1497 unlocked cycles |
+| no_lock | pass | cal_fail after 87.30 us, count rule passed in 1308 of 1497 unlocked cycles |
 | detector_release | pass | release 10.00 ns after the MMD start, first edges 0.04 ns apart, first pulse 0.24 ns |
 | lock_window | pass | |
 | slip_slow | pass | lock lost after 31 cycles |
 | slip_fast | pass | lock lost after 33 cycles |
 | spread_top | pass | mean output 0.99749 GHz over a period |
 | step_with_enable | pass | depth 80000 LSB |
-| relock | pass | lock lost 18 cycles after the upset, regained 11.16 us after the loss |
-| standby | pass | lock 19.30 us after leaving standby |
+| relock | pass | lock lost 18 cycles after the upset, regained 11.40 us after the loss |
+| standby | pass | lock 19.74 us after leaving standby |
 
 All three corners lock at the same time because the searches take a fixed number of reference
 cycles and each loop settles inside the first 64 clean cycles after the close.
 
 ## Fault
 
-A copy of the worktree (`cp -r`) was patched with `patch -p1 < tests/faults/band_search_sign.patch`
-and `bash tests/rtl/logic.sh bench` was run in it. It exited 1 with failures = 50 and cpu_s = 67.0.
-Every case that runs the band search failed (at tt the search ran away from 1.0 GHz, every
-verification failed and cal_fail came after three attempts). no_lock passed, since it ends in
-cal_fail either way, and the four lock detect cases passed, since they do not use the search.
+A copy of the worktree at the same commit (`cp -r`) was patched with
+`patch -p1 < tests/faults/band_search_sign.patch` and `bash tests/rtl/logic.sh bench` was run in
+it. It exited 1 with failures = 50 and cpu_s = 69.6. Every case that runs the band search failed
+(at tt the search ran away from 1.0 GHz, every verification failed and cal_fail came after three
+attempts). no_lock passed, since it ends in cal_fail either way, and the four lock detect cases
+passed, since they do not use the search.
 
 ## Entry used for the signoff run
 
