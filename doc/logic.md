@@ -1,6 +1,6 @@
 # Start-up logic
 
-The start-up logic brings the PLL from reset to lock and keeps it there. hazel_logic drives every control input of hazel_pll. It runs on ref_clk (50 MHz) except for the spread and the divider count, which run on div_clk. The registers of the APB block are top ports for now.
+The start-up logic brings the PLL from reset to lock and keeps it there. hazel_logic drives every control input of hazel_pll, including the five block enables (bias_en, vco_en, ilfd_en, scl_en, out_en) that take the place of the single en now drawn in hazel_pll. It runs on ref_clk (50 MHz) except for the spread and the divider count, which run on div_clk. The registers of the APB block are top ports for now.
 
 | module | clock | function |
 |---|---|---|
