@@ -9,6 +9,8 @@ import numpy
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import edges  # noqa: E402
+import kit  # noqa: E402
+import session  # noqa: E402
 import spice  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -20,39 +22,53 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 TAP_LOW = 1.20
 TAP_HIGH = 1.64
 SOURCE_OHM = 2400
-
-MODULUS = 10                  # MMD at p_next = 2
-TARGET_DIV_HZ = 50e6          # the trim search's target, 64 counts in 64 reference cycles
 STEPS_PER_CYCLE = 50
 
-# FREE-RUNNING COUNT
-# The logic counts div over 64 reference cycles (1.28 us). The bench times the div edges in an
-# 80 ns window after FREE_SETTLE and takes the same decision from the mean period. That is finer
-# than a count of 64, and the window holds at least three edges whenever div reaches 40 MHz.
-FREE_SETTLE = 20e-9
-FREE_WINDOW = 4.0 / TARGET_DIV_HZ
-FREE_STEP = 40e-12            # 50 steps a cycle of the divider at 0.5 GHz
+# TRIM COUNT
+# The start-up logic counts div_clk at M = 10 over 64 reference cycles, from a div_clk edge, and
+# keeps a trim bit while the count is below 64. The bench times the free-running fin edges over a
+# short window and takes the count that window would give, so the result does not depend on where
+# the count starts.
+MODULUS = 10
+REFERENCE_HZ = 50e6
+COUNT_CYCLES = 64
+TARGET_COUNT = 64
+FREE_SETTLE = 20e-9           # the ring's swing still grows for 20 ns at ss and 125 C
+FREE_WINDOW = 12e-9           # six ring cycles
+FREE_STEP = 40e-12            # 50 steps a cycle of the ring at 0.5 GHz
 
 # DIVISION CHECK
-# The sweeps judge the converter output fin, which is what the MMD counts: each fin period must
-# last two input periods. The MMD is replaced there by its input cell, because the whole MMD costs
-# seven times the simulation time. The centre and the two reported edges of the lock range are then
-# run again through the whole MMD, where each div period must last 20 input periods. The boost and
-# drift ranges are judged on fin alone.
-FIN_SETTLE_CYCLES = 30        # input cycles left out while the divider pulls in
-FIN_CHECK_PERIODS = 40
-DIV_SETTLE_PERIODS = 2        # div periods left out while the MMD leaves its power-up state
-DIV_CHECK_PERIODS = 3
+# Each case is judged on the converter output fin, which is what the MMD counts: after the settle
+# time every fin period must last two input periods. The MMD is replaced there by its input cell,
+# because the whole MMD costs five times the simulation time. A case runs first with the short
+# settle time, and only a case that fails there runs again with the long one. At ss and 125 C
+# the divider takes up to 19 input cycles to start at frequencies it then divides, so once a
+# code and temperature has needed the long run, its other cases go straight to it.
+SHORT_SETTLE_CYCLES = 5
+LONG_SETTLE_CYCLES = 24
+FIN_CHECK_PERIODS = 8
+STOP_MARGIN_CYCLES = 2.5      # the last edge checked comes within two input cycles of the last period
 PERIOD_TOLERANCE = 0.25       # of an input period, for each period checked
 PHASE_TOLERANCE = 0.5         # of an input period, for each edge against a fixed grid
-CONFIRM_STEPS = 3             # 10 MHz steps inwards when the whole MMD disagrees at an edge
 
-# SWEEPS
-# From the centre out to each end of a span. An end that divides is reported as the edge, so a
-# figure at a span end means the divider's own edge lies further out.
+# WHOLE-MMD CONFIRMATION
+# A lock edge found inside its span is run again through the whole MMD, where each div period must
+# last 20 input periods. A span end is not: it is printed as a bound.
+DIV_SETTLE_PERIODS = 2        # div periods left out while the MMD leaves its power-up state
+DIV_CHECK_PERIODS = 3
+CONFIRM_STEPS = 3             # steps inwards when the whole MMD disagrees at an edge
+CONFIRM_STEP_GHZ = 0.01
+
+# SEARCHES
+# In lock at the run's own temperature the row frequencies are checked first, then each edge is
+# searched from there out to the end of its span. The boost range and the drift ranges at the
+# other temperature ends start at the span ends. An end that divides is printed as a bound with
+# its flag set, so the divider's own edge lies further out.
 CENTRE_GHZ = 1.0
-RESOLUTION_GHZ = 0.01
+RESOLUTION_GHZ = 0.04
+LOCK_ROWS_GHZ = (0.90, 1.10)
 LOCK_SPAN_GHZ = (0.45, 1.60)  # the MMD sees at most 0.8 GHz
+BOOST_ROWS_GHZ = (0.60, 1.60)
 BOOST_SPAN_GHZ = (0.45, 1.60)
 DRIFT_TEMPS = (-40, 125)
 TRIM_TEMP = 27
@@ -60,17 +76,30 @@ TRIM_TEMP = 27
 
 # MEASUREMENT
 
-def free_running_hz(rises, start, stop):
-    """Mean div frequency from the rising edges between START and STOP.
+def trim_count(rises, start, stop):
+    """The count of the trim logic, from the fin rising edges between START and STOP.
 
-    With fewer than three edges the divider is stopped or too slow to time, and the count over
-    the window is returned, as the logic's counter would see it.
+    The count window opens on a div_clk edge, so it holds the whole div periods that fit in
+    COUNT_CYCLES reference cycles. With fewer than three fin edges the divider is stopped or too
+    slow to time, and the count is scaled from the edges seen in the window.
     """
     if stop <= start:
         raise edges.WaveformError("empty counting window")
     inside = [t for t in rises if start <= t <= stop]
+    window = COUNT_CYCLES / REFERENCE_HZ
     if len(inside) < 3:
-        return len(inside) / (stop - start)
+        return math.floor(len(inside) / MODULUS * window / (stop - start))
+    fin_period = (inside[-1] - inside[0]) / (len(inside) - 1)
+    return math.floor(window / (MODULUS * fin_period))
+
+
+def free_running_hz(rises, start, stop):
+    """Mean fin frequency from the rising edges between START and STOP, 0 when fewer than three."""
+    if stop <= start:
+        raise edges.WaveformError("empty counting window")
+    inside = [t for t in rises if start <= t <= stop]
+    if len(inside) < 3:
+        return 0.0
     return (len(inside) - 1) / (inside[-1] - inside[0])
 
 
@@ -113,14 +142,15 @@ def search_trim(too_slow):
 def edge_search(divides_at, inside, outside, resolution=RESOLUTION_GHZ):
     """The frequency furthest from INSIDE, towards OUTSIDE, at which the divider divides.
 
-    OUTSIDE is tried first and returned if it divides; the edge then lies beyond the span.
-    Otherwise a bisection with a fixed step count, set by the span and RESOLUTION, closes in on
-    the edge, and the last frequency that divided is returned. INSIDE must divide.
+    Returns (edge, bound). OUTSIDE is tried first, and when it divides it is returned with bound
+    True: the edge lies beyond the span. Otherwise a bisection with a fixed step count, set by
+    the span and RESOLUTION, closes in on the edge, and the last frequency that divided is
+    returned with bound False. INSIDE must divide.
     """
     if resolution <= 0 or inside == outside:
         raise ValueError("the search needs a span and a positive resolution")
     if divides_at(outside):
-        return outside
+        return outside, True
     steps = math.ceil(math.log2(abs(outside - inside) / resolution))
     good, bad = inside, outside
     for _ in range(steps):
@@ -129,14 +159,37 @@ def edge_search(divides_at, inside, outside, resolution=RESOLUTION_GHZ):
             good = middle
         else:
             bad = middle
-    return good
+    return good, False
 
 
-def confirm_edge(divides_at, edge, inside, resolution=RESOLUTION_GHZ, steps=CONFIRM_STEPS):
-    """EDGE, or the first of up to STEPS points inwards by RESOLUTION at which DIVIDES_AT holds."""
+def range_search(divides_at, rows, span, rows_first=True, centre=CENTRE_GHZ, resolution=RESOLUTION_GHZ):
+    """Low and high edges as (edge, bound) pairs, between the row frequencies ROWS and SPAN.
+
+    With ROWS_FIRST each row frequency is run and, when it divides, is the inside point of the
+    search towards its span end. Without it each span end is run first, and a span end that
+    divides is taken as a bound with no run at the row: the lock range is one interval, so a
+    divider that divides at both span ends divides at every frequency between them. A row
+    frequency at its span end is a bound at once. A row frequency that fails moves the search
+    inwards, between CENTRE and the row, and CENTRE must then divide.
+    """
+    found = []
+    for row, end in zip(rows, span):
+        if not rows_first and divides_at(end):
+            found.append((end, True))
+        elif divides_at(row):
+            found.append((row, True) if row == end else edge_search(divides_at, row, end, resolution))
+        elif divides_at(centre):
+            found.append(edge_search(divides_at, centre, row, resolution))
+        else:
+            raise edges.WaveformError(f"no division at {centre} GHz")
+    return tuple(found)
+
+
+def confirm_edge(divides_at, edge, inside, step=CONFIRM_STEP_GHZ, steps=CONFIRM_STEPS):
+    """EDGE, or the first of up to STEPS points inwards by STEP at which DIVIDES_AT holds."""
     direction = 1 if inside > edge else -1
-    for step in range(steps + 1):
-        ghz = edge + direction * step * resolution
+    for count in range(steps + 1):
+        ghz = edge + direction * count * step
         if direction * (inside - ghz) < 0:
             break
         if divides_at(ghz):
@@ -145,35 +198,39 @@ def confirm_edge(divides_at, edge, inside, resolution=RESOLUTION_GHZ, steps=CONF
 
 
 def worst_range(ranges):
-    """The range held at every one of RANGES: the highest low edge and the lowest high edge."""
+    """The range held at every one of RANGES: the highest low edge and the lowest high edge.
+
+    Each range is ((low, bound), (high, bound)). A worst edge keeps its bound flag only when every
+    range that reaches it is bounded there.
+    """
     if not ranges:
         raise ValueError("no range to combine")
-    return max(low for low, _ in ranges), min(high for _, high in ranges)
+    low = max(low for low, _ in ranges)[0]
+    high = min(high for _, high in ranges)[0]
+    low_bound = all(bound for (value, bound), _ in ranges if value == low)
+    high_bound = all(bound for _, (value, bound) in ranges if value == high)
+    return (low, low_bound), (high, high_bound)
 
 
 # DECK
 
-def deck(corner, code, boost, ghz, whole_mmd, stop, step):
-    """The divider chain with its bias. GHZ None holds both inputs at vdd, as the stopped VCO does."""
+MMD_CELLS = ["sky130_fd_sc_hd__dlclkp_1", "sky130_fd_sc_hd__nand2b_1", "sky130_fd_sc_hd__dfxtp_1",
+             "sky130_fd_sc_hd__clkbuf_4"]
+CONTROLS = ["trim0", "trim1", "trim2", "trim3", "boost"]
+
+
+def deck(corner, whole_mmd):
+    """The divider chain with its bias, for a session. Codes, input and temperature are set per run."""
     vdd = corner.vdd
-    levels = [(f"trim{b}", (code >> b) & 1) for b in range(4)] + [("boost", boost)]
-    controls = "\n".join(f"V{name} {name} 0 {vdd if on else 0}" for name, on in levels)
-    if ghz is None:
-        source = f"Vtap_p tap_p 0 {vdd}\nVtap_n tap_n 0 {vdd}"
-    else:
-        middle = 0.5 * (TAP_HIGH + TAP_LOW)
-        amplitude = 0.5 * (TAP_HIGH - TAP_LOW)
-        source = (f"Vtap_p tap_p 0 sin({middle} {amplitude} {ghz * 1e9:.6e})\n"
-                  f"Vtap_n tap_n 0 sin({middle} {-amplitude} {ghz * 1e9:.6e})")
+    controls = "\n".join(f"V{name} {name} 0 0" for name in CONTROLS)
     if whole_mmd:
         load = """Xmmd fin p_next0 p_next1 p_next2 run div vddd 0 mmd
 Cpfd div 0 4f  $ the detector's two dfrtp_1 clock pins"""
-        probe = "v(div)"
     else:
         load = """* the MMD's input cell, its clock gate, open as with run high
 Xclock fin vddd 0 0 vddd vddd fin_gated sky130_fd_sc_hd__dlclkp_1
 Cgated fin_gated 0 15f  $ clock pins of the first 2/3 cell and its wire"""
-        probe = "v(fin)"
+    cells = kit.subcircuits(MMD_CELLS if whole_mmd else MMD_CELLS[:1])
     return f"""
 * SUPPLIES
 Vdda vdda 0 {vdd}
@@ -194,7 +251,9 @@ Xload_cp iref_cp iref_cp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 mult=16 m=16 
 Xload_vco iref_vco iref_vco vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VCO TAP STAGE
-{source}
+* A sine with no amplitude holds both inputs at vdd, as the stopped VCO does.
+Vtap_p tap_p 0 sin({vdd} 0 1e9)
+Vtap_n tap_n 0 sin({vdd} 0 1e9)
 Rtap_p tap_p inp {SOURCE_OHM}
 Rtap_n tap_n inn {SOURCE_OHM}
 
@@ -215,72 +274,122 @@ Ikick vdda xcore.mp pwl(0 30u 300p 30u 310p 0)
 * 20 ns below, where the default 10 us runs the free ring for minutes.
 .option rshunt=1e10
 
+* KIT CELLS
+{cells}
+
 .control
 set num_threads=1
 optran 1 1 1 10p 20n 0
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-tran {step:.4e} {stop:.6e} 0 {step:.4e}
-meas tran core_a avg i(vcore) from={0.5 * stop:.6e} to={stop:.6e}
-meas tran bias_a avg i(vbias) from={0.5 * stop:.6e} to={stop:.6e}
-print core_a bias_a
-wrdata waves.dat {probe}
 .endc
 """
 
 
+def run_commands(vdd, code, boost, ghz, temp, stop, step, probe):
+    """Commands that set one case in a session, run it and write its waveform."""
+    levels = [(code >> b) & 1 for b in range(4)] + [int(boost)]
+    lines = [f"option temp={temp:g}"]
+    lines += [f"alter v{name} = {vdd if on else 0}" for name, on in zip(CONTROLS, levels)]
+    if ghz is None:
+        middle, amplitude, hz = vdd, 0.0, 1e9
+    else:
+        middle, amplitude, hz = 0.5 * (TAP_HIGH + TAP_LOW), 0.5 * (TAP_HIGH - TAP_LOW), ghz * 1e9
+    lines += [f"alter @vtap_p[sin] = [ {middle:g} {amplitude:g} {hz:.6e} ]",
+              f"alter @vtap_n[sin] = [ {middle:g} {-amplitude:g} {hz:.6e} ]",
+              f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
+              f"meas tran core_a avg i(vcore) from={0.5 * stop:.6e} to={stop:.6e}",
+              f"meas tran bias_a avg i(vbias) from={0.5 * stop:.6e} to={stop:.6e}",
+              "print core_a bias_a",
+              f"wrdata waves.dat {probe}",
+              "destroy all"]
+    return lines
+
+
 class Bench:
-    """The runs of one corner and sample. Each deck gets its own name, so every log is kept."""
+    """The runs of one corner and sample, in one ngspice session for each circuit.
+
+    A verdict is kept for each frequency, code, boost and temperature, so a point that two
+    searches share is run once.
+    """
 
     def __init__(self, corner):
         self.corner = corner
         self.runs = 0
+        self.sessions = {}
+        self.counts = {}
+        self.verdicts = {}
         self.currents = {}
+        self.late = set()
+
+    def close(self):
+        for running in self.sessions.values():
+            running.close()
+        self.sessions = {}
 
     def simulate(self, code, boost, ghz, temp, whole_mmd, stop, step, label):
+        if whole_mmd not in self.sessions:
+            name = "ilfd_mmd" if whole_mmd else "ilfd_fin"
+            self.sessions[whole_mmd] = session.Session(
+                self.corner, name, deck(self.corner, whole_mmd), temp=self.corner.temp,
+                includes=[ROOT / "circuits" / "mmd.spice"] if whole_mmd else [])
         self.runs += 1
-        name = f"ilfd_{self.runs:02d}_{temp:g}c_trim{code}{'_boost' if boost else ''}_{label}"
-        text = deck(self.corner, code, boost, ghz, whole_mmd, stop, step)
-        found = spice.run(self.corner, name, text, temp=temp, kit=True,
-                          includes=[ROOT / "circuits" / "mmd.spice"] if whole_mmd else [])
+        probe = "v(div)" if whole_mmd else "v(fin)"
+        lines = [f"echo run {self.runs}: {temp:g} C, trim {code}{', boost' if boost else ''}, {label}"]
+        lines += run_commands(self.corner.vdd, code, boost, ghz, temp, stop, step, probe)
+        found = self.sessions[whole_mmd].figures(lines)
         missing = [key for key in ("core_a", "bias_a") if key not in found]
         if missing:
-            raise spice.SimulationError(f"{name}: no {' '.join(missing)}")
-        probe = "v(div)" if whole_mmd else "v(fin)"
+            raise spice.SimulationError(f"run {self.runs} ({label}): no {' '.join(missing)}")
         waves = edges.read_wrdata(self.corner.workdir / "waves.dat", [probe])
         return edges.crossings(waves["time"], waves[probe], edges.level(self.corner.vdd)), found
+    def free_count(self, code, temp):
+        """The trim logic's count and the free-running fin frequency at CODE."""
+        key = (code, temp)
+        if key not in self.counts:
+            stop = FREE_SETTLE + FREE_WINDOW
+            rises, _ = self.simulate(code, False, None, temp, False, stop, FREE_STEP, "free")
+            self.counts[key] = (trim_count(rises, FREE_SETTLE, stop), free_running_hz(rises, FREE_SETTLE, stop))
+            count, hz = self.counts[key]
+            print(f"trim {code:2d} at {temp:g} C: fin {hz / 1e6:.1f} MHz, count {count}", file=sys.stderr)
+        return self.counts[key]
 
-    def free_hz(self, code, temp):
-        stop = FREE_SETTLE + FREE_WINDOW
-        rises, _ = self.simulate(code, False, None, temp, True, stop, FREE_STEP, "free")
-        hz = free_running_hz(rises, FREE_SETTLE, stop)
-        print(f"trim {code:2d} at {temp:g} C: div {hz / 1e6:.2f} MHz", file=sys.stderr)
-        return hz
-
-    def trim(self, temp):
+    def trim(self, temp, keep=False):
         """The start-up search, then the verifying count at the code found.
 
-        A code the search has already counted is not run again, since its count would repeat.
+        Returns the code, the free-running fin frequency and the count there. The sessions are
+        closed afterwards unless KEEP.
         """
-        counts = {}
-
-        def too_slow(code):
-            counts[code] = self.free_hz(code, temp)
-            return counts[code] < TARGET_DIV_HZ
-
-        code, _ = search_trim(too_slow)
-        if code not in counts:
-            counts[code] = self.free_hz(code, temp)
-        return code, counts[code]
+        try:
+            code, _ = search_trim(lambda trial: self.free_count(trial, temp)[0] < TARGET_COUNT)
+            count, hz = self.free_count(code, temp)
+        finally:
+            if not keep:
+                self.close()
+        return code, hz, count
 
     def fin_divides(self, ghz, code, boost, temp):
+        key = (round(ghz, 6), code, boost, temp)
+        if key not in self.verdicts:
+            condition = (code, boost, temp)
+            good = False
+            if condition not in self.late:
+                good = self.fin_run(ghz, code, boost, temp, SHORT_SETTLE_CYCLES)
+            if not good:
+                self.late.add(condition)
+                good = self.fin_run(ghz, code, boost, temp, LONG_SETTLE_CYCLES)
+            self.verdicts[key] = good
+        return self.verdicts[key]
+
+    def fin_run(self, ghz, code, boost, temp, settle):
         period = 1e-9 / ghz
-        stop = (FIN_SETTLE_CYCLES + 2 * FIN_CHECK_PERIODS + 3) * period
-        rises, _ = self.simulate(code, boost, ghz, temp, False, stop, period / STEPS_PER_CYCLE,
-                                 f"{ghz * 1000:.0f}mhz_fin")
-        good = divides(rises, period, FIN_SETTLE_CYCLES * period, 2, FIN_CHECK_PERIODS)
-        print(f"{ghz:.4f} GHz trim {code} {'boost ' if boost else ''}at {temp:g} C: "
+        stop = (settle + 2 * FIN_CHECK_PERIODS + STOP_MARGIN_CYCLES) * period
+        rises, found = self.simulate(code, boost, ghz, temp, False, stop, period / STEPS_PER_CYCLE,
+                                     f"{ghz * 1000:.0f}mhz_fin{settle}")
+        good = divides(rises, period, settle * period, 2, FIN_CHECK_PERIODS)
+        self.currents[(round(ghz, 6), code, boost, temp)] = (-found["core_a"], -found["bias_a"])
+        print(f"{ghz:.4f} GHz trim {code} {'boost ' if boost else ''}at {temp:g} C, settle {settle}: "
               f"fin {'divides' if good else 'fails'}", file=sys.stderr)
         return good
 
@@ -288,64 +397,71 @@ class Bench:
         period = 1e-9 / ghz
         ratio = 2 * MODULUS
         stop = (DIV_SETTLE_PERIODS + DIV_CHECK_PERIODS + 1.5) * ratio * period
-        rises, found = self.simulate(code, False, ghz, temp, True, stop, period / STEPS_PER_CYCLE,
-                                     f"{ghz * 1000:.0f}mhz_div")
+        rises, _ = self.simulate(code, False, ghz, temp, True, stop, period / STEPS_PER_CYCLE,
+                                 f"{ghz * 1000:.0f}mhz_div")
         good = divides(rises, period, DIV_SETTLE_PERIODS * ratio * period, ratio, DIV_CHECK_PERIODS)
-        if ghz == CENTRE_GHZ:
-            self.currents[temp] = (-found["core_a"], -found["bias_a"])
         print(f"{ghz:.4f} GHz trim {code} at {temp:g} C: div {'divides' if good else 'fails'}",
               file=sys.stderr)
         return good
 
-    def lock_range(self, code, boost, temp, span):
-        def test(ghz):
-            return self.fin_divides(ghz, code, boost, temp)
+    def lock_range(self, code, boost, temp, rows, span, rows_first=True):
+        return range_search(lambda ghz: self.fin_divides(ghz, code, boost, temp), rows, span, rows_first)
 
-        if not test(CENTRE_GHZ):
-            raise edges.WaveformError(f"trim {code} at {temp:g} C does not divide at {CENTRE_GHZ} GHz")
-        return edge_search(test, CENTRE_GHZ, span[0]), edge_search(test, CENTRE_GHZ, span[1])
+    def confirmed_range(self, code, temp):
+        """The lock range, with each edge found inside its span run again through the whole MMD."""
+        confirmed = []
+        for edge, bound in self.lock_range(code, False, temp, LOCK_ROWS_GHZ, LOCK_SPAN_GHZ):
+            if not bound:
+                edge = confirm_edge(lambda ghz: self.div_divides(ghz, code, temp), edge, CENTRE_GHZ)
+            confirmed.append((edge, bound))
+        return tuple(confirmed)
 
-    def confirmed_range(self, code, temp, span):
-        """The lock range, with its centre and edges run again through the whole MMD."""
-        low, high = self.lock_range(code, False, temp, span)
 
-        def test(ghz):
-            return self.div_divides(ghz, code, temp)
-
-        if not test(CENTRE_GHZ):
-            raise edges.WaveformError(f"trim {code} at {temp:g} C: the MMD output fails at {CENTRE_GHZ} GHz")
-        return confirm_edge(test, low, CENTRE_GHZ), confirm_edge(test, high, CENTRE_GHZ)
+def print_edge(name, edge):
+    value, bound = edge
+    print(f"{name}_ghz = {value:.4f}")
+    print(f"{name}_bound = {int(bound)}")
+    if bound:
+        print(f"{name}_ghz is a bound: the divider still divides at {value:.2f} GHz, the end of the "
+              f"searched span, and its edge lies further out", file=sys.stderr)
 
 
 def main():
     corner = spice.Corner.from_environment()
     bench = Bench(corner)
-    temp = corner.temp
+    try:
+        report(bench, corner.temp)
+    finally:
+        bench.close()
 
-    code, free_hz = bench.trim(temp)
-    low, high = bench.confirmed_range(code, temp, LOCK_SPAN_GHZ)
-    boost_low, boost_high = bench.lock_range(code, True, temp, BOOST_SPAN_GHZ)
+
+def report(bench, temp):
+
+    code, free_hz, count = bench.trim(temp, keep=True)
+    low, high = bench.confirmed_range(code, temp)
+    boost_low, boost_high = bench.lock_range(code, True, temp, BOOST_ROWS_GHZ, BOOST_SPAN_GHZ, rows_first=False)
 
     # drift: the code found at 27 C, run at both temperature ends
-    drift_code = code if temp == TRIM_TEMP else bench.trim(TRIM_TEMP)[0]
+    drift_code = code if temp == TRIM_TEMP else bench.trim(TRIM_TEMP, keep=True)[0]
     ends = []
     for end in DRIFT_TEMPS:
         if end == temp and drift_code == code:
             ends.append((low, high))
         else:
-            ends.append(bench.lock_range(drift_code, False, end, LOCK_SPAN_GHZ))
+            ends.append(bench.lock_range(drift_code, False, end, LOCK_ROWS_GHZ, LOCK_SPAN_GHZ, rows_first=False))
     drift_low, drift_high = worst_range(ends)
 
-    core_a, bias_a = bench.currents[temp]
-    print(f"lock_low_ghz = {low:.4f}")
-    print(f"lock_high_ghz = {high:.4f}")
-    print(f"drift_low_ghz = {drift_low:.4f}")
-    print(f"drift_high_ghz = {drift_high:.4f}")
+    core_a, bias_a = bench.currents[(LOCK_ROWS_GHZ[1], code, False, temp)]
+    print_edge("lock_low", low)
+    print_edge("lock_high", high)
+    print_edge("drift_low", drift_low)
+    print_edge("drift_high", drift_high)
     print(f"trim_code = {code}")
+    print(f"trim_count = {count}")
     print(f"drift_trim_code = {drift_code}")
-    print(f"free_ghz = {free_hz * MODULUS / 1e9:.4f}")
-    print(f"boost_low_ghz = {boost_low:.4f}")
-    print(f"boost_high_ghz = {boost_high:.4f}")
+    print(f"free_ghz = {free_hz / 1e9:.4f}")
+    print_edge("boost_low", boost_low)
+    print_edge("boost_high", boost_high)
     print(f"core_ua = {core_a * 1e6:.1f}")
     print(f"bias_ua = {bias_a * 1e6:.1f}")
     print(f"{bench.runs} simulations", file=sys.stderr)
@@ -355,5 +471,5 @@ if __name__ == "__main__":
     try:
         main()
         spice.print_cpu()
-    except (spice.SimulationError, edges.WaveformError) as fault:
+    except (spice.SimulationError, edges.WaveformError, kit.KitError) as fault:
         raise SystemExit(str(fault))
