@@ -8,6 +8,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import edges  # noqa: E402
+import kit  # noqa: E402
 import spice  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -20,12 +21,35 @@ STEPS_PER_CYCLE = 50
 RUN_CYCLES = 3        # input cycles with run low at the start
 SKIP_EDGES = 1        # div edges after the release of run before the count starts
 SETTLE_CYCLES = 30    # longest wait for those edges, as the operating point leaves any state
+END_CYCLES = 4        # after the last counted period, so its closing edge is seen
 CODES = range(8)
 PROBES = ["v(src_p)-v(src_n)", "v(fin)", "v(div)", "v(p_next0)", "v(p_next1)", "v(p_next2)", "i(vdda)", "i(vddd)"]
+KIT_CELLS = ["sky130_fd_sc_hd__dlclkp_1", "sky130_fd_sc_hd__nand2b_1", "sky130_fd_sc_hd__dfxtp_1",
+             "sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__inv_1",
+             "sky130_fd_sc_hd__xor2_1", "sky130_fd_sc_hd__and2_1"]
 
-LOW_GHZ = 0.40        # slowest divide-by-2 output; duty cycle and supply currents are measured here
+# DUTY AND CURRENTS
+# At the slowest divide-by-2 output, with p_next held at 2 (M = 10), as in lock.
+LOW_GHZ = 0.40
+HELD_CODE = 2
+DUTY_BEGIN_CYCLES = 18    # run low, then the first div edge at most 15 input cycles later
+DUTY_PERIODS = 2          # div periods over which the supply currents are averaged
+
+# HELD CODES
+# Each code is held for two of its own periods, in the order 0 0 1 1 ... 7 7, so every modulus
+# runs once just after a change and once with its code unchanged. p_next is driven straight
+# from sources, each change half a period away from any div edge, so the test needs no
+# registers. run is held low long enough for the divider to stop in its one stopped state, and
+# the first div edge then comes on the eighth input edge after the release.
+HELD_RUN_CYCLES = 16
+
+# SEARCH
+# The top of the search first: when every modulus divides there, fmax_ghz is printed as a bound
+# with fmax_bound = 1. Otherwise the row frequency must divide, and four bisection steps between
+# the two find the edge to 55 MHz. If the row frequency fails, the search moves down to LOW_GHZ.
+ROW_GHZ = 0.80
 HIGH_GHZ = 1.68       # more than twice the highest input the divider sees
-STEPS = 7             # bisection steps, (1.68 - 0.40) / 2**7 = 10 MHz
+STEPS = 4
 
 
 # MEASUREMENT
@@ -118,64 +142,64 @@ def mean_current(times, values, begin, end):
     return charge / (end - begin)
 
 
-def search(trial, low, high, steps, low_known=False):
-    """Highest frequency that passes TRIAL, by a fixed count of bisection steps from LOW to HIGH.
+def search(trial, low, high, steps):
+    """(highest frequency that passes TRIAL, bound), by a fixed count of bisection steps.
 
-    LOW must pass. When HIGH passes too the search stops there, so the answer is capped at HIGH.
-    LOW_KNOWN skips the trial at LOW when the caller has run it.
+    HIGH is tried first, and when it passes the search stops there with bound True: the edge lies
+    above. Otherwise LOW must pass, and STEPS bisection steps close in on the edge.
     """
-    if not low_known and not trial(low):
-        raise CountError(f"fails at {low} GHz, the bottom of the search")
     if trial(high):
-        return high
+        return high, True
+    if not trial(low):
+        raise CountError(f"fails at {low} GHz, the bottom of the search")
     for _ in range(steps):
         middle = 0.5 * (low + high)
         if trial(middle):
             low = middle
         else:
             high = middle
-    return low
+    return low, False
+
+
+def held_codes():
+    return [code for code in CODES for _ in range(2)]
+
+
+def held_changes(period):
+    """(time, code) at which p_next steps through the held sequence, and the stop time.
+
+    The divider takes p_next on each div edge. The edges are expected eight input cycles after
+    the release of run and then one modulus apart, and each change comes half a period after an
+    edge.
+    """
+    codes = held_codes()
+    edge = (HELD_RUN_CYCLES + 8 + codes[0]) * period
+    changes = []
+    for code, following in zip(codes, codes[1:]):
+        length = (8 + code) * period
+        if following != code:
+            changes.append((edge + 0.5 * length, following))
+        edge += length
+    return changes, edge + (8 + codes[-1] + END_CYCLES) * period
 
 
 # DECK
 
-def pwl(changes, vdd, edge):
-    """PWL text for a logic level that takes the listed (time, 0 or 1) values, starting at 0."""
-    text = ["0 0"]
-    last = 0
+def pwl(changes, vdd, edge, start=0):
+    """PWL text for a logic level that starts at START and takes the listed (time, 0 or 1) values."""
+    text = [f"0 {start * vdd:g}"]
+    last = start
     for time, level in changes:
         if level != last:
-            text.append(f"{time:.6e} {last * vdd} {time + edge:.6e} {level * vdd}")
+            text.append(f"{time:.6e} {last * vdd:g} {time + edge:.6e} {level * vdd:g}")
             last = level
     return "pwl(" + " ".join(text) + ")"
 
 
-def held_schedule(period):
-    """Times at which the held code steps from 0 up to 7, and the stop time.
-
-    The bench's register passes a new code to p_next on the next div edge and the divider takes
-    it on the one after. Each code is held for two of its own div periods, so the divider runs
-    it twice, and the second of those periods follows one of the same code.
-    """
-    release = RUN_CYCLES * period
-    time = release + (SETTLE_CYCLES + 2 * 8 + 8) * period
-    changes = []
-    for code in CODES[1:]:
-        changes.append((time, code))
-        time += 2 * (8 + code) * period
-    stop = changes[-1][0] + (15 + 3 * 15 + 4) * period
-    return changes, stop
-
-
-def modulator(held, period, vdd):
-    """p_next registers clocked by div, as the MASH drives them, with a held or a counting code."""
+def counting_modulator(period):
+    """p_next registers clocked by div, as the MASH drives them, counting up by one each period."""
     registers = "\n".join(f"Xmod{b} div d{b} 0 0 vaux vaux p_next{b} sky130_fd_sc_hd__dfxtp_1" for b in range(3))
-    if held:
-        changes, stop = held_schedule(period)
-        sources = "\n".join(f"Vheld{b} d{b} 0 {pwl([(t, (c >> b) & 1) for t, c in changes], vdd, 100e-12)}"
-                            for b in range(3))
-        return sources + "\n" + registers, stop
-    stop = (RUN_CYCLES + SETTLE_CYCLES + 8 * 11.5 + 16) * period
+    stop = (RUN_CYCLES + SETTLE_CYCLES + 8 * 11.5 + END_CYCLES) * period
     counter = """Xnext0 p_next0 0 0 vaux vaux d0 sky130_fd_sc_hd__inv_1
 Xnext1 p_next1 p_next0 0 0 vaux vaux d1 sky130_fd_sc_hd__xor2_1
 Xcarry p_next1 p_next0 0 0 vaux vaux carry sky130_fd_sc_hd__and2_1
@@ -183,14 +207,29 @@ Xnext2 p_next2 carry 0 0 vaux vaux d2 sky130_fd_sc_hd__xor2_1"""
     return counter + "\n" + registers, stop
 
 
-def deck(corner, ghz, held):
+def code_sources(changes, vdd, first):
+    """p_next sources that start at code FIRST and step through CHANGES."""
+    return "\n".join(f"Vnext{b} p_next{b} 0 {pwl([(t, (c >> b) & 1) for t, c in changes], vdd, 100e-12, (first >> b) & 1)}"
+                      for b in range(3))
+
+
+def deck(corner, ghz, mode):
+    """MODE "counting" runs the MASH registers, "held" the held sequence, "duty" a fixed M = 10."""
     period = 1e-9 / ghz
     vdd = corner.vdd
     rise = EDGE_SHARE * period
     width = 0.5 * period - rise
     step = period / STEPS_PER_CYCLE
-    release = RUN_CYCLES * period
-    logic, stop = modulator(held, period, vdd)
+    run_cycles = HELD_RUN_CYCLES if mode == "held" else RUN_CYCLES
+    release = run_cycles * period
+    if mode == "counting":
+        logic, stop = counting_modulator(period)
+    elif mode == "held":
+        changes, stop = held_changes(period)
+        logic = code_sources(changes, vdd, held_codes()[0])
+    else:
+        logic = code_sources([], vdd, HELD_CODE)
+        stop = (DUTY_BEGIN_CYCLES + (DUTY_PERIODS + 1) * (8 + HELD_CODE) + 2) * period
     return f"""
 * SUPPLIES
 Vdda vdda 0 {vdd}
@@ -206,10 +245,7 @@ Rsrc_n src_n inn {SOURCE_OHM}
 * DEVICES UNDER TEST
 Xconv inp inn fin vdda 0 scl_to_cmos
 Xmmd fin p_next0 p_next1 p_next2 run div vddd 0 mmd
-
-* DETECTOR CLOCK PINS
-Xref0 div vaux vaux 0 0 vaux vaux ref_q0 sky130_fd_sc_hd__dfrtp_1
-Xref1 div vaux vaux 0 0 vaux vaux ref_q1 sky130_fd_sc_hd__dfrtp_1
+Cpfd div 0 4f  $ the detector's two dfrtp_1 clock pins
 
 * RUN
 Vrun run_src 0 pwl(0 0 {release:.6e} 0 {release + 100e-12:.6e} {vdd})
@@ -217,6 +253,9 @@ Xrun run_src 0 0 vaux vaux run sky130_fd_sc_hd__buf_1
 
 * MODULATOR
 {logic}
+
+* KIT CELLS
+{kit.subcircuits(KIT_CELLS)}
 
 .control
 set num_threads=1
@@ -229,33 +268,39 @@ wrdata waves.dat {' '.join(PROBES)}
 """
 
 
-def simulate(corner, ghz, held):
+def simulate(corner, ghz, mode):
     """Run one input frequency; return the periods counted and the waveforms."""
-    name = f"mmd_{'held' if held else 'counting'}_{ghz * 1000:.0f}mhz"
-    spice.run(corner, name, deck(corner, ghz, held), includes=[ROOT / "circuits" / "mmd.spice"], kit=True)
+    name = f"mmd_{mode}_{ghz * 1000:.0f}mhz"
+    spice.run(corner, name, deck(corner, ghz, mode), includes=[ROOT / "circuits" / "mmd.spice"])
     waves = edges.read_wrdata(corner.workdir / "waves.dat", PROBES)
     times = waves["time"]
     bits = [waves[f"v(p_next{bit})"] for bit in range(3)]
     period = 1e-9 / ghz
     fin_edges = edges.crossings(times, waves["v(src_p)-v(src_n)"], 0.0)
-    # the operating point leaves the cells in any state, so the first periods are not counted
     rises = edges.crossings(times, waves["v(div)"], edges.level(corner.vdd))
-    div_edges = [t for t in rises if t > RUN_CYCLES * period]
-    div_edges = div_edges[SKIP_EDGES:]
+    release = (HELD_RUN_CYCLES if mode == "held" else RUN_CYCLES) * period
+    div_edges = [t for t in rises if t > release]
+    # the operating point leaves the cells in any state, so the first periods are not counted;
+    # the held case starts from the stopped state, and its first edge is counted
+    if mode != "held":
+        div_edges = div_edges[SKIP_EDGES:]
     # p_next settles within a few hundred ps of a div edge and is taken on the next one
     codes = [code_at(times, bits, edge - 2 * period, 0.2 * corner.vdd, 0.8 * corner.vdd) for edge in div_edges]
     return count_cycles(fin_edges, div_edges, codes), waves
 
 
-def passes(corner, ghz, held=False):
+def passes(corner, ghz, mode="counting"):
     try:
-        periods, data = simulate(corner, ghz, held)
+        periods, data = simulate(corner, ghz, mode)
     except CountError as fault:
-        print(f"{ghz:.3f} GHz: {fault}", file=sys.stderr)
+        print(f"{ghz:.3f} GHz {mode}: {fault}", file=sys.stderr)
         return False, None
-    good = verdict(periods, held)
+    if mode == "duty":
+        good = bool(periods) and all(expected == counted for _, expected, counted, _ in periods)
+    else:
+        good = verdict(periods, mode == "held")
     wrong = [(expected, counted) for _, expected, counted, _ in periods if expected != counted]
-    print(f"{ghz:.3f} GHz {'held' if held else 'counting'}: {'divides' if good else 'fails'}, "
+    print(f"{ghz:.3f} GHz {mode}: {'divides' if good else 'fails'}, "
           f"{len(periods)} periods, {len(wrong)} wrong {wrong[:4]}", file=sys.stderr)
     return good, data
 
@@ -263,22 +308,40 @@ def passes(corner, ghz, held=False):
 def main():
     corner = spice.Corner.from_environment()
 
-    good, waves = passes(corner, LOW_GHZ)
+    # DUTY AND CURRENTS
+    good, waves = passes(corner, LOW_GHZ, "duty")
     if not good:
-        raise SystemExit(f"mmd fails at {LOW_GHZ} GHz, the bottom of the search")
+        raise SystemExit(f"mmd does not divide by {8 + HELD_CODE} at {LOW_GHZ} GHz")
     times = waves["time"]
-    begin = (RUN_CYCLES + SETTLE_CYCLES) / LOW_GHZ * 1e-9
+    begin = DUTY_BEGIN_CYCLES / LOW_GHZ * 1e-9
     duty = duty_percent(times, waves["v(fin)"], edges.level(corner.vdd), begin)
-    converter_ua = -1e6 * mean_current(times, waves["i(vdda)"], begin, times[-1])
-    divider_ua = -1e6 * mean_current(times, waves["i(vddd)"], begin, times[-1])
+    div_edges = [t for t in edges.crossings(times, waves["v(div)"], edges.level(corner.vdd)) if t > begin]
+    if len(div_edges) < DUTY_PERIODS + 1:
+        raise SystemExit(f"{len(div_edges)} div edges after {begin:.3g} s, {DUTY_PERIODS + 1} needed for the currents")
+    window = (div_edges[0], div_edges[DUTY_PERIODS])
+    converter_ua = -1e6 * mean_current(times, waves["i(vdda)"], *window)
+    divider_ua = -1e6 * mean_current(times, waves["i(vddd)"], *window)
 
-    low = search(lambda ghz: passes(corner, ghz)[0], LOW_GHZ, HIGH_GHZ, STEPS, low_known=True)
-    if low == HIGH_GHZ:
-        print(f"divides at the top of the search, so fmax_ghz is capped at {HIGH_GHZ} GHz", file=sys.stderr)
-    if not passes(corner, low, held=True)[0]:
-        raise SystemExit(f"a held modulus fails at {low:.3f} GHz, where the counting case divides")
+    # FMAX
+    verdicts = {}
 
-    print(f"fmax_ghz = {low:.4f}")
+    def trial(ghz):
+        if ghz not in verdicts:
+            verdicts[ghz] = passes(corner, ghz)[0]
+        return verdicts[ghz]
+
+    try:
+        fmax, bound = search(trial, ROW_GHZ, HIGH_GHZ, STEPS)
+    except CountError:
+        fmax, bound = search(trial, LOW_GHZ, ROW_GHZ, STEPS)
+    if bound:
+        print(f"fmax_ghz is a bound: every modulus divides at {HIGH_GHZ} GHz, the top of the search, "
+              f"and the divider's own edge lies above", file=sys.stderr)
+    if not passes(corner, fmax, "held")[0]:
+        raise SystemExit(f"a held modulus fails at {fmax:.3f} GHz, where the counting case divides")
+
+    print(f"fmax_ghz = {fmax:.4f}")
+    print(f"fmax_bound = {int(bound)}")
     print(f"duty_pct = {duty:.2f}")
     print(f"converter_ua = {converter_ua:.1f}")
     print(f"divider_ua = {divider_ua:.1f}")
@@ -288,5 +351,5 @@ if __name__ == "__main__":
     try:
         main()
         spice.print_cpu()
-    except (spice.SimulationError, edges.WaveformError, CountError) as fault:
+    except (spice.SimulationError, edges.WaveformError, CountError, kit.KitError) as fault:
         raise SystemExit(str(fault))
