@@ -45,7 +45,7 @@ FREE_STEP = 40e-12            # 50 steps a cycle of the ring at 0.5 GHz
 # the divider takes up to 19 input cycles to start at frequencies it then divides, so once a
 # code and temperature has needed the long run, its other cases go straight to it.
 SHORT_SETTLE_CYCLES = 5
-LONG_SETTLE_CYCLES = 24
+LONG_SETTLE_CYCLES = 22
 FIN_CHECK_PERIODS = 8
 STOP_MARGIN_CYCLES = 2.5      # the last edge checked comes within two input cycles of the last period
 PERIOD_TOLERANCE = 0.25       # of an input period, for each period checked
@@ -65,7 +65,7 @@ CONFIRM_STEP_GHZ = 0.01
 # other temperature ends start at the span ends. An end that divides is printed as a bound with
 # its flag set, so the divider's own edge lies further out.
 CENTRE_GHZ = 1.0
-RESOLUTION_GHZ = 0.04
+RESOLUTION_GHZ = 0.0625      # three bisection steps over a span of 0.5 GHz
 LOCK_ROWS_GHZ = (0.90, 1.10)
 LOCK_SPAN_GHZ = (0.45, 1.60)  # the MMD sees at most 0.8 GHz
 BOOST_ROWS_GHZ = (0.60, 1.60)

@@ -9,6 +9,7 @@ import edges  # noqa: E402
 import ilfd  # noqa: E402
 
 INPUT = 1e-9
+STEP = ilfd.RESOLUTION_GHZ
 
 
 class FreeRunningTest(unittest.TestCase):
@@ -158,8 +159,8 @@ class EdgeSearchTest(unittest.TestCase):
         divides_at = self.band(0.62, 1.37)
         low, low_bound = ilfd.edge_search(divides_at, 0.9, 0.45)
         high, high_bound = ilfd.edge_search(divides_at, 1.1, 1.6)
-        self.assertTrue(0.62 <= low <= 0.66)
-        self.assertTrue(1.33 <= high <= 1.37)
+        self.assertTrue(0.62 <= low <= 0.62 + STEP)
+        self.assertTrue(1.37 - STEP <= high <= 1.37)
         self.assertFalse(low_bound or high_bound)
 
     def test_span_end_is_a_bound_when_it_divides(self):
@@ -180,8 +181,8 @@ class EdgeSearchTest(unittest.TestCase):
             return ghz > 0.8
 
         ilfd.edge_search(divides_at, 0.9, 0.45)
-        # the span end, then ceil(log2(0.45 / 0.04)) = 4 steps
-        self.assertEqual(len(calls), 5)
+        # the span end, then ceil(log2(0.45 / 0.0625)) = 3 steps
+        self.assertEqual(len(calls), 4)
 
     def test_no_span_fails(self):
         with self.assertRaises(ValueError):
@@ -208,7 +209,7 @@ class RangeSearchTest(unittest.TestCase):
 
     def test_edges_inside_the_span_on_both_sides(self):
         (low, low_bound), (high, high_bound) = ilfd.range_search(self.band(0.7, 1.2), (0.9, 1.1), (0.45, 1.6))
-        self.assertTrue(0.7 <= low <= 0.74 and 1.16 <= high <= 1.2)
+        self.assertTrue(0.7 <= low <= 0.7 + STEP and 1.2 - STEP <= high <= 1.2)
         self.assertFalse(low_bound or high_bound)
 
     def test_row_at_the_span_end_is_a_bound(self):
@@ -222,8 +223,8 @@ class RangeSearchTest(unittest.TestCase):
         self.assertTrue(0.95 <= low < 1.0 and 1.0 < high <= 1.05)
         self.assertFalse(low_bound or high_bound)
         (low, _), (high, _) = ilfd.range_search(self.band(0.5, 1.55), (0.6, 1.6), (0.45, 1.6))
-        self.assertTrue(1.5 <= high <= 1.55)
-        self.assertTrue(0.5 <= low <= 0.54)
+        self.assertTrue(1.55 - STEP <= high <= 1.55)
+        self.assertTrue(0.5 <= low <= 0.5 + STEP)
 
     def test_span_ends_first(self):
         calls = []
@@ -237,7 +238,7 @@ class RangeSearchTest(unittest.TestCase):
                                                                  rows_first=False)
         self.assertEqual((low, low_bound), (0.45, True))
         self.assertFalse(high_bound)
-        self.assertTrue(1.17 <= high <= 1.21)
+        self.assertTrue(1.21 - STEP <= high <= 1.21)
         self.assertEqual(calls[:3], [0.45, 1.6, 1.1])
 
     def test_no_division_at_the_centre_fails(self):

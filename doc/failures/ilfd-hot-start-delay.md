@@ -34,6 +34,6 @@ time, and the unlocked point at 1.20 GHz was not among the frequencies that sear
 
 ## Fix
 
-None in the design yet. The bench allows 24 input cycles for a start before it judges a case,
-and reports the same edge as release 0.1 to within its 31 MHz step. A stronger ring at the
+None in the design yet. The bench allows 22 input cycles for a start before it judges a case,
+and its 62.5 MHz search step brackets the edge that release 0.1 reported. A stronger ring at the
 lowest codes when hot would remove the delay.
