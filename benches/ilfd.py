@@ -344,6 +344,7 @@ class Bench:
             raise spice.SimulationError(f"run {self.runs} ({label}): no {' '.join(missing)}")
         waves = edges.read_wrdata(self.corner.workdir / "waves.dat", [probe])
         return edges.crossings(waves["time"], waves[probe], edges.level(self.corner.vdd)), found
+
     def free_count(self, code, temp):
         """The trim logic's count and the free-running fin frequency at CODE."""
         key = (code, temp)
@@ -358,16 +359,16 @@ class Bench:
     def trim(self, temp, keep=False):
         """The start-up search, then the verifying count at the code found.
 
-        Returns the code, the free-running fin frequency and the count there. The sessions are
-        closed afterwards unless KEEP.
+        Returns the code and the free-running fin frequency there. The sessions are closed
+        afterwards unless KEEP.
         """
         try:
             code, _ = search_trim(lambda trial: self.free_count(trial, temp)[0] < TARGET_COUNT)
-            count, hz = self.free_count(code, temp)
+            hz = self.free_count(code, temp)[1]
         finally:
             if not keep:
                 self.close()
-        return code, hz, count
+        return code, hz
 
     def fin_divides(self, ghz, code, boost, temp):
         key = (round(ghz, 6), code, boost, temp)
@@ -436,8 +437,8 @@ def main():
 
 
 def report(bench, temp):
-
-    code, free_hz, count = bench.trim(temp, keep=True)
+    code, free_hz = bench.trim(temp, keep=True)
+    count = bench.free_count(code, temp)[0]
     low, high = bench.confirmed_range(code, temp)
     boost_low, boost_high = bench.lock_range(code, True, temp, BOOST_ROWS_GHZ, BOOST_SPAN_GHZ, rows_first=False)
 

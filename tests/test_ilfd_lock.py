@@ -149,6 +149,17 @@ class TrimSearchTest(unittest.TestCase):
         self.assertNotEqual(ilfd.search_trim(lambda code: code > 5)[0], 5)
 
 
+class TrimApiTest(unittest.TestCase):
+
+    def test_trim_returns_the_code_and_the_rate(self):
+        # the loop bench unpacks exactly these two
+        bench = ilfd.Bench(None)
+        bench.free_count = lambda code, temp: (60 + code if code <= 6 else 80, 0.49e9 + code * 1e6)
+        code, hz = bench.trim(27)
+        self.assertEqual(code, 3)
+        self.assertAlmostEqual(hz, 0.493e9)
+
+
 class EdgeSearchTest(unittest.TestCase):
 
     @staticmethod
