@@ -94,12 +94,15 @@ def trim_count(rises, start, stop):
 
 
 def free_running_hz(rises, start, stop):
-    """Mean fin frequency from the rising edges between START and STOP, 0 when fewer than three."""
+    """Mean fin frequency from the rising edges between START and STOP.
+
+    With fewer than three edges the rate is the count over the window, as for trim_count.
+    """
     if stop <= start:
         raise edges.WaveformError("empty counting window")
     inside = [t for t in rises if start <= t <= stop]
     if len(inside) < 3:
-        return 0.0
+        return len(inside) / (stop - start)
     return (len(inside) - 1) / (inside[-1] - inside[0])
 
 

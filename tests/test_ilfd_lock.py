@@ -23,9 +23,9 @@ class FreeRunningTest(unittest.TestCase):
         rises = numpy.concatenate([[0.5e-9, 1.0e-9], 10e-9 + 2e-9 * numpy.arange(12)])
         self.assertAlmostEqual(ilfd.free_running_hz(rises, 5e-9, 40e-9) / 1e6, 500.0, places=6)
 
-    def test_stopped_divider_reads_zero(self):
+    def test_stopped_divider_reads_its_count(self):
         self.assertEqual(ilfd.free_running_hz([], 0, 20e-9), 0)
-        self.assertEqual(ilfd.free_running_hz([10e-9, 12e-9], 0, 20e-9), 0)
+        self.assertAlmostEqual(ilfd.free_running_hz([10e-9, 12e-9], 0, 20e-9), 1e8)
 
     def test_empty_window_fails(self):
         with self.assertRaises(edges.WaveformError):
