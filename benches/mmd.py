@@ -36,12 +36,11 @@ DUTY_BEGIN_CYCLES = 18    # run low, then the first div edge at most 15 input cy
 DUTY_PERIODS = 2          # div periods over which the supply currents are averaged
 
 # HELD CODES
-# Each code is held for two of its own periods, in the order 0 0 1 1 ... 7 7, so every modulus
-# runs once just after a change and once with its code unchanged. p_next is driven straight
-# from sources, each change half a period away from any div edge, so the test needs no
-# registers. run is held low long enough for the divider to stop in its one stopped state, and
-# the first div edge then comes on the eighth input edge after the release.
-HELD_RUN_CYCLES = 16
+# The MASH registers take a code from sources that step from 0 up to 7, each held for two of its
+# own div periods, so every modulus runs once with its code unchanged. Keep the registers here:
+# with run held low for 16 input cycles, the first div edge came 1 to 8 input cycles after run
+# rose, depending on the corner, and at ff the first period was short, so p_next driven straight
+# from sources timed in advance changed next to a div edge.
 
 # SEARCH
 # The top of the search first: when every modulus divides there, fmax_ghz is printed as a bound
@@ -161,34 +160,29 @@ def search(trial, low, high, steps):
     return low, False
 
 
-def held_codes():
-    return [code for code in CODES for _ in range(2)]
+def held_schedule(period):
+    """Times at which the held code steps from 0 up to 7, and the stop time.
 
-
-def held_changes(period):
-    """(time, code) at which p_next steps through the held sequence, and the stop time.
-
-    The divider takes p_next on each div edge. The edges are expected eight input cycles after
-    the release of run and then one modulus apart, and each change comes half a period after an
-    edge.
+    The bench's register passes a new code to p_next on the next div edge and the divider takes
+    it on the one after. Each code is held for two of its own div periods, so the divider runs
+    it twice, and the second of those periods follows one of the same code.
     """
-    codes = held_codes()
-    edge = (HELD_RUN_CYCLES + 8 + codes[0]) * period
+    release = RUN_CYCLES * period
+    time = release + (SETTLE_CYCLES + 2 * 8 + 8) * period
     changes = []
-    for code, following in zip(codes, codes[1:]):
-        length = (8 + code) * period
-        if following != code:
-            changes.append((edge + 0.5 * length, following))
-        edge += length
-    return changes, edge + (8 + codes[-1] + END_CYCLES) * period
+    for code in CODES[1:]:
+        changes.append((time, code))
+        time += 2 * (8 + code) * period
+    stop = changes[-1][0] + (15 + 3 * 15 + 4) * period
+    return changes, stop
 
 
 # DECK
 
-def pwl(changes, vdd, edge, start=0):
-    """PWL text for a logic level that starts at START and takes the listed (time, 0 or 1) values."""
-    text = [f"0 {start * vdd:g}"]
-    last = start
+def pwl(changes, vdd, edge):
+    """PWL text for a logic level that takes the listed (time, 0 or 1) values, starting at 0."""
+    text = ["0 0"]
+    last = 0
     for time, level in changes:
         if level != last:
             text.append(f"{time:.6e} {last * vdd:g} {time + edge:.6e} {level * vdd:g}")
@@ -196,9 +190,14 @@ def pwl(changes, vdd, edge, start=0):
     return "pwl(" + " ".join(text) + ")"
 
 
-def counting_modulator(period):
-    """p_next registers clocked by div, as the MASH drives them, counting up by one each period."""
+def modulator(held, period, vdd):
+    """p_next registers clocked by div, as the MASH drives them, with a held or a counting code."""
     registers = "\n".join(f"Xmod{b} div d{b} 0 0 vaux vaux p_next{b} sky130_fd_sc_hd__dfxtp_1" for b in range(3))
+    if held:
+        changes, stop = held_schedule(period)
+        sources = "\n".join(f"Vheld{b} d{b} 0 {pwl([(t, (c >> b) & 1) for t, c in changes], vdd, 100e-12)}"
+                            for b in range(3))
+        return sources + "\n" + registers, stop
     stop = (RUN_CYCLES + SETTLE_CYCLES + 8 * 11.5 + END_CYCLES) * period
     counter = """Xnext0 p_next0 0 0 vaux vaux d0 sky130_fd_sc_hd__inv_1
 Xnext1 p_next1 p_next0 0 0 vaux vaux d1 sky130_fd_sc_hd__xor2_1
@@ -207,29 +206,24 @@ Xnext2 p_next2 carry 0 0 vaux vaux d2 sky130_fd_sc_hd__xor2_1"""
     return counter + "\n" + registers, stop
 
 
-def code_sources(changes, vdd, first):
-    """p_next sources that start at code FIRST and step through CHANGES."""
-    return "\n".join(f"Vnext{b} p_next{b} 0 {pwl([(t, (c >> b) & 1) for t, c in changes], vdd, 100e-12, (first >> b) & 1)}"
-                      for b in range(3))
+def code_sources(vdd, code):
+    """p_next sources held at CODE."""
+    return "\n".join(f"Vnext{b} p_next{b} 0 {vdd if (code >> b) & 1 else 0}" for b in range(3))
 
 
 def deck(corner, ghz, mode):
-    """MODE "counting" runs the MASH registers, "held" the held sequence, "duty" a fixed M = 10."""
+    """MODE "counting" or "held" runs the MASH registers with that code, "duty" holds M = 10."""
     period = 1e-9 / ghz
     vdd = corner.vdd
     rise = EDGE_SHARE * period
     width = 0.5 * period - rise
     step = period / STEPS_PER_CYCLE
-    run_cycles = HELD_RUN_CYCLES if mode == "held" else RUN_CYCLES
-    release = run_cycles * period
-    if mode == "counting":
-        logic, stop = counting_modulator(period)
-    elif mode == "held":
-        changes, stop = held_changes(period)
-        logic = code_sources(changes, vdd, held_codes()[0])
-    else:
-        logic = code_sources([], vdd, HELD_CODE)
+    release = RUN_CYCLES * period
+    if mode == "duty":
+        logic = code_sources(vdd, HELD_CODE)
         stop = (DUTY_BEGIN_CYCLES + (DUTY_PERIODS + 1) * (8 + HELD_CODE) + 2) * period
+    else:
+        logic, stop = modulator(mode == "held", period, vdd)
     return f"""
 * SUPPLIES
 Vdda vdda 0 {vdd}
@@ -278,12 +272,9 @@ def simulate(corner, ghz, mode):
     period = 1e-9 / ghz
     fin_edges = edges.crossings(times, waves["v(src_p)-v(src_n)"], 0.0)
     rises = edges.crossings(times, waves["v(div)"], edges.level(corner.vdd))
-    release = (HELD_RUN_CYCLES if mode == "held" else RUN_CYCLES) * period
-    div_edges = [t for t in rises if t > release]
-    # the operating point leaves the cells in any state, so the first periods are not counted;
-    # the held case starts from the stopped state, and its first edge is counted
-    if mode != "held":
-        div_edges = div_edges[SKIP_EDGES:]
+    # the operating point leaves the cells in any state, so the first periods are not counted
+    div_edges = [t for t in rises if t > RUN_CYCLES * period]
+    div_edges = div_edges[SKIP_EDGES:]
     # p_next settles within a few hundred ps of a div edge and is taken on the next one
     codes = [code_at(times, bits, edge - 2 * period, 0.2 * corner.vdd, 0.8 * corner.vdd) for edge in div_edges]
     return count_cycles(fin_edges, div_edges, codes), waves

@@ -165,46 +165,31 @@ class SearchTest(unittest.TestCase):
             mmd.search(lambda ghz: ghz < 0.5, 0.80, 1.68, 4)
 
 
-class HeldSequenceTest(unittest.TestCase):
+class ScheduleTest(unittest.TestCase):
 
-    def test_every_code_twice_in_order(self):
-        self.assertEqual(mmd.held_codes(), [0, 0, 1, 1, 2, 2, 3, 3, 4, 4, 5, 5, 6, 6, 7, 7])
-
-    def test_changes_fall_half_a_period_after_an_edge(self):
-        changes, stop = mmd.held_changes(PERIOD)
+    def test_held_codes_step_up_after_the_settle(self):
+        changes, stop = mmd.held_schedule(PERIOD)
         self.assertEqual([code for _, code in changes], list(range(1, 8)))
-        # edges from the release: 8 cycles, then one modulus each
-        edges = [mmd.HELD_RUN_CYCLES + 8]
-        for code in mmd.held_codes():
-            edges.append(edges[-1] + 8 + code)
-        for time, code in changes:
-            cycles = time / PERIOD
-            before = max(edge for edge in edges if edge <= cycles)
-            after = min(edge for edge in edges if edge > cycles)
-            self.assertAlmostEqual(cycles - before, after - cycles)
-            self.assertGreaterEqual(cycles - before, 4)
-        self.assertGreater(stop / PERIOD, edges[-1])
-        self.assertLess(stop / PERIOD, edges[-1] + 8 + 7 + mmd.END_CYCLES + 1)
+        self.assertAlmostEqual(changes[0][0] / PERIOD, mmd.RUN_CYCLES + mmd.SETTLE_CYCLES + 24)
+        for (time, code), (following, _) in zip(changes, changes[1:]):
+            self.assertAlmostEqual((following - time) / PERIOD, 2 * (8 + code))
+        self.assertAlmostEqual((stop - changes[-1][0]) / PERIOD, 64)
 
-    def test_changes_scale_with_the_period(self):
-        slow, slow_stop = mmd.held_changes(2 * PERIOD)
-        fast, fast_stop = mmd.held_changes(PERIOD)
+    def test_schedule_scales_with_the_period(self):
+        slow, slow_stop = mmd.held_schedule(2 * PERIOD)
+        fast, fast_stop = mmd.held_schedule(PERIOD)
         self.assertAlmostEqual(slow_stop, 2 * fast_stop)
         self.assertAlmostEqual(slow[3][0], 2 * fast[3][0])
 
+    def test_pwl_steps(self):
+        self.assertEqual(mmd.pwl([(1e-9, 1), (2e-9, 1), (3e-9, 0)], VDD, 1e-10),
+                         "pwl(0 0 1.000000e-09 0 1.100000e-09 1.8 3.000000e-09 1.8 3.100000e-09 0)")
 
-class SourceTest(unittest.TestCase):
-
-    def test_pwl_starts_at_its_level(self):
-        self.assertEqual(mmd.pwl([], VDD, 1e-10, 1), "pwl(0 1.8)")
-        self.assertEqual(mmd.pwl([(1e-9, 0)], VDD, 1e-10, 1), "pwl(0 1.8 1.000000e-09 1.8 1.100000e-09 0)")
-        self.assertEqual(mmd.pwl([(1e-9, 0), (2e-9, 1)], VDD, 1e-10, 0), "pwl(0 0 2.000000e-09 0 2.100000e-09 1.8)")
-
-    def test_code_sources_carry_each_bit(self):
-        text = mmd.code_sources([(1e-9, 5)], VDD, 2).splitlines()
-        self.assertEqual(text[0], "Vnext0 p_next0 0 pwl(0 0 1.000000e-09 0 1.100000e-09 1.8)")
-        self.assertEqual(text[1], "Vnext1 p_next1 0 pwl(0 1.8 1.000000e-09 1.8 1.100000e-09 0)")
-        self.assertEqual(text[2], "Vnext2 p_next2 0 pwl(0 0 1.000000e-09 0 1.100000e-09 1.8)")
+    def test_held_code_sources(self):
+        self.assertEqual(mmd.code_sources(VDD, 2).splitlines(),
+                         ["Vnext0 p_next0 0 0", "Vnext1 p_next1 0 1.8", "Vnext2 p_next2 0 0"])
+        self.assertEqual(mmd.code_sources(VDD, 5).splitlines(),
+                         ["Vnext0 p_next0 0 1.8", "Vnext1 p_next1 0 0", "Vnext2 p_next2 0 1.8"])
 
 
 class MeasureTest(unittest.TestCase):
