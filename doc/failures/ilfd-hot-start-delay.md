@@ -27,13 +27,14 @@ Scratch runs of the release 0.1 bench (settle of 30 input cycles, 40 fin periods
 
 ## Cause
 
-At 125 C and low codes the ring's loop gain is near one (see ilfd-ring-stops-hot.md), so the latch
-pair takes many input cycles to start toggling from its operating point. The drift_high_ghz edge
-of 1.2156 GHz at ss in release 0.1 is where this start delay passes the bench's 30-cycle settle
-time, and the unlocked point at 1.20 GHz was not among the frequencies that search ran.
+At 125 C and low codes the ring's loop gain is near one (note "ilfd_core: ring stops at 125 C"),
+so the latch pair takes many input cycles to start toggling from its operating point. The
+drift_high_ghz edge of 1.2156 GHz at ss in release 0.1 is where this start delay passes the
+bench's 30-cycle settle time, and the unlocked point at 1.20 GHz was not among the frequencies
+that search ran.
 
 ## Fix
 
 None in the design yet. The bench allows 22 input cycles for a start before it judges a case,
 and its 62.5 MHz search step brackets the edge that release 0.1 reported. A stronger ring at the
-lowest codes when hot would remove the delay.
+lowest codes when hot should shorten the delay. That was not tried.
