@@ -119,5 +119,13 @@ copy under build/work/faultcopy with the patch applied, `signoff sim signoff/haz
 The case fails ilfd_free_rate (0.3636 GHz against at least 0.42) and holds the lock rows, as in
 release 0.1 (record "Trim DAC in reverse order"). Its lock edge at 1.1625 GHz was found inside the
 span, so it was run again through the whole MMD, which divided there. That whole-MMD run makes the
-case cost cpu_s = 130.8 with 21 simulations. CI reruns this case at every corner, and the tt and
-ff reruns were not timed here.
+case cost cpu_s = 130.8 with 21 simulations. CI reruns the case at every corner. The same copy
+run at tt (27 C) and at ff (-40 C) gave:
+
+| run | trim_code | free_ghz | ilfd_free_rate | cpu_s |
+|---|---|---|---|---|
+| tt, fault | 14 | 0.4468 | held | 33.3 |
+| ff, fault | 14 | 0.3759 | failed | 39.8 |
+| ss, fault | 12 | 0.3636 | failed | 130.8 |
+
+The three reruns come to 3.4 CPU-minutes.
