@@ -136,24 +136,60 @@ class VerdictTest(unittest.TestCase):
 class SearchTest(unittest.TestCase):
 
     def test_converges_on_the_threshold(self):
-        for threshold in (0.83, 1.41):
+        for threshold in (0.83, 1.41, 1.67):
             trials = []
 
             def trial(ghz):
                 trials.append(ghz)
                 return ghz <= threshold
 
-            found = mmd.search(trial, 0.40, 1.68, 7)
+            found, bound = mmd.search(trial, 0.80, 1.68, 4)
+            self.assertFalse(bound)
             self.assertLessEqual(found, threshold)
-            self.assertLess(threshold - found, 0.0101)
-            self.assertEqual(len(trials), 9)
+            self.assertLess(threshold - found, 0.0551)
+            self.assertEqual(trials[:2], [1.68, 0.80])
+            self.assertEqual(len(trials), 6)
 
-    def test_top_that_divides_caps_the_answer(self):
-        self.assertEqual(mmd.search(lambda ghz: True, 0.40, 1.68, 7), 1.68)
+    def test_top_that_divides_is_a_bound(self):
+        trials = []
+
+        def trial(ghz):
+            trials.append(ghz)
+            return True
+
+        self.assertEqual(mmd.search(trial, 0.80, 1.68, 4), (1.68, True))
+        self.assertEqual(trials, [1.68])
 
     def test_bottom_that_fails_raises(self):
         with self.assertRaises(mmd.CountError):
-            mmd.search(lambda ghz: ghz > 0.5, 0.40, 1.68, 7)
+            mmd.search(lambda ghz: ghz < 0.5, 0.80, 1.68, 4)
+
+
+class ScheduleTest(unittest.TestCase):
+
+    def test_held_codes_step_up_after_the_settle(self):
+        changes, stop = mmd.held_schedule(PERIOD)
+        self.assertEqual([code for _, code in changes], list(range(1, 8)))
+        self.assertAlmostEqual(changes[0][0] / PERIOD, mmd.RUN_CYCLES + mmd.SETTLE_CYCLES + 24)
+        for (time, code), (following, _) in zip(changes, changes[1:]):
+            self.assertAlmostEqual((following - time) / PERIOD, 2 * (8 + code))
+        self.assertAlmostEqual((stop - changes[-1][0]) / PERIOD, 64)
+
+    def test_schedule_scales_with_the_period(self):
+        slow, slow_stop = mmd.held_schedule(2 * PERIOD)
+        fast, fast_stop = mmd.held_schedule(PERIOD)
+        self.assertAlmostEqual(slow_stop, 2 * fast_stop)
+        self.assertAlmostEqual(slow[3][0], 2 * fast[3][0])
+
+    def test_pwl_steps(self):
+        self.assertEqual(mmd.pwl([(1e-9, 1), (2e-9, 1), (3e-9, 0)], VDD, 1e-10),
+                         "pwl(0 0 1.000000e-09 0 1.100000e-09 1.8 3.000000e-09 1.8 3.100000e-09 0)")
+
+    def test_held_code_sources(self):
+        self.assertEqual(mmd.code_sources(VDD, 2).splitlines(),
+                         ["Vnext0 p_next0 0 0", "Vnext1 p_next1 0 1.8", "Vnext2 p_next2 0 0"])
+        self.assertEqual(mmd.code_sources(VDD, 5).splitlines(),
+                         ["Vnext0 p_next0 0 1.8", "Vnext1 p_next1 0 0", "Vnext2 p_next2 0 1.8"])
 
 
 class MeasureTest(unittest.TestCase):
