@@ -14,11 +14,14 @@ import vco  # noqa: E402
 RIPPLE_HZ = 20e6
 RIPPLE_PEAK = 0.010
 STEPS_PER_CYCLE = 200
+STEP_MARGIN = 1.02  # on the clock rate found by the lock search
 SETTLE = 20e-9  # the filter capacitors start charged, so only the ring and converter need settling
 RIPPLE_PERIODS = 2
 DUTY_RUN = 25e-9
 DUTY_SETTLE = 10e-9
-SEARCH_SPAN = (2.4, 0.4)
+SEARCH_SPAN = (2.4, 0.4)  # GHz, sets the settling time and run length of the search runs
+FIRST_GHZ = 1.6  # code 16 at vmid, for the first step; a faster ring is rerun
+LOCK_GHZ = 1.2  # the picked band at vmid, for the first steps of the lock search
 
 
 class BenchError(RuntimeError):
@@ -107,20 +110,40 @@ def band_lines(code, vdd):
     return "\n".join(f"Vband{bit} band{bit} 0 {vdd if (code >> bit) & 1 else 0}" for bit in range(vco.BITS))
 
 
-def run_clock(corner, name, code, vlock, ripple, stop, ghz):
-    step = 1e-9 / (ghz * 1.2 * STEPS_PER_CYCLE)
-    control = "\n".join([
-        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-        "option noopiter",
-        f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
-        f"wrdata {name}.txt v(clk_out)",
-        ".endc",
-    ])
-    body = "\n".join([circuit(vlock, ripple), band_lines(code, corner.vdd), control])
-    spice.run(corner, name, body, includes=[pathlib.Path(__file__).resolve().parent.parent / "circuits" / "vco.spice"],
-              kit=True)
-    waves = edges.read_wrdata(corner.workdir / f"{name}.txt", ["v(clk_out)"])
-    return waves["time"], waves["v(clk_out)"]
+def ripple_vector(vdd, amplitude):
+    return f"[ {vdd:.6g} {amplitude:.6g} {RIPPLE_HZ:.6g} 0 0 0 ]"
+
+
+def run_clocks(corner, code, vlock, ghz, nodeset):
+    """Clock at the buffer output with ripple and without, in one ngspice run.
+
+    Returns (time, clock) for each, in that order.
+    """
+    step = 1e-9 / (ghz * STEP_MARGIN * STEPS_PER_CYCLE)
+    runs = [("ripple", RIPPLE_PEAK, SETTLE + RIPPLE_PERIODS / RIPPLE_HZ + 2e-9), ("quiet", 0, DUTY_RUN)]
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
+    for name, amplitude, stop in runs:
+        lines += [f"alter @vdda[sin] = {ripple_vector(corner.vdd, amplitude)}",
+                  f"alter @vddd[sin] = {ripple_vector(corner.vdd, amplitude)}",
+                  f"tran {step:.4g} {stop:.4g} 0 {step:.4g}", f"wrdata {name}.txt v(clk_out)", "destroy all"]
+    lines.append(".endc")
+    body = "\n".join([circuit(vlock, True), band_lines(code, corner.vdd), nodeset, "\n".join(lines)])
+    vco_spice = pathlib.Path(__file__).resolve().parent.parent / "circuits" / "vco.spice"
+    spice.run(corner, "clocks", body, includes=[vco_spice], kit=True)
+    waves = []
+    for name, _, _ in runs:
+        wave = edges.read_wrdata(corner.workdir / f"{name}.txt", ["v(clk_out)"])
+        waves.append((wave["time"], wave["v(clk_out)"]))
+    return waves
+
+
+def check_steps(time, edge_times, start):
+    """The run must hold STEPS_PER_CYCLE steps in every clock period after START."""
+    time = numpy.asarray(time, dtype=float)
+    period = numpy.min(numpy.diff(edge_times))
+    step = numpy.max(numpy.diff(time[time > start]))
+    if period / step < 0.98 * STEPS_PER_CYCLE:
+        raise BenchError(f"{period / step:.0f} steps a clock period, {STEPS_PER_CYCLE} needed")
 
 
 def main():
@@ -128,19 +151,25 @@ def main():
     vdd = corner.vdd
     level = edges.level(vdd)
 
-    search = vco.Vco(corner, tag="search")
-    code = vco.band_search(lambda trial: search.measure([(trial, vdd / 2)], span=SEARCH_SPAN)[0])[0]
-    vlock, reached = vco.lock_point(search, code, vdd, vdd / 2, steps=4, span=SEARCH_SPAN)
+    # Long windows as in vco_drift: a band near 1.0 GHz can fall either side by the window alone.
+    with vco.Vco(corner, tag="search", window=vco.span_window(SEARCH_SPAN)) as search:
+        code = vco.search_at_vmid(search, vdd, (FIRST_GHZ, SEARCH_SPAN[1]))
+        vlock, reached = vco.lock_point(search, code, vdd, vdd / 2, steps=4, span=(LOCK_GHZ, SEARCH_SPAN[1]),
+                                        margin=vco.PREDICTION_MARGIN)
     if abs(reached - vco.TARGET_GHZ) > 5 * vco.LOCK_TOLERANCE_GHZ:
         raise BenchError(f"band {code}: no control voltage in the working range gives 1.0 GHz")
 
-    length = RIPPLE_PERIODS / RIPPLE_HZ
-    time, clock = run_clock(corner, "ripple", code, vlock, True, SETTLE + length + 2e-9, reached)
-    edge_times = window(rising_edges(time, clock, level), SETTLE, length)
-    jitter = tie_pp(edge_times)
+    # The search deck's operating point starts Newton here too; the pump and filter nodes are left free.
+    fixed = vco.driven_nodes(vco.circuit()) | vco.driven_nodes(circuit(vlock, True) + "\n" + band_lines(code, vdd))
+    nodeset = vco.nodeset_line(search.voltages, fixed)
+    (time, clock), (quiet_time, quiet_clock) = run_clocks(corner, code, vlock, reached, nodeset)
 
-    time, clock = run_clock(corner, "quiet", code, vlock, False, DUTY_RUN, reached)
-    duty_cycle = duty(time, clock, level, DUTY_SETTLE)
+    length = RIPPLE_PERIODS / RIPPLE_HZ
+    rising = rising_edges(time, clock, level)
+    edge_times = window(rising, SETTLE, length)
+    check_steps(time, edge_times, SETTLE)
+    jitter = tie_pp(edge_times)
+    duty_cycle = duty(quiet_time, quiet_clock, level, DUTY_SETTLE)
 
     print(f"supply: band {code}, vctl {vlock:.4f} V, {len(edge_times)} edges", file=sys.stderr)
     print(f"tie_pp_ps = {jitter * 1e12:.2f}")

@@ -12,6 +12,8 @@ import vco  # noqa: E402
 
 ENDS = (-40, 125)
 SPAN = (2.4, 0.4)  # GHz, fastest and slowest that a search or lock run may meet
+FIRST_GHZ = 1.6  # code 16 at vmid at either end, for the first step; a faster ring is rerun
+LOCK_GHZ = 1.2  # the picked band at vmid at the other end, for the first steps of the lock search
 REACH = 0.1  # V from either rail: how far outside the working range the lock point is looked for
 
 
@@ -20,20 +22,33 @@ def margin_mv(vctl, vdd):
     return 1000 * min(vctl - vco.MARGIN, (vdd - vco.MARGIN) - vctl)
 
 
-def search(bench, vdd):
-    vmid = vdd / 2
-    return vco.band_search(lambda code: bench.measure([(code, vmid)], span=SPAN)[0])[0]
+def lock(bench, code, vdd):
+    return vco.lock_point(bench, code, vdd, vdd / 2, low=REACH, high=vdd - REACH, steps=4,
+                          span=(LOCK_GHZ, SPAN[1]), margin=vco.PREDICTION_MARGIN)
 
 
 def main():
     corner = spice.Corner.from_environment()
     vdd = corner.vdd
+    cold, hot = ENDS
+    # The ring's bias settles over tens of cycles after the start, and a band near 1.0 GHz at vmid
+    # can fall either side of it by the window alone, so every run keeps the long window of SPAN.
+    benches = {temp: vco.Vco(corner, temp=temp, tag=tag, window=vco.span_window(SPAN))
+               for temp, tag in zip(ENDS, ("cold", "hot"))}
+
+    # One session is open at a time: pick cold, then lock and pick hot, then lock cold.
+    with benches[cold] as bench:
+        picked = {cold: vco.search_at_vmid(bench, vdd, (FIRST_GHZ, SPAN[1]))}
+    with benches[hot] as bench:
+        found = {hot: lock(bench, picked[cold], vdd)}
+        picked[hot] = vco.search_at_vmid(bench, vdd, (FIRST_GHZ, SPAN[1]))
+    with benches[cold] as bench:
+        found[cold] = lock(bench, picked[hot], vdd)
+
     margins = []
     for picked_at, run_at in (ENDS, ENDS[::-1]):
-        code = search(vco.Vco(corner, temp=picked_at, tag=f"pick{picked_at}_".replace("-", "m")), vdd)
-        bench = vco.Vco(corner, temp=run_at, tag=f"run{run_at}_".replace("-", "m"))
-        vctl, reached = vco.lock_point(bench, code, vdd, vdd / 2, low=REACH, high=vdd - REACH, steps=4,
-                                        span=SPAN)
+        code = picked[picked_at]
+        vctl, reached = found[run_at]
         if abs(reached - vco.TARGET_GHZ) > 5 * vco.LOCK_TOLERANCE_GHZ:
             print(f"vco_drift: band {code} at {run_at} C gives {reached:.3f} GHz at {vctl:.3f} V, the end of "
                   "the search; the margin printed is a bound", file=sys.stderr)

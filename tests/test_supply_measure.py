@@ -85,5 +85,28 @@ class DutyTest(unittest.TestCase):
             supply.duty(time, numpy.zeros_like(time), 0.9, 5e-9)
 
 
+class StepTest(unittest.TestCase):
+
+    def test_fine_enough_run_passes(self):
+        time = numpy.arange(0, 30e-9, PERIOD / 200)
+        edges = supply.rising_edges(time, clock(time), 0.9)
+        supply.check_steps(time, edges, 5e-9)
+
+    def test_coarse_run_fails_on_its_shortest_period(self):
+        time = numpy.arange(0, 30e-9, PERIOD / 190)
+        edges = supply.rising_edges(time, clock(time), 0.9)
+        with self.assertRaises(supply.BenchError):
+            supply.check_steps(time, edges, 5e-9)
+        time = numpy.arange(0, 30e-9, PERIOD / 200)
+        squeezed = clock(time, wander=lambda t: numpy.where(t > 15e-9, -0.08 * (t - 15e-9), 0))
+        edges = supply.rising_edges(time, squeezed, 0.9)
+        with self.assertRaises(supply.BenchError):
+            supply.check_steps(time, edges, 5e-9)
+
+    def test_ripple_vector(self):
+        self.assertEqual(supply.ripple_vector(1.71, 0.01), "[ 1.71 0.01 2e+07 0 0 0 ]")
+        self.assertEqual(supply.ripple_vector(1.8, 0), "[ 1.8 0 2e+07 0 0 0 ]")
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -69,6 +69,48 @@ class FrequencyTest(unittest.TestCase):
         self.assertAlmostEqual(vco.steps_per_cycle(time, 1e9, 2e-9), 100, delta=0.5)
 
 
+class WindowTest(unittest.TestCase):
+
+    def two_rates(self, first=1.0e9, second=1.2e9, change=6e-9):
+        time = numpy.arange(0, 14e-9, 5e-12)
+        phase = 2 * numpy.pi * numpy.where(time < change, first * time, first * change + second * (time - change))
+        return time, numpy.sin(phase), -numpy.sin(phase)
+
+    def test_exact_window_sees_only_its_periods(self):
+        time, outp, outn = self.two_rates()
+        self.assertAlmostEqual(vco.frequency(time, outp, outn, 0.5e-9, periods=3) / 1e9, 1.0, delta=1e-4)
+
+    def test_whole_run_averages_both_rates(self):
+        time, outp, outn = self.two_rates(second=1.04e9)
+        hz = vco.frequency(time, outp, outn, 0.5e-9) / 1e9
+        self.assertGreater(hz, 1.01)
+        self.assertLess(hz, 1.035)
+
+    def test_window_past_the_run_is_short(self):
+        time, outp, outn = ring(1e9, stop=6.5e-9)
+        with self.assertRaises(vco.ShortRun):
+            vco.frequency(time, outp, outn, 1.2e-9, periods=5)
+        self.assertAlmostEqual(vco.frequency(time, outp, outn, 1.2e-9, periods=4) / 1e9, 1.0, delta=1e-4)
+
+    def test_rough_frequency_counts_every_cycle(self):
+        time, outp, outn = ring(0.7e9, stop=4e-9)
+        self.assertAlmostEqual(vco.rough_frequency(time, outp, outn) / 1e9, 0.7, delta=1e-3)
+        time, outp, outn = ring(0.2e9, stop=4e-9)
+        self.assertIsNone(vco.rough_frequency(time, outp, outn))
+
+    def test_rough_frequency_of_garbled_run_fails(self):
+        time, outp, outn = ring(1e9)
+        outn[10] = numpy.inf
+        with self.assertRaises(vco.BenchError):
+            vco.rough_frequency(time, outp, outn)
+
+    def test_tight_settings(self):
+        step, run, settle = vco.tight_settings(1.25, 0.8, cycles=4)
+        self.assertAlmostEqual(1 / (1.25e9 * step), vco.STEPS_PER_CYCLE)
+        self.assertAlmostEqual(settle, vco.SETTLE_CYCLES / 0.8e9)
+        self.assertAlmostEqual(run - settle, 5 / 0.8e9)
+
+
 class BandSearchTest(unittest.TestCase):
 
     def test_largest_code_at_or_above_target(self):
@@ -177,6 +219,147 @@ class OverlapTest(unittest.TestCase):
     def test_step_share(self):
         table = numpy.array([[1.0, 1.0], [0.96, 0.96], [0.94, 0.94]])
         self.assertAlmostEqual(vco.step_pct(table, 0), 4.0)
+
+
+class FallingTest(unittest.TestCase):
+
+    def test_falling_bank_passes(self):
+        vco.check_falling(bank(points=3))
+
+    def test_first_rising_band_is_named_in_either_order(self):
+        for bad in ((4, 20), (20, 4)):
+            table = bank(points=3)
+            for code in bad:
+                table[code, 2] = table[code, 1] + 0.01
+            with self.assertRaisesRegex(vco.BenchError, "code 4:"):
+                vco.check_falling(table)
+
+    def test_flat_band_fails(self):
+        table = bank(points=3)
+        table[7, 1] = table[7, 0]
+        with self.assertRaises(vco.BenchError):
+            vco.check_falling(table)
+
+    def test_garbled_table_fails(self):
+        table = bank(points=3)
+        table[3, 1] = numpy.nan
+        with self.assertRaises(vco.BenchError):
+            vco.check_falling(table)
+        with self.assertRaises(vco.BenchError):
+            vco.check_falling(numpy.array([1.0, 0.9]))
+
+
+class PredictionTest(unittest.TestCase):
+
+    @staticmethod
+    def periods(code, weights=(0.02, 0.07, 0.16, 0.34, 0.70)):
+        return 1.0 + sum(weight for bit, weight in enumerate(weights) if (code >> bit) & 1)
+
+    def test_line_through_two_codes(self):
+        measured = {16: 1 / 1.5, 24: 1 / 1.75}  # periods 1.5 and 1.75 ns
+        ghz, share = vco.expected_ghz(measured, 8)
+        self.assertAlmostEqual(ghz, 1 / 1.25)
+        self.assertEqual(share, vco.PREDICTION_MARGIN)
+
+    def test_one_code_takes_the_nominal_slope_and_a_wider_margin(self):
+        ghz, share = vco.expected_ghz({16: 1.0}, 31)
+        slope = (vco.BANK_RATIO - 1) / 31
+        self.assertAlmostEqual(1 / ghz, (1 + 31 * slope) / (1 + 16 * slope))
+        self.assertGreater(share, vco.PREDICTION_MARGIN)
+
+    def test_nothing_to_predict_from_fails(self):
+        with self.assertRaises(vco.BenchError):
+            vco.expected_ghz({}, 3)
+        with self.assertRaises(vco.BenchError):
+            vco.expected_ghz({3: -1.0, 4: 1.0}, 5)
+
+    def test_bit_weights_predict_the_next_code(self):
+        column = numpy.array([1 / self.periods(code) for code in range(32)])
+        for code in (3, 5, 7, 11, 23, 31):
+            ghz, share = vco.table_guess(column, code)
+            self.assertAlmostEqual(ghz, column[code])
+            self.assertEqual(share, vco.TABLE_MARGIN)
+
+    def test_new_top_bit_brackets_the_code_before(self):
+        column = numpy.array([1 / self.periods(code) for code in range(32)])
+        ghz, share = vco.table_guess(column, 16)
+        self.assertAlmostEqual(ghz * (1 + share), column[15])
+        self.assertLessEqual(ghz / (1 + share), column[15] / (1 + vco.BAND_STEP))
+        self.assertLess(ghz / (1 + share), column[16])
+
+
+class OperatingPointTest(unittest.TestCase):
+
+    def test_first_point_of_case_file(self):
+        voltages = vco.read_first_point(CASES / "vco_op_point.txt")
+        self.assertEqual(voltages, {"vctl": 0.9, "xvco.ring1p": 1.5, "xbias.vn": 0.449198})
+
+    def test_short_or_missing_rawfile_fails(self):
+        with self.assertRaises(vco.BenchError):
+            vco.read_first_point(CASES / "vco_op_point_short.txt")
+        with self.assertRaises(vco.BenchError):
+            vco.read_first_point(CASES / "no_such.raw")
+        with self.assertRaises(vco.BenchError):
+            vco.read_first_point(CASES / "vco_bands.txt")
+
+    def test_nodeset_leaves_out_driven_nodes(self):
+        line = vco.nodeset_line({"vctl": 0.9, "xbias.vn": 0.449198, "vco_p": 1.2}, {"vctl"})
+        self.assertEqual(line, ".nodeset v(vco_p)=1.2 v(xbias.vn)=0.449198")
+        with self.assertRaises(vco.BenchError):
+            vco.nodeset_line({"vctl": 0.9}, {"vctl"})
+
+    def test_driven_nodes_of_the_bench(self):
+        driven = vco.driven_nodes(vco.circuit())
+        for node in ("vdda", "en", "vctl", "band0", "band4", "trim3", "boost", "xvco.ring1p", "xvco.ring1n"):
+            self.assertIn(node, driven)
+        for node in ("vco_p", "iref_vco", "clk_out"):
+            self.assertNotIn(node, driven)
+
+
+class FakeBench:
+    """Frequencies from a formula, with every sizing request recorded."""
+
+    def __init__(self, ghz_at):
+        self.ghz_at = ghz_at
+        self.calls = []
+
+    def measure(self, requests, expected=None, span=None, margin=None):
+        self.calls.append((list(requests), expected, span, margin))
+        return [self.ghz_at(code, vctl) for code, vctl in requests]
+
+
+class LockTest(unittest.TestCase):
+
+    def test_secant_runs_are_sized_for_the_expected_frequency(self):
+        bench = FakeBench(lambda code, vctl: 1.3 - 0.6 * vctl + 0.05 * (vctl - 0.9) ** 2)
+        vctl, reached = vco.lock_point(bench, 8, 1.8, 0.45, margin=0.03)
+        self.assertAlmostEqual(reached, 1.0, delta=vco.LOCK_TOLERANCE_GHZ)
+        self.assertAlmostEqual(vctl, 0.5125, delta=0.001)
+        self.assertEqual(bench.calls[0][2], (1.3, 0.75))
+        for requests, expected, _, margin in bench.calls[1:]:
+            self.assertEqual(margin, 0.03)
+            self.assertAlmostEqual(expected[0], bench.ghz_at(8, requests[0][1]), delta=0.01)
+
+    def test_slope_sizes_the_first_pair(self):
+        bench = FakeBench(lambda code, vctl: 1.54 - 0.6 * vctl)
+        vco.lock_point(bench, 8, 1.8, 0.9, margin=0.02, slope=-0.6)
+        requests, expected, _, margin = bench.calls[0]
+        self.assertEqual(margin, 0.04)
+        self.assertAlmostEqual(expected[1] - expected[0], -0.6 * 0.05)
+
+    def test_rising_curve_fails(self):
+        bench = FakeBench(lambda code, vctl: 0.5 + 0.6 * vctl)
+        with self.assertRaises(vco.BenchError):
+            vco.lock_point(bench, 8, 1.8, 0.9, margin=0.03)
+
+    def test_search_sizes_later_trials_from_the_first(self):
+        periods = {code: 0.7 + 0.036 * code for code in range(32)}
+        bench = FakeBench(lambda code, vctl: 1 / periods[code])
+        code = vco.search_at_vmid(bench, 1.8, (1.6, 0.5))
+        self.assertEqual(code, int(numpy.nonzero(numpy.array([1 / periods[c] for c in range(32)]) > 1.0)[0][-1]))
+        self.assertEqual(bench.calls[0][2], (1.6, 0.5))
+        for requests, expected, _, margin in bench.calls[1:]:
+            self.assertLess(abs(expected[0] / bench.ghz_at(requests[0][0], 0.9) - 1), margin)
 
 
 class CrossingControlTest(unittest.TestCase):
