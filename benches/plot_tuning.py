@@ -27,7 +27,8 @@ def main(folder, output):
     figure, axes = pyplot.subplots(figsize=(6.4, 4.8), dpi=100)
     colours = pyplot.cm.viridis(numpy.linspace(0, 1, table.shape[0]))
     for code, (row, colour) in enumerate(zip(table, colours)):
-        axes.plot(controls, row, color=colour, linewidth=0.8, label=str(code) if code % 8 == 0 else None)
+        axes.plot(controls, row, color=colour, linewidth=0.8, marker="o", markersize=2,
+                  label=str(code) if code % 8 == 0 else None)
     axes.axhspan(0.9, 1.1, color="grey", alpha=0.15, linewidth=0)
     axes.set_xlabel("vctl (V), over the pump's working range")
     axes.set_ylabel("frequency (GHz)")

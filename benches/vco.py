@@ -20,7 +20,8 @@ CONTROL_POINTS = 3  # both ends of the pump's range and vmid; the frequency fall
 SETTLE_CYCLES = 1.2  # the operating point sets the bias, and the kicked ring is at full swing at once
 MIN_CYCLES = 4
 # The ring's bias still drifts for tens of cycles after the kick, by up to 1% at the high end of vctl,
-# so the bench takes every point over the same MIN_CYCLES periods from the second rising crossing.
+# so a frequency depends on its window. The table takes MIN_CYCLES periods from the second rising
+# crossing, and the lock and gain runs keep the windows that their spans give.
 STEPS_PER_CYCLE = 50
 SAFETY = 1.15  # allowance on the predicted period for step and run length
 SLOWEST_GHZ = 0.35
@@ -28,8 +29,8 @@ FASTEST_GHZ = 3.0
 FIRST_SPAN = (2.4, 1.0)  # GHz, code 0 at the low end of the range; a slower ring is rerun
 BAND_STEP = 0.08  # largest period step between adjacent codes, for sizing runs only
 BANK_RATIO = 2.6  # period of code 31 over code 0, for sizing runs only
-PREDICTION_MARGIN = 0.05
-TABLE_MARGIN = 0.015
+PREDICTION_MARGIN = 0.05  # share of a frequency predicted from a line through measured codes
+TABLE_MARGIN = 0.015  # the same from the code before and the bit weights
 RETRY_MARGIN = 0.15  # a rerun sized from every crossing of a short run, start-up cycles included
 KVCO_STEP = 0.02  # V either side of the lock point
 LOCK_SPAN = (1.3, 0.75)  # GHz, sets the settling time and run length of the lock runs

@@ -104,6 +104,19 @@ class WindowTest(unittest.TestCase):
         with self.assertRaises(vco.BenchError):
             vco.rough_frequency(time, outp, outn)
 
+    def test_span_window_matches_run_settings(self):
+        settle, run = vco.span_window((2.4, 0.4))
+        self.assertAlmostEqual(settle, 3e-9)
+        self.assertAlmostEqual(run, 15.5e-9)
+
+    def test_window_sizes_only_the_step(self):
+        bench = vco.Vco(None, window=(3e-9, 15.5e-9))
+        step, run, settle = bench.settings(1.05, 0.95)
+        self.assertAlmostEqual(1 / (1.05e9 * step), vco.STEPS_PER_CYCLE)
+        self.assertEqual((settle, run), (3e-9, 15.5e-9))
+        step, run, settle = vco.Vco(None, periods=4).settings(1.05, 0.95)
+        self.assertAlmostEqual(run - settle, 5 / 0.95e9)
+
     def test_tight_settings(self):
         step, run, settle = vco.tight_settings(1.25, 0.8, cycles=4)
         self.assertAlmostEqual(1 / (1.25e9 * step), vco.STEPS_PER_CYCLE)
