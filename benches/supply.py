@@ -20,7 +20,7 @@ RIPPLE_PERIODS = 2
 DUTY_RUN = 25e-9
 DUTY_SETTLE = 10e-9
 SEARCH_SPAN = (2.4, 0.4)  # GHz, sets the settling time and run length of the search runs
-FIRST_GHZ = 1.6  # code 16 at vmid, for the first step; a faster ring is rerun
+FIRST_GHZ = 1.6  # code 16 at vmid, for the first step, and a faster ring is rerun
 LOCK_GHZ = 1.2  # the picked band at vmid, for the first steps of the lock search
 
 
@@ -151,7 +151,8 @@ def main():
     vdd = corner.vdd
     level = edges.level(vdd)
 
-    # Long windows as in vco_drift: a band near 1.0 GHz can fall either side by the window alone.
+    # Search runs keep the long window of SEARCH_SPAN, because a band near 1.0 GHz at vmid can fall
+    # either side of it by the window alone.
     with vco.Vco(corner, tag="search", window=vco.span_window(SEARCH_SPAN)) as search:
         code = vco.search_at_vmid(search, vdd, (FIRST_GHZ, SEARCH_SPAN[1]))
         vlock, reached = vco.lock_point(search, code, vdd, vdd / 2, steps=4, span=(LOCK_GHZ, SEARCH_SPAN[1]),
@@ -159,7 +160,7 @@ def main():
     if abs(reached - vco.TARGET_GHZ) > 5 * vco.LOCK_TOLERANCE_GHZ:
         raise BenchError(f"band {code}: no control voltage in the working range gives 1.0 GHz")
 
-    # The search deck's operating point starts Newton here too; the pump and filter nodes are left free.
+    # Newton starts from the search deck's operating point, with the pump and filter nodes left free.
     fixed = vco.driven_nodes(vco.circuit()) | vco.driven_nodes(circuit(vlock, True) + "\n" + band_lines(code, vdd))
     nodeset = vco.nodeset_line(search.voltages, fixed)
     (time, clock), (quiet_time, quiet_clock) = run_clocks(corner, code, vlock, reached, nodeset)

@@ -26,7 +26,7 @@ STEPS_PER_CYCLE = 50
 SAFETY = 1.15  # allowance on the predicted period for step and run length
 SLOWEST_GHZ = 0.35
 FASTEST_GHZ = 3.0
-FIRST_SPAN = (2.4, 1.0)  # GHz, code 0 at the low end of the range; a slower ring is rerun
+FIRST_SPAN = (2.4, 1.0)  # GHz, code 0 at the low end of the range, and a slower ring is rerun
 BAND_STEP = 0.08  # largest period step between adjacent codes, for sizing runs only
 BANK_RATIO = 2.6  # period of code 31 over code 0, for sizing runs only
 PREDICTION_MARGIN = 0.05  # share of a frequency predicted from a line through measured codes
@@ -78,7 +78,7 @@ def frequency(time, outp, outn, settle, min_cycles=MIN_CYCLES, periods=None):
 
 
 def rough_frequency(time, outp, outn):
-    """Frequency in Hz from every rising crossing of the run, settled or not; None under two crossings.
+    """Frequency in Hz from every rising crossing of the run, settled or not, or None under two.
 
     Only sizes a rerun, so the start-up cycles may be in it.
     """
@@ -119,7 +119,7 @@ def band_search(frequency_at, target=TARGET_GHZ, bits=BITS):
 
 
 def check_falling(table):
-    """Every band must run slower at each higher control point; TABLE is codes x control points."""
+    """Every band must run slower at each higher control point. TABLE is codes x control points."""
     table = numpy.asarray(table, dtype=float)
     if table.ndim != 2 or table.shape[1] < 2 or not numpy.all(numpy.isfinite(table)):
         raise BenchError("band table must hold numbers at two or more control points")
@@ -605,7 +605,7 @@ def lock_point(vco, code, vdd, guess, low=MARGIN, high=None, steps=3, span=LOCK_
 
 
 def search_at_vmid(bench, vdd, span):
-    """Band search at vmid on BENCH; the first trial is sized for SPAN and later ones by expected_ghz."""
+    """Band search at vmid on BENCH. The first trial is sized for SPAN and later ones by expected_ghz."""
     vmid = vdd / 2
     measured = {}
 

@@ -12,7 +12,7 @@ import vco  # noqa: E402
 
 ENDS = (-40, 125)
 SPAN = (2.4, 0.4)  # GHz, fastest and slowest that a search or lock run may meet
-FIRST_GHZ = 1.6  # code 16 at vmid at either end, for the first step; a faster ring is rerun
+FIRST_GHZ = 1.6  # code 16 at vmid at either end, for the first step, and a faster ring is rerun
 LOCK_GHZ = 1.2  # the picked band at vmid at the other end, for the first steps of the lock search
 REACH = 0.1  # V from either rail: how far outside the working range the lock point is looked for
 
@@ -36,7 +36,7 @@ def main():
     benches = {temp: vco.Vco(corner, temp=temp, tag=tag, window=vco.span_window(SPAN))
                for temp, tag in zip(ENDS, ("cold", "hot"))}
 
-    # One session is open at a time: pick cold, then lock and pick hot, then lock cold.
+    # One session is open at a time, so the order is pick cold, lock and pick hot, lock cold.
     with benches[cold] as bench:
         picked = {cold: vco.search_at_vmid(bench, vdd, (FIRST_GHZ, SPAN[1]))}
     with benches[hot] as bench:
