@@ -13,10 +13,10 @@ the load.
   than five. The frequency falls monotonically with vctl, so the ends give the band's range and
   vmid gives the step. The bench now fails if any band does not fall across the three points.
 - The transient operating point is solved once for each temperature by gmin stepping (about 2200
-  iterations) and kept as a .nodeset. Later operating points converge in 10 to 30 Newton
+  iterations) and kept as a .nodeset. Later operating points converge in 8 to 30 Newton
   iterations.
-- Each temperature gets one interactive ngspice session, so a search reads the netlist once
-  rather than once a run (3 to 5 s each).
+- The runs go to an interactive ngspice session, which reads the netlist (3 to 5 s) once rather
+  than once a run. vco_drift opens three, because it keeps only one open at a time.
 - Table runs go from fast to slow. Each run is sized from the code before it, with the period
   that each band bit adds taken from the single-bit codes, so it gets 50 steps a cycle at its fast
   end with a 1.5% margin. Search runs are sized from a line through the codes already measured.
