@@ -4,6 +4,7 @@
 import itertools
 import math
 import pathlib
+import resource
 import sys
 
 import numpy
@@ -16,22 +17,29 @@ import vco  # noqa: E402
 FREF = 50e6
 PERIOD = 1 / FREF
 FIRST_EDGE = 5e-9
+CLOCK_EDGE = 60e-12
 RST_RELEASE = 1e-9  # while ref_clk is low, as the start-up logic releases it
 MARGIN = 0.45  # working range of vctl is MARGIN to vdd - MARGIN
 ISEL_DEFAULT = (0, 1)  # (isel0, isel1): 50 uA
 SETTINGS = ((0, 0), (1, 0), (0, 1), (1, 1))
 KVCO_STEP = 0.02  # V either side of vmid
+BAND_SPAN = (1.6, 0.35)  # GHz, fastest and slowest a band-search run is sized for
 
 # filter capacitors at nominal density; only their ratio sets the balance point
 C1_NOMINAL = 33 * 2e-15 * 32.15 ** 2
 C2_NOMINAL = 2e-15 * 29.15 ** 2
 
-SEARCH_CYCLES = 4  # reference edges in a search run; the first one settles
-SEARCH_STEPS = 6  # bisection halvings of the bracket
-SEARCH_SPAN = 50e-12  # half-width of the bracket around the linear estimate
-RIPPLE_CYCLES = 10  # reference cycles in the ripple run
-DFT_CYCLES = 4  # last cycles taken into the DFT
+SEARCH_PAIR = (0.0, 10e-12)  # skews of the two opening runs, one reference edge each
+OPENING_START = 2e-9  # after the reset release
+LOCK_RUNS = 3  # long runs allowed before the search gives up
+SKEW_TOLERANCE = 1e-12
+MAX_OFFSET = 200e-12
+RIPPLE_CYCLES = 3  # reference edges in a long run
+DFT_CYCLES = 1  # last cycles taken into the DFT
 POINTS_PER_CYCLE = 512
+MAX_STEP = 500e-12
+RUN_TAIL = 100e-12  # keeps the last window inside the run
+CHARGE_TOLERANCE = 1e-19  # C, ngspice chgtol
 
 
 class BenchError(RuntimeError):
@@ -40,36 +48,50 @@ class BenchError(RuntimeError):
 
 # MEASUREMENTS
 
-def bisect(function, low, high, steps, f_low=None, f_high=None):
-    """Root of a monotonic FUNCTION in [LOW, HIGH] after STEPS halvings; the ends must differ in sign.
+def filter_charge(time, vctl, zero, start, stop):
+    """Charge into the filter between START and STOP, from its two capacitor voltages, in coulombs.
 
-    F_LOW and F_HIGH, when given, are the function's values at the ends.
+    The integral of the pump current would follow the time step; the capacitor voltages do not.
     """
-    if steps < 1:
-        raise BenchError("bisection needs at least one step")
-    f_low = function(low) if f_low is None else f_low
-    f_high = function(high) if f_high is None else f_high
-    if not (math.isfinite(f_low) and math.isfinite(f_high)):
-        raise BenchError("bracket value is not a number")
-    if f_low == 0:
-        return low
-    if f_high == 0:
-        return high
-    if (f_low > 0) == (f_high > 0):
-        raise BenchError(f"no sign change between {low:.4g} ({f_low:.3g}) and {high:.4g} ({f_high:.3g})")
-    for _ in range(steps):
-        middle = (low + high) / 2
-        f_middle = function(middle)
-        if not math.isfinite(f_middle):
-            raise BenchError("value is not a number")
-        if f_middle == 0:
-            return middle
-        if (f_middle > 0) == (f_low > 0):
-            low, f_low = middle, f_middle
-        else:
-            high, f_high = middle, f_middle
-    # the last bracket is small; interpolate inside it
-    return low - f_low * (high - low) / (f_high - f_low)
+    time, vctl, zero = (numpy.asarray(array, dtype=float) for array in (time, vctl, zero))
+    if time.size < 2 or not time.shape == vctl.shape == zero.shape:
+        raise BenchError("waveform is empty or ragged")
+    if not (numpy.all(numpy.isfinite(vctl)) and numpy.all(numpy.isfinite(zero))):
+        raise BenchError("waveform holds values that are not numbers")
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise BenchError(f"waveform {time[0]:.3e} to {time[-1]:.3e} s does not cover {start:.3e} to {stop:.3e} s")
+    zero_step = numpy.interp(stop, time, zero) - numpy.interp(start, time, zero)
+    vctl_step = numpy.interp(stop, time, vctl) - numpy.interp(start, time, vctl)
+    return float(C1_NOMINAL * zero_step + C2_NOMINAL * vctl_step)
+
+
+def balance_skew(pair, pair_charges, charge_at, runs=LOCK_RUNS, tolerance=SKEW_TOLERANCE, limit=MAX_OFFSET):
+    """Skew of zero net charge, by Newton steps on the slope between the two skews of PAIR.
+
+    PAIR_CHARGES are the charges per cycle at PAIR. CHARGE_AT(skew) returns the charge per cycle at
+    a skew and anything the caller wants back from that run. Returns the skew and what CHARGE_AT
+    returned with the last charge.
+    """
+    charges = [float(charge) for charge in pair_charges]
+    if not all(math.isfinite(charge) for charge in charges):
+        raise BenchError("opening charge is not a number")
+    # the divider lagging further always takes charge out of the filter
+    slope = (charges[1] - charges[0]) / (pair[1] - pair[0])
+    if not slope < 0:
+        raise BenchError(f"charge does not fall with skew between {pair[0] * 1e12:.1f} and {pair[1] * 1e12:.1f} ps")
+    nearer = min((0, 1), key=lambda index: abs(charges[index]))
+    skew = pair[nearer] - charges[nearer] / slope
+    for _ in range(runs):
+        if abs(skew) > limit:
+            raise BenchError(f"no balance point within {limit * 1e12:.0f} ps (next try {skew * 1e12:.0f} ps)")
+        charge, kept = charge_at(skew)
+        if not math.isfinite(charge):
+            raise BenchError("charge is not a number")
+        following = skew - charge / slope
+        if abs(following - skew) < tolerance:
+            return following, kept
+        skew = following
+    raise BenchError(f"balance skew not settled after {runs} runs")
 
 
 def periodic_part(time, value, start, period, cycles, points=POINTS_PER_CYCLE):
@@ -142,15 +164,18 @@ def ramp_samples(time, vctl, current, start, stop, points):
 
 # DECKS
 
+def clock_wave(vdd, at):
+    """PULSE arguments of a reference-rate clock whose rising edge is centred on AT."""
+    values = (0, vdd, at - CLOCK_EDGE / 2, CLOCK_EDGE, CLOCK_EDGE, PERIOD / 2 - CLOCK_EDGE, PERIOD)
+    return " ".join(f"{value:.12g}" for value in values)
+
+
 def circuit(vdd, skew, pump_nodes="up upb dn dnb", vctl_pump="vctl", isel=ISEL_DEFAULT, clocks=True):
     """Bias, detector, pump and filter, listed in the same order in every deck of the bench."""
-    up_at = FIRST_EDGE
-    div_at = FIRST_EDGE + skew
-    edge = 60e-12
-    half = PERIOD / 2
     isel0, isel1 = (vdd if bit else 0 for bit in isel)
-    ref_wave = f"pulse(0 {vdd} {up_at - edge / 2} {edge} {edge} {half - edge} {PERIOD})" if clocks else "0"
-    div_wave = f"pulse(0 {vdd} {div_at - edge / 2} {edge} {edge} {half - edge} {PERIOD})" if clocks else "0"
+    ref_wave = f"pulse({clock_wave(vdd, FIRST_EDGE)})" if clocks else "0"
+    div_wave = f"pulse({clock_wave(vdd, FIRST_EDGE + skew)})" if clocks else "0"
+    edge = CLOCK_EDGE
     return f"""
 Vdd vdda 0 {vdd}
 Ven en 0 {vdd}
@@ -186,69 +211,58 @@ Cw_dnb dnb 0 2f
 """
 
 
-def transient(corner, name, skew, cycles, save):
-    stop = FIRST_EDGE + (cycles - 0.5) * PERIOD
-    mid = corner.vdd / 2
-    body = circuit(corner.vdd, skew) + f"""
-.ic v(vctl)={mid} v(xfilter.zero)={mid}
-.control
-set num_threads=1
-tran 10p {stop} 0 25p
-{save}
-.endc
-"""
-    return spice.run(corner, name, body, kit=True)
+def locked_runs(corner, name, skews, cycles):
+    """One transient of CYCLES reference cycles for each ref-to-div skew in SKEWS, all in one deck.
 
-
-def net_charge(corner, skew, tag):
-    """Charge into the filter over the last SEARCH_CYCLES - 1 reference edges, per cycle, in coulombs.
-
-    The charge is taken from the capacitor voltages between two mid-cycle points, not from the
-    integral of the pump current, because the integral follows the time step by several fC.
+    Returns the time, vctl and R1-C1 node of each run.
     """
-    start = FIRST_EDGE + 0.5 * PERIOD
-    stop = FIRST_EDGE + (SEARCH_CYCLES - 0.5) * PERIOD
-    save = f"""meas tran zero_start find v(xfilter.zero) at={start}
-meas tran zero_stop find v(xfilter.zero) at={stop}
-meas tran vctl_start find v(vctl) at={start}
-meas tran vctl_stop find v(vctl) at={stop}
-let zero_step = zero_stop - zero_start
-let vctl_step = vctl_stop - vctl_start
-echo "zero_step = $&zero_step"
-echo "vctl_step = $&vctl_step"
-"""
-    figures = transient(corner, f"pump_search_{tag}", skew, SEARCH_CYCLES, save)
-    if "zero_step" not in figures or "vctl_step" not in figures:
-        raise BenchError(f"search run at {skew * 1e12:.2f} ps printed no voltage steps")
-    charge = C1_NOMINAL * figures["zero_step"] + C2_NOMINAL * figures["vctl_step"]
-    return charge / (SEARCH_CYCLES - 1)
+    stop = FIRST_EDGE + (cycles - 0.5) * PERIOD + RUN_TAIL
+    mid = corner.vdd / 2
+    # chgtol comes down from its 10 fC default so that the step follows the switching edges. At the
+    # default the step stays at its maximum through them, and the balance skew and the ripple
+    # moved with the place of the edges on that grid.
+    lines = [f".ic v(vctl)={mid} v(xfilter.zero)={mid}", ".control", "set num_threads=1", "set numdgt=10",
+             "set wr_singlescale", "set wr_vecnames", f"option chgtol={CHARGE_TOLERANCE}"]
+    for index, skew in enumerate(skews):
+        lines += [f"alter @vdiv_src[pulse] = [ {clock_wave(corner.vdd, FIRST_EDGE + skew)} ]",
+                  f"tran 10p {stop} 0 {MAX_STEP}",
+                  f"wrdata {name}_{index}.txt v(vctl) v(xfilter.zero)",
+                  "destroy all"]
+    lines.append(".endc")
+    spice.run(corner, name, circuit(corner.vdd, skews[0]) + "\n".join(lines) + "\n", kit=True)
+    return [edges.read_wrdata(corner.workdir / f"{name}_{index}.txt", ["v(vctl)", "v(xfilter.zero)"])
+            for index in range(len(skews))]
+
+
+def cycle_charge(waves, cycles):
+    """Net charge per reference cycle in a run of CYCLES reference edges.
+
+    A run of one edge is taken from after the reset release to mid-cycle. A longer run leaves its
+    first cycle out and is taken from mid-cycle to mid-cycle.
+    """
+    if cycles < 1:
+        raise BenchError("a run needs at least one reference edge")
+    start = FIRST_EDGE + 0.5 * PERIOD if cycles > 1 else OPENING_START
+    stop = FIRST_EDGE + (cycles - 0.5) * PERIOD
+    charge = filter_charge(waves["time"], waves["v(vctl)"], waves["v(xfilter.zero)"], start, stop)
+    return charge / max(cycles - 1, 1)
 
 
 def locked_skew(corner):
-    """Ref-to-div skew at which the net charge per reference cycle is zero."""
-    runs = itertools.count()
-    at_zero = net_charge(corner, 0.0, next(runs))
-    # a charge Q against a pump of about 50 uA moves the balance by Q / 50 uA
-    estimate = at_zero / 50e-6
-    low, high = estimate - SEARCH_SPAN, estimate + SEARCH_SPAN
-    # widen the bracket, by count, until it holds the balance point
-    for _ in range(4):
-        f_low, f_high = net_charge(corner, low, next(runs)), net_charge(corner, high, next(runs))
-        if (f_low > 0) != (f_high > 0):
-            return bisect(lambda skew: net_charge(corner, skew, next(runs)), low, high, SEARCH_STEPS, f_low, f_high)
-        low, high = estimate - 4 * (estimate - low), estimate + 4 * (high - estimate)
-    raise BenchError(f"no balance point within {(high - low) / 8 * 1e12:.0f} ps of {estimate * 1e12:.0f} ps")
+    """Ref-to-div skew at which the net charge per reference cycle is zero, and the long run there."""
+    opening = locked_runs(corner, "pump_search", SEARCH_PAIR, 1)
+    attempts = itertools.count()
+
+    def long_run(skew):
+        waves = locked_runs(corner, f"pump_lock{next(attempts)}", [skew], RIPPLE_CYCLES)[0]
+        return cycle_charge(waves, RIPPLE_CYCLES), waves
+
+    return balance_skew(SEARCH_PAIR, [cycle_charge(waves, 1) for waves in opening], long_run)
 
 
-def ripple_amplitude(corner, skew):
+def ripple_amplitude(waves):
+    """Fundamental and peak-to-peak of the vctl ripple over the last cycles of a long run."""
     start = FIRST_EDGE + (RIPPLE_CYCLES - DFT_CYCLES - 0.5) * PERIOD
-    wave = corner.workdir / "pump_ripple.txt"
-    save = f"""set wr_singlescale
-set wr_vecnames
-wrdata {wave.name} v(vctl)
-"""
-    transient(corner, "pump_ripple", skew, RIPPLE_CYCLES, save)
-    waves = edges.read_wrdata(wave, ["v(vctl)"])
     samples = periodic_part(waves["time"], waves["v(vctl)"], start, PERIOD, DFT_CYCLES)
     return harmonic_amplitude(samples, DFT_CYCLES), float(numpy.ptp(samples))
 
@@ -271,14 +285,11 @@ def pump_mismatch(corner):
     up_end = turn + ramp
     down_start = up_end + turn
     down_end = down_start + ramp
-    worst = 0.0
-    for isel in SETTINGS:
-        tag = f"{isel[0]}{isel[1]}"
-        wave = corner.workdir / f"pump_dc_{tag}.txt"
-        # sink (up high) while vctl rises, source (dn high) while it falls
-        sink_on = f"pwl(0 {vdd} {up_end} {vdd} {up_end + edge} 0)"
-        sink_off = f"pwl(0 0 {up_end} 0 {up_end + edge} {vdd})"
-        body = circuit(vdd, 0.0, pump_nodes="pup pupb pdn pdnb", vctl_pump="vforced", isel=isel, clocks=False) + f"""
+    # sink (up high) while vctl rises, source (dn high) while it falls
+    sink_on = f"pwl(0 {vdd} {up_end} {vdd} {up_end + edge} 0)"
+    sink_off = f"pwl(0 0 {up_end} 0 {up_end + edge} {vdd})"
+    body = circuit(vdd, 0.0, pump_nodes="pup pupb pdn pdnb", vctl_pump="vforced", isel=SETTINGS[0], clocks=False)
+    body += f"""
 Vup_dc pup 0 {sink_on}
 Vupb_dc pupb 0 {sink_off}
 Vdn_dc pdn 0 {sink_off}
@@ -286,15 +297,23 @@ Vdnb_dc pdnb 0 {sink_on}
 Vforce vforced 0 pwl(0 {ramp_low} {turn} {ramp_low} {up_end} {ramp_high} {down_start} {ramp_high} {down_end} {ramp_low})
 .control
 set num_threads=1
-tran 2n {down_end} 0 10n
 set wr_singlescale
 set wr_vecnames
-wrdata {wave.name} v(vforced) i(vforce)
-.endc
 """
-        spice.run(corner, f"pump_dc_{tag}", body, kit=True)
-        waves = edges.read_wrdata(wave, ["v(vforced)", "i(vforce)"])
-        points = numpy.linspace(low, high, 91)
+    for isel in SETTINGS:
+        body += f"""alter vsel0 dc={vdd if isel[0] else 0}
+alter vsel1 dc={vdd if isel[1] else 0}
+tran 2n {down_end} 0 20n
+wrdata pump_dc_{isel[0]}{isel[1]}.txt v(vforced) i(vforce)
+destroy all
+"""
+    body += ".endc\n"
+    spice.run(corner, "pump_dc", body, kit=True)
+
+    worst = 0.0
+    points = numpy.linspace(low, high, 91)
+    for isel in SETTINGS:
+        waves = edges.read_wrdata(corner.workdir / f"pump_dc_{isel[0]}{isel[1]}.txt", ["v(vforced)", "i(vforce)"])
         # i(vforce) flows into the forcing source from the pump: negative while up sinks
         sink = -ramp_samples(waves["time"], waves["v(vforced)"], waves["i(vforce)"], turn, up_end, points)
         source = ramp_samples(waves["time"], waves["v(vforced)"], waves["i(vforce)"], down_start, down_end, points)
@@ -373,12 +392,27 @@ echo "pump_cap_ff = $&pump_ff"
     return figures
 
 
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def vco_gain(corner):
     """Kvco in Hz/V at vmid, in the band that the start-up search picks at this corner."""
     mid = corner.vdd / 2
     oscillator = vco.Vco(corner, tag="pump_vco")
-    code, _ = vco.band_search(lambda trial: oscillator.measure([(trial, mid)])[0])
-    below, above = oscillator.measure([(code, mid - KVCO_STEP), (code, mid + KVCO_STEP)])
+    found = {}
+
+    # The search runs keep the module's settling time and run length, because the ring is still
+    # speeding up in its first 20 ns and shorter runs read a band up to 0.3% slow, which moves the
+    # pick at tt from band 9 to 8. Only their step is sized for a lower top frequency.
+    def trial(code):
+        found[code] = oscillator.measure([(code, mid)], span=BAND_SPAN)[0]
+        return found[code]
+
+    code, _ = vco.band_search(trial)
+    expected = [found[code]] * 2 if code in found else None
+    below, above = oscillator.measure([(code, mid - KVCO_STEP), (code, mid + KVCO_STEP)], expected=expected)
     return (above - below) * 1e9 / (2 * KVCO_STEP), code
 
 
@@ -386,9 +420,11 @@ def main():
     corner = spice.Corner.from_environment()
     static = bias_and_filter(corner)
     mismatch = pump_mismatch(corner)
-    skew = locked_skew(corner)
-    amplitude, peak_to_peak = ripple_amplitude(corner, skew)
+    skew, locked = locked_skew(corner)
+    amplitude, peak_to_peak = ripple_amplitude(locked)
+    before = children_cpu()
     kvco, code = vco_gain(corner)
+    vco_seconds = children_cpu() - before
     print(f"vref_v = {static['vref_v']:.4f}")
     print(f"vref_cold_v = {static['vref_cold_v']:.4f}")
     print(f"vref_hot_v = {static['vref_hot_v']:.4f}")
@@ -405,6 +441,7 @@ def main():
     print(f"band_code = {code}")
     print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
     print(f"spur_dbc = {spur_dbc(kvco, amplitude, FREF):.2f}")
+    print(f"vco_cpu_s = {vco_seconds:.1f}")
 
 
 if __name__ == "__main__":

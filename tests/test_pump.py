@@ -17,37 +17,140 @@ def ripple(time, amplitude, second=0.0, slope=0.0, offset=0.9):
     return offset + amplitude * numpy.sin(phase + 0.3) + second * numpy.cos(2 * phase) + slope * time
 
 
-class BisectTest(unittest.TestCase):
+class FilterChargeTest(unittest.TestCase):
 
-    def test_finds_root_of_falling_line(self):
-        # charge against skew falls, as in the pump: zero at 37 ps
-        root = pump.bisect(lambda skew: -50e-6 * (skew - 37e-12), -100e-12, 100e-12, 6)
-        self.assertAlmostEqual(root, 37e-12, delta=0.1e-12)
+    def setUp(self):
+        self.time = numpy.linspace(0, 40e-9, 4001)
 
-    def test_finds_root_of_rising_curve(self):
-        root = pump.bisect(lambda x: x ** 3 - 8, 0, 5, 20)
-        self.assertAlmostEqual(root, 2.0, delta=1e-4)
+    def test_known_charge(self):
+        # 10 uV on C1 and 20 uV on C2 between the two instants
+        share = numpy.clip((self.time - 10e-9) / 5e-9, 0, 1)
+        zero = 0.9 + 1e-5 * share
+        vctl = 0.9 + 2e-5 * share
+        charge = pump.filter_charge(self.time, vctl, zero, 5e-9, 30e-9)
+        self.assertAlmostEqual(charge, pump.C1_NOMINAL * 1e-5 + pump.C2_NOMINAL * 2e-5, delta=1e-20)
 
-    def test_counts_calls(self):
+    def test_redistribution_moves_no_charge(self):
+        # C2 discharging into C1 through R1: the charge stays in the filter
+        decay = numpy.exp(-self.time / 11e-9)
+        vctl = 0.9 + 1e-3 * decay
+        zero = 0.9 - 1e-3 * pump.C2_NOMINAL / pump.C1_NOMINAL * decay
+        self.assertAlmostEqual(pump.filter_charge(self.time, vctl, zero, 1e-9, 39e-9), 0.0, delta=1e-21)
+
+    def test_window_outside_waveform_fails(self):
+        flat = numpy.full_like(self.time, 0.9)
+        with self.assertRaises(pump.BenchError):
+            pump.filter_charge(self.time, flat, flat, 5e-9, 50e-9)
+        with self.assertRaises(pump.BenchError):
+            pump.filter_charge(self.time, flat, flat, 20e-9, 10e-9)
+
+    def test_ragged_or_garbled_fails(self):
+        flat = numpy.full_like(self.time, 0.9)
+        with self.assertRaises(pump.BenchError):
+            pump.filter_charge(self.time, flat[:-1], flat, 5e-9, 30e-9)
+        garbled = flat.copy()
+        garbled[100] = float("nan")
+        with self.assertRaises(pump.BenchError):
+            pump.filter_charge(self.time, flat, garbled, 5e-9, 30e-9)
+
+
+def pump_line(root, current=50e-6, curve=0.0):
+    """Charge per cycle against skew for a pump of CURRENT balancing at ROOT, with a bend CURVE in C/s^2."""
+    return lambda skew: -current * (skew - root) + curve * (skew - root) ** 2
+
+
+class BalanceSkewTest(unittest.TestCase):
+
+    def search(self, charge, pair=(0.0, 10e-12), **options):
         calls = []
 
-        def line(x):
-            calls.append(x)
-            return x - 0.3
+        def charge_at(skew):
+            calls.append(skew)
+            return charge(skew), f"run {len(calls)}"
 
-        pump.bisect(line, 0, 1, 5)
-        self.assertEqual(len(calls), 2 + 5)
-        calls.clear()
-        pump.bisect(line, 0, 1, 5, f_low=-0.3, f_high=0.7)
-        self.assertEqual(len(calls), 5)
+        skew, kept = pump.balance_skew(pair, [charge(pair[0]), charge(pair[1])], charge_at, **options)
+        return skew, kept, calls
 
-    def test_no_sign_change_fails(self):
+    def test_straight_line_in_one_run(self):
+        skew, kept, calls = self.search(pump_line(7e-12))
+        self.assertAlmostEqual(skew, 7e-12, delta=1e-15)
+        self.assertEqual(len(calls), 1)
+        self.assertEqual(kept, "run 1")
+
+    def test_root_on_either_side_of_the_pair(self):
+        for root in (-20e-12, 4e-12, 30e-12):
+            skew, _, _ = self.search(pump_line(root))
+            self.assertAlmostEqual(skew, root, delta=1e-15)
+
+    def test_bent_curve_settles(self):
+        # slope 20% steeper 25 ps from the root
+        charge = pump_line(23e-12, curve=2e5)
+        skew, kept, calls = self.search(charge, tolerance=0.1e-12)
+        self.assertAlmostEqual(skew, 23e-12, delta=0.1e-12)
+        self.assertGreater(len(calls), 1)
+        self.assertEqual(kept, f"run {len(calls)}")
+
+    def test_rising_charge_fails(self):
         with self.assertRaises(pump.BenchError):
-            pump.bisect(lambda x: x + 1, 0, 1, 4)
+            self.search(lambda skew: 50e-6 * (skew - 3e-12))
+
+    def test_flat_charge_fails(self):
+        with self.assertRaises(pump.BenchError):
+            self.search(lambda skew: 1e-16)
+
+    def test_root_beyond_limit_fails(self):
+        with self.assertRaises(pump.BenchError):
+            self.search(pump_line(400e-12))
+
+    def test_unsettled_search_fails(self):
+        # every long run lands 3 ps from the last guess
+        kick = iter([1.5e-16, -1.5e-16, 1.5e-16, -1.5e-16])
+        with self.assertRaises(pump.BenchError):
+            pump.balance_skew((0.0, 10e-12), [0.0, -5e-16], lambda skew: (next(kick), None), runs=3)
 
     def test_not_a_number_fails(self):
         with self.assertRaises(pump.BenchError):
-            pump.bisect(lambda x: float("nan"), 0, 1, 4)
+            pump.balance_skew((0.0, 10e-12), [float("nan"), -5e-16], lambda skew: (0.0, None))
+        with self.assertRaises(pump.BenchError):
+            pump.balance_skew((0.0, 10e-12), [0.0, -5e-16], lambda skew: (float("nan"), None))
+
+
+def locked_waves(cycles, charge_per_cycle, amplitude=3e-5):
+    """A run of CYCLES reference edges: each edge adds CHARGE_PER_CYCLE to C1 and C2 alike, and vctl
+    carries a tone that passes zero at mid-cycle."""
+    time = numpy.linspace(0, pump.FIRST_EDGE + (cycles - 0.5) * PERIOD + pump.RUN_TAIL, 20001)
+    edges_passed = numpy.clip(numpy.floor((time - pump.FIRST_EDGE) / PERIOD) + 1, 0, cycles)
+    zero = 0.9 + edges_passed * charge_per_cycle / (pump.C1_NOMINAL + pump.C2_NOMINAL)
+    vctl = zero + amplitude * numpy.sin(2 * math.pi * (time - pump.FIRST_EDGE) / PERIOD)
+    return {"time": time, "v(vctl)": vctl, "v(xfilter.zero)": zero}
+
+
+class CycleChargeTest(unittest.TestCase):
+
+    def test_charge_per_cycle_of_a_long_run(self):
+        waves = locked_waves(3, 2e-16)
+        self.assertAlmostEqual(pump.cycle_charge(waves, 3), 2e-16, delta=1e-19)
+
+    def test_opening_run_takes_its_one_edge(self):
+        waves = locked_waves(1, -3e-16, amplitude=0.0)
+        self.assertAlmostEqual(pump.cycle_charge(waves, 1), -3e-16, delta=1e-19)
+
+    def test_short_waveform_fails(self):
+        waves = locked_waves(2, 2e-16)
+        with self.assertRaises(pump.BenchError):
+            pump.cycle_charge(waves, 3)
+        with self.assertRaises(pump.BenchError):
+            pump.cycle_charge(waves, 0)
+
+    def test_ripple_of_the_last_cycle(self):
+        waves = locked_waves(pump.RIPPLE_CYCLES, 0.0, amplitude=3e-5)
+        amplitude, peak_to_peak = pump.ripple_amplitude(waves)
+        self.assertAlmostEqual(amplitude, 3e-5, delta=3e-8)
+        self.assertAlmostEqual(peak_to_peak, 6e-5, delta=1e-7)
+
+    def test_ripple_of_a_short_run_fails(self):
+        with self.assertRaises(pump.BenchError):
+            pump.ripple_amplitude(locked_waves(pump.RIPPLE_CYCLES - 1, 0.0))
 
 
 class RippleTest(unittest.TestCase):
