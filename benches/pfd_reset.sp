@@ -26,7 +26,9 @@ xload_ilfd iref_ilfd iref_ilfd vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29
 
 .control
 set num_threads=1
-tran 20p 200n
+* chgtol down from 10 fC so that the step follows the clock edges, and 500 ps only between them
+option chgtol=1e-19
+tran 20p 200n 0 500p
 meas tran up_mean avg v(up) from=5n to=200n
 meas tran vctl_start find v(vctl) at=5n
 meas tran supply find v(vdda) at=5n
@@ -37,7 +39,9 @@ print held_mv up_share_pct
 
 alterparam held=0
 reset
-tran 20p 200n
+* reset drops the option
+option chgtol=1e-19
+tran 20p 200n 0 500p
 meas tran open_start find v(vctl) at=5n
 meas tran open_end find v(vctl) at=200n
 let open_mv = 1000 * abs(open_end - open_start)
