@@ -1,0 +1,77 @@
+import math
+import pathlib
+import sys
+import unittest
+
+import numpy
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from model import filter as loop_filter  # noqa: E402
+from model.loop import ModelError  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "benches"))
+import blocks  # noqa: E402
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+SWEEP = numpy.logspace(3, 9, 121)
+
+
+class FitTest(unittest.TestCase):
+
+    def test_recovers_the_network(self):
+        z = loop_filter.impedance(6.5e3, 68e-12, 1.7e-12, SWEEP)
+        r1, c1, c2, misfit = loop_filter.fit(SWEEP, z)
+        self.assertAlmostEqual(r1 / 6.5e3, 1, delta=1e-6)
+        self.assertAlmostEqual(c1 / 68e-12, 1, delta=1e-6)
+        self.assertAlmostEqual(c2 / 1.7e-12, 1, delta=1e-6)
+        self.assertLess(misfit, 1e-6)
+
+    def test_keeps_swapped_capacitors_apart(self):
+        z = loop_filter.impedance(6.5e3, 1.7e-12, 68e-12, SWEEP)
+        r1, c1, c2, _ = loop_filter.fit(SWEEP, z)
+        self.assertAlmostEqual(c1 / 1.7e-12, 1, delta=1e-6)
+        self.assertAlmostEqual(c2 / 68e-12, 1, delta=1e-6)
+
+    def test_impedance_at_known_points(self):
+        # far below the zero: C1 + C2 alone; far above the pole: C2 alone
+        low = loop_filter.impedance(6.5e3, 68e-12, 1.7e-12, [1.0])[0]
+        high = loop_filter.impedance(6.5e3, 68e-12, 1.7e-12, [1e12])[0]
+        self.assertAlmostEqual(-1 / (2 * math.pi * low.imag) / 69.7e-12, 1, delta=1e-6)
+        self.assertAlmostEqual(-1 / (2 * math.pi * 1e12 * high.imag) / 1.7e-12, 1, delta=1e-6)
+
+    def test_other_network_fails(self):
+        # a second R-C section does not fit one zero and one pole
+        s = 2j * math.pi * SWEEP
+        z = loop_filter.impedance(6.5e3, 68e-12, 1.7e-12, SWEEP) / (1 + s * 20e3 * 1e-12)
+        with self.assertRaises(ModelError):
+            loop_filter.fit(SWEEP, z)
+
+    def test_garbled_input_fails(self):
+        z = loop_filter.impedance(6.5e3, 68e-12, 1.7e-12, SWEEP)
+        bad_value = z.copy()
+        bad_value[40] = complex("nan")
+        for f, values in ((SWEEP, bad_value), (SWEEP[:-1], z), (SWEEP[:4], z[:4]), (SWEEP[::-1], z),
+                          (SWEEP, numpy.full(SWEEP.size, 1e3 + 0j)), (SWEEP, -z)):
+            with self.subTest(size=len(f)), self.assertRaises(ModelError):
+                loop_filter.fit(f, values)
+
+
+class ReadTest(unittest.TestCase):
+
+    def test_reads_sweep(self):
+        f, z = blocks.read_impedance(CASES / "filter_sweep.txt")
+        self.assertEqual(f.size, 25)
+        r1, c1, c2, _ = loop_filter.fit(f, z)
+        self.assertAlmostEqual(r1 / 6.5e3, 1, delta=1e-4)
+        self.assertAlmostEqual(c1 / 68e-12, 1, delta=1e-4)
+        self.assertAlmostEqual(c2 / 1.7e-12, 1, delta=1e-4)
+
+    def test_garbled_and_missing_files_fail(self):
+        for name in ("filter_sweep_garbled.txt", "filter_sweep_header.txt", "no_such_sweep.txt"):
+            with self.subTest(name=name), self.assertRaises(blocks.BenchError):
+                blocks.read_impedance(CASES / name)
+
+
+if __name__ == "__main__":
+    unittest.main()
