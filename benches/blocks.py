@@ -1,4 +1,5 @@
 import pathlib
+import subprocess
 import sys
 
 import numpy
@@ -21,6 +22,9 @@ KVCO_STEP = 0.02  # V either side of the lock point
 FILTER_SWEEP = (1e3, 1e9, 20)  # Hz from, Hz to, points a decade
 MODULUS = 10
 REFERENCE_PERIOD = 20e-9
+SPREAD_SOURCES = [ROOT / "rtl" / name for name in ("mash.sv", "profile.sv", "spread.sv")]
+SPREAD_BENCH = BENCHES / "spread_modulus_tb.sv"
+SPREAD_PERIODS = 4840  # divider periods the RTL bench prints
 
 
 class BenchError(RuntimeError):
@@ -148,6 +152,37 @@ def read_impedance(path):
     if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != 3:
         raise BenchError(f"{path}: ragged or short")
     return data[:, 0], data[:, 1] + 1j * data[:, 2]
+
+
+# SPREAD LOGIC
+
+def spread_moduli(corner):
+    """Divider modulus M of each div_clk period from the spread RTL in Icarus, spread turned on early."""
+    image = corner.workdir / "spread_modulus.vvp"
+    log = corner.workdir / "spread_modulus.log"
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "spread_modulus_tb",
+                            *map(str, SPREAD_SOURCES), str(SPREAD_BENCH)], capture_output=True, text=True)
+    if build.returncode != 0:
+        raise BenchError(f"iverilog failed: {build.stderr.strip()[:400]}")
+    with open(log, "w") as out:
+        result = subprocess.run(["vvp", "-n", str(image)], stdout=out, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise BenchError(f"vvp exited with {result.returncode}; see {log}")
+    return read_moduli(log)
+
+
+def read_moduli(path):
+    moduli = []
+    for line in pathlib.Path(path).read_text(errors="replace").splitlines():
+        fields = line.split()
+        if not fields or fields[0] != "modulus":
+            continue
+        if len(fields) != 2 or not fields[1].isdigit() or not 8 <= int(fields[1]) <= 15:
+            raise BenchError(f"{path}: modulus line {line.strip()!r} is not a modulus from 8 to 15")
+        moduli.append(int(fields[1]))
+    if len(moduli) != SPREAD_PERIODS:
+        raise BenchError(f"{path}: {len(moduli)} moduli, {SPREAD_PERIODS} expected")
+    return numpy.array(moduli)
 
 
 # ALL BLOCKS

@@ -3,14 +3,17 @@ import dataclasses
 import pathlib
 import sys
 
+import numpy
+
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import blocks  # noqa: E402
 import edges  # noqa: E402
 import spice  # noqa: E402
 import vco  # noqa: E402
-from model import loop  # noqa: E402
+from model import loop, spread, step  # noqa: E402
 
 SPREAD_MODULUS = 9.975  # mean modulus with spread on
+PROFILE_EDGES = 1600  # reference periods in one profile period
 
 
 def main():
@@ -38,9 +41,26 @@ def main():
         suffix = "" if setting == blocks.DEFAULT_SETTING else "_" + blocks.setting_name(setting)
         for key, value in figures.items():
             print(f"{key}{suffix} = {value:.4f}")
-    spread = loop.figures(dataclasses.replace(measured["loops"][blocks.DEFAULT_SETTING], n=2 * SPREAD_MODULUS))
-    for key, value in spread.items():
+    spread_figures = loop.figures(dataclasses.replace(measured["loops"][blocks.DEFAULT_SETTING], n=2 * SPREAD_MODULUS))
+    for key, value in spread_figures.items():
         print(f"{key}_spread = {value:.4f}")
+
+    # SPREAD PROFILE
+    # The RTL's moduli drive the time-domain loop from lock. The window is the second whole profile
+    # period after the first modulus other than 10, clear of the start and of the filter's ends.
+    default = measured["loops"][blocks.DEFAULT_SETTING]
+    moduli = blocks.spread_moduli(corner)
+    spreading = numpy.nonzero(moduli != blocks.MODULUS)[0]
+    if spreading.size == 0:
+        raise blocks.BenchError("the spread logic never left M = 10")
+    errors, counts = step.run(default, 0.0, 0.0, 2 * moduli)
+    time, frequency = spread.output_frequency(counts, default.tref)
+    start = (spreading[0] + PROFILE_EDGES) * default.tref
+    time, frequency = spread.window(time, frequency, start)
+    carrier = default.n / default.tref
+    print(f"spread_pct = {spread.depth_pct(frequency, carrier):.4f}")
+    print(f"profile_err_pct = {spread.profile_error_pct(time, frequency, carrier):.4f}")
+    print(f"spread_phase_err_ps = {numpy.max(numpy.abs(errors)) * 1e12:.1f}")
 
 
 if __name__ == "__main__":

@@ -3,14 +3,14 @@ import math
 import numpy
 from scipy import optimize
 
+from . import loop
 from .loop import ModelError
 
 FIT_TOLERANCE = 0.02  # largest relative misfit of |Z| accepted at any frequency
 
 
 def impedance(r1, c1, c2, f):
-    s = 2j * math.pi * numpy.asarray(f, dtype=float)
-    return (1 + s * r1 * c1) / (s * (c1 + c2 + s * r1 * c1 * c2))
+    return loop.impedance(r1, c1, c2, 2j * math.pi * numpy.asarray(f, dtype=float))
 
 
 def fit(f, z):

@@ -41,9 +41,9 @@ class Loop:
 
 # TRANSFERS
 
-def filter_impedance(loop, s):
-    """Impedance from vctl to vdda: r1 and c1 in series, c2 across them."""
-    return (1 + s * loop.r1 * loop.c1) / (s * (loop.c1 + loop.c2 + s * loop.r1 * loop.c1 * loop.c2))
+def impedance(r1, c1, c2, s):
+    """Filter impedance from vctl to vdda: r1 and c1 in series, c2 across them."""
+    return (1 + s * r1 * c1) / (s * (c1 + c2 + s * r1 * c1 * c2))
 
 
 def open_loop(loop, f, lag=True):
@@ -54,7 +54,7 @@ def open_loop(loop, f, lag=True):
     s = 2j * math.pi * numpy.asarray(f, dtype=float)
     detector = loop.icp / (2 * math.pi)
     oscillator = 2 * math.pi * abs(loop.kvco) / s
-    gain = detector * filter_impedance(loop, s) * oscillator / loop.n
+    gain = detector * impedance(loop.r1, loop.c1, loop.c2, s) * oscillator / loop.n
     if lag:
         gain = gain * numpy.exp(-s * loop.tref / 2)
     return gain

@@ -41,7 +41,7 @@ def edge_time(loop, state, current, cycles):
         if short(high) >= 0:
             return optimize.brentq(short, 0.0, high, xtol=1e-18, rtol=4 * numpy.finfo(float).eps)
         high *= 2
-    raise ModelError("divider edge not reached within 256 reference periods: the VCO has stopped")
+    raise ModelError("divider edge not reached within 128 reference periods: the VCO has stopped")
 
 
 def step_response(loop, phase_error, frequency_error, edges):
@@ -52,20 +52,31 @@ def step_response(loop, phase_error, frequency_error, edges):
     less its locked value, in Hz, held by both filter capacitors. The detector acts only at the edges,
     so its half-period lag is part of the sampling.
     """
+    if edges < 2:
+        raise ModelError("a step response needs at least two edges")
+    errors, _ = run(loop, phase_error, frequency_error, numpy.full(edges - 1, float(loop.n)))
+    return errors
+
+
+def run(loop, phase_error, frequency_error, moduli):
+    """Phase errors at the reference edges and the VCO cycles counted up to each edge after the first.
+
+    The divider's periods are MODULI VCO cycles in turn, and the run starts as step_response does.
+    """
+    moduli = numpy.asarray(moduli, dtype=float)
+    if moduli.ndim != 1 or moduli.size < 1 or not numpy.all(numpy.isfinite(moduli)) or numpy.any(moduli <= 0):
+        raise ModelError("divider periods must be positive numbers of VCO cycles")
     if not (math.isfinite(phase_error) and math.isfinite(frequency_error)):
         raise ModelError("start errors are not numbers")
     if abs(phase_error) >= loop.tref / 2:
         raise ModelError(f"start error {phase_error:.3g} s is not within half a reference period")
-    if edges < 2:
-        raise ModelError("a step response needs at least two edges")
     if loop.c2 <= 0:
         raise ModelError("the time-domain model needs c2 above zero")
     preset = (loop.c1 + loop.c2) * frequency_error / loop.kvco
-    cycles_per_edge = loop.n
 
     # FIRST EDGE
     if phase_error >= 0:
-        # up pulse from the reference edge to the divider edge, where the count restarts
+        # up pulse from the reference edge to the divider edge, where the count starts
         charge, difference, _ = advance(loop, (preset, 0.0, 0.0), -loop.icp, phase_error)
         state = (charge, difference, 0.0)
         now = phase_error
@@ -73,26 +84,31 @@ def step_response(loop, phase_error, frequency_error, edges):
         state = advance(loop, (preset, 0.0, 0.0), loop.icp, -phase_error)
         now = 0.0
     errors = [phase_error]
+    counts = []
 
     # LATER EDGES
-    for index in range(1, edges):
+    targets = numpy.cumsum(moduli)
+    for index, target in enumerate(targets, start=1):
         reference = index * loop.tref
-        target = index * cycles_per_edge
         ahead = edge_time(loop, state, 0.0, target)
         if now + ahead <= reference:
             # divider first: dn pulse until the reference edge
             divider = now + ahead
             state = advance(loop, state, 0.0, ahead)
             state = advance(loop, state, loop.icp, reference - divider)
+            counts.append(state[2])
             now = reference
         else:
             state = advance(loop, state, 0.0, reference - now)
+            counts.append(state[2])
             wait = edge_time(loop, state, -loop.icp, target)
             state = advance(loop, state, -loop.icp, wait)
             divider = reference + wait
             now = divider
+        if abs(divider - reference) >= loop.tref / 2:
+            raise ModelError(f"edge {index}: the divider is {divider - reference:.3g} s off the reference, a slipped cycle")
         errors.append(divider - reference)
-    return numpy.array(errors)
+    return numpy.array(errors), numpy.array(counts)
 
 
 def agreement_pct(model, measured, step):

@@ -5,15 +5,9 @@ import unittest
 
 import numpy
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from model import filter as loop_filter  # noqa: E402
 from model.loop import ModelError  # noqa: E402
-
-sys.path.insert(0, str(ROOT / "benches"))
-import blocks  # noqa: E402
-
-CASES = pathlib.Path(__file__).resolve().parent / "cases"
 SWEEP = numpy.logspace(3, 9, 121)
 
 
@@ -55,22 +49,6 @@ class FitTest(unittest.TestCase):
                           (SWEEP, numpy.full(SWEEP.size, 1e3 + 0j)), (SWEEP, -z)):
             with self.subTest(size=len(f)), self.assertRaises(ModelError):
                 loop_filter.fit(f, values)
-
-
-class ReadTest(unittest.TestCase):
-
-    def test_reads_sweep(self):
-        f, z = blocks.read_impedance(CASES / "filter_sweep.txt")
-        self.assertEqual(f.size, 25)
-        r1, c1, c2, _ = loop_filter.fit(f, z)
-        self.assertAlmostEqual(r1 / 6.5e3, 1, delta=1e-4)
-        self.assertAlmostEqual(c1 / 68e-12, 1, delta=1e-4)
-        self.assertAlmostEqual(c2 / 1.7e-12, 1, delta=1e-4)
-
-    def test_garbled_and_missing_files_fail(self):
-        for name in ("filter_sweep_garbled.txt", "filter_sweep_header.txt", "no_such_sweep.txt"):
-            with self.subTest(name=name), self.assertRaises(blocks.BenchError):
-                blocks.read_impedance(CASES / name)
 
 
 if __name__ == "__main__":

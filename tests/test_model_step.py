@@ -112,6 +112,10 @@ class GarbledTest(unittest.TestCase):
             with self.subTest(phase_error=phase_error, edges=edges), self.assertRaises(loop.ModelError):
                 step.step_response(case, phase_error, frequency_error, edges)
 
+    def test_slipped_cycle_fails(self):
+        with self.assertRaises(loop.ModelError):
+            step.step_response(slow_loop(), 0.0, 200e6, 50)
+
     def test_no_pole_capacitor_fails(self):
         case = loop.Loop(icp=50e-6, kvco=-0.5e9, r1=6.5e3, c1=68e-12, c2=0.0)
         with self.assertRaises(loop.ModelError):
