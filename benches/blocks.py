@@ -160,20 +160,26 @@ def spread_moduli(corner):
     """Divider modulus M of each div_clk period from the spread RTL in Icarus, spread turned on early."""
     image = corner.workdir / "spread_modulus.vvp"
     log = corner.workdir / "spread_modulus.log"
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "spread_modulus_tb",
-                            *map(str, SPREAD_SOURCES), str(SPREAD_BENCH)], capture_output=True, text=True)
-    if build.returncode != 0:
-        raise BenchError(f"iverilog failed: {build.stderr.strip()[:400]}")
-    with open(log, "w") as out:
-        result = subprocess.run(["vvp", "-n", str(image)], stdout=out, stderr=subprocess.STDOUT)
+    try:
+        build = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "spread_modulus_tb",
+                                *map(str, SPREAD_SOURCES), str(SPREAD_BENCH)], capture_output=True, text=True)
+        if build.returncode != 0:
+            raise BenchError(f"iverilog failed: {build.stderr.strip()[:400]}")
+        with open(log, "w") as out:
+            result = subprocess.run(["vvp", "-n", str(image)], stdout=out, stderr=subprocess.STDOUT)
+    except OSError as error:
+        raise BenchError(f"Icarus did not run: {error}") from None
     if result.returncode != 0:
         raise BenchError(f"vvp exited with {result.returncode}; see {log}")
     return read_moduli(log)
 
 
 def read_moduli(path):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no moduli")
     moduli = []
-    for line in pathlib.Path(path).read_text(errors="replace").splitlines():
+    for line in path.read_text(errors="replace").splitlines():
         fields = line.split()
         if not fields or fields[0] != "modulus":
             continue

@@ -53,7 +53,12 @@ def main():
     spreading = numpy.nonzero(moduli != blocks.MODULUS)[0]
     if spreading.size == 0:
         raise blocks.BenchError("the spread logic never left M = 10")
-    errors, counts = step.run(default, 0.0, 0.0, 2 * moduli)
+    try:
+        errors, counts = step.run(default, 0.0, 0.0, 2 * moduli)
+    except loop.ModelError as error:
+        # Leave the spread rows without figures, so they fail, and let the loop rows be judged.
+        print(f"model bench: the loop does not follow the profile ({error})", file=sys.stderr)
+        return
     time, frequency = spread.output_frequency(counts, default.tref)
     start = (spreading[0] + PROFILE_EDGES) * default.tref
     time, frequency = spread.window(time, frequency, start)

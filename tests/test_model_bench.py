@@ -37,9 +37,11 @@ class ModulusFileTest(unittest.TestCase):
         with mock.patch.object(blocks, "SPREAD_PERIODS", 7), self.assertRaises(blocks.BenchError):
             blocks.read_moduli(CASES / "spread_moduli.txt")
 
-    def test_garbled_moduli_fail(self):
-        with mock.patch.object(blocks, "SPREAD_PERIODS", 6), self.assertRaises(blocks.BenchError):
-            blocks.read_moduli(CASES / "spread_moduli_garbled.txt")
+    def test_garbled_and_missing_moduli_fail(self):
+        for name in ("spread_moduli_garbled.txt", "no_such_moduli.txt"):
+            with self.subTest(name=name), mock.patch.object(blocks, "SPREAD_PERIODS", 6), \
+                    self.assertRaises(blocks.BenchError):
+                blocks.read_moduli(CASES / name)
 
 
 class SettingTest(unittest.TestCase):
