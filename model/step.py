@@ -122,3 +122,12 @@ def agreement_pct(model, measured, step):
     if not math.isfinite(step) or step == 0:
         raise ModelError("the step is zero or not a number")
     return float(numpy.max(numpy.abs(model[1:] - measured[1:])) / abs(step) * 100)
+
+
+def agreement(loop, measured, frequency_error):
+    """agreement_pct of the model against MEASURED phase errors, run from the first of them."""
+    measured = numpy.asarray(measured, dtype=float)
+    if measured.ndim != 1 or measured.size < 2 or not math.isfinite(measured[0]):
+        raise ModelError("the transistor run gives fewer than two phase errors")
+    model = step_response(loop, float(measured[0]), frequency_error, measured.size)
+    return agreement_pct(model, measured, measured[0])

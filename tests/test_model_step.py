@@ -93,6 +93,15 @@ class AgreementTest(unittest.TestCase):
         self.assertAlmostEqual(step.agreement_pct(measured, model, 1e-9), 10.0, delta=1e-9)
         self.assertAlmostEqual(step.agreement_pct(model, measured, -2e-9), 5.0, delta=1e-9)
 
+    def test_model_against_itself_and_a_scaled_copy(self):
+        case = slow_loop()
+        model = step.step_response(case, 100e-12, 1e5, 120)
+        self.assertAlmostEqual(step.agreement(case, model, 1e5), 0.0, delta=1e-6)
+        scaled = model.copy()
+        scaled[1:] *= 1.1
+        expected = numpy.max(numpy.abs(model[1:])) * 0.1 / 100e-12 * 100
+        self.assertAlmostEqual(step.agreement(case, scaled, 1e5), expected, delta=1e-6)
+
     def test_first_edge_is_not_judged(self):
         self.assertAlmostEqual(step.agreement_pct([1e-9, 0.0], [0.0, 0.0], 1e-9), 0.0)
 
