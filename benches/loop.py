@@ -1,4 +1,7 @@
+import dataclasses
+import math
 import pathlib
+import resource
 import sys
 
 import numpy
@@ -13,21 +16,47 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 PARENTS = [ROOT / "circuits" / name for name in ("vco.spice", "mmd.spice", "hazel_pll.spice")]
 
 REFERENCE_PERIOD = 20e-9
-START_ERROR = 3e-9            # divider lags, so the first pulse is up (R10)
-PRE_CYCLES = 4                # divider edges seen before the detector is released
-LOOP_CYCLES = 110             # reference cycles after release; about 30 CPU minutes a corner at ff
-SETTLED_CYCLES = 20           # lock_typical and lock_all judge these last cycles
 MODULUS = 10                  # spread off
+RATIO = 2 * MODULUS           # VCO cycles a reference cycle
+START_ERROR = 1.5e-9          # divider lags, so the first pulse is up (R10)
+PAUSE = 3 * REFERENCE_PERIOD  # the reference is placed here, from the divider edges so far
+PAUSE_EDGES = 3               # divider edges needed before the pause
+GUARD = 0.5e-9                # least time from the pause to the release
+LOOP_CYCLES = 70              # compared reference edges after release, past the undershoot
+SETTLED_CYCLES = 20           # lock_typical and lock_all judge these last cycles
+HOLD = 1.0                    # s, a source edge that never comes in the run
+
+PAUSE_WAVE = "loop_pause_wave.txt"
+PLACE_SCRIPT = "loop_place.cmd"
+WAVE = "loop_wave.txt"
+SUPPLY_WAVE = "loop_supply.txt"
+WAVE_NAMES = ["v(ref_clk)", "v(div_clk)", "v(vctl)"]
+SUPPLY_NAMES = ["i(vdda)", "i(vddd)"]
+
+
+@dataclasses.dataclass
+class LoopRun:
+    """One closed run. Phase errors are divider edge minus reference edge, so positive means the
+    divider lags; the frequency error is the VCO's at release less RATIO / REFERENCE_PERIOD."""
+    reference_edges: numpy.ndarray   # s, the compared reference edges after release
+    phase_errors: numpy.ndarray      # s, one for each reference edge
+    start_error: float               # s, at the first compared edge
+    frequency_error: float           # Hz at the VCO output
+    divider_period: float            # s, the last divider period before release
+    release: float                   # s
+    vctl_preset: float               # V
+    power: float                     # W, over the last SETTLED_CYCLES reference periods
 
 
 def bits(name, code, width, vdd):
     return "\n".join(f"v{name}{bit} {name}{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(width))
 
 
-def deck(corner, trim, band, vctl, reference_delay, release, stop, waves):
+def deck(corner, trim, band, vctl, limit):
     """Body of the loop deck: the PLL with its preset codes, driven by a buffered reference."""
     vdd = corner.vdd
     mmd_state = ".ic " + " ".join(f"v(xpll.xmmd.xcell{cell}.qb)=0 v(xpll.xmmd.xcell{cell}.eb)={vdd}" for cell in range(3))
+    place = f"{sys.executable} {pathlib.Path(__file__).resolve()} place {vdd}"
     return f"""
 * SUPPLIES
 vdda vdda 0 {vdd}
@@ -36,8 +65,8 @@ vbench vbench 0 {vdd}
 
 * REFERENCE
 * A kit buffer on the bench's own supply gives the reference real edges and keeps its
-* current out of the IP's power.
-vref_source ref_source 0 pulse(0 {vdd} {reference_delay} 100p 100p {REFERENCE_PERIOD / 2 - 100e-12} {REFERENCE_PERIOD})
+* current out of the IP's power. The source stays low until the pause places its edges.
+vref_source ref_source 0 pulse(0 {vdd} {HOLD} 100p 100p {REFERENCE_PERIOD / 2 - 100e-12} {REFERENCE_PERIOD})
 xref_buffer ref_source 0 0 vbench vbench ref_clk sky130_fd_sc_hd__buf_4
 
 * START-UP CODES
@@ -51,17 +80,17 @@ visel1 isel1 0 {vdd}
 vboost boost 0 0
 {bits("p_next", MODULUS - 8, 3, vdd)}
 vmmd_run mmd_run 0 {vdd}
-* The detector is held in reset until a falling reference edge, so the first edges it
-* compares are neighbours.
-vpfd_rst pfd_rst 0 pwl(0 {vdd} {release} {vdd} {release + 100e-12} 0)
+* The detector is held in reset until the pause moves its release to a falling reference
+* edge, so the first edges it compares are neighbours.
+vpfd_rst pfd_rst 0 pwl(0 {vdd} {HOLD} {vdd})
 
 xpll ref_clk en pfd_rst cp_en preset isel0 isel1 band0 band1 band2 band3 band4
 + trim0 trim1 trim2 trim3 boost p_next0 p_next1 p_next2 mmd_run clk_out div_clk vctl vdda vddd 0 hazel_pll
 cserializer clk_out 0 150f
 
 * PRESET STATE
-* The filter holds the preset vctl. The ring, the divide-by-2 and the 2/3 cells start from set
-* states, so the divider's phase is the same in the open and the closed run.
+* The filter holds the preset vctl. The ring, the divide-by-2 and the 2/3 cells start from
+* set states.
 .ic v(vctl)={vctl} v(xpll.xfilter.zero)={vctl}
 .ic v(xpll.xvco.ring1p)={vdd - 0.3} v(xpll.xvco.ring1n)={vdd - 0.7}
 .ic v(xpll.scl_p)={vdd - 0.05} v(xpll.scl_n)={vdd - 0.4} v(xpll.xilfd.mp)={vdd - 0.4} v(xpll.xilfd.mn)={vdd - 0.05}
@@ -69,19 +98,138 @@ cserializer clk_out 0 150f
 * Without a 1 Tohm shunt on every node (1 pA at 1 V) no stepping method finds the operating
 * point of the whole loop at ss, and the transient operating point takes over ten minutes.
 .option rshunt=1e12
+* KLU takes about a quarter off the run against the default solver, on the same time points.
+.option klu
 
 .save v(ref_clk) v(div_clk) v(vctl) i(vdda) i(vddd)
 .control
 set num_threads=1
-tran 10p {stop} 0 20p
 set wr_singlescale
 set wr_vecnames
-wrdata {waves} v(ref_clk) v(div_clk) v(vctl)
-meas tran current_analog avg i(vdda) from={stop - SETTLED_CYCLES * REFERENCE_PERIOD} to={stop}
-meas tran current_digital avg i(vddd) from={stop - SETTLED_CYCLES * REFERENCE_PERIOD} to={stop}
-print current_analog current_digital
+
+* PAUSE AND PLACE
+* The run stops once the divider has settled, a script places the reference and the release
+* from the divider edges so far, and the same run goes on. The end of the run is known only
+* then, so the script hands it back in loop_end. ngspice may print "Too many iterations
+* without convergence" at the pause although the run goes on, with no step in any waveform.
+stop when time > {PAUSE}
+tran 10p {limit} 0 20p
+wrdata {PAUSE_WAVE} v(div_clk)
+shell {place}
+source {PLACE_SCRIPT}
+stop when time > $loop_end
+resume
+
+wrdata {WAVE} {" ".join(WAVE_NAMES)}
+wrdata {SUPPLY_WAVE} {" ".join(SUPPLY_NAMES)}
 .endc
 """
+
+
+def placement(divider, pause=PAUSE, start_error=START_ERROR, period=REFERENCE_PERIOD):
+    """Release and first reference edge, placed START_ERROR ahead of a predicted divider edge.
+
+    The divider edges before PAUSE give the last divider period, and the target is the first
+    predicted edge whose release falls at least GUARD after the pause.
+    """
+    divider = numpy.asarray(divider, dtype=float)
+    divider = divider[divider < pause]
+    if divider.size < PAUSE_EDGES:
+        raise edges.WaveformError(f"{divider.size} divider edges before the pause, {PAUSE_EDGES} needed")
+    cycle = divider[-1] - divider[-2]
+    if not 0.8 * period < cycle < 1.2 * period:
+        raise edges.WaveformError(f"divider period {cycle * 1e9:.3f} ns, reference {period * 1e9:.3f} ns")
+    count = math.ceil((pause + GUARD + start_error + period / 2 - divider[-1]) / cycle)
+    first = divider[-1] + count * cycle - start_error
+    return first - period / 2, first
+
+
+def end_of_run(first, period=REFERENCE_PERIOD):
+    """A quarter period past the last compared reference edge, so its divider edge is in."""
+    return first + (LOOP_CYCLES - 0.75) * period
+
+
+def place_script(release, first, vdd):
+    stop = end_of_run(first)
+    return "\n".join([
+        "*ng_script",
+        f"alter @vref_source[pulse] = [ 0 {vdd} {first - 50e-12:.6e} 100p 100p "
+        f"{REFERENCE_PERIOD / 2 - 100e-12:.6e} {REFERENCE_PERIOD:.6e} ]",
+        f"alter @vpfd_rst[pwl] = [ 0 {vdd} {release:.6e} {vdd} {release + 100e-12:.6e} 0 ]",
+        f"set loop_end = {stop:.6e}",
+        "",
+    ])
+
+
+def place(vdd, folder="."):
+    """Run by the deck at the pause, in the run's folder."""
+    folder = pathlib.Path(folder)
+    waves = edges.read_wrdata(folder / PAUSE_WAVE, ["v(div_clk)"])
+    divider = edges.crossings(waves["time"], waves["v(div_clk)"], edges.level(vdd))
+    release, first = placement(divider)
+    (folder / PLACE_SCRIPT).write_text(place_script(release, first, vdd))
+
+
+def window_mean(time, value, start, stop):
+    """Time average of VALUE from START to STOP, trapezoidal, with the ends interpolated."""
+    time = numpy.asarray(time, dtype=float)
+    value = numpy.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < 2:
+        raise edges.WaveformError("time and value differ in length or are empty")
+    if not (stop > start and time[0] <= start and time[-1] >= stop):
+        raise edges.WaveformError(f"window {start:.4e} to {stop:.4e} s is not inside the run")
+    inside = (time > start) & (time < stop)
+    points = numpy.concatenate([[start], time[inside], [stop]])
+    samples = numpy.concatenate([[numpy.interp(start, time, value)], value[inside],
+                                 [numpy.interp(stop, time, value)]])
+    return float(numpy.sum(numpy.diff(points) * (samples[1:] + samples[:-1]) / 2) / (stop - start))
+
+
+def start_frequency_error(divider, release, period=REFERENCE_PERIOD, ratio=RATIO):
+    """VCO frequency less its locked value, and the divider period behind it, at release."""
+    divider = numpy.asarray(divider, dtype=float)
+    before = divider[divider < release]
+    if before.size < 2:
+        raise edges.WaveformError(f"{before.size} divider edges before release, 2 needed")
+    cycle = before[-1] - before[-2]
+    return ratio / cycle - ratio / period, cycle
+
+
+def closed_run(corner, trim, band, vctl):
+    """The whole transistor loop from the preset codes and vctl, through the step response."""
+    for name in (PAUSE_WAVE, PLACE_SCRIPT, WAVE, SUPPLY_WAVE):
+        (corner.workdir / name).unlink(missing_ok=True)
+    limit = PAUSE + 2 * REFERENCE_PERIOD + end_of_run(0.0)
+    spice.run(corner, "loop", deck(corner, trim, band, vctl, limit), includes=PARENTS, kit=True)
+
+    # the deck's own placement, again from the same edges
+    half = edges.level(corner.vdd)
+    paused = edges.read_wrdata(corner.workdir / PAUSE_WAVE, ["v(div_clk)"])
+    release, first = placement(edges.crossings(paused["time"], paused["v(div_clk)"], half))
+    stop = end_of_run(first)
+
+    waves = edges.read_wrdata(corner.workdir / WAVE, WAVE_NAMES)
+    if waves["time"][-1] < stop or waves["time"][-1] > stop + REFERENCE_PERIOD / 4:
+        raise edges.WaveformError(f"run ends at {waves['time'][-1]:.4e} s, placed end {stop:.4e} s")
+    reference = edges.crossings(waves["time"], waves["v(ref_clk)"], half)
+    reference = reference[reference > release]
+    if reference.size != LOOP_CYCLES:
+        raise edges.WaveformError(f"{reference.size} reference edges after release, {LOOP_CYCLES} placed")
+    divider = edges.crossings(waves["time"], waves["v(div_clk)"], half)
+    frequency_error, divider_period = start_frequency_error(divider, release)
+    errors = edges.phase_errors(reference, divider[divider > release], REFERENCE_PERIOD)
+
+    supply = edges.read_wrdata(corner.workdir / SUPPLY_WAVE, SUPPLY_NAMES)
+    current = supply["i(vdda)"] + supply["i(vddd)"]
+    power = -corner.vdd * window_mean(supply["time"], current, stop - SETTLED_CYCLES * REFERENCE_PERIOD, stop)
+
+    return LoopRun(reference, errors, float(errors[0]), frequency_error, divider_period, release, vctl, power)
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def start_codes(corner):
@@ -102,43 +250,23 @@ def main():
     print(f"trim_code = {trim}")
     print(f"band_code = {band}")
     print(f"vctl_preset_v = {vctl:.4f}")
+    print(f"codes_cpu_s = {cpu_seconds():.1f}")
 
-    # Open run: where the divider's edges fall from this preset state. It is the closed run up to
-    # the detector's release, which it never reaches.
-    stop = (PRE_CYCLES + 2) * REFERENCE_PERIOD
-    spice.run(corner, "loop_open", deck(corner, trim, band, vctl, 0.0, stop, stop, "loop_open_wave.txt"),
-              includes=PARENTS, kit=True)
-    waves = edges.read_wrdata(corner.workdir / "loop_open_wave.txt", ["v(ref_clk)", "v(div_clk)", "v(vctl)"])
-    half = edges.level(corner.vdd)
-    buffer_delay = edges.crossings(waves["time"], waves["v(ref_clk)"], half)[0]
-    divider = edges.crossings(waves["time"], waves["v(div_clk)"], half)
-    if divider.size < PRE_CYCLES:
-        raise edges.WaveformError(f"{divider.size} divider edges in the open run, {PRE_CYCLES} needed")
-
-    # Closed run: the first reference edge after release leads that divider edge by START_ERROR
-    target = divider[PRE_CYCLES - 1]
-    first = target - START_ERROR
-    reference_delay = numpy.mod(first - buffer_delay, REFERENCE_PERIOD)
-    release = first - REFERENCE_PERIOD / 2
-    stop = first + LOOP_CYCLES * REFERENCE_PERIOD
-    figures = spice.run(corner, "loop", deck(corner, trim, band, vctl, reference_delay, release, stop,
-                                             "loop_wave.txt"), includes=PARENTS, kit=True)
-    waves = edges.read_wrdata(corner.workdir / "loop_wave.txt", ["v(ref_clk)", "v(div_clk)", "v(vctl)"])
-    reference = edges.crossings(waves["time"], waves["v(ref_clk)"], half)
-    reference = reference[(reference > release) & (reference < stop - REFERENCE_PERIOD / 2)]
-    divider = edges.crossings(waves["time"], waves["v(div_clk)"], half)
-    divider = divider[divider > release]
-    errors = edges.phase_errors(reference, divider, REFERENCE_PERIOD)
-    numpy.savetxt(corner.workdir / "phase_error.txt", numpy.column_stack([reference, errors]),
+    run = closed_run(corner, trim, band, vctl)
+    numpy.savetxt(corner.workdir / "phase_error.txt", numpy.column_stack([run.reference_edges, run.phase_errors]),
                   header="reference_edge_s phase_error_s")
-
-    power = -corner.vdd * (figures["current_analog"] + figures["current_digital"])
-    print(f"start_err_ps = {errors[0] * 1e12:.1f}")
-    print(f"lock_err_ps = {edges.settled_error(errors, SETTLED_CYCLES) * 1e12:.1f}")
-    print(f"drift_ps_per_cycle = {edges.slope_per_cycle(errors, SETTLED_CYCLES) * 1e12:.3f}")
-    print(f"power_mw = {power * 1e3:.3f}")
+    settled = run.phase_errors[-SETTLED_CYCLES:]
+    print(f"start_err_ps = {run.start_error * 1e12:.1f}")
+    print(f"lock_err_ps = {edges.settled_error(run.phase_errors, SETTLED_CYCLES) * 1e12:.1f}")
+    print(f"offset_ps = {numpy.mean(settled) * 1e12:.1f}")
+    print(f"drift_ps_per_cycle = {edges.slope_per_cycle(run.phase_errors, SETTLED_CYCLES) * 1e12:.3f}")
+    print(f"start_freq_err_mhz = {run.frequency_error * 1e-6:.3f}")
+    print(f"power_mw = {run.power * 1e3:.3f}")
 
 
 if __name__ == "__main__":
-    main()
-    spice.print_cpu()
+    if sys.argv[1:2] == ["place"]:
+        place(float(sys.argv[2]))
+    else:
+        main()
+        spice.print_cpu()
