@@ -20,7 +20,8 @@ MODULUS = 10                  # spread off
 RATIO = 2 * MODULUS           # VCO cycles a reference cycle
 START_ERROR = 1.5e-9          # divider lags, so the first pulse is up (R10)
 PAUSE = 3 * REFERENCE_PERIOD  # the reference is placed here, from the divider edges so far
-PAUSE_EDGES = 3               # divider edges needed before the pause
+PAUSE_EDGES = 2               # divider edges needed before the pause
+START_EDGES = 3               # divider edges before release; the first period is left out
 GUARD = 0.5e-9                # least time from the pause to the release
 LOOP_CYCLES = 70              # compared reference edges after release, past the undershoot
 SETTLED_CYCLES = 20           # lock_typical and lock_all judge these last cycles
@@ -129,8 +130,8 @@ wrdata {SUPPLY_WAVE} {" ".join(SUPPLY_NAMES)}
 def placement(divider, pause=PAUSE, start_error=START_ERROR, period=REFERENCE_PERIOD):
     """Release and first reference edge, placed START_ERROR ahead of a predicted divider edge.
 
-    The divider edges before PAUSE give the last divider period, and the target is the first
-    predicted edge whose release falls at least GUARD after the pause.
+    The divider edges before PAUSE give the last divider period. The target is the first predicted
+    edge whose release falls at least GUARD after the pause, with START_EDGES edges before it.
     """
     divider = numpy.asarray(divider, dtype=float)
     divider = divider[divider < pause]
@@ -139,7 +140,8 @@ def placement(divider, pause=PAUSE, start_error=START_ERROR, period=REFERENCE_PE
     cycle = divider[-1] - divider[-2]
     if not 0.8 * period < cycle < 1.2 * period:
         raise edges.WaveformError(f"divider period {cycle * 1e9:.3f} ns, reference {period * 1e9:.3f} ns")
-    count = math.ceil((pause + GUARD + start_error + period / 2 - divider[-1]) / cycle)
+    count = max(math.ceil((pause + GUARD + start_error + period / 2 - divider[-1]) / cycle),
+                START_EDGES + 1 - divider.size)
     first = divider[-1] + count * cycle - start_error
     return first - period / 2, first
 
@@ -186,11 +188,15 @@ def window_mean(time, value, start, stop):
 
 
 def start_frequency_error(divider, release, period=REFERENCE_PERIOD, ratio=RATIO):
-    """VCO frequency less its locked value, and the divider period behind it, at release."""
+    """VCO frequency less its locked value, and the divider period behind it, at release.
+
+    The first divider period is still pulled by the start-up (about 10 ps short at tt), so at least
+    START_EDGES edges must come before the release.
+    """
     divider = numpy.asarray(divider, dtype=float)
     before = divider[divider < release]
-    if before.size < 2:
-        raise edges.WaveformError(f"{before.size} divider edges before release, 2 needed")
+    if before.size < START_EDGES:
+        raise edges.WaveformError(f"{before.size} divider edges before release, {START_EDGES} needed")
     cycle = before[-1] - before[-2]
     return ratio / cycle - ratio / period, cycle
 
@@ -199,7 +205,7 @@ def closed_run(corner, trim, band, vctl):
     """The whole transistor loop from the preset codes and vctl, through the step response."""
     for name in (PAUSE_WAVE, PLACE_SCRIPT, WAVE, SUPPLY_WAVE):
         (corner.workdir / name).unlink(missing_ok=True)
-    limit = PAUSE + 2 * REFERENCE_PERIOD + end_of_run(0.0)
+    limit = PAUSE + 4 * REFERENCE_PERIOD + end_of_run(0.0)
     spice.run(corner, "loop", deck(corner, trim, band, vctl, limit), includes=PARENTS, kit=True)
 
     # the deck's own placement, again from the same edges

@@ -34,9 +34,19 @@ class PlacementTest(unittest.TestCase):
         divider = 12e-9 + numpy.arange(5) * 20e-9
         self.assertEqual(loop.placement(divider, pause=60e-9), loop.placement(divider[:3], pause=60e-9))
 
+    def test_late_start_keeps_three_edges_before_release(self):
+        # the edge at 77.9 ns leaves room for the release, but only two edges would come before it
+        divider = numpy.array([38e-9, 57.95e-9])
+        release, first = loop.placement(divider, pause=60e-9, start_error=1.5e-9)
+        self.assertAlmostEqual(first, 57.95e-9 + 2 * 19.95e-9 - 1.5e-9, delta=1e-15)
+        predicted = divider[0] + numpy.arange(4) * 19.95e-9
+        self.assertEqual(numpy.count_nonzero(predicted < release), loop.START_EDGES)
+
     def test_too_few_edges_fail(self):
-        with self.assertRaises(edges.WaveformError):
-            loop.placement(numpy.array([30e-9, 50e-9]), pause=60e-9)
+        for divider in (numpy.array([50e-9]), numpy.array([]), numpy.array([61e-9, 81e-9])):
+            with self.subTest(divider=divider):
+                with self.assertRaises(edges.WaveformError):
+                    loop.placement(divider, pause=60e-9)
 
     def test_divider_far_from_the_reference_fails(self):
         for cycle in (10e-9, 30e-9):
@@ -66,14 +76,14 @@ class FrequencyErrorTest(unittest.TestCase):
         self.assertAlmostEqual(slow * 1e-6, -2.494, delta=0.001)
 
     def test_edges_after_release_are_not_used(self):
-        divider = numpy.array([5e-9, 25e-9, 45e-9, 64.9e-9])
+        divider = numpy.array([5.01e-9, 25e-9, 45e-9, 64.9e-9])
         error, cycle = loop.start_frequency_error(divider, release=60e-9)
         self.assertAlmostEqual(cycle, 20e-9, delta=1e-16)
         self.assertAlmostEqual(error, 0.0, delta=1.0)
 
-    def test_one_edge_fails(self):
+    def test_first_period_alone_fails(self):
         with self.assertRaises(edges.WaveformError):
-            loop.start_frequency_error(numpy.array([5e-9, 70e-9]), release=60e-9)
+            loop.start_frequency_error(numpy.array([5e-9, 25e-9, 70e-9]), release=60e-9)
 
 
 class WindowMeanTest(unittest.TestCase):
