@@ -26,7 +26,10 @@ GUARD = 0.5e-9                # least time from the pause to the release
 LOOP_CYCLES = 70              # compared reference edges after release, past the undershoot
 SETTLED_CYCLES = 20           # lock_typical and lock_all judge these last cycles
 HOLD = 1.0                    # s, a source edge that never comes in the run
+PRESET_RUN = 3.5 * REFERENCE_PERIOD  # open run that measures the loop's own frequency at the lock point
+PRESET_LIMIT = 0.05           # V, largest move of the preset from the lock point
 
+PRESET_WAVE = "loop_preset_wave.txt"
 PAUSE_WAVE = "loop_pause_wave.txt"
 PLACE_SCRIPT = "loop_place.cmd"
 WAVE = "loop_wave.txt"
@@ -38,7 +41,8 @@ SUPPLY_NAMES = ["i(vdda)", "i(vddd)"]
 @dataclasses.dataclass
 class LoopRun:
     """One closed run. Phase errors are divider edge minus reference edge, so positive means the
-    divider lags; the frequency error is the VCO's at release less RATIO / REFERENCE_PERIOD."""
+    divider lags; the frequency error is the VCO's at release less RATIO / REFERENCE_PERIOD.
+    vctl_preset is where the run starts, moved from the searched lock point by the open run."""
     reference_edges: numpy.ndarray   # s, the compared reference edges after release
     phase_errors: numpy.ndarray      # s, one for each reference edge
     start_error: float               # s, at the first compared edge
@@ -46,6 +50,9 @@ class LoopRun:
     divider_period: float            # s, the last divider period before release
     release: float                   # s
     vctl_preset: float               # V
+    vctl_lock_point: float           # V, from the start-up searches
+    preset_frequency_error: float    # Hz, at the lock point in the open run
+    gain: float                      # Hz/V at the VCO output, from the oscillator bench
     power: float                     # W, over the last SETTLED_CYCLES reference periods
 
 
@@ -53,11 +60,10 @@ def bits(name, code, width, vdd):
     return "\n".join(f"v{name}{bit} {name}{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(width))
 
 
-def deck(corner, trim, band, vctl, limit):
-    """Body of the loop deck: the PLL with its preset codes, driven by a buffered reference."""
+def circuit(corner, trim, band, vctl):
+    """The PLL with its preset codes, driven by a buffered reference."""
     vdd = corner.vdd
     mmd_state = ".ic " + " ".join(f"v(xpll.xmmd.xcell{cell}.qb)=0 v(xpll.xmmd.xcell{cell}.eb)={vdd}" for cell in range(3))
-    place = f"{sys.executable} {pathlib.Path(__file__).resolve()} place {vdd}"
     return f"""
 * SUPPLIES
 vdda vdda 0 {vdd}
@@ -103,6 +109,24 @@ cserializer clk_out 0 150f
 .option klu
 
 .save v(ref_clk) v(div_clk) v(vctl) i(vdda) i(vddd)
+"""
+
+
+def preset_deck(corner, trim, band, vctl):
+    return circuit(corner, trim, band, vctl) + f"""
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 10p {PRESET_RUN} 0 20p
+wrdata {PRESET_WAVE} v(div_clk)
+.endc
+"""
+
+
+def deck(corner, trim, band, vctl, limit):
+    place = f"{sys.executable} {pathlib.Path(__file__).resolve()} place {corner.vdd}"
+    return circuit(corner, trim, band, vctl) + f"""
 .control
 set num_threads=1
 set wr_singlescale
@@ -201,15 +225,46 @@ def start_frequency_error(divider, release, period=REFERENCE_PERIOD, ratio=RATIO
     return ratio / cycle - ratio / period, cycle
 
 
+def corrected_preset(vctl, frequency_error, gain, limit=PRESET_LIMIT):
+    """The vctl that takes FREQUENCY_ERROR (Hz) out at GAIN (Hz/V), within LIMIT of VCTL."""
+    if not (math.isfinite(gain) and gain < 0):
+        raise edges.WaveformError(f"VCO gain {gain * 1e-9:.3f} GHz/V, a falling gain is expected")
+    move = -frequency_error / gain
+    if abs(move) > limit:
+        raise edges.WaveformError(f"preset would move {move * 1e3:.1f} mV from the lock point")
+    return vctl + move
+
+
+def oscillator_gain(corner, band, vctl):
+    """Hz/V at the VCO output, from the oscillator bench's deck at VCTL in BAND."""
+    oscillator = vco.Vco(corner, tag="gain")
+    low, high = oscillator.measure([(band, vctl - vco.KVCO_STEP), (band, vctl + vco.KVCO_STEP)],
+                                   expected=[vco.TARGET_GHZ, vco.TARGET_GHZ])
+    return (high - low) * 1e9 / (2 * vco.KVCO_STEP)
+
+
 def closed_run(corner, trim, band, vctl):
-    """The whole transistor loop from the preset codes and vctl, through the step response."""
-    for name in (PAUSE_WAVE, PLACE_SCRIPT, WAVE, SUPPLY_WAVE):
+    """The whole transistor loop from the preset codes, through the step response.
+
+    VCTL is the lock point that the searches found on the oscillator bench. The loop's oscillator
+    runs a few MHz away from it, so a short open run measures that error, and the closed run
+    starts from a preset that the oscillator bench's gain moves by the error.
+    """
+    for name in (PRESET_WAVE, PAUSE_WAVE, PLACE_SCRIPT, WAVE, SUPPLY_WAVE):
         (corner.workdir / name).unlink(missing_ok=True)
+    half = edges.level(corner.vdd)
+
+    # lock point in the loop
+    gain = oscillator_gain(corner, band, vctl)
+    spice.run(corner, "loop_preset", preset_deck(corner, trim, band, vctl), includes=PARENTS, kit=True)
+    opened = edges.read_wrdata(corner.workdir / PRESET_WAVE, ["v(div_clk)"])
+    preset_error, _ = start_frequency_error(edges.crossings(opened["time"], opened["v(div_clk)"], half), PRESET_RUN)
+    preset = corrected_preset(vctl, preset_error, gain)
+
     limit = PAUSE + 4 * REFERENCE_PERIOD + end_of_run(0.0)
-    spice.run(corner, "loop", deck(corner, trim, band, vctl, limit), includes=PARENTS, kit=True)
+    spice.run(corner, "loop", deck(corner, trim, band, preset, limit), includes=PARENTS, kit=True)
 
     # the deck's own placement, again from the same edges
-    half = edges.level(corner.vdd)
     paused = edges.read_wrdata(corner.workdir / PAUSE_WAVE, ["v(div_clk)"])
     release, first = placement(edges.crossings(paused["time"], paused["v(div_clk)"], half))
     stop = end_of_run(first)
@@ -229,7 +284,8 @@ def closed_run(corner, trim, band, vctl):
     current = supply["i(vdda)"] + supply["i(vddd)"]
     power = -corner.vdd * window_mean(supply["time"], current, stop - SETTLED_CYCLES * REFERENCE_PERIOD, stop)
 
-    return LoopRun(reference, errors, float(errors[0]), frequency_error, divider_period, release, vctl, power)
+    return LoopRun(reference, errors, float(errors[0]), frequency_error, divider_period, release, preset, vctl,
+                   preset_error, gain, power)
 
 
 def cpu_seconds():
@@ -255,10 +311,12 @@ def main():
     trim, band, vctl = start_codes(corner)
     print(f"trim_code = {trim}")
     print(f"band_code = {band}")
-    print(f"vctl_preset_v = {vctl:.4f}")
+    print(f"vctl_lock_point_v = {vctl:.4f}")
     print(f"codes_cpu_s = {cpu_seconds():.1f}")
 
     run = closed_run(corner, trim, band, vctl)
+    print(f"vctl_preset_v = {run.vctl_preset:.4f}")
+    print(f"preset_freq_err_mhz = {run.preset_frequency_error * 1e-6:.3f}")
     numpy.savetxt(corner.workdir / "phase_error.txt", numpy.column_stack([run.reference_edges, run.phase_errors]),
                   header="reference_edge_s phase_error_s")
     settled = run.phase_errors[-SETTLED_CYCLES:]

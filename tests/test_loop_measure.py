@@ -86,6 +86,22 @@ class FrequencyErrorTest(unittest.TestCase):
             loop.start_frequency_error(numpy.array([5e-9, 25e-9, 70e-9]), release=60e-9)
 
 
+class PresetTest(unittest.TestCase):
+
+    def test_fast_oscillator_moves_the_preset_up(self):
+        # 2.5 MHz fast at -0.6 GHz/V wants 4.17 mV more
+        self.assertAlmostEqual(loop.corrected_preset(0.9, 2.5e6, -0.6e9), 0.9 + 2.5e6 / 0.6e9, delta=1e-12)
+        self.assertAlmostEqual(loop.corrected_preset(0.9, -2.5e6, -0.5e9), 0.895, delta=1e-12)
+
+    def test_large_move_or_rising_gain_fails(self):
+        with self.assertRaises(edges.WaveformError):
+            loop.corrected_preset(0.9, 40e6, -0.6e9)
+        for gain in (0.6e9, 0.0, float("nan")):
+            with self.subTest(gain=gain):
+                with self.assertRaises(edges.WaveformError):
+                    loop.corrected_preset(0.9, 1e6, gain)
+
+
 class WindowMeanTest(unittest.TestCase):
 
     def test_ramp_and_step(self):
