@@ -182,7 +182,7 @@ def place_script(release, first, vdd):
         f"alter @vref_source[pulse] = [ 0 {vdd} {first - 50e-12:.6e} 100p 100p "
         f"{REFERENCE_PERIOD / 2 - 100e-12:.6e} {REFERENCE_PERIOD:.6e} ]",
         f"alter @vpfd_rst[pwl] = [ 0 {vdd} {release:.6e} {vdd} {release + 100e-12:.6e} 0 ]",
-        f"set loop_end = {stop:.6e}",
+        f"set loop_end = {stop:.12e}",
         "",
     ])
 
@@ -270,7 +270,7 @@ def closed_run(corner, trim, band, vctl):
     stop = end_of_run(first)
 
     waves = edges.read_wrdata(corner.workdir / WAVE, WAVE_NAMES)
-    if waves["time"][-1] < stop or waves["time"][-1] > stop + REFERENCE_PERIOD / 4:
+    if waves["time"][-1] < stop - 1e-12 or waves["time"][-1] > stop + REFERENCE_PERIOD / 4:
         raise edges.WaveformError(f"run ends at {waves['time'][-1]:.4e} s, placed end {stop:.4e} s")
     reference = edges.crossings(waves["time"], waves["v(ref_clk)"], half)
     reference = reference[reference > release]

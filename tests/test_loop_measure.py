@@ -60,8 +60,12 @@ class PlacementTest(unittest.TestCase):
         self.assertEqual(lines[0], "*ng_script")
         self.assertIn("alter @vref_source[pulse] = [ 0 1.8 7.995000e-08 100p 100p", text)
         self.assertIn("alter @vpfd_rst[pwl] = [ 0 1.8 7.000000e-08 1.8 7.010000e-08 0 ]", text)
+        # the run stops on this value, so it must not be rounded below the placed end
         end = float(lines[-1].split()[-1])
-        self.assertAlmostEqual(end, 80e-9 + (loop.LOOP_CYCLES - 0.75) * PERIOD, delta=1e-14)
+        self.assertAlmostEqual(end, 80e-9 + (loop.LOOP_CYCLES - 0.75) * PERIOD, delta=1e-15)
+        first = 74.82233771e-9
+        end = float(loop.place_script(first - 10e-9, first, 1.8).splitlines()[-1].split()[-1])
+        self.assertAlmostEqual(end, loop.end_of_run(first), delta=1e-15)
 
 
 class FrequencyErrorTest(unittest.TestCase):
