@@ -135,7 +135,8 @@ set wr_vecnames
 * PAUSE AND PLACE
 * The run stops once the divider has settled, a script places the reference and the release
 * from the divider edges so far, and the same run goes on. The end of the run is known only
-* then, so the script hands it back in loop_end. ngspice may print "Too many iterations
+* then, so the script hands it back in loop_end, rounded up because ngspice keeps six digits
+* of a variable. ngspice may print "Too many iterations
 * without convergence" at the pause although the run goes on, with no step in any waveform.
 stop when time > {PAUSE}
 tran 10p {limit} 0 20p
@@ -175,14 +176,20 @@ def end_of_run(first, period=REFERENCE_PERIOD):
     return first + (LOOP_CYCLES - 0.75) * period
 
 
+def rounded_up(value, digits=6):
+    """VALUE rounded up to DIGITS significant digits, as many as an ngspice variable keeps."""
+    unit = 10.0 ** (math.floor(math.log10(abs(value))) - digits + 1)
+    return math.ceil(value / unit - 1e-9) * unit
+
+
 def place_script(release, first, vdd):
-    stop = end_of_run(first)
+    stop = rounded_up(end_of_run(first))
     return "\n".join([
         "*ng_script",
         f"alter @vref_source[pulse] = [ 0 {vdd} {first - 50e-12:.6e} 100p 100p "
         f"{REFERENCE_PERIOD / 2 - 100e-12:.6e} {REFERENCE_PERIOD:.6e} ]",
         f"alter @vpfd_rst[pwl] = [ 0 {vdd} {release:.6e} {vdd} {release + 100e-12:.6e} 0 ]",
-        f"set loop_end = {stop:.12e}",
+        f"set loop_end = {stop:.5e}",
         "",
     ])
 
@@ -270,7 +277,7 @@ def closed_run(corner, trim, band, vctl):
     stop = end_of_run(first)
 
     waves = edges.read_wrdata(corner.workdir / WAVE, WAVE_NAMES)
-    if waves["time"][-1] < stop - 1e-12 or waves["time"][-1] > stop + REFERENCE_PERIOD / 4:
+    if waves["time"][-1] < stop or waves["time"][-1] > stop + REFERENCE_PERIOD / 4:
         raise edges.WaveformError(f"run ends at {waves['time'][-1]:.4e} s, placed end {stop:.4e} s")
     reference = edges.crossings(waves["time"], waves["v(ref_clk)"], half)
     reference = reference[reference > release]

@@ -60,12 +60,18 @@ class PlacementTest(unittest.TestCase):
         self.assertEqual(lines[0], "*ng_script")
         self.assertIn("alter @vref_source[pulse] = [ 0 1.8 7.995000e-08 100p 100p", text)
         self.assertIn("alter @vpfd_rst[pwl] = [ 0 1.8 7.000000e-08 1.8 7.010000e-08 0 ]", text)
-        # the run stops on this value, so it must not be rounded below the placed end
         end = float(lines[-1].split()[-1])
         self.assertAlmostEqual(end, 80e-9 + (loop.LOOP_CYCLES - 0.75) * PERIOD, delta=1e-15)
-        first = 74.82233771e-9
-        end = float(loop.place_script(first - 10e-9, first, 1.8).splitlines()[-1].split()[-1])
-        self.assertAlmostEqual(end, loop.end_of_run(first), delta=1e-15)
+
+    def test_end_is_rounded_up_to_six_digits(self):
+        # ngspice keeps six digits of a variable, and the run stops on it, so a placed end of
+        # 1.459872335 us must not become 1.45987 us
+        first = 74.872335146e-9
+        field = loop.place_script(first - 10e-9, first, 1.8).splitlines()[-1].split()[-1]
+        self.assertEqual(field, "1.45988e-06")
+        self.assertGreaterEqual(float(field), loop.end_of_run(first))
+        self.assertAlmostEqual(loop.rounded_up(-2.0000001), -2.0, delta=1e-12)
+        self.assertAlmostEqual(loop.rounded_up(1.23456e-9), 1.23456e-9, delta=1e-21)
 
 
 class FrequencyErrorTest(unittest.TestCase):

@@ -24,3 +24,12 @@ Partial. The run was cut from 120 to 110 cycles after release, which still ends 
 error 40.4 ps at ss (lock_all allows 100 ps). The loop bench has a 45-minute wall-clock guard so
 that CI's parallel load does not stop it. The two-run form that the specification allows for a
 loop over 30 minutes is on the pending list (loop_two_runs).
+
+In release 0.2 the bench runs 70 cycles after release from a 1.5 ns step, simulates the cycles
+before the release once (the reference is placed at a pause in the same run), and uses the KLU
+solver. Two copies of the tt deck run side by side, with and without KLU, took 106 and 160 s to
+the pause and 279 and 377 s for the next 225 ns (wall time, each at full use of its core). The closed run now simulates about 74 reference
+cycles where release 0.1 simulated about 120 (open run and closed run). With other runs
+sharing the machine a corner still took over 25 CPU-minutes (runs/loop/corners-release-0.2.md),
+so the time budget is not shown to be met.
+
