@@ -27,7 +27,7 @@ bench then stopped with "run ends at ..., placed end ...": ngspice keeps six dig
 loop_end variable, so the runs ended 0.3 ps (tt) and 1.0 ps (ff) before the placed end. Their
 figures above were computed from their waveform files (loop_pause_wave.txt, loop_wave.txt,
 loop_supply.txt) with the bench's own functions, power over the last 20 reference periods
-before the data's end. The bench now rounds loop_end up (commit after 3d7a196), and no run of
+before the data's end. The bench now rounds loop_end up (commit 8b35a81), and no run of
 that commit was made before this record. The preset frequency errors of tt and ff were read
 from their loop_preset_wave.txt in the same way. doc/lock_tt.png is drawn from the tt run's
 waveforms and the phase_error.txt written from them.
