@@ -29,7 +29,7 @@ In release 0.2 the bench runs 70 cycles after release from a 1.5 ns step, simula
 before the release once (the reference is placed at a pause in the same run), and uses the KLU
 solver. Two copies of the tt deck run side by side, with and without KLU, took 106 and 160 s to
 the pause and 279 and 377 s for the next 225 ns (wall time, each at full use of its core). The closed run now simulates about 74 reference
-cycles where release 0.1 simulated about 120 (open run and closed run). With other runs
-sharing the machine a corner still took over 25 CPU-minutes (runs/loop/corners-release-0.2.md),
-so the time budget is not shown to be met.
+cycles where release 0.1 simulated about 120 (open run and closed run). A corner still took 31
+to 36 CPU-minutes on this machine (runs/loop/corners-release-0.2.md), so the budget of 20 is
+not met, nor the limit of 25.
 

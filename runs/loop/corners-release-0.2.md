@@ -38,8 +38,9 @@ The start error is measured at the first compared edge. It is 70 to 80 ps short 
 aimed at because the kit buffer delays the reference. The frequency error at release is that of
 the VCO output against 1.000 GHz (positive when fast), read from the last divider period before
 release. The offset is the mean phase error over the last 20 cycles and the drift its slope,
-with positive meaning the divider lags. The loop is not fully settled at 70 cycles. The error is still
-shrinking by 0.8 to 1.6 ps a cycle toward a static offset with the divider leading, so the
+with positive meaning the divider lags.
+
+The loop is not fully settled at 70 cycles. The error is still shrinking by 0.8 to 1.6 ps a cycle toward a static offset with the divider leading, so the
 largest error of the last 20 cycles is the first of them. The undershoot reached -231 ps (tt),
 -178 ps (ss) and -302 ps (ff) near cycle 19.
 
@@ -54,8 +55,8 @@ largest error of the last 20 cycles is the first of them. The undershoot reached
 The search share is codes_cpu_s as the bench printed it. The other columns are wall time
 from the run folder's file times, with each ngspice process at full use of its core (ps showed
 25:43 CPU against 25:44 elapsed for the tt closed run), so they stand for CPU time. Only ss
-printed cpu_s. The ss run shared the machine with up to eight other ngspice runs, tt and ff ran
-side by side with a load average near 2.
+printed cpu_s. The ss run shared the machine with other engineers' runs (load average falling
+from about 7 to 3), and tt and ff ran side by side with a load average near 2.
 
 The bench does not fit 20 CPU-minutes a corner, nor 25: it took 31 to 36 minutes. The closed
 run alone takes 25 to 29 minutes for about 74 simulated reference cycles (about 21 s a cycle,
