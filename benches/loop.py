@@ -1,16 +1,17 @@
 import dataclasses
 import math
 import pathlib
-import resource
 import sys
 
 import numpy
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import blocks  # noqa: E402
 import edges  # noqa: E402
 import ilfd  # noqa: E402
 import spice  # noqa: E402
 import vco  # noqa: E402
+from model import step  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 PARENTS = [ROOT / "circuits" / name for name in ("vco.spice", "mmd.spice", "hazel_pll.spice")]
@@ -250,7 +251,7 @@ def oscillator_gain(corner, band, vctl):
     return (high - low) * 1e9 / (2 * vco.KVCO_STEP)
 
 
-def closed_run(corner, trim, band, vctl):
+def closed_run(corner, trim, band, vctl, gain=None):
     """The whole transistor loop from the preset codes, through the step response.
 
     VCTL is the lock point that the searches found on the oscillator bench. The loop's oscillator
@@ -262,7 +263,8 @@ def closed_run(corner, trim, band, vctl):
     half = edges.level(corner.vdd)
 
     # lock point in the loop
-    gain = oscillator_gain(corner, band, vctl)
+    if gain is None:
+        gain = oscillator_gain(corner, band, vctl)
     spice.run(corner, "loop_preset", preset_deck(corner, trim, band, vctl), includes=PARENTS, kit=True)
     opened = edges.read_wrdata(corner.workdir / PRESET_WAVE, ["v(div_clk)"])
     preset_error, _ = start_frequency_error(edges.crossings(opened["time"], opened["v(div_clk)"], half), PRESET_RUN)
@@ -295,33 +297,23 @@ def closed_run(corner, trim, band, vctl):
                    preset_error, gain, power)
 
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
-def start_codes(corner):
-    """The trim and band codes that the start-up searches pick at this corner, and the vctl of 1.0 GHz."""
-    trim, _ = ilfd.Bench(corner).trim(corner.temp)
-    oscillator = vco.Vco(corner, tag="band")
-    vmid = corner.vdd / 2
-    band, _ = vco.band_search(lambda code: oscillator.measure([(code, vmid)])[0])
-    vctl, reached = vco.lock_point(oscillator, band, corner.vdd, vmid)
-    if abs(reached - vco.TARGET_GHZ) > 5 * vco.LOCK_TOLERANCE_GHZ:
-        raise edges.WaveformError(f"band {band}: no vctl gives {vco.TARGET_GHZ} GHz ({reached:.4f} GHz at {vctl:.3f} V)")
-    return trim, band, vctl
-
-
 def main():
     corner = spice.Corner.from_environment()
-    trim, band, vctl = start_codes(corner)
+
+    # START CODES AND MODEL
+    # The band search, lock point and gain are the model bench's own measurements, so the model's
+    # step response below uses the same Kvco, Icp and filter at this corner.
+    measured = blocks.measure(corner)
+    trim, _ = ilfd.Bench(corner).trim(corner.temp)
+    band, vctl = measured["band"], measured["vctl"]
     print(f"trim_code = {trim}")
     print(f"band_code = {band}")
     print(f"vctl_lock_point_v = {vctl:.4f}")
-    print(f"codes_cpu_s = {cpu_seconds():.1f}")
+    print(f"kvco_ghz_per_v = {measured['kvco'] / 1e9:.4f}")
+    print(f"codes_cpu_s = {spice.cpu_seconds():.1f}")
 
-    run = closed_run(corner, trim, band, vctl)
+    # TRANSISTOR LOOP
+    run = closed_run(corner, trim, band, vctl, gain=measured["kvco"])
     print(f"vctl_preset_v = {run.vctl_preset:.4f}")
     print(f"preset_freq_err_mhz = {run.preset_frequency_error * 1e-6:.3f}")
     numpy.savetxt(corner.workdir / "phase_error.txt", numpy.column_stack([run.reference_edges, run.phase_errors]),
@@ -333,6 +325,11 @@ def main():
     print(f"drift_ps_per_cycle = {edges.slope_per_cycle(run.phase_errors, SETTLED_CYCLES) * 1e12:.3f}")
     print(f"start_freq_err_mhz = {run.frequency_error * 1e-6:.3f}")
     print(f"power_mw = {run.power * 1e3:.3f}")
+
+    # AGREEMENT
+    # The model starts from the transistor run's own phase and frequency error at release.
+    model = measured["loops"][blocks.DEFAULT_SETTING]
+    print(f"agree_pct = {step.agreement(model, run.phase_errors, run.frequency_error):.2f}")
 
 
 if __name__ == "__main__":

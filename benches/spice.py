@@ -80,9 +80,13 @@ def figures(text):
     return found
 
 
-def print_cpu():
-    """Print the CPU seconds of this bench and of every simulation it ran, for the run-time record."""
+def cpu_seconds():
+    """CPU seconds of this bench and of every simulation it ran."""
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    seconds = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-    print(f"cpu_s = {seconds:.1f}")
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def print_cpu():
+    """Print the CPU seconds so far, for the run-time record."""
+    print(f"cpu_s = {cpu_seconds():.1f}")

@@ -37,25 +37,27 @@ First review
      - serious
      - Bandwidth is the closed-loop -3 dB frequency of the reference-to-output transfer. R1 6.5 k,
        C1 68 pF, C2 1.7 pF.
-     - pending: the model bench (loop_bandwidth_low, loop_bandwidth_high, phase_margin,
-       loop_peaking)
+     - model bench, bw_mhz, peaking_db and pm_deg (loop_bandwidth_low, loop_bandwidth_high,
+       phase_margin, loop_peaking); fault filter_swap
    * - R3
      - A first detector pulse of up to 20 ns after closing drops the ILFD out of lock, and a
        count-based lock test still reports lock.
      - serious
      - The MMD is held while the loop closes and released on a reference edge (the mmd's run
        input). Lock and loss are judged by a phase window as well as the count.
-     - pending: the sequencer and lock_detect, with their logic-bench cases
+     - logic bench, case divider_drop: the divider is knocked out at the first pulse and no lock is
+       reported while it is out, though the count rule alone passed in 436 of 500 cycles
    * - R4
      - At ss the band search runs off code 0 and sets cal_fail although band 0 could lock.
      - serious
      - 32 bands, a binary search from code 16 and a verifying count.
-     - vco bench at ss and ff (band_code, cover rows); model cold starts pending
+     - vco bench at ss and ff (band_code, cover rows); logic bench, cases band_search_ss and
+       cold_ss
    * - R5
      - No exit when lock never comes.
      - moderate
      - A 10 us lock timeout reruns from the trim search, three attempts, then cal_fail.
-     - pending: the sequencer and its logic-bench case
+     - logic bench, cases no_lock (cal_fail after three attempts) and cal_fail
    * - R6
      - The ILFD's outputs sit near vdda, below a complementary converter's PMOS threshold, so no
        clock reaches the MMD.
@@ -74,7 +76,7 @@ First review
      - Spread-on jitter of 75 to 90 ps against the 70 ps stretch row.
      - moderate
      - The model carries the MASH term at its doubled step; the row stays open with its figure.
-     - pending: the model bench (random_jitter_spread)
+     - pending: random_jitter_spread, with the noise budget
    * - R9
      - The supply-jitter budget missed vctl coupling and the buffer.
      - serious
@@ -121,17 +123,160 @@ Second review
      - serious
      - The detector has a reset. The sequencer must hold it while the MMD is held and release it,
        with the pump, on the falling ref_clk edge after the MMD starts.
-     - pfd_reset bench, held_mv (pfd_reset_hold row); the sequencer's part is pending
+     - pfd_reset bench, held_mv (pfd_reset_hold row); logic bench, case detector_release
    * - S3
      - The lock detector cannot see a divider edge that leads: any lead up to 15 ns passes, and a
        loop slipping by 1% reports lock.
      - serious
      - Measure the widths of up and dn separately and count an error when either lasts over 5 ns.
-     - pending: lock_detect, with cases for both signs of phase error and a 1% slip each way
+     - logic bench, cases lock_window (4 ns clean, 6 ns an error, both signs) and slip_slow,
+       slip_fast; the delay line's spread over corners is pending (lock_detect_window)
    * - S4
      - Spread depth and profile error have no defined frequency measurement, so the rows can pass
        on the mean modulus whatever the MASH does.
      - moderate
      - One low-pass measurement bandwidth, wide enough to keep the triangle's corners, applied to
        output edges of a run with the real profile and MASH RTL.
-     - pending: the model bench (spread_depth_low, spread_depth_high, spread_profile_error)
+     - model bench, spread_pct and profile_err_pct (spread_depth_low, spread_depth_high,
+       spread_profile_error)
+
+Review of release 0.1
+---------------------
+
+Release 0.1 was read as a design review, with operating points and short decks run on its
+netlists. Its nineteen findings are below. Release 0.2 repairs the run time, the logic and the
+loop model first. The circuit repairs (V1, V2, V5 to V10, V13, V17) change the oscillator and
+divider, so every bench must be rerun after them; they are not made yet and stand in
+signoff/pending with their cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - One enable feeds beta_bias, the VCO and ilfd_bias, so the trim search (VCO off, divider
+       free-running) cannot run on the chip.
+     - serious
+     - Own enables for the VCO, the divide-by-2 with its bias, and both converters. The logic
+       already drives them (rtl/hazel_logic.sv: bias_en, vco_en, ilfd_en, scl_en, out_en); the
+       ports on hazel_pll are not drawn yet.
+     - pending: block_enables and trim_on_top
+   * - V2
+     - The adaptive bias follows the supply as much as temperature and sits at a limit at two
+       crossings.
+     - serious
+     - Compare on one rail, keep the pair linear over every crossing and a 5% supply step, steer
+       a share of the trimmed current. Not made yet.
+     - pending: ilfd_bias_repair, with the supply-step case
+   * - V3
+     - The VCO's bias nodes reach the ring far harder than vctl, and their flicker puts random
+       jitter several times over the row.
+     - serious
+     - Lower the ring's sensitivity to vbn, larger replica devices, filtered vbn and vbp_fix,
+       and a noise budget that carries every bias node. Not made yet.
+     - pending: random_jitter
+   * - V4
+     - CI took about 186 CPU-minutes on the run records, and the vco and loop benches ran past
+       their guards under load.
+     - serious
+     - Every bench was cut to what its rows need (runs/vco/run-time.md, runs/ilfd/run-time.md,
+       runs/mmd/run-time.md, runs/pump/run-time.md, runs/loop/). The CPU time of every run is
+       printed as cpu_s and summed by ``make cpu-record``.
+     - the CI record of release 0.2 (runs/signoff/ci-release-0.2.md)
+   * - V5
+     - The pump current is PTAT, so Icp x Kvco spans 0.55 to 1.64 of nominal at the crossings.
+     - serious
+     - The pump's reference becomes vref over a res_high_po. Not made yet. The model bench
+       already runs every pump setting and was run at four crossings (runs/model/crossings.md):
+       at 50 uA the loop rows hold there (1.63 to 3.36 MHz, at least 62 deg), while Icp at
+       50 uA runs from 37 to 73 uA.
+     - pending: pump_reference
+   * - V6
+     - The VCO's fast end at ss has 12% room with 2 fF of wire on nodes that fan out to 45
+       devices, and tt locks in band 8 or 9 rather than 16.
+     - serious
+     - More speed at the fast end, tt near code 16, and a case with 10 fF more on every ring
+       node. Not made yet.
+     - pending: vco_fast_end
+   * - V7
+     - Band bit 0 has half its weight, so steps reach 6.1% at ss.
+     - moderate
+     - Bit 0 at full weight and a row on the largest step. Not made yet. The vco bench prints
+       step_pct (6.10% at ss).
+     - pending: vco_fast_end
+   * - V8
+     - Both replica amplifiers are starved at ss.
+     - moderate
+     - Pairs with headroom at ss and -40 C, tail currents printed. Not made yet.
+     - pending: vco_fast_end
+   * - V9
+     - scl_to_cmos with its input stopped idles at mid-rail and can toggle the MMD.
+     - moderate
+     - An enable that cuts the tail and parks the output low. Not made yet.
+     - pending: converter_enables
+   * - V10
+     - diff_to_cmos's tail is in triode and mirrored from an l 0.15 diode.
+     - moderate
+     - A diode of the tail's length. Not made yet.
+     - pending: converter_enables
+   * - V11
+     - The loop run starts with a frequency error besides the phase step.
+     - moderate
+     - The loop bench measures the loop's own frequency at the searched lock point in a short
+       open run and moves the preset by it, records the phase and frequency error at release,
+       and the model's step response starts from them.
+     - loop bench, start_freq_err_mhz and agree_pct (model_agreement)
+   * - V12
+     - A spread step written with spread_en in the same or the next reference cycle is ignored.
+     - moderate
+     - spread_en passes as many stages as step, with one cycle to spare.
+     - tests/rtl/spread_tb.sv (step written in the same and the next cycle), logic bench case
+       step_with_enable
+   * - V13
+     - Mismatch spreads the divider's free rate more than process and temperature.
+     - moderate
+     - Larger bias devices. Not made yet.
+     - pending: ilfd_bias_repair
+   * - V14
+     - mmd_fmax of 1.68 GHz at tt and ff is the search's cap, printed as a measurement.
+     - minor
+     - The mmd bench prints fmax_bound = 1 where every modulus divides at the top of its search,
+       and the ilfd bench flags its span ends the same way.
+     - mmd bench, fmax_bound; ilfd bench, lock_low_bound and the like
+   * - V15
+     - .ci/run installs into the system Python; a deck names the kit's path.
+     - minor
+     - The Python packages live in build/venv (``make venv``), and the behavioural loop deck
+       reaches the kit through $PDK_ROOT.
+     - .ci/run and the Makefile
+   * - V16
+     - A trim count near its threshold falls either side by window phase alone.
+     - moderate
+     - The count window starts on a restart of the divider: trim_search holds the MMD and
+       releases it on the ref_clk edge that opens the window, so the count is floor(f x 1.28 us).
+       The ilfd bench counts the same way, and a code is kept while the count is below 64.
+     - logic bench (cold starts), ilfd bench (trim_code); the row on the top netlist is pending
+       (trim_on_top)
+   * - V17
+     - Standby cannot stop the divide-by-2 and the converters while keeping the bias.
+     - moderate
+     - As V1. The sequencer's STANDBY state keeps bias_en and both codes.
+     - pending: block_enables; logic bench case standby
+   * - V18
+     - The run-time plan counted no temperature points, samples or fault reruns.
+     - serious
+     - The budget counts every run: 3 corners for each bench, the ilfd bench's two temperature
+       ends at each corner and its five samples, the pump's five samples, and each fault's
+       reruns at every corner.
+     - the CI record of release 0.2
+   * - V19
+     - The two-run form leaves model_agreement no transistor step response to compare with.
+     - serious
+     - The loop stays a whole transistor run at every corner, from a 1.5 ns step for 70
+       reference cycles, judged over its last 20, with the signed offset and slope printed.
+     - loop bench, lock_err_ps, offset_ps, drift_ps_per_cycle, agree_pct
