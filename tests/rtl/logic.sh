@@ -14,7 +14,9 @@ esac
 
 status=0
 
-# Prints the figure line from LOG, or a failure when the run broke or left no such line
+# Prints the figure line from LOG, or a failure when the run broke or left no such line. A run
+# that ends with failed checks exits 0, because its figure carries them; a non-zero exit is
+# kept for a run that broke, so a planted fault is seen as failed checks and not as a crash.
 figure() {
   local log=$1 name=$2 exit_code=$3 line value
   line=$(grep -E "^$name = [0-9]+$" "$log" | tail -n 1)
@@ -30,7 +32,6 @@ figure() {
     [ "$value" -eq 0 ] && value=1
     status=1
   fi
-  [ "$value" -ne 0 ] && status=1
   echo "$name = $value"
 }
 
