@@ -36,7 +36,9 @@ def collect(top):
     top = pathlib.Path(top)
     if not top.is_dir():
         raise RecordError(f"{top} is not a folder")
-    folders = sorted({log.parent for name in (COMMAND_LOG, DECK_LOG) for log in top.rglob(name)})
+    # Bench runs lie under a spec folder; a fault's own run.log beside its copy is signoff's log.
+    folders = sorted({log.parent for name in (COMMAND_LOG, DECK_LOG) for log in top.rglob(name)
+                      if "spec" in log.relative_to(top).parts[:-1]})
     if not folders:
         raise RecordError(f"{top}: no bench runs")
     return [(str(folder.relative_to(top)), run_seconds(folder)) for folder in folders]

@@ -14,6 +14,14 @@ class CollectTest(unittest.TestCase):
         rows = dict(cpu_time.collect(CASES))
         self.assertEqual(rows, {"spec/pfd_reset/ss": 73.906, "spec/vco/tt": 12.5})
 
+    def test_fault_runs_count_and_signoff_logs_do_not(self):
+        with tempfile.TemporaryDirectory() as folder:
+            fault = pathlib.Path(folder) / "faults" / "filter_swap"
+            (fault / "run" / "spec" / "model" / "ss").mkdir(parents=True)
+            (fault / "run.log").write_text("SIGNOFF FAIL\n")
+            (fault / "run" / "spec" / "model" / "ss" / "command.log").write_text("cpu_s = 99.5\n")
+            self.assertEqual(cpu_time.collect(folder), [("faults/filter_swap/run/spec/model/ss", 99.5)])
+
     def test_last_line_counts(self):
         with tempfile.TemporaryDirectory() as folder:
             log = pathlib.Path(folder) / "command.log"
