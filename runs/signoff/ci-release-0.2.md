@@ -16,10 +16,13 @@ The verdict was SIGNOFF FAIL, on the faults check alone:
   patched bench did report failures = 50.
 
 The script was changed after this run so that a bench that ran exits 0 and its figure carries
-the failed checks (commit "Logic bench: exit 0 when the bench ran"). The patched and the clean
-bench were then run by hand (failures = 50 and 0, both exit 0), and `signoff run
-signoff/hazel.toml --only faults` was run on a clean clone of that commit; its result is below.
-The whole of .ci/run was not run again.
+the failed checks (commit "Logic bench: exit 0 when the bench ran", doc/failures/
+logic-bench-exit-code.md). The patched and the clean bench were then run by hand (failures = 50
+and 0, both exit 0). `signoff run signoff/hazel.toml --only faults` was started on a clean clone of
+that commit. Its band_search_sign run (logic_bench alone on the patched copy) ended with "fail
+logic_bench: 50 (at most 0) at tt", so the row now fails rather than giving no value. The run was
+stopped before the rest finished, because with no spec results to start from it reran the whole
+specification two runs at a time. The whole of .ci/run was not run again after the change.
 
 ## Figures
 
