@@ -10,10 +10,11 @@ import blocks  # noqa: E402
 import edges  # noqa: E402
 import spice  # noqa: E402
 import vco  # noqa: E402
-from model import loop, spread, step  # noqa: E402
+from model import loop, noise, spread, step  # noqa: E402
 
 SPREAD_MODULUS = 9.975  # mean modulus with spread on
 PROFILE_EDGES = 1600  # reference periods in one profile period
+MASH_STEP = 2  # oscillator cycles a unit of modulus, because N = 2 M
 
 
 def main():
@@ -45,6 +46,10 @@ def main():
     for key, value in spread_figures.items():
         print(f"{key}_spread = {value:.4f}")
 
+    # RANDOM JITTER
+    spread_loop = dataclasses.replace(measured["loops"][blocks.DEFAULT_SETTING], n=2 * SPREAD_MODULUS)
+    random_jitter(corner, measured, spread_loop)
+
     # SPREAD PROFILE
     # The RTL's moduli drive the time-domain loop from lock. The window is the second whole profile
     # period after the first modulus other than 10, clear of the start and of the filter's ends.
@@ -66,6 +71,77 @@ def main():
     print(f"spread_pct = {spread.depth_pct(frequency, carrier):.4f}")
     print(f"profile_err_pct = {spread.profile_error_pct(time, frequency, carrier):.4f}")
     print(f"spread_phase_err_ps = {numpy.max(numpy.abs(errors)) * 1e12:.1f}")
+
+
+def noise_sources(corner, measured):
+    """Each source's noise as (side, frequency, power density) for noise.output_phase.
+
+    The reference is taken as ideal, so it adds nothing. Also returns the figures the sources were
+    built from, for printing.
+    """
+    oscillator = blocks.VcoNoise(corner, measured["band"], measured["vctl"])
+    voltages = oscillator.operating_point()
+    rate, gains, places, sensitivity, residual = oscillator.sensitivities(voltages)
+    bias, beta_vco = oscillator.bias_noise(gains)
+    ring_frequency, ring_current = oscillator.ring_noise(voltages)
+    pump_frequency, pump_current, beta_pump = blocks.pump_noise(corner, measured["vctl"])
+    filter_frequency, filter_current = blocks.filter_noise(corner, measured["vctl"])
+
+    # ring: 1/f noise through the ISF's mean, white noise at the carrier through the rest
+    mean, square = noise.cycle_moments(places, sensitivity)
+    carrier_power = noise.power_on_grid(ring_frequency, ring_current, numpy.array([rate]))[0]
+    grid = noise.band_grid()
+    ring_power = noise.ring_frequency_power(mean, square, noise.power_on_grid(ring_frequency, ring_current, grid),
+                                            carrier_power, rate, oscillator.stages)
+    duty = blocks.PUMP_ON_TIME / blocks.REFERENCE_PERIOD
+
+    sources = {name: ("vco", *bias[name]) for name in ("vbias", "vcasc", "follower", "total")}
+    sources["bias_total"] = sources.pop("total")
+    sources["ring"] = ("vco", grid, numpy.sqrt(ring_power))
+    sources["pump"] = ("vctl", pump_frequency, pump_current * numpy.sqrt(duty))
+    sources["r1"] = ("vctl", filter_frequency, filter_current)
+    sources["beta_vco"] = ("vco", *beta_vco)
+    sources["beta_pump"] = ("vctl", pump_frequency, beta_pump * numpy.sqrt(duty))
+    figures = {f"k_{net}_ghz_per_v": gain / 1e9 for net, gain in gains.items()}
+    figures.update({"held_rate_ghz": rate / 1e9, "isf_mean_ps_per_fc": mean * 1e-3,
+                    "isf_rms_ps_per_fc": square ** 0.5 * 1e-3, "isf_fit_residual_ps": residual * 1e12,
+                    "ring_stages": oscillator.stages})
+    return sources, figures
+
+
+def output_spectra(model, sources, grid):
+    """Output phase noise (rad^2/Hz) of each source on GRID."""
+    return {name: noise.output_phase(model, grid, side, noise.power_on_grid(frequency, density, grid))
+            for name, (side, frequency, density) in sources.items()}
+
+
+def random_jitter(corner, measured, spread_loop):
+    default = measured["loops"][blocks.DEFAULT_SETTING]
+    sources, figures = noise_sources(corner, measured)
+    for key, value in figures.items():
+        print(f"{key} = {value:.4f}")
+
+    # SPREAD OFF
+    grid = noise.band_grid()
+    carrier = default.n / default.tref
+    phases = output_spectra(default, sources, grid)
+    phases["beta"] = phases.pop("beta_vco") + phases.pop("beta_pump")
+    total = phases["bias_total"] + phases["ring"] + phases["pump"] + phases["r1"]
+    for name, phase in phases.items():
+        print(f"rj_{name}_ps = {noise.jitter_ps(grid, phase, carrier):.3f}")
+    print(f"rj_ps = {noise.jitter_ps(grid, total, carrier):.3f}")
+    columns = ["total", *phases]
+    numpy.savetxt(corner.workdir / "phase_noise.txt", numpy.column_stack([grid, total, *phases.values()]),
+                  fmt="%.6e", header="frequency " + " ".join(columns), comments="")
+
+    # SPREAD ON
+    # The triangle is left out, and the MASH's error moves the divider edge two cycles a step.
+    spread_phases = output_spectra(spread_loop, sources, grid)
+    spread_total = sum(spread_phases[name] for name in ("bias_total", "ring", "pump", "r1"))
+    mash = noise.output_phase(spread_loop, grid, "reference", noise.mash_reference_power(spread_loop, grid, MASH_STEP))
+    spread_carrier = spread_loop.n / spread_loop.tref
+    print(f"rj_mash_ps = {noise.jitter_ps(grid, mash, spread_carrier):.3f}")
+    print(f"rj_spread_ps = {noise.jitter_ps(grid, spread_total + mash, spread_carrier):.3f}")
 
 
 if __name__ == "__main__":
