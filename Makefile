@@ -4,7 +4,7 @@ CONFIG := signoff/hazel.toml
 CORNER ?= tt
 RUNS := build/signoff/hazel.sim
 
-.PHONY: test venv unit rtl signoff pending cpu-record lock plots tuning bench loop-behavioural clean
+.PHONY: test venv unit rtl signoff pending cpu-record lock plots tuning phase-noise bench loop-behavioural clean
 
 # PYTHON
 # The benches and tests run in a virtual environment of their own, so nothing is installed into the
@@ -50,7 +50,12 @@ tuning: venv
 	signoff sim $(CONFIG) vco --corner tt
 	$(PYTHON) benches/plot_tuning.py $(RUNS).vco/spec/vco/tt doc/tuning_tt.png
 
-plots: tuning lock
+# Estimate from .noise and simulated sensitivities, not a noise transient
+phase-noise: venv
+	signoff sim $(CONFIG) model --corner tt
+	$(PYTHON) benches/plot_phase_noise.py $(RUNS).model/spec/model/tt doc/phase_noise_tt.png
+
+plots: tuning lock phase-noise
 
 # BEHAVIOURAL LOOP
 # Transistor detector, pump, filter and bias around a behavioural oscillator and divider.
