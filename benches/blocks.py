@@ -223,6 +223,7 @@ KICK_SPACING = 3  # whole ring periods between kicks, plus 1 / KICKS to walk rou
 KICK_CURRENT = 20e-6  # A, differential, into vco_p and out of vco_n
 KICK_SHAPE = (10e-12, 20e-12)  # s, ramps and flat top: 0.6 fC a kick
 KICK_SETTLE = 1.2  # ring periods after a kick left out of the fit
+STEADY_CURRENT = 5e-6  # A, differential and held over one window, for the mean of the ISF
 RING_STEPS = 60  # time steps a ring period in the transient
 BAND_SWEEP = (5e3, 5e7, 10)  # Hz from, Hz to, points a decade
 RING_SWEEP = (5e3, 3e9, 10)  # up to the carrier and its second harmonic
@@ -360,7 +361,7 @@ class VcoNoise:
         settle, measure = STEP_WINDOW
         windows = {}
         time = START_PERIODS * self.period
-        for net in ["base", *BIAS_NETS]:
+        for net in ["base", *BIAS_NETS, "steady"]:
             windows[net] = (time, time + settle * self.period, time + (settle + measure) * self.period)
             time += (settle + measure) * self.period
         time += STEP_WINDOW[0] * self.period
@@ -382,7 +383,8 @@ class VcoNoise:
                 holds.append(f"Vhold_{net}{index} {node} 0 {pwl(shape)}")
                 held.add(node)
         ramp, top = KICK_SHAPE
-        shape = [(0, 0)]
+        start, _, end = windows["steady"]
+        shape = [(0, 0), (start, 0), (start + edge, STEADY_CURRENT), (end, STEADY_CURRENT), (end + edge, 0)]
         for kick in kicks:
             begin = kick - ramp - top / 2
             shape += [(begin, 0), (begin + ramp, KICK_CURRENT), (begin + ramp + top, KICK_CURRENT),
@@ -395,7 +397,10 @@ class VcoNoise:
         return body, windows, kicks
 
     def sensitivities(self, voltages):
-        """GHz/V of each bias net, and the ISF samples (places, s/C) with the fit residual in s."""
+        """Hz/V of each bias net, the ISF samples (places, s/C), the fit residual in s and the ISF mean.
+
+        The mean comes a second way from the period's stretch under a steady differential current.
+        """
         body, windows, kicks = self.transient_deck(voltages)
         self.run("noise_tran", body)
         waves = edges.read_wrdata(self.corner.workdir / "noise_tran.txt", ["v(vco_p)", "v(vco_n)"])
@@ -412,7 +417,8 @@ class VcoNoise:
         after = rising[rising > kicks[0] - 2 * self.period]
         places, shifts, residual = noise.kick_shifts(after, kicks, KICK_SETTLE * self.period)
         charge = KICK_CURRENT * sum(KICK_SHAPE)
-        return rates["base"], gains, places, shifts / charge, residual
+        steady = (rates["base"] / rates["steady"] - 1) / STEADY_CURRENT
+        return rates["base"], gains, places, shifts / charge, residual, steady
 
     # NOISE
     def bias_noise(self, gains):

@@ -81,7 +81,7 @@ def noise_sources(corner, measured):
     """
     oscillator = blocks.VcoNoise(corner, measured["band"], measured["vctl"])
     voltages = oscillator.operating_point()
-    rate, gains, places, sensitivity, residual = oscillator.sensitivities(voltages)
+    rate, gains, places, sensitivity, residual, steady = oscillator.sensitivities(voltages)
     bias, beta_vco = oscillator.bias_noise(gains)
     ring_frequency, ring_current = oscillator.ring_noise(voltages)
     pump_frequency, pump_current, beta_pump = blocks.pump_noise(corner, measured["vctl"])
@@ -104,7 +104,8 @@ def noise_sources(corner, measured):
     sources["beta_pump"] = ("vctl", pump_frequency, beta_pump * numpy.sqrt(duty))
     figures = {f"k_{net}_ghz_per_v": gain / 1e9 for net, gain in gains.items()}
     figures.update({"held_rate_ghz": rate / 1e9, "isf_mean_ps_per_fc": mean * 1e-3,
-                    "isf_rms_ps_per_fc": square ** 0.5 * 1e-3, "isf_fit_residual_ps": residual * 1e12,
+                    "isf_rms_ps_per_fc": square ** 0.5 * 1e-3,
+                    "isf_steady_ps_per_fc": steady * 1e-3, "isf_fit_residual_ps": residual * 1e12,
                     "ring_stages": oscillator.stages})
     return sources, figures
 
@@ -117,7 +118,9 @@ def output_spectra(model, sources, grid):
 
 def random_jitter(corner, measured, spread_loop):
     default = measured["loops"][blocks.DEFAULT_SETTING]
+    before = spice.cpu_seconds()
     sources, figures = noise_sources(corner, measured)
+    figures["noise_cpu_s"] = spice.cpu_seconds() - before
     for key, value in figures.items():
         print(f"{key} = {value:.4f}")
 
