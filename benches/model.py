@@ -48,7 +48,11 @@ def main():
 
     # RANDOM JITTER
     spread_loop = dataclasses.replace(measured["loops"][blocks.DEFAULT_SETTING], n=2 * SPREAD_MODULUS)
-    random_jitter(corner, measured, spread_loop)
+    try:
+        random_jitter(corner, measured, spread_loop)
+    except (blocks.BenchError, loop.ModelError, spice.SimulationError, edges.WaveformError, vco.BenchError) as error:
+        # The jitter rows then have no figure and fail, and the other rows are still judged.
+        print(f"model bench: no noise budget ({error})", file=sys.stderr)
 
     # SPREAD PROFILE
     # The RTL's moduli drive the time-domain loop from lock. The window is the second whole profile
@@ -74,7 +78,7 @@ def main():
 
 
 def noise_sources(corner, measured):
-    """Each source's noise as (side, frequency, power density) for noise.output_phase.
+    """Each source's noise as (side, frequency, density per root hertz), sides as in noise.output_phase.
 
     The reference is taken as ideal, so it adds nothing. Also returns the figures the sources were
     built from, for printing.
@@ -87,8 +91,11 @@ def noise_sources(corner, measured):
     pump_frequency, pump_current, beta_pump = blocks.pump_noise(corner, measured["vctl"])
     filter_frequency, filter_current = blocks.filter_noise(corner, measured["vctl"])
 
-    # ring: 1/f noise through the ISF's mean, white noise at the carrier through the rest
-    mean, square = noise.cycle_moments(places, sensitivity)
+    # RING
+    # The kicks and the steady current give the ISF's mean two ways, and the two differ in sign at
+    # some corners. Both are small beside the rms, so the larger magnitude is taken.
+    kicked, square = noise.cycle_moments(places, sensitivity)
+    mean = max(abs(kicked), abs(steady))
     carrier_power = noise.power_on_grid(ring_frequency, ring_current, numpy.array([rate]))[0]
     grid = noise.band_grid()
     ring_power = noise.ring_frequency_power(mean, square, noise.power_on_grid(ring_frequency, ring_current, grid),
@@ -103,9 +110,10 @@ def noise_sources(corner, measured):
     sources["beta_vco"] = ("vco", *beta_vco)
     sources["beta_pump"] = ("vctl", pump_frequency, beta_pump * numpy.sqrt(duty))
     figures = {f"k_{net}_ghz_per_v": gain / 1e9 for net, gain in gains.items()}
-    figures.update({"held_rate_ghz": rate / 1e9, "isf_mean_ps_per_fc": mean * 1e-3,
+    figures.update({"held_rate_ghz": rate / 1e9, "isf_kick_mean_ps_per_fc": kicked * 1e-3,
                     "isf_rms_ps_per_fc": square ** 0.5 * 1e-3,
-                    "isf_steady_ps_per_fc": steady * 1e-3, "isf_fit_residual_ps": residual * 1e12,
+                    "isf_steady_ps_per_fc": steady * 1e-3, "isf_mean_ps_per_fc": mean * 1e-3,
+                    "isf_fit_residual_ps": residual * 1e12,
                     "ring_stages": oscillator.stages})
     return sources, figures
 
