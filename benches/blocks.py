@@ -208,7 +208,7 @@ def measure(corner):
 
 
 # NOISE
-# Every figure below is an estimate: ngspice's devices are silent in a transient, so each source's
+# Every figure below is an estimate. ngspice's devices are silent in a transient, so each source's
 # noise comes from .noise at a DC operating point and reaches the output through a sensitivity
 # taken from a noiseless transient.
 
@@ -221,7 +221,7 @@ STEP_WINDOW = (5, 3)  # ring periods to settle, then to measure
 KICKS = 24
 KICK_SPACING = 3  # whole ring periods between kicks, plus 1 / KICKS to walk round the cycle
 KICK_CURRENT = 20e-6  # A, differential, into vco_p and out of vco_n
-KICK_SHAPE = (10e-12, 20e-12)  # s, ramps and flat top: 0.6 fC a kick
+KICK_SHAPE = (10e-12, 20e-12)  # s, each ramp and the flat top, so 0.6 fC a kick
 KICK_SETTLE = 1.2  # ring periods after a kick left out of the fit
 STEADY_CURRENT = 5e-6  # A, differential and held over one window, for the mean of the ISF
 RING_STEPS = 60  # time steps a ring period in the transient
@@ -453,7 +453,8 @@ class VcoNoise:
         level = voltages["vco_p"]
         cards = [f"Vheld_p vco_p 0 {level:.6f}", f"Vheld_n vco_n 0 {level:.6f}",
                  "* MEASUREMENT ONLY", "Hdiff diff 0 poly(2) vheld_p vheld_n 0 0.5 -0.5"]
-        commands = ["op", noise_command("diff", RING_SWEEP), "setplot noise1", "set filetype=ascii", "write noise_ring.raw"]
+        commands = ["op", noise_command("diff", RING_SWEEP), "setplot noise1", "set filetype=ascii",
+                    "write noise_ring.raw"]
         self.run("noise_ring", "\n".join([vco.circuit(), NOISE_INPUT, *cards, self.control(commands)]))
         frequency, _, devices = noise.read_contributions(self.corner.workdir / "noise_ring.raw")
         return frequency, noise.contribution(devices, f".{VCO_INSTANCE}.{self.tap}.")
