@@ -1,6 +1,6 @@
 # Random jitter budget at the corners
 
-The model bench now ends its block measurements with a noise budget. It was run at commit b638bb2
+The model bench now ends its block measurements with a noise budget. It was run at commit 5cbce68
 with
 
     signoff sim signoff/hazel.toml model --corner tt
@@ -71,13 +71,15 @@ and the filter. With spread on, the loop has N = 19.95, the triangle is left out
 | rj_ps, random_jitter (at most 15 ps) | 69.66 | 69.94 | 67.27 |
 | MASH term (ps) | 84.36 | 87.49 | 83.78 |
 | rj_spread_ps, random_jitter_spread (stretch, at most 70 ps) | 109.43 | 112.04 | 107.48 |
-| noise_cpu_s, the budget alone | 53.3 | 46.4 | 48.4 |
-| cpu_s, the whole bench | 119.6 | 108.2 | 97.1 |
+| noise_cpu_s, the budget alone | 46.7 | 41.3 | 51.9 |
+| cpu_s, the whole bench | 100.7 | 97.8 | 109.1 |
 
 The worst corner is ss at 69.9 ps, so random_jitter misses its 15 ps by more than four times
 and stays open. The bench printed 78.2 CPU seconds at tt at commit eded04d, before the budget was
-added. The budget itself took 46 to 53 CPU seconds a corner here, and 63.1 at ff at commit
-4e25aaf on a busier machine, within the 90 allowed. Most of it is the one VCO transient.
+added. The budget itself took 41 to 52 CPU seconds a corner here, and 63.1 at ff at commit
+4e25aaf on a busier machine, within the 90 allowed. Most of it is the one VCO transient. An
+earlier run of the three corners at commit b638bb2, which differs only in comments, printed the
+same figures.
 
 ![Phase noise by source at tt](../../doc/phase_noise_tt.png)
 
