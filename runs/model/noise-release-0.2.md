@@ -34,8 +34,8 @@ operating point, with the ring sitting balanced at its crossing, is the bias poi
   rest of its mean square. All three stages are taken to be alike.
 - Pump. .noise of the output current at 50 uA with both halves on, with beta_bias feeding it. It
   is gated by 300 ps in each 20 ns reference period, the long end of the detector's reset.
-- Filter. .noise of the short-circuit current of loop_filter at vctl, which is R1's thermal
-  noise above about 300 kHz (1.6 pA per root Hz at tt, as 4kT/R1 gives).
+- Filter. .noise of the short-circuit current of loop_filter at vctl. Above about 1 MHz it is
+  R1's thermal noise, 1.6 pA per root Hz at tt as 4kT/R1 gives.
 - beta_bias. Its devices' part of the bias total and of the pump's noise, from the device
   contributions of those .noise runs. It is already inside the bias total and the pump figure.
 - Reference. Taken as ideal.
@@ -90,9 +90,10 @@ benches/plot_phase_noise.py) from the tt run above. It is a model estimate.
 
 Nearly all of the figure is the VCO's bias, which is finding V3 of the review of release 0.1.
 The gains on the bias nodes agree with the review's (+9.1, -0.78, +0.32 and -0.33 GHz/V at tt in
-band 8). Taking each device of the tt bias total through the same shaping, Xrefsink and Xsense
-in vco_replica (w 2, l 1) give 44.7 ps each and Xref 15.8 ps, all of it flicker noise that peaks
-near the loop bandwidth. Without the bias nodes, the ring, pump and filter come to 6.8 ps at tt,
+band 8). We took each device's contribution to the tt bias total (noise_bias.raw of the tt run)
+through the same shaping. Xrefsink and Xsense in vco_replica (w 2, l 1) give 44.7 ps each and
+Xref 15.8 ps. Their noise is mostly flicker, still three times their thermal noise in power at
+1.6 MHz, and the shaped phase noise peaks near the loop bandwidth. Without the bias nodes, the ring, pump and filter come to 6.8 ps at tt,
 under half the row. The budget reads the bias nets from the netlist, so it reruns unchanged on
 the redesigned VCO.
 
