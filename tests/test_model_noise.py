@@ -215,3 +215,28 @@ class BiasNodeTest(unittest.TestCase):
         cells["vco_cell"] = (ports, [item for item in instances if item[0] not in ("xfollow", "xsink", "xctlp")])
         with self.assertRaises(blocks.BenchError):
             blocks.bias_nodes(cells)
+
+
+class DeckTest(unittest.TestCase):
+
+    def test_weighted_sum_reads_every_node(self):
+        card = blocks.weighted_sum("sum_vbias", {"xvco.vbn": 8e9, "xvco.vbp_fix": -7e8})
+        self.assertEqual(card, "Esum_vbias sum_vbias 0 poly(2) xvco.vbn 0 xvco.vbp_fix 0 0 8.000000e+09 -7.000000e+08")
+
+    def test_windows_come_before_the_kicks(self):
+        class Ring(blocks.VcoNoise):
+            def __init__(self):
+                self.period = 1e-9
+
+        windows, kicks, stop = Ring().schedule()
+        spans = list(windows.values())
+        self.assertEqual(list(windows), ["base", *blocks.BIAS_NETS, "steady"])
+        for (start, begin, end), (following, _, _) in zip(spans, spans[1:]):
+            self.assertLess(start, begin)
+            self.assertLess(begin, end)
+            self.assertAlmostEqual(end, following, delta=1e-18)
+        self.assertGreater(kicks[0], spans[-1][2] + blocks.STEP_WINDOW[0] * 1e-9 - 1e-15)
+        self.assertEqual(kicks.size, blocks.KICKS)
+        places = numpy.mod((kicks - kicks[0]) / 1e-9, 1)
+        self.assertAlmostEqual(float(numpy.max(numpy.diff(numpy.sort(places)))), 1 / blocks.KICKS, delta=1e-9)
+        self.assertGreater(stop, kicks[-1] + blocks.KICK_SPACING * 1e-9)
