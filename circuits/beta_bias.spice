@@ -6,6 +6,8 @@ Xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 Xoffp vp en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum: holds vp at vdda when off
 Xoffn vn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 Xoffo vno enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+Xoffc vnc enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+Xoffa vpc en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum: holds vpc at vdda when off
 
 * BETA MULTIPLIER
 * The NMOS pair runs in weak inversion, so the drop on Rcore is n kT/q ln 8 and the current is PTAT.
@@ -33,7 +35,7 @@ Xkick vn su vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42
 * OUTPUT MIRRORS
 Xp3 vno vp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as Xp1
 Xn3 vno vno vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ l=8: within 3% from 0.4 V to vdda
-Xcp iref_cp vno vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as Xn3
+Xcp iref_cp vnc vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as Xn3, on the pump reference
 Xvco iref_vco vno vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as Xn3
 Xilfd iref_ilfd vno vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as Xn3
 
@@ -45,5 +47,29 @@ Xq vss vss ve sky130_fd_pr__pnp_05v5_W0p68L0p68 $ kit PNP, the only size with a 
 Xra vref ve vss sky130_fd_pr__res_high_po w=0.69 l=102 $ 48 k, sets the CTAT share
 Xrb vref vss vss sky130_fd_pr__res_high_po w=0.69 l=123 $ 58 k, with Xra trimmed for 0.70 V and a flat middle
 Xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF on the 26 k source, a 6 MHz pole
+
+* PUMP REFERENCE
+* vref across eleven units of loop_filter's R1, so Icp x R1 = vref x 5/11 over process and
+* temperature. The amplifier holds vr at vref through Xpr. vr goes to the diode side of the pair.
+Xtail atail vn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ a quarter of Xn1: 2.5 uA tail
+Xina amir vr atail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 mult=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold for the tail's headroom at 0.7 V, l=2 for offset
+Xinb vpc vref atail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 mult=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as Xina
+Xmira amir amir vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load, 1.25 uA
+Xmirb vpc amir vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as Xmira
+Xccomp vpc vdda sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.9 pF: dominant pole, well below the pole of the 72 k at vr
+Xpr vr vpc vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=2 mult=2 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two of Xp1, for headroom at vpc: about 10 uA into the resistor
+Xpm vnc vpc vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=2 mult=2 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of Xpr into the NMOS diode
+Xnc vnc vnc vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as Xn3
+Xrr1 vr r1 vss sky130_fd_pr__res_high_po w=1.41 l=27 $ R1's unit, 6.5 k
+Xrr2 r1 r2 vss sky130_fd_pr__res_high_po w=1.41 l=27
+Xrr3 r2 r3 vss sky130_fd_pr__res_high_po w=1.41 l=27
+Xrr4 r3 r4 vss sky130_fd_pr__res_high_po w=1.41 l=27
+Xrr5 r4 r5 vss sky130_fd_pr__res_high_po w=1.41 l=27
+Xrr6 r5 r6 vss sky130_fd_pr__res_high_po w=1.41 l=27
+Xrr7 r6 r7 vss sky130_fd_pr__res_high_po w=1.41 l=27
+Xrr8 r7 r8 vss sky130_fd_pr__res_high_po w=1.41 l=27
+Xrr9 r8 r9 vss sky130_fd_pr__res_high_po w=1.41 l=27
+Xrr10 r9 r10 vss sky130_fd_pr__res_high_po w=1.41 l=27
+Xrr11 r10 vss vss sky130_fd_pr__res_high_po w=1.41 l=27
 
 .ends
