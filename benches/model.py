@@ -7,10 +7,11 @@ import numpy
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import blocks  # noqa: E402
+import cold_start  # noqa: E402
 import edges  # noqa: E402
 import spice  # noqa: E402
 import vco  # noqa: E402
-from model import loop, spread, step  # noqa: E402
+from model import area, loop, spread, step  # noqa: E402
 
 SPREAD_MODULUS = 9.975  # mean modulus with spread on
 PROFILE_EDGES = 1600  # reference periods in one profile period
@@ -32,6 +33,16 @@ def main():
     print(f"c1_pf = {measured['c1'] * 1e12:.4f}")
     print(f"c2_pf = {measured['c2'] * 1e12:.4f}")
     print(f"filter_misfit_pct = {measured['misfit'] * 100:.5f}")
+
+    # AREA AND COLD START
+    print(f"area_mm2 = {area.estimate_mm2():.4f}")
+    before = spice.cpu_seconds()
+    try:
+        print(f"start_us = {cold_start.start_us(corner, measured):.2f}")
+    except (cold_start.BenchError, vco.BenchError, spice.SimulationError) as error:
+        # Leave the stretch row without a figure, so it fails, and go on to the loop rows.
+        print(f"model bench: no cold start ({error})", file=sys.stderr)
+    print(f"start_cpu_s = {spice.cpu_seconds() - before:.1f}")
 
     # LOOP FIGURES
     # Both modes use the default pump setting, so the rows take it. The other settings are printed
@@ -72,6 +83,7 @@ if __name__ == "__main__":
     try:
         main()
         spice.print_cpu()
-    except (blocks.BenchError, loop.ModelError, spice.SimulationError, edges.WaveformError, vco.BenchError) as error:
+    except (blocks.BenchError, area.AreaError, loop.ModelError, spice.SimulationError, edges.WaveformError,
+            vco.BenchError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         sys.exit(1)

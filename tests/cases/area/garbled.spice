@@ -1,0 +1,3 @@
+.subckt garbled a vss
+Xn a a vss vss sky130_fd_pr__nfet_01v8 w=two l=1
+.ends
