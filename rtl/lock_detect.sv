@@ -1,6 +1,7 @@
 // Lock and loss of lock from the detector's pulse widths and the divider count.
 module lock_detect #(
-  parameter int DELAY_STAGES = 10   // pulse_delay stages, 5 ns at tt
+  parameter real STAGE_NS = 0.56,   // simulation only, passed to pulse_delay
+  parameter real MUX_NS   = 0.47
 ) (
   input  logic       clk,           // ref_clk
   input  logic       rst_n,
@@ -18,6 +19,15 @@ module lock_detect #(
 
   logic       up_late;
   logic       dn_late;
+  logic [3:0] code;          // window segment length
+  logic [3:0] trial;         // calibration segments, first pair
+  logic [3:0] trial_next;    // second pair
+  logic [3:0] probe_line;
+  logic       launch;
+  logic       arrived;
+  logic       arrived_sync;
+  logic [2:0] probe_cycle;
+  logic [2:0] probe_step;    // four search bits, then rounding
   logic       up_toggle;
   logic       dn_toggle;
   logic [2:0] up_sync;
@@ -31,12 +41,71 @@ module lock_detect #(
   logic [4:0] errors;
   logic       error;              // a pulse over the limit, one cycle
 
+  // WINDOW CALIBRATION
+  // The cell delay runs from 0.39 ns (ff) to 1.07 ns (ss) a stage, so the window is timed
+  // against ref_clk. A rising edge is launched through four segments in series and sampled one
+  // period later; a binary search finds the longest code that still arrives in time, and a
+  // last probe with two segments one stage longer rounds it. One segment is then a quarter of
+  // the period, 5 ns, within half a stage. The search runs all the time and code changes only
+  // at the end of a pass.
+  assign trial_next = (probe_step == 3'd4 && trial != 4'd15) ? trial + 4'd1 : trial;
+
+  pulse_delay #(.STAGE_NS(STAGE_NS), .MUX_NS(MUX_NS)) u_probe0 (.in(launch), .code(trial), .out(probe_line[0]));
+  pulse_delay #(.STAGE_NS(STAGE_NS), .MUX_NS(MUX_NS)) u_probe1 (.in(probe_line[0]), .code(trial), .out(probe_line[1]));
+  pulse_delay #(.STAGE_NS(STAGE_NS), .MUX_NS(MUX_NS)) u_probe2 (.in(probe_line[1]), .code(trial_next), .out(probe_line[2]));
+  pulse_delay #(.STAGE_NS(STAGE_NS), .MUX_NS(MUX_NS)) u_probe3 (.in(probe_line[2]), .code(trial_next), .out(probe_line[3]));
+
+  // Eight cycles a probe: launch on cycle 0, sample on cycle 1, decide on cycle 3, and the
+  // falling edge from cycle 4 has left the line (68 ns at ss, code 15) before the next launch.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      arrived      <= 1'b0;
+      arrived_sync <= 1'b0;
+    end else begin
+      arrived      <= probe_line[3];
+      arrived_sync <= arrived;
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      code        <= 4'd8;
+      trial       <= 4'd8;
+      launch      <= 1'b0;
+      probe_cycle <= '0;
+      probe_step  <= '0;
+    end else begin
+      probe_cycle <= probe_cycle + 3'd1;
+      if (probe_cycle == 3'd0)
+        launch <= 1'b1;
+      if (probe_cycle == 3'd4)
+        launch <= 1'b0;
+
+      if (probe_cycle == 3'd3) begin
+        if (probe_step == 3'd4) begin
+          code       <= arrived_sync ? trial_next : trial;
+          trial      <= 4'd8;
+          probe_step <= '0;
+        end else begin
+          // keep the bit under test only if the edge arrived in time, then try the next one
+          case (probe_step)
+            3'd0: trial <= {arrived_sync, 3'b100};
+            3'd1: trial <= {trial[3], arrived_sync, 2'b10};
+            3'd2: trial <= {trial[3:2], arrived_sync, 1'b1};
+            default: trial <= {trial[3:1], arrived_sync};
+          endcase
+          probe_step <= probe_step + 3'd1;
+        end
+      end
+    end
+  end
+
   // PULSE WIDTHS
   // Each pulse clocks its own delayed copy into a toggle flop: if the pulse is still high
   // when its delayed rising edge arrives, it lasted over the limit and the flop toggles.
   // up and dn are measured separately, so an early and a late divider edge both count.
-  pulse_delay #(.STAGES(DELAY_STAGES)) u_up_delay (.in(up), .out(up_late));
-  pulse_delay #(.STAGES(DELAY_STAGES)) u_dn_delay (.in(dn), .out(dn_late));
+  pulse_delay #(.STAGE_NS(STAGE_NS), .MUX_NS(MUX_NS)) u_up_delay (.in(up), .code(code), .out(up_late));
+  pulse_delay #(.STAGE_NS(STAGE_NS), .MUX_NS(MUX_NS)) u_dn_delay (.in(dn), .code(code), .out(dn_late));
 
   always_ff @(posedge up_late or negedge rst_n) begin
     if (!rst_n)

@@ -1,38 +1,78 @@
-// Delay line that sets the lock detector's pulse-width limit.
+// One segment of the lock detector's delay line, with its length chosen by code.
+/* verilator lint_off UNUSEDPARAM */
 module pulse_delay #(
-  parameter int STAGES = 10
+  parameter real STAGE_NS = 0.56,   // simulation only: one stage, rising edge
+  parameter real MUX_NS   = 0.47    // simulation only: the tap multiplexer
 ) (
-  input  logic in,
-  output logic out
+/* verilator lint_on UNUSEDPARAM */
+  input  logic       in,
+  input  logic [3:0] code,          // stages ahead of the multiplexer, 0 to 15
+  output logic       out
 );
 
 `ifdef SYNTHESIS
   // CELL CHAIN
-  // dlygate4sd3_1 is 0.51 ns at tt in the kit's Liberty tables, 0.36 ns at ff -40 C 1.95 V
-  // and 1.0 ns at ss 100 C 1.60 V, so ten stages set 5.1 ns with 3.6 to 10 ns over corners.
-  // The chain must be kept through synthesis (dont_touch) and placed as one group.
-  logic [STAGES:0] tap;
+  // Every segment is the same cells in the same order, because the calibration times four
+  // segments and the window uses a fifth. The chains and multiplexers must be kept through
+  // synthesis (dont_touch) and each segment placed as one group.
+  logic [15:0] tap;
+  logic [3:0]  group;
 
   assign tap[0] = in;
 
-  for (genvar i = 0; i < STAGES; i++) begin : g_stage
+  for (genvar i = 0; i < 15; i++) begin : g_stage
     sky130_fd_sc_hd__dlygate4sd3_1 u_stage (
       .A (tap[i]),
       .X (tap[i+1])
     );
   end
 
-  assign out = tap[STAGES];
+  // TAP MULTIPLEXER
+  for (genvar i = 0; i < 4; i++) begin : g_group
+    sky130_fd_sc_hd__mux4_1 u_group (
+      .A0 (tap[4*i]),
+      .A1 (tap[4*i+1]),
+      .A2 (tap[4*i+2]),
+      .A3 (tap[4*i+3]),
+      .S0 (code[0]),
+      .S1 (code[1]),
+      .X  (group[i])
+    );
+  end
+
+  sky130_fd_sc_hd__mux4_1 u_select (
+    .A0 (group[0]),
+    .A1 (group[1]),
+    .A2 (group[2]),
+    .A3 (group[3]),
+    .S0 (code[2]),
+    .S1 (code[3]),
+    .X  (out)
+  );
 `else
   // SIMULATION
-  // One delayed assignment for each edge, so a pulse shorter than the delay still
-  // comes out whole rather than being swallowed.
-  localparam real STAGE_NS = 0.5;
+  // The same chain and multiplexer, with one delayed assignment for each edge of each stage,
+  // so a pulse shorter than a stage still comes out whole. The delays are constants, because
+  // with a variable delay the logic bench lost pending assignments and left out stuck high.
+  logic [15:1] stage;
+  logic [15:0] tap;
+  logic        selected;
 
-  initial out = 1'b0;
+  assign tap      = {stage, in};
+  assign selected = tap[code];
 
-  always @(posedge in) out <= #(STAGES * STAGE_NS) 1'b1;
-  always @(negedge in) out <= #(STAGES * STAGE_NS) 1'b0;
+  initial begin
+    stage = '0;
+    out   = 1'b0;
+  end
+
+  for (genvar i = 1; i < 16; i++) begin : g_stage
+    always @(posedge tap[i-1]) stage[i] <= #(STAGE_NS) 1'b1;
+    always @(negedge tap[i-1]) stage[i] <= #(STAGE_NS) 1'b0;
+  end
+
+  always @(posedge selected) out <= #(MUX_NS) 1'b1;
+  always @(negedge selected) out <= #(MUX_NS) 1'b0;
 `endif
 
 endmodule

@@ -113,6 +113,32 @@ else
   broken=$((broken + 1))
 fi
 
+# LOCK WINDOW
+# The detector's window with the delay cells at their tt, ff and ss delays, in both simulators.
+window=$root/tests/rtl/lock_window_tb.sv
+if verilator --binary --timing --timescale 1ns/1ps -j 1 -Wno-ZERODLY --top-module lock_window_tb -Mdir "$work/window" \
+     "$window" "${logic_sources[@]}" >"$work/window_build.log" 2>&1; then
+  "$work/window/Vlock_window_tb" >"$work/window_verilator.log" 2>&1
+  status=$?
+  grep -E '^(FAIL|  )' "$work/window_verilator.log" | sed "s/^/  /"
+  count_failures "$work/window_verilator.log" $status "lock window verilator" lock_window_tb
+else
+  cat "$work/window_build.log"
+  echo "lock window verilator: build failed"
+  broken=$((broken + 1))
+fi
+
+if iverilog -g2012 -o "$work/window.vvp" -s lock_window_tb "$window" "${logic_sources[@]}" >"$work/window_icarus_build.log" 2>&1; then
+  vvp -n "$work/window.vvp" >"$work/window_icarus.log" 2>&1
+  status=$?
+  grep -E '^FAIL' "$work/window_icarus.log" | sed "s/^/  /"
+  count_failures "$work/window_icarus.log" $status "lock window icarus" lock_window_tb
+else
+  cat "$work/window_icarus_build.log"
+  echo "lock window icarus: build failed"
+  broken=$((broken + 1))
+fi
+
 # ICARUS
 # Icarus keeps X, so its run also checks that no output is unknown after reset.
 if iverilog -g2012 -o "$work/spread_tb.vvp" -s spread_tb "${sources[@]}" "$bench" >"$work/icarus_build.log" 2>&1; then
