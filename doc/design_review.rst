@@ -191,11 +191,16 @@ signoff/pending with their cases.
    * - V5
      - The pump current is PTAT, so Icp x Kvco spans 0.55 to 1.64 of nominal at the crossings.
      - serious
-     - The pump's reference becomes vref over a res_high_po. Not made yet. The model bench
-       already runs every pump setting and was run at four crossings (runs/model/crossings.md):
-       at 50 uA the loop rows hold there (1.63 to 3.36 MHz, at least 62 deg), while Icp at
-       50 uA runs from 37 to 73 uA.
-     - pending: pump_reference
+     - beta_bias sinks the pump's reference from vref across eleven res_high_po units of R1's
+       size. Icp x R1 at 50 uA is 307 to 319 mV at tt, ss, ff and the four crossings (model
+       bench, block figures from the schematic), and Icp x Kvco 0.81 to 1.49 of the plan's.
+       The pump rows hold at tt, ss, ff and five samples (runs/pump/reference.md). In the model
+       at 50 uA the loop has 1.48 to 3.25 MHz, at most 2.36 dB of peaking and at least 58.98 deg
+       at the corners and crossings (runs/model/crossings.md). 37.5 uA also holds there, while
+       25 uA falls to 0.87 MHz and 62.5 uA reaches 4.32 MHz at a crossing, because Kvco spans
+       -0.37 to -0.82 GHz/V.
+     - pump bench rows; model bench rows at the corners; crossings run outside CI and the other
+       settings in pending: crossings
    * - V6
      - The VCO's fast end at ss has 12% room with 2 fF of wire on nodes that fan out to 45
        devices, and tt locks in band 8 or 9 rather than 16.

@@ -9,7 +9,7 @@ The start-up logic brings the PLL from reset to lock and keeps it there. hazel_l
 | band_search | ref_clk | binary search of band[4:0] from code 16 with vctl preset, then a verifying count |
 | count_window | ref_clk | div_clk edges over 64 reference cycles after a divider restart |
 | lock_detect | ref_clk | pulse widths of up and dn, lock and loss |
-| pulse_delay | none | delay line that sets the 5 ns pulse limit |
+| pulse_delay | none | one delay segment of 0 to 15 cells and a tap multiplexer |
 | div_count | div_clk to ref_clk | free-running div_clk count, Gray code through two flip-flops |
 | spread, profile, mash | div_clk | triangle and MASH 1-1, p_next one period early |
 
@@ -56,7 +56,17 @@ target_count is a port here. Its register will reset to 64.
 
 up and dn are asynchronous pulses from the detector, and each is measured on its own. A pulse clocks its own delayed copy into a toggle flop, with the pulse itself as the data. If the pulse is still high when the delayed edge arrives, it lasted longer than the delay and the flop toggles. The two toggle flops cross to ref_clk through two flip-flops each, and a change is an error. An early divider edge makes a long dn pulse and a late one a long up pulse, so both signs are caught.
 
-In synthesis the delay is a chain of ten sky130_fd_sc_hd__dlygate4sd3_1 cells, which must be kept (dont_touch) and placed together. The kit's Liberty tables give 0.51 ns a stage at tt, 0.36 ns at ff -40 C 1.95 V and 1.0 ns at ss 100 C 1.60 V, so the limit is 5.1 ns at tt and 3.6 to 10 ns over corners. The toggle flops are clocked by the delayed pulses and need their own clock definitions in the constraints. Simulation uses a behavioural 5.0 ns delay.
+The delay is one segment of up to fifteen sky130_fd_sc_hd__dlygate4sd3_1 cells followed by a 16-to-1 multiplexer of five sky130_fd_sc_hd__mux4_1. A stage takes 0.39 ns at ff -40 C 1.95 V, 0.56 ns at tt and 1.07 ns at ss 100 C 1.60 V in the kit's Liberty tables, so a fixed chain cannot hold the limit over corners. We time it against ref_clk instead. Four copies of the segment in series are driven by a rising edge on a ref_clk edge, and their output is sampled on the next one. A binary search over the segment code finds the longest chain that still arrives within the 20 ns period, and a fifth probe with two of the four segments one stage longer rounds the result. The window segments then take that code, so each is a quarter of the period, 5 ns, to within half a stage. The search repeats every 40 reference cycles, and the code changes only at the end of a pass. It starts at code 8 after reset.
+
+| corner | stage, multiplexer (ns) | code | window (ns) |
+|---|---|---|---|
+| tt | 0.563, 0.470 | 8 | 5.00 |
+| ff | 0.392, 0.303 | 12 | 5.05 |
+| ss | 1.069, 0.923 | 4 | 5.20 |
+
+The table is from tests/rtl/lock_window_tb.sv, which gives pulse_delay those rising delays (0.1 ns input slew and about 4 fF of load in each table) and finds the shortest flagged pulse in 50 ps steps, in Verilator and Icarus. It is an RTL result. The flip-flops' clock-to-output and setup times shorten the timed period by a few hundred picoseconds, which lowers the window by a quarter of that. No gate-level or post-layout check has been run, since the logic has not been through the flow.
+
+In synthesis all six segments (two windows and four in the timed line) must be kept (dont_touch), built from the same cells in the same order and each placed as one group. The toggle flops are clocked by the delayed pulses and need their own clock definitions in the constraints.
 
 | rule | value |
 |---|---|
