@@ -24,9 +24,12 @@ which only reworded a comment in beta_bias.
 | cpu_s (pump) | 77.5 | 65.6 | 58.1 |
 
 The tt column is the tt run of the samples invocation. A first tt run alone printed the same
-figures with cpu_s 73.5. pfd_reset is a plain deck and prints no cpu_s. At tt it took 18.4 CPU
-seconds (user and system of `signoff sim`), and its open_mv, the case without the reset held, was
-517.49 mV against 541.32 mV before. ss and ff were not timed.
+figures with cpu_s 73.5. pfd_reset is a plain deck and prints no cpu_s, so its CPU time is the
+user and system time of `signoff sim` with its ngspice child: 18.4 s at tt, 14.7 s at ss and
+15.1 s at ff (the ss and ff runs were repeated at commit 676e0f2, same circuits, to time them).
+Its open_mv, the case without the reset held, was 517.49, 457.44 and 593.69 mV at tt, ss and ff
+against 541.32, 512.22 and 523.68 mV with the PTAT reference, as the pump current now follows
+1/R1.
 
 Over the five fixed-seed samples at tt:
 
