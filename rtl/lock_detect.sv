@@ -42,21 +42,25 @@ module lock_detect #(
   logic       error;              // a pulse over the limit, one cycle
 
   // WINDOW CALIBRATION
-  // The cell delay runs from 0.39 ns (ff) to 1.07 ns (ss) a stage, so the window is timed
-  // against ref_clk. A rising edge is launched through four segments in series and sampled one
-  // period later; a binary search finds the longest code that still arrives in time, and a
-  // last probe with two segments one stage longer rounds it. One segment is then a quarter of
-  // the period, 5 ns, within half a stage. The search runs all the time and code changes only
-  // at the end of a pass.
+  // A stage takes 0.39 ns at ff and 1.07 ns at ss, so the window is timed against ref_clk. A
+  // rising edge is launched through four segments in series and sampled one period later. A
+  // binary search finds the longest code that still arrives in time, and a last probe with two
+  // segments one stage longer rounds it, so one segment is a quarter period (5 ns) within half
+  // a stage. The search never stops, and code changes only at the end of a pass.
   assign trial_next = (probe_step == 3'd4 && trial != 4'd15) ? trial + 4'd1 : trial;
 
-  pulse_delay #(.STAGE_NS(STAGE_NS), .MUX_NS(MUX_NS)) u_probe0 (.in(launch), .code(trial), .out(probe_line[0]));
-  pulse_delay #(.STAGE_NS(STAGE_NS), .MUX_NS(MUX_NS)) u_probe1 (.in(probe_line[0]), .code(trial), .out(probe_line[1]));
-  pulse_delay #(.STAGE_NS(STAGE_NS), .MUX_NS(MUX_NS)) u_probe2 (.in(probe_line[1]), .code(trial_next), .out(probe_line[2]));
-  pulse_delay #(.STAGE_NS(STAGE_NS), .MUX_NS(MUX_NS)) u_probe3 (.in(probe_line[2]), .code(trial_next), .out(probe_line[3]));
+  pulse_delay #(.STAGE_NS(STAGE_NS), .MUX_NS(MUX_NS))
+    u_probe0 (.in(launch), .code(trial), .out(probe_line[0]));
+  pulse_delay #(.STAGE_NS(STAGE_NS), .MUX_NS(MUX_NS))
+    u_probe1 (.in(probe_line[0]), .code(trial), .out(probe_line[1]));
+  pulse_delay #(.STAGE_NS(STAGE_NS), .MUX_NS(MUX_NS))
+    u_probe2 (.in(probe_line[1]), .code(trial_next), .out(probe_line[2]));
+  pulse_delay #(.STAGE_NS(STAGE_NS), .MUX_NS(MUX_NS))
+    u_probe3 (.in(probe_line[2]), .code(trial_next), .out(probe_line[3]));
 
-  // Eight cycles a probe: launch on cycle 0, sample on cycle 1, decide on cycle 3, and the
-  // falling edge from cycle 4 has left the line (68 ns at ss, code 15) before the next launch.
+  // A probe takes eight cycles. The edge is launched on cycle 0, sampled on cycle 1 and judged
+  // on cycle 3, and the falling edge from cycle 4 leaves the line (68 ns at ss, code 15) before
+  // the next launch.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       arrived      <= 1'b0;

@@ -13,7 +13,7 @@ module pulse_delay #(
 `ifdef SYNTHESIS
   // CELL CHAIN
   // Every segment is the same cells in the same order, because the calibration times four
-  // segments and the window uses a fifth. The chains and multiplexers must be kept through
+  // segments and each window is a copy of them. The chains and multiplexers must be kept through
   // synthesis (dont_touch) and each segment placed as one group.
   logic [15:0] tap;
   logic [3:0]  group;
@@ -53,7 +53,7 @@ module pulse_delay #(
   // SIMULATION
   // The same chain and multiplexer, with one delayed assignment for each edge of each stage,
   // so a pulse shorter than a stage still comes out whole. The delays are constants, because
-  // with a variable delay the logic bench lost pending assignments and left out stuck high.
+  // with a variable delay the logic bench lost pending assignments and left the output stuck high.
   logic [15:1] stage;
   logic [15:0] tap;
   logic        selected;
