@@ -62,3 +62,9 @@ crossings of runs/model/crossings.md, against 0.265 to 0.423 V with the PTAT ref
 step into the resistor node settled with about 10% undershoot at tt, ss -40 C, ff and ff 125 C
 1.71 V, and the reference reached 87% of its value 2.2 us after en at ss -40 C. The pump is first
 enabled after the trim and band searches, about 18 us after en.
+
+The other outputs do not move. Operating points of beta_bias before and after the change, with
+PMOS diode loads on all three current outputs (scratch deck), gave the same vref (0.6966, 0.6929
+and 0.7030 V) and the same iref_vco and iref_ilfd (10.11, 10.69 and 10.32 uA) at tt, ss and ff to
+seven digits. The bias draws 21.4 uA more at tt (98.7 against 77.3 uA from vdda, loads included)
+for the amplifier's tail and the two PMOS copies.
