@@ -73,6 +73,12 @@ BOOST_SPAN_GHZ = (0.45, 1.60)
 DRIFT_TEMPS = (-40, 125)
 TRIM_TEMP = 27
 
+# SUPPLY STEP
+# With the code trimmed at the run's own supply, vdda is moved 5% each way and only the row
+# frequencies are run. The tap levels move with vdda, because the VCO's loads hang from it, and
+# vddd stays where it is.
+SUPPLY_STEPS = (0.95, 1.05)
+
 
 # MEASUREMENT
 
@@ -124,6 +130,24 @@ def divides(rises, input_period, start, ratio, periods):
         return False
     grid = inside[0] + expected * numpy.arange(len(inside))
     return bool(numpy.all(numpy.abs(inside - grid) <= PHASE_TOLERANCE * input_period))
+
+
+def steer_percent(ref_amps, rep_amps):
+    """The share of the comparison pair's current that reaches the unit current, in percent.
+
+    REF_AMPS and REP_AMPS are the drain currents of the pair's vref and vrep sides, either sign
+    as long as both have the same one. A pair with no current, or with its sides of opposite sign
+    or not numbers, fails.
+    """
+    values = (ref_amps, rep_amps)
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise edges.WaveformError(f"pair currents {ref_amps!r} and {rep_amps!r} are not numbers")
+    if ref_amps * rep_amps < 0:
+        raise edges.WaveformError("the pair's two sides carry current of opposite signs")
+    total = abs(ref_amps) + abs(rep_amps)
+    if total == 0:
+        raise edges.WaveformError("the pair carries no current")
+    return 100 * abs(ref_amps) / total
 
 
 def search_trim(too_slow):
@@ -290,18 +314,29 @@ option numdgt=7
 """
 
 
-def run_commands(vdd, code, boost, ghz, temp, stop, step, probe):
-    """Commands that set one case in a session, run it and write its waveform."""
+def set_commands(vdd, code, boost, ghz, temp, supply=None):
+    """Commands that set the codes, supplies, input and temperature of one case in a session.
+
+    SUPPLY is the vdda of the case, vdd when not given. GHZ None holds both taps at vdda.
+    """
+    supply = vdd if supply is None else supply
     levels = [(code >> b) & 1 for b in range(4)] + [int(boost)]
     lines = [f"option temp={temp:g}"]
     lines += [f"alter v{name} = {vdd if on else 0}" for name, on in zip(CONTROLS, levels)]
+    lines += [f"alter {source} = {supply:g}" for source in ("vdda", "vcore", "vbias")]
     if ghz is None:
-        middle, amplitude, hz = vdd, 0.0, 1e9
+        middle, amplitude, hz = supply, 0.0, 1e9
     else:
-        middle, amplitude, hz = 0.5 * (TAP_HIGH + TAP_LOW), 0.5 * (TAP_HIGH - TAP_LOW), ghz * 1e9
+        middle, amplitude, hz = 0.5 * (TAP_HIGH + TAP_LOW) + supply - vdd, 0.5 * (TAP_HIGH - TAP_LOW), ghz * 1e9
     lines += [f"alter @vtap_p[sin] = [ {middle:g} {amplitude:g} {hz:.6e} ]",
-              f"alter @vtap_n[sin] = [ {middle:g} {-amplitude:g} {hz:.6e} ]",
-              f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
+              f"alter @vtap_n[sin] = [ {middle:g} {-amplitude:g} {hz:.6e} ]"]
+    return lines
+
+
+def run_commands(vdd, code, boost, ghz, temp, stop, step, probe, supply=None):
+    """Commands that set one case in a session, run it and write its waveform."""
+    lines = set_commands(vdd, code, boost, ghz, temp, supply)
+    lines += [f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
               f"meas tran core_a avg i(vcore) from={0.5 * stop:.6e} to={stop:.6e}",
               f"meas tran bias_a avg i(vbias) from={0.5 * stop:.6e} to={stop:.6e}",
               "print core_a bias_a",
@@ -331,17 +366,21 @@ class Bench:
             running.close()
         self.sessions = {}
 
-    def simulate(self, code, boost, ghz, temp, whole_mmd, stop, step, label):
+    def session(self, whole_mmd):
         if whole_mmd not in self.sessions:
             name = "ilfd_mmd" if whole_mmd else "ilfd_fin"
             self.sessions[whole_mmd] = session.Session(
                 self.corner, name, deck(self.corner, whole_mmd), temp=self.corner.temp,
                 includes=[ROOT / "circuits" / "mmd.spice"] if whole_mmd else [])
+        return self.sessions[whole_mmd]
+
+    def simulate(self, code, boost, ghz, temp, whole_mmd, stop, step, label, supply=None):
+        running = self.session(whole_mmd)
         self.runs += 1
         probe = "v(div)" if whole_mmd else "v(fin)"
         lines = [f"echo run {self.runs}: {temp:g} C, trim {code}{', boost' if boost else ''}, {label}"]
-        lines += run_commands(self.corner.vdd, code, boost, ghz, temp, stop, step, probe)
-        found = self.sessions[whole_mmd].figures(lines)
+        lines += run_commands(self.corner.vdd, code, boost, ghz, temp, stop, step, probe, supply)
+        found = running.figures(lines)
         missing = [key for key in ("core_a", "bias_a") if key not in found]
         if missing:
             raise spice.SimulationError(f"run {self.runs} ({label}): no {' '.join(missing)}")
@@ -373,29 +412,51 @@ class Bench:
                 self.close()
         return code, hz
 
-    def fin_divides(self, ghz, code, boost, temp):
-        key = (round(ghz, 6), code, boost, temp)
+    def fin_divides(self, ghz, code, boost, temp, supply=None):
+        key = (round(ghz, 6), code, boost, temp, supply)
         if key not in self.verdicts:
-            condition = (code, boost, temp)
+            condition = (code, boost, temp, supply)
             good = False
             if condition not in self.late:
-                good = self.fin_run(ghz, code, boost, temp, SHORT_SETTLE_CYCLES)
+                good = self.fin_run(ghz, code, boost, temp, SHORT_SETTLE_CYCLES, supply)
             if not good:
                 self.late.add(condition)
-                good = self.fin_run(ghz, code, boost, temp, LONG_SETTLE_CYCLES)
+                good = self.fin_run(ghz, code, boost, temp, LONG_SETTLE_CYCLES, supply)
             self.verdicts[key] = good
         return self.verdicts[key]
 
-    def fin_run(self, ghz, code, boost, temp, settle):
+    def fin_run(self, ghz, code, boost, temp, settle, supply=None):
         period = 1e-9 / ghz
         stop = (settle + 2 * FIN_CHECK_PERIODS + STOP_MARGIN_CYCLES) * period
         rises, found = self.simulate(code, boost, ghz, temp, False, stop, period / STEPS_PER_CYCLE,
-                                     f"{ghz * 1000:.0f}mhz_fin{settle}")
+                                     f"{ghz * 1000:.0f}mhz_fin{settle}", supply)
         good = divides(rises, period, settle * period, 2, FIN_CHECK_PERIODS)
-        self.currents[(round(ghz, 6), code, boost, temp)] = (-found["core_a"], -found["bias_a"])
-        print(f"{ghz:.4f} GHz trim {code} {'boost ' if boost else ''}at {temp:g} C, settle {settle}: "
+        self.currents[(round(ghz, 6), code, boost, temp, supply)] = (-found["core_a"], -found["bias_a"])
+        vdda = f", vdda {supply:.3f} V" if supply is not None else ""
+        print(f"{ghz:.4f} GHz trim {code} {'boost ' if boost else ''}at {temp:g} C{vdda}, settle {settle}: "
               f"fin {'divides' if good else 'fails'}", file=sys.stderr)
         return good
+
+    def steer(self, code, temp):
+        """The pair's share into the unit current at CODE, from an operating point with the ring held."""
+        names = {side: f"@m.xbias.xpair_{side}.msky130_fd_pr__pfet_01v8_lvt[id]" for side in ("ref", "rep")}
+        lines = set_commands(self.corner.vdd, code, False, None, temp)
+        lines += ["op"] + [f"let pair_{side} = {name}" for side, name in names.items()]
+        lines += ["print pair_ref pair_rep", "destroy all"]
+        found = self.session(False).figures(lines)
+        missing = [f"pair_{side}" for side in names if f"pair_{side}" not in found]
+        if missing:
+            raise spice.SimulationError(f"operating point at trim {code}: no {' '.join(missing)}")
+        return steer_percent(found["pair_ref"], found["pair_rep"])
+
+    def supply_range(self, code, temp):
+        """The row frequencies at CODE with vdda moved each way, as the worst of the two ranges."""
+        ranges = []
+        for scale in SUPPLY_STEPS:
+            supply = round(scale * self.corner.vdd, 4)
+            ranges.append(range_search(lambda ghz: self.fin_divides(ghz, code, False, temp, supply),
+                                       LOCK_ROWS_GHZ, LOCK_ROWS_GHZ))
+        return worst_range(ranges)
 
     def div_divides(self, ghz, code, temp):
         period = 1e-9 / ghz
@@ -455,7 +516,10 @@ def report(bench, temp):
             ends.append(bench.lock_range(drift_code, False, end, LOCK_ROWS_GHZ, LOCK_SPAN_GHZ, rows_first=False))
     drift_low, drift_high = worst_range(ends)
 
-    core_a, bias_a = bench.currents[(LOCK_ROWS_GHZ[1], code, False, temp)]
+    supply_low, supply_high = bench.supply_range(code, temp)
+    steer_pct = bench.steer(code, temp)
+
+    core_a, bias_a = bench.currents[(LOCK_ROWS_GHZ[1], code, False, temp, None)]
     print_edge("lock_low", low)
     print_edge("lock_high", high)
     print_edge("drift_low", drift_low)
@@ -466,6 +530,9 @@ def report(bench, temp):
     print(f"free_ghz = {free_hz / 1e9:.4f}")
     print_edge("boost_low", boost_low)
     print_edge("boost_high", boost_high)
+    print_edge("supply_low", supply_low)
+    print_edge("supply_high", supply_high)
+    print(f"steer_pct = {steer_pct:.1f}")
     print(f"core_ua = {core_a * 1e6:.1f}")
     print(f"bias_ua = {bias_a * 1e6:.1f}")
     print(f"{bench.runs} simulations", file=sys.stderr)

@@ -1,11 +1,5 @@
 .subckt ilfd_bias en trim0 trim1 trim2 trim3 boost iref vref vtail vdda vss
 
-* The output diode is one eighth of a core latch tail. Its current is
-*   I = 19 U + trim DAC + 8 U boost - I(Xpair_rep),   U = iref / 16,
-* where the pair steers up to 20 U away from the output as the replica gate voltage rises above
-* vref. The replica is a PMOS diode at a constant current, because the PMOS loads set the ring's
-* rate: cold or slow PMOS lower vrep and the divider gets more current.
-
 * CONTROL INVERTERS
 Xen_p en_b en vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ minimum inverter
 Xen_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -21,47 +15,60 @@ Xboost_p boost_b boost vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 
 Xboost_n boost_b boost vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * REFERENCE MIRROR
-* iref is sunk by beta_bias, 16 units of 0.625 uA at typical.
+* iref is sunk by beta_bias, 16 units of 0.625 uA (U) at typical.
 Xref iref iref vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ U = 0.625 uA at typical
 Xref_off iref en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum size: only holds the gates at vdda
-Xsink_src nsink iref vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 4 U into the NMOS reference
-Xsink_ref nsink nsink vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * REPLICA
-* 5 uA in a wide PMOS diode puts vrep about 40 mV above vref at 27 C, moving +1.4 mV/K.
-Xrep vrep vrep vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 mult=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ wide and long: vrep near vref at 5 uA, small mismatch
-Xrep_sink vrep nsink vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 5 uA
+* The replica is a PMOS of the core's load length with its gate and drain on vss and its well on
+* its source, so vrep is the load's source-gate voltage referred to ground, like vref. At 8 U it
+* sits 20 mV under vref at tt and 27 C and falls about 2 mV/K.
+Xrep_src vrep iref vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 8 U
+Xrep vss vss vrep vrep sky130_fd_pr__pfet_01v8 w=2 l=0.15 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ load length, 1.2 um2 of gate for matching
 
 * COMPARISON PAIR
-* Low-threshold devices in weak inversion leave the 12.5 uA tail 0.1 V of headroom at ss and -40 C.
-Xpair_tail pair nsink vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 mult=5 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 12.5 uA, so up to 20 U is steered
-Xpair_rep vtail vrep pair vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 mult=2 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ wide lvt pair in weak inversion, for headroom under vref
-Xpair_ref vdda vref pair vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 mult=2 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Each side has its own 4 U source and the resistor between the sources sets the gain, so the
+* share of the 8 U that reaches steer is linear in vrep - vref over about 0.6 V. That covers
+* -40 to 125 C at every corner with the supply 5% either way.
+Xtail_a srca iref vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 4 U
+Xtail_b srcb iref vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdegen srca srcb vss sky130_fd_pr__res_high_po w=0.35 l=70  $ about 85 kOhm
+Xpair_ref steer vref srca srca sky130_fd_pr__pfet_01v8_lvt w=4 l=1 mult=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ low threshold, wells on the sources: keeps srca 0.19 V under vdda at ss, -40 C, 1.62 V
+Xpair_rep vss vrep srcb srcb sky130_fd_pr__pfet_01v8_lvt w=4 l=1 mult=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* UNIT CURRENT
+* steer carries 1 U plus the pair's share, so the unit that every trim branch copies grows as
+* the loads get slower or colder.
+Xfix steer iref vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1 U keeps the unit alive with the pair fully steered
+Xsum steer steer vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ long, 8 um2 for matching
+Xsum_out punit steer vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xunit punit punit vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 4 branch units share the steer current
+Xunit_off punit en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum size: only holds the gates at vdda
 
 * CENTRE CURRENT
-Xbase vtail iref vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 mult=19 m=19 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 19 U: trim code 8 near 0.5 GHz at tt
+Xbase vtail punit vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 mult=25 m=25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 25 units: trim code 7 or 8 at tt
 
 * TRIM DAC
-* Binary weighted, trim0 the least significant bit; each set bit switches its units onto vtail.
-* The 2 U step is sized for the process and temperature spread together with mismatch in the core.
-Xdac0 dac0 iref vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2 U a step, about 9% of the output at tt
+* Binary weighted, trim0 the least significant bit. Each set bit switches its units onto vtail.
+Xdac0 dac0 punit vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2 units a step, at most 8% of the output
 Xdac0_sw vtail trim0_b dac0 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ minimum length switch on the drain side of its source
-Xdac1 dac1 iref vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdac1 dac1 punit vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdac1_sw vtail trim1_b dac1 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xdac2 dac2 iref vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdac2 dac2 punit vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdac2_sw vtail trim2_b dac2 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xdac3 dac3 iref vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdac3 dac3 punit vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdac3_sw vtail trim3_b dac3 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * BOOST
-Xboost boost_src iref vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 8 U
+Xboost boost_src punit vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 mult=10 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 10 units
 Xboost_sw vtail boost_b boost_src vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * OUTPUT
-Xout vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ one eighth of a latch tail: the core draws 17 times this current
+Xout vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two core tail units, a quarter of a latch tail
 Xout_off vtail en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum size: only holds vtail at vss
 
 * WIRES
 Cw_vtail vtail vss 10f  $ wire estimate, to the two core tails
 Cw_iref iref vss 5f  $ wire estimate, mirror gate line
+Cw_punit punit vss 5f  $ wire estimate, branch gate line
 .ends ilfd_bias

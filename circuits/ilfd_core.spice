@@ -5,13 +5,14 @@
 * larger tail current runs the ring faster.
 
 * LOAD BIAS
-* One eighth of a latch tail into a PMOS diode, which sets the gate drive of every load.
-Xbias_n vbp vtail vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ the tail unit, so the load bias tracks the tails
-Xbias_p vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ narrowest PMOS: loads 9.5x wider give about 0.4 V of swing at tt
+* Half a latch tail into a PMOS diode, which sets the gate drive of every load. Four tail units
+* and four narrow diodes give the diode four times the area of one minimum device for matching.
+Xbias_n vbp vtail vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ four tail units, so the load bias tracks the tails
+Xbias_p vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=4 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ narrowest PMOS per unit: loads 9.5x wider give about 0.4 V of swing at tt
 
 * MASTER LATCH
 * Tracks the inverted slave output while inp is high, holds while inn is high.
-Xm_tail m_tail vtail vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 mult=8 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 8 units: about 0.11 mA a latch at tt
+Xm_tail m_tail vtail vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 8 units of 1 um2 each for matching: about 0.11 mA a latch at tt
 Xm_ck m_track inp m_tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ steers the tail with the smallest 0.44 V tap swing
 Xm_ckb m_hold inn m_tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xm_dp mn outn m_track vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ half the latch pair
@@ -23,7 +24,7 @@ Xm_rp mp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.5
 Xm_rn mn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * SLAVE LATCH
-Xs_tail s_tail vtail vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 mult=8 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xs_tail s_tail vtail vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xs_ck s_track inn s_tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xs_ckb s_hold inp s_tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xs_dp outn mp s_track vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -149,6 +149,55 @@ class TrimSearchTest(unittest.TestCase):
         self.assertNotEqual(ilfd.search_trim(lambda code: code > 5)[0], 5)
 
 
+class SteerShareTest(unittest.TestCase):
+
+    def test_known_share(self):
+        self.assertAlmostEqual(ilfd.steer_percent(-1.5e-6, -3.5e-6), 30.0)
+        self.assertAlmostEqual(ilfd.steer_percent(3e-6, 1e-6), 75.0)
+
+    def test_sides_in_both_orders(self):
+        # the vref side is the one that feeds the unit current
+        self.assertAlmostEqual(ilfd.steer_percent(1e-6, 4e-6), 20.0)
+        self.assertAlmostEqual(ilfd.steer_percent(4e-6, 1e-6), 80.0)
+
+    def test_limits_show(self):
+        self.assertEqual(ilfd.steer_percent(0.0, -5e-6), 0.0)
+        self.assertEqual(ilfd.steer_percent(-5e-6, 0.0), 100.0)
+
+    def test_bad_currents_fail(self):
+        for ref, rep in ((0.0, 0.0), (1e-6, -1e-6), (float("nan"), 1e-6), (1e-6, float("inf")), ("1e-6", 1e-6),
+                         (None, 1e-6)):
+            with self.assertRaises(edges.WaveformError):
+                ilfd.steer_percent(ref, rep)
+
+
+class SupplyRangeTest(unittest.TestCase):
+
+    def bench(self, low_fails_at):
+        bench = ilfd.Bench(type("Corner", (), {"vdd": 1.8})())
+        seen = []
+
+        def fin_divides(ghz, code, boost, temp, supply=None):
+            seen.append((ghz, supply))
+            return not (supply == low_fails_at and ghz < 0.95)
+        bench.fin_divides = fin_divides
+        return bench, seen
+
+    def test_rows_only_at_both_supplies(self):
+        bench, seen = self.bench(None)
+        self.assertEqual(bench.supply_range(7, 27), ((0.90, True), (1.10, True)))
+        self.assertEqual(sorted(set(supply for _, supply in seen)), [1.71, 1.89])
+        self.assertEqual(sorted(set(ghz for ghz, _ in seen)), [0.90, 1.10])
+
+    def test_worst_supply_sets_the_edge(self):
+        for supply in (1.71, 1.89):
+            bench, _ = self.bench(supply)
+            low, high = bench.supply_range(7, 27)
+            self.assertFalse(low[1])
+            self.assertGreater(low[0], 0.90)
+            self.assertEqual(high, (1.10, True))
+
+
 class TrimApiTest(unittest.TestCase):
 
     def test_trim_returns_the_code_and_the_rate(self):
@@ -333,6 +382,20 @@ class RunCommandTest(unittest.TestCase):
         lines = self.lines(8, False, None)
         self.assertIn("alter @vtap_p[sin] = [ 1.8 0 1.000000e+09 ]", lines)
         self.assertIn("alter @vtap_n[sin] = [ 1.8 -0 1.000000e+09 ]", lines)
+
+    def test_supply_moves_vdda_and_the_taps(self):
+        lines = ilfd.run_commands(1.8, 8, False, 1.1, 27, 20e-9, 20e-12, "v(fin)", 1.71)
+        for source in ("vdda", "vcore", "vbias"):
+            self.assertIn(f"alter {source} = 1.71", lines)
+        self.assertIn("alter vtrim3 = 1.8", lines)
+        self.assertIn("alter @vtap_p[sin] = [ 1.33 0.22 1.100000e+09 ]", lines)
+        self.assertIn("alter @vtap_n[sin] = [ 1.33 -0.22 1.100000e+09 ]", lines)
+        lines = ilfd.run_commands(1.8, 8, False, None, 27, 20e-9, 20e-12, "v(fin)", 1.89)
+        self.assertIn("alter @vtap_p[sin] = [ 1.89 0 1.000000e+09 ]", lines)
+
+    def test_nominal_supply_by_default(self):
+        for source in ("vdda", "vcore", "vbias"):
+            self.assertIn(f"alter {source} = 1.8", self.lines(8, False, 1.1))
 
     def test_run_and_waveform(self):
         lines = self.lines(8, False, 1.1)
