@@ -437,10 +437,10 @@ class Bench:
               f"fin {'divides' if good else 'fails'}", file=sys.stderr)
         return good
 
-    def steer(self, code, temp):
+    def steer(self, code, temp, supply=None):
         """The pair's share into the unit current at CODE, from an operating point with the ring held."""
         names = {side: f"@m.xbias.xpair_{side}.msky130_fd_pr__pfet_01v8_lvt[id]" for side in ("ref", "rep")}
-        lines = set_commands(self.corner.vdd, code, False, None, temp)
+        lines = set_commands(self.corner.vdd, code, False, None, temp, supply)
         lines += ["op"] + [f"let pair_{side} = {name}" for side, name in names.items()]
         lines += ["print pair_ref pair_rep", "destroy all"]
         found = self.session(False).figures(lines)
@@ -449,11 +449,13 @@ class Bench:
             raise spice.SimulationError(f"operating point at trim {code}: no {' '.join(missing)}")
         return steer_percent(found["pair_ref"], found["pair_rep"])
 
+    def supplies(self):
+        return [round(scale * self.corner.vdd, 4) for scale in SUPPLY_STEPS]
+
     def supply_range(self, code, temp):
         """The row frequencies at CODE with vdda moved each way, as the worst of the two ranges."""
         ranges = []
-        for scale in SUPPLY_STEPS:
-            supply = round(scale * self.corner.vdd, 4)
+        for supply in self.supplies():
             ranges.append(range_search(lambda ghz: self.fin_divides(ghz, code, False, temp, supply),
                                        LOCK_ROWS_GHZ, LOCK_ROWS_GHZ))
         return worst_range(ranges)
@@ -517,7 +519,7 @@ def report(bench, temp):
     drift_low, drift_high = worst_range(ends)
 
     supply_low, supply_high = bench.supply_range(code, temp)
-    steer_pct = bench.steer(code, temp)
+    shares = [bench.steer(code, temp, supply) for supply in [None] + bench.supplies()]
 
     core_a, bias_a = bench.currents[(LOCK_ROWS_GHZ[1], code, False, temp, None)]
     print_edge("lock_low", low)
@@ -532,7 +534,9 @@ def report(bench, temp):
     print_edge("boost_high", boost_high)
     print_edge("supply_low", supply_low)
     print_edge("supply_high", supply_high)
-    print(f"steer_pct = {steer_pct:.1f}")
+    print(f"steer_pct = {shares[0]:.1f}")
+    print(f"steer_min_pct = {min(shares):.1f}")
+    print(f"steer_max_pct = {max(shares):.1f}")
     print(f"core_ua = {core_a * 1e6:.1f}")
     print(f"bias_ua = {bias_a * 1e6:.1f}")
     print(f"{bench.runs} simulations", file=sys.stderr)
