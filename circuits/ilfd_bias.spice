@@ -46,17 +46,19 @@ Xunit punit punit vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 mult=4 m=4 ad=0.29 a
 Xunit_off punit en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum size: only holds the gates at vdda
 
 * CENTRE CURRENT
-Xbase vtail punit vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 mult=25 m=25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 25 units: trim code 7 or 8 at tt
+Xbase vtail punit vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 mult=28 m=28 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 28 units: code 0 still fast enough at ss, -40 C
 
 * TRIM DAC
 * Binary weighted, trim0 the least significant bit. Each set bit switches its units onto vtail.
-Xdac0 dac0 punit vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2 units a step, at most 8% of the output
+* The range is 28 to 88 units because ff at -40 C with high resistors and capacitors needs about
+* 80, where the signoff corners need 33 to 49.
+Xdac0 dac0 punit vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 4 units a step, at most 14% of the output
 Xdac0_sw vtail trim0_b dac0 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ minimum length switch on the drain side of its source
-Xdac1 dac1 punit vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdac1 dac1 punit vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdac1_sw vtail trim1_b dac1 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xdac2 dac2 punit vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdac2 dac2 punit vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdac2_sw vtail trim2_b dac2 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xdac3 dac3 punit vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdac3 dac3 punit vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 mult=32 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdac3_sw vtail trim3_b dac3 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * BOOST
