@@ -258,6 +258,9 @@ Cpfd div 0 4f  $ the detector's two dfrtp_1 clock pins"""
 Xclock fin vddd 0 0 vddd vddd fin_gated sky130_fd_sc_hd__dlclkp_1
 Cgated fin_gated 0 15f  $ clock pins of the first 2/3 cell and its wire"""
     cells = kit.subcircuits(MMD_CELLS if whole_mmd else MMD_CELLS[:1])
+    # The whole-MMD deck falls back at ss, 125 C with low passives, and 20 ns leaves beta_bias
+    # off there, so the MMD never toggles. 2 us lets it start, at about a minute a run.
+    settle = "2u" if whole_mmd else "20n"
     return f"""
 * SUPPLIES
 Vdda vdda 0 {vdd}
@@ -298,7 +301,7 @@ Ikick vdda xcore.mp pwl(0 30u 300p 30u 310p 0)
 
 * 10 GOhm from every node to ground lets the operating point settle the MMD's dynamic nodes;
 * without it some cases fall back to a transient operating point. That fallback is cut to
-* 20 ns below, where the default 10 us runs the free ring for minutes.
+* {settle} below, where the default 10 us runs the free ring for minutes.
 .option rshunt=1e10
 
 * KIT CELLS
@@ -306,7 +309,7 @@ Ikick vdda xcore.mp pwl(0 30u 300p 30u 310p 0)
 
 .control
 set num_threads=1
-optran 1 1 1 10p 20n 0
+optran 1 1 1 10p {settle} 0
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
