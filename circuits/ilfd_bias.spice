@@ -40,31 +40,31 @@ Xpair_rep vss vrep srcb srcb sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 mult=4 m=4 ad
 Xfix steer iref vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1 U keeps the unit alive with the pair fully steered
 Xsum steer steer vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ long, 16 um2 for matching
 Xsum_out punit steer vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunit punit punit vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 4 branch units share the steer current, or 3 times it with trim3
+Xunit punit punit vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 8 branch units share the steer current, or 2.5 times it with trim3
 Xunit_off punit en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum size: only holds the gates at vdda
 
 * TRIM MULTIPLIER
-* trim3 multiplies the unit current by 3 instead of adding a branch, so the trim spans a ratio of
-* 8. ss at 125 C with low resistors and capacitors needs about 20 units and ff at -40 C with high
-* ones about 81, and the signoff corners need 34 to 46.
-Xsum_hi sum_hi steer vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 mult=8 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ twice Xsum_out
+* trim3 multiplies the unit current by 2.5 instead of adding a branch, so the trim spans a ratio
+* of 5.7 in steps of at most 18%. ss at 125 C with low resistors and capacitors needs about 39
+* units and ff at -40 C with high ones about 161, and the signoff corners need 68 to 92.
+Xsum_hi sum_hi steer vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 mult=6 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1.5 times Xsum_out
 Xsum_sw punit trim3 sum_hi vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ short and wide for a small drop
 
 * CENTRE CURRENT
-Xbase vtail punit vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 16 units: code 0 still fast enough at ss, 125 C with low passives
+Xbase vtail punit vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 mult=38 m=38 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 38 units: code 0 just slow enough at ss, 125 C with low passives
 
 * TRIM DAC
 * Binary weighted over trim0 to trim2, trim0 the least significant bit. Each set bit switches its
-* units onto vtail. Code 7 gives 44 units and code 8 gives 48.
-Xdac0 dac0 punit vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 4 units a step, 11% of the output at tt
+* units onto vtail. Code 7 gives 87 units and code 8 gives 95.
+Xdac0 dac0 punit vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 mult=7 m=7 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 7 units a step, 9% of the output at tt
 Xdac0_sw vtail trim0_b dac0 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ minimum length switch on the drain side of its source
-Xdac1 dac1 punit vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdac1 dac1 punit vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 mult=14 m=14 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdac1_sw vtail trim1_b dac1 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xdac2 dac2 punit vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdac2 dac2 punit vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 mult=28 m=28 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdac2_sw vtail trim2_b dac2 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * BOOST
-Xboost boost_src punit vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 mult=10 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 10 units
+Xboost boost_src punit vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 mult=20 m=20 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 20 units
 Xboost_sw vtail boost_b boost_src vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * OUTPUT
