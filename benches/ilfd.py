@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Divide-by-2 under its adaptive bias, loaded by scl_to_cmos and the MMD: trim search, lock, drift and boost ranges."""
+"""Divide-by-2 under its adaptive bias, loaded by scl_to_cmos and the MMD: trim search, lock, drift, boost and supply-step ranges."""
 
 import math
 import pathlib

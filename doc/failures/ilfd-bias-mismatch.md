@@ -19,12 +19,14 @@ mismatch went straight into the load conductance and the tail current.
 ## Fix
 
 - The core's tail units and the bias output diode are now 1/1, four times the gate area at the
-  same W/L.
+  same W/L. The output diode is two tail units.
 - The load diode is four narrow PMOS in parallel fed by four tail units, so its area grows four
   times while the load-to-diode ratio stays 9.5. This adds three tail units to the core's current.
-- The bias mirrors are 1/1 PMOS and 2/2 NMOS, and the output diode is two tail units.
+- The bias mirrors are 1/1 PMOS and 2/2 NMOS, the replica has 1.2 um2 of gate and the pair 16 um2
+  a side.
 
-The larger devices run the ring faster at a given current, so the unit current was cut by a
-quarter to bring tt back to code 7. Over five seeds at tt the rate at code 8 now runs from 0.457
-to 0.526 GHz, against 0.443 to 0.609 GHz over process and temperature (record "ilfd bias
-repair"). The core draws 200 to 362 uA at the trimmed code over the corners and temperature ends.
+The trim was rebuilt at the same time, so code 8 now sets a different current. Over the five
+seeds at tt the rate at code 8 runs from 0.499 to 0.626 GHz, against 0.505 to 0.653 GHz over the
+three corners at -40, 27 and 125 C (record "ilfd bias repair"). Every sample trims to a free rate
+of 0.457 to 0.499 GHz. The core draws 203 to 353 uA at the trimmed code over the corners and
+temperature ends, against 167 to 306 uA before.

@@ -25,12 +25,14 @@ supply step alone took it from one end to the other.
 - The replica is now a PMOS of the load length with its gate and drain on vss and its well on its
   source, fed 8 U from iref. Its source voltage is the load's source-gate voltage referred to
   ground, the same rail as vref.
-- The pair has a 4 U source on each side and a res_high_po of about 85 kOhm between the sources.
-  Its share runs from 17% to 82% over the three corners at -40 and 125 C and moves under 1% for a
-  5% supply step.
-- The pair's share, plus a fixed 1 U, sets a unit current that the centre branch, the trim DAC and
-  the boost copy, so the compensation is a share of the trimmed current at every code.
+- The pair is low-threshold PMOS with a 4 U source on each side and about 100 kOhm of
+  res_high_po between the sources. Its share runs from 18% to 78% over the signoff corners,
+  both temperature ends and the four crossings, and moves by at most 1.8% for a 5% supply step.
+- The pair's share, plus a fixed 1 U, sets the unit current that the centre branch, the trim DAC
+  and the boost copy, so the compensation is a share of the trimmed current at every code.
 
-The ilfd bench now trims at the corner, holds the code, moves vdda 5% each way and runs 0.90 and
-1.10 GHz. It divides at both in every corner, temperature end and sample (record "ilfd bias
-repair"). The bench prints the pair's share as steer_pct.
+At tt the core now draws 271, 279 and 287 uA at 1.71, 1.80 and 1.89 V at the trimmed code, and
+the trim code is the same at -40, 27 and 125 C. The ilfd bench trims at the corner, holds the
+code, moves vdda 5% each way and runs 0.90 and 1.10 GHz. The divider divides at both in every
+corner, temperature end, sample and crossing (records "ilfd bias repair" and "ilfd bench at the
+crossings").
