@@ -26,11 +26,11 @@ Xrep vss vss vrep vrep sky130_fd_pr__pfet_01v8 w=2 l=0.15 mult=4 m=4 ad=0.58 as=
 
 * COMPARISON PAIR
 * Each side has its own 4 U source and the resistor between the sources sets the gain, so the
-* share of the 8 U that reaches steer follows vrep - vref nearly linearly over about 0.6 V. That
+* share of the 8 U that reaches steer follows vrep - vref nearly linearly over about 0.7 V. That
 * covers -40 to 125 C at every corner with the supply 5% either way.
 Xtail_a srca iref vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 4 U
 Xtail_b srcb iref vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xdegen srca srcb vss sky130_fd_pr__res_high_po w=0.35 l=100  $ about 100 kOhm: trim code within two steps from -40 to 125 C at tt
+Xdegen srca srcb vss sky130_fd_pr__res_high_po w=0.35 l=100  $ about 100 kOhm: the same trim code at -40, 27 and 125 C at tt
 Xpair_ref steer vref srca srca sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 mult=4 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ low threshold, wide and short, wells on the sources: leaves the 4 U sources their headroom at ss, -40 C, 1.62 V
 Xpair_rep vss vrep srcb srcb sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 mult=4 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 

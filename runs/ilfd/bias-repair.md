@@ -53,6 +53,22 @@ deck, not committed) at tt, 27 C and code 6 gave a core current of 271.1, 279.2 
 1.71, 1.80 and 1.89 V. The design review of release 0.1 gave 313, 243 and 192 uA at code 8 for
 the former bias.
 
+## Pair gain
+
+A DC sweep of vref from 0.2 to 1.2 V on ilfd_bias alone, with iref from a current source at the
+value beta_bias gives there (a scratch deck, not committed), gave the pair's share against
+vrep - vref. The gain, as a share of its peak, at shares of 10% and 90%:
+
+| case | peak gain (1/V) | at 10% | at 90% |
+|---|---|---|---|
+| tt, 27 C, 1.80 V | 1.29 | 0.72 | 0.46 |
+| tt, -40 C, 1.80 V | 1.56 | 0.71 | 0.69 |
+| ss, -40 C, 1.62 V | 1.92 | 0.84 | 0.60 |
+| ff, 125 C, 1.98 V | 0.85 | 0.81 | outside the sweep |
+
+So between the limits of ilfd_steer_low and ilfd_steer_high (10 and 90%) the gain stays above
+40% of its peak. The bench's shares lie between 18.1 and 77.5%.
+
 ## Rate at a fixed code
 
 Every search tries code 8 first, so the logs give the free rate at code 8 in every run. Code 8
