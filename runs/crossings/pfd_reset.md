@@ -1,0 +1,18 @@
+# pfd_reset bench at the crossings
+
+The pfd_reset deck (detector, pump, filter and bias, the detector held in reset with the divider
+stopped for ten reference cycles) is the shortest bench holding the detector, pump and filter.
+It was run once at each of the four crossings of runs/crossings/ilfd.md on commit 047c555, on
+the schematic, through a development configuration under build/dev/ that is not committed, for
+example `signoff sim build/dev/crossings.toml pfd_reset --corner ss_cold --samples 0 -j 1`.
+The pump's reference was already vref over a res_high_po (runs/pump/reference.md).
+
+| crossing | held_mv (at most 5) | open_mv | elapsed s |
+|---|---|---|---|
+| ss_cold | 0 | 469.0 | 13.6 |
+| ff_hot_low | 0.0002 | 566.6 | 13.8 |
+| ss_low_passives | 0.0001 | 570.4 | 15.4 |
+| ff_high_passives | 0 | 477.6 | 12.1 |
+
+open_mv is the same deck's vctl movement with the reset released, which shows that the held
+figure is not a stopped pump. The row pfd_reset_hold holds at every crossing.
