@@ -1,13 +1,13 @@
 .subckt vco vctl en band0 band1 band2 band3 band4 iref outp outn vdda vss
 
 * BIAS
-xreplica vctl en iref vbn vbp_fix vdda vss vco_replica
+xreplica vctl en iref vbn vbp_fix vcasc vdda vss vco_replica
 
 * RING
 * Stage 3 is the tap. The crossing from stage 3 back to stage 1 gives the odd inversion.
-xstage1 outn outp ring1p ring1n vctl vbp_fix vbn band0 band1 band2 band3 band4 vdda vss vco_cell
-xstage2 ring1p ring1n ring2p ring2n vctl vbp_fix vbn band0 band1 band2 band3 band4 vdda vss vco_cell
-xstage3 ring2p ring2n outp outn vctl vbp_fix vbn band0 band1 band2 band3 band4 vdda vss vco_cell
+xstage1 outn outp ring1p ring1n vctl vbp_fix vbn vcasc band0 band1 band2 band3 band4 vdda vss vco_cell
+xstage2 ring1p ring1n ring2p ring2n vctl vbp_fix vbn vcasc band0 band1 band2 band3 band4 vdda vss vco_cell
+xstage3 ring2p ring2n outp outn vctl vbp_fix vbn vcasc band0 band1 band2 band3 band4 vdda vss vco_cell
 
 * DUMMY LOADS
 * Kit devices rather than copies of the load cells, because two copies of ilfd_core and
@@ -40,5 +40,6 @@ Cw_outp outp vss 2f $ wire estimate
 Cw_outn outn vss 2f $ wire estimate
 Cw_vbn vbn vss 5f $ wire estimate, along the three stages
 Cw_vbp_fix vbp_fix vss 5f $ wire estimate
+Cw_vcasc vcasc vss 5f $ wire estimate
 
 .ends

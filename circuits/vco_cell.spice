@@ -1,4 +1,4 @@
-.subckt vco_cell inp inn outp outn vctl vbp_fix vbn band0 band1 band2 band3 band4 vdda vss
+.subckt vco_cell inp inn outp outn vctl vbp_fix vbn vcasc band0 band1 band2 band3 band4 vdda vss
 
 * DIFFERENTIAL PAIR
 * Minimum length on the pair and loads: at twice minimum the gate load cost the fast end of the
@@ -17,15 +17,10 @@ Xcas tail vcasc mid vss sky130_fd_pr__nfet_01v8_lvt w=11 l=0.5 mult=8 m=8 ad=1.5
 Xtail mid vbn vss vss sky130_fd_pr__nfet_01v8 w=11 l=1 mult=12 m=12 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ 0.21 mA with about 0.2 V across it
 Xctail vdda tail vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 0.4 pF to vdda, an ac ground at twice the ring rate
 
-* CASCODE BIAS
-* A 1/24 copy of the tail sets the current; the stack of a scaled cascode and a triode device puts
-* mid at about 0.2 V at every corner.
-Xcbs cbm vbn vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ 1/24 of Xtail
-Xcbd cbm cbm vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xcbp vcasc cbm vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long, so vdda ripple barely moves its current
-Xcb1 vcasc vcasc cbx vss sky130_fd_pr__nfet_01v8_lvt w=3.67 l=0.5 ad=1.064 as=1.064 pd=7.92 ps=7.92 $ 1/24 of Xcas
-Xcb2 cbx vcasc vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ sets mid
-Xcbc vss vcasc vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3 pF against coupling from the tail node
+* CASCODE DECOUPLING
+* vcasc comes from the replica and is shared by the stages. Each stage keeps its own 3 pF, because
+* Xcas couples the tail node's swing at twice the ring rate into vcasc.
+Xcbc vss vcasc vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3 pF
 
 * CONTROL LEVEL SHIFT
 * The PMOS threshold is close to vdda/2, so a load gate on vctl itself sits in weak inversion near
