@@ -37,6 +37,10 @@ LOCK_SPAN = (1.3, 0.75)  # GHz, sets the settling time and run length of the loc
 KVCO_SPAN = (1.2, 0.85)  # GHz, the same for the two gain runs
 LOCK_TOLERANCE_GHZ = 0.002
 ILFD_TRIM = 8  # mid code; the divider's trim changes its clock-pair bias only slightly
+AMPLIFIER_TAILS = {
+    "ota_tail_ua": "@m.xvco.xreplica.xotail.msky130_fd_pr__pfet_01v8[id]",
+    "bias_tail_ua": "@m.xvco.xreplica.xbtail.msky130_fd_pr__pfet_01v8[id]",
+}
 
 
 class BenchError(RuntimeError):
@@ -221,8 +225,8 @@ def expected_ghz(measured, code):
 
 # OPERATING POINT
 
-def read_first_point(path):
-    """Node voltages at the first point of an ASCII rawfile, as a dict by node name."""
+def read_point(path):
+    """Every variable at the first point of an ASCII rawfile, as a dict by variable name."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise BenchError(f"{path}: no rawfile")
@@ -248,8 +252,24 @@ def read_first_point(path):
         raise BenchError(f"{path}: unreadable value in the first point") from None
     if not all(math.isfinite(value) for value in values):
         raise BenchError(f"{path}: first point holds values that are not numbers")
-    return {name[2:-1]: value for name, value in zip(names, values)
+    return dict(zip(names, values))
+
+
+def read_first_point(path):
+    """Node voltages at the first point of an ASCII rawfile, as a dict by node name."""
+    return {name[2:-1]: value for name, value in read_point(path).items()
             if name.startswith("v(") and name.endswith(")") and "#" not in name}
+
+
+def amplifier_tails(point):
+    """Tail currents of the two replica amplifiers in uA, by figure name, from a captured POINT."""
+    currents = {}
+    for figure, vector in AMPLIFIER_TAILS.items():
+        name = f"i({vector})"
+        if name not in point:
+            raise BenchError(f"{name} is not in the operating point")
+        currents[figure] = abs(point[name]) * 1e6
+    return currents
 
 
 def nodeset_line(voltages, driven):
@@ -363,6 +383,7 @@ def capture_block(name, code, vctl, vdd):
     # Newton from zero fails on this circuit and only gmin stepping converges, so go straight to it.
     lines = [".control"] + setup_commands() + ["option noopiter", "set filetype=ascii"]
     lines += setting_commands(code, vctl, vdd)
+    lines.append("save all " + " ".join(AMPLIFIER_TAILS.values()))
     lines += ["tran 1e-12 2e-12 0 1e-12", f"write {name}.raw", ".endc"]
     return "\n".join(lines)
 
@@ -455,6 +476,7 @@ class Vco:
         self.vco_spice = pathlib.Path(__file__).resolve().parent.parent / "circuits" / "vco.spice"
         self.nodeset = None
         self.voltages = None
+        self.tails = None
         self.session = None
         self.sessions = 0
         self.in_block = False
@@ -481,7 +503,9 @@ class Vco:
         name = f"{self.tag}_op"
         body = "\n".join([circuit(), capture_block(name, code, vctl, self.corner.vdd)])
         spice.run(self.corner, name, body, includes=[self.vco_spice], temp=self.temp, kit=True)
+        point = read_point(self.corner.workdir / f"{name}.raw")
         self.voltages = read_first_point(self.corner.workdir / f"{name}.raw")
+        self.tails = amplifier_tails(point)
         self.nodeset = nodeset_line(self.voltages, driven_nodes(circuit()))
 
     def simulate(self, points):
@@ -696,6 +720,8 @@ def main():
     print(f"band_code = {code}")
     print(f"lock_vctl_v = {vctl:.4f}")
     print(f"kvco_ghz_per_v = {kvco:.4f}")
+    for figure, microamps in bench.tails.items():
+        print(f"{figure} = {microamps:.2f}")
 
 
 if __name__ == "__main__":

@@ -5,37 +5,45 @@
 Xenp enb en vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xoff vbn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xcut ota_tail enb ota_src vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcut ota_tail enb ota_src vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 40 uA with a few mV across it
 
 * AMPLIFIER BIAS
-Xiref iref iref vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ terminates the 10 uA from beta_bias
+Xiref iref iref vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ terminates the 10 uA from beta_bias
 
 * FIXED LOAD BIAS
 * The reference diode matches the loads, and its current is its own Vsg over Rsense: the
-* amplifier holds sense at vbp_fix, so I = (vdda - vbp_fix) / R. The ring's rate goes as current
+* amplifier holds sense at vbp_ref, so I = (vdda - vbp_ref) / R. The ring's rate goes as current
 * over swing, which then stays near 1/(R C) over temperature. A PTAT current from beta_bias here
-* made the ring 55% faster at 125 C than at -40 C. The diode alone cannot hold vbp_fix to vdda at
+* made the ring 55% faster at 125 C than at -40 C. The diode alone cannot hold vbp_ref to vdda at
 * 20 MHz against the capacitance to vss on this node, so Xcfix ties it to vdda there.
-Xref vbp_fix vbp_fix vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xcfix vdda vbp_fix vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.8 pF: vbp_fix keeps step with vdda at 20 MHz
-Xrefsink vbp_fix sense_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xref vbp_ref vbp_ref vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xcfix vdda vbp_ref vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.8 pF
+Xrefsink vbp_ref sense_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 16 um2 for flicker, low threshold for the amplifier's output range at -40 C
 Xrsense vdda sense vss sky130_fd_pr__res_high_po w=0.35 l=80 $ about 74 k, 14 uA at tt
-Xsense sense sense_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xbtail bias_src iref vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsense sense sense_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as Xrefsink
+Xbtail bias_src iref vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA
 Xbcut bias_tail enb bias_src vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xbpairs sense_gate vbp_fix bias_tail vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xbpairr bias_mirror sense bias_tail vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xbmd bias_mirror bias_mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xbmo sense_gate bias_mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xbpairs sense_gate vbp_ref bias_tail bias_tail sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ own n-well tied to the source
+Xbpairr bias_mirror sense bias_tail bias_tail sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xbmd bias_mirror bias_mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbmo sense_gate bias_mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xbcomp vss sense_gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ dominant pole of the bias loop
 * Start-up: with no current both amplifier inputs sit at vdda and the pair is off. Xkick pulls
-* vbp_fix down into the amplifier's range until sense_gate rises and Xstart_dn turns it off. A
-* kick left on drew 3 uA from vbp_fix through a triode stack, and that current followed vdda.
-Xkick vbp_fix start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* vbp_ref down into the amplifier's range until sense_gate rises and Xstart_dn turns it off. A
+* kick left on drew 3 uA from vbp_ref through a triode stack, and that current followed vdda.
+Xkick vbp_ref start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xstart_up1 start enb start_mid vdda sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak pull-up; l=20 has no valid bin at ss
 Xstart_up2 start_mid enb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xstart_dn start sense_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ outruns the pull-up once sense_gate is above Vt
+Xstart_dn start sense_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low threshold, as the sense devices
 Xstart_off start enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* LOAD BIAS FILTER
+* The loads and the swing amplifier see vbp_ref through a 0.15 MHz low-pass. It removes the
+* flicker of Xref, the sense devices and the bias amplifier near the loop bandwidth, where the ring
+* is about as sensitive to vbp_fix as to vctl. The capacitor returns to vdda, so vbp_fix still
+* follows the supply. vbp_fix settles within about 6 us of a start.
+Xrfilt vbp_ref vbp_fix vss sky130_fd_pr__res_high_po w=0.35 l=200 $ about 185 k
+Xcfilt vdda vbp_fix vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=10 mult=8 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 6.4 pF
 
 * REPLICA HALF-CELL
 * Full scale: one cell with its input held on, the same cascoded tail, the same follower and the
@@ -61,12 +69,14 @@ Xcb2 cbx vcasc vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=1 ad=0.638 as=0.638 pd=4.
 Xcbc vss vcasc vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3 pF
 
 * SWING AMPLIFIER
-* Holds the replica's low level at vbp_fix by setting vbn.
-Xotail ota_src iref vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 uA
-Xpairr mirror rep ota_tail vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xpairf vbn vbp_fix ota_tail vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xotad mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xotao vbn mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Holds the replica's low level at vbp_fix by setting vbn. The pair is low-threshold, because
+* vbp_fix runs from 0.38 V (ss, -40 C) to 0.75 V (ff) and a standard PMOS pair ran out of
+* headroom at ss.
+Xotail ota_src iref vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 mult=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four fingers of Xiref, 40 uA
+Xpairr mirror rep ota_tail ota_tail sky130_fd_pr__pfet_01v8_lvt w=16 l=2 mult=2 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 64 um2 for flicker, own n-well tied to the source
+Xpairf vbn vbp_fix ota_tail ota_tail sky130_fd_pr__pfet_01v8_lvt w=16 l=2 mult=2 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xotad mirror mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low Vgs keeps the pair saturated at -40 C
+Xotao vbn mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xcomp vss vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.8 pF: dominant pole, and holds vbn against ring kick-back
 
 .ends
