@@ -37,6 +37,9 @@ LOCK_SPAN = (1.3, 0.75)  # GHz, sets the settling time and run length of the loc
 KVCO_SPAN = (1.2, 0.85)  # GHz, the same for the two gain runs
 LOCK_TOLERANCE_GHZ = 0.002
 ILFD_TRIM = 8  # mid code; the divider's trim changes its clock-pair bias only slightly
+EXTRA_LOAD_FF = 10  # on every ring node, for the loaded ends of the bank
+RING_NODES = ("ring1p", "ring1n", "ring2p", "ring2n", "outp", "outn")
+LOADED_SHARE = 0.7  # the loaded ring runs at least this share of its unloaded rate, for sizing runs only
 AMPLIFIER_TAILS = {
     "ota_tail_ua": "@m.xvco.xreplica.xotail.msky130_fd_pr__pfet_01v8[id]",
     "bias_tail_ua": "@m.xvco.xreplica.xbtail.msky130_fd_pr__pfet_01v8[id]",
@@ -388,6 +391,16 @@ def capture_block(name, code, vctl, vdd):
     return "\n".join(lines)
 
 
+def loaded_netlist(text, extra_ff=EXTRA_LOAD_FF):
+    """The vco netlist TEXT with EXTRA_FF more capacitance to vss on every ring node."""
+    lines = text.splitlines()
+    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".ends"]
+    if len(ends) != 1 or not lines[0].lower().startswith(".subckt vco "):
+        raise BenchError("the vco netlist must hold exactly the one subcircuit vco")
+    caps = [f"Cextra_{node} {node} vss {extra_ff}f" for node in RING_NODES]
+    return "\n".join(lines[:ends[0]] + caps + lines[ends[0]:]) + "\n"
+
+
 # SIMULATOR SESSION
 
 class Session:
@@ -712,6 +725,17 @@ def main():
                                      margin=TABLE_MARGIN * 2)
         kvco = (above - below) / (2 * KVCO_STEP)
 
+    # The extra load slows every band by about the same share, so bands that overlap unloaded still
+    # join, and the fast and slow ends of the bank bound the loaded cover.
+    loaded = Vco(corner, tag="loaded", periods=MIN_CYCLES)
+    loaded.vco_spice = corner.workdir / "vco_loaded.spice"
+    loaded.vco_spice.write_text(loaded_netlist(bench.vco_spice.read_text()))
+    loaded.nodeset, loaded.tails = bench.nodeset, bench.tails
+    with loaded:
+        loaded_high = loaded.measure([(0, controls[0])], span=(table[0, 0], LOADED_SHARE * table[0, 0]))[0]
+        loaded_low = loaded.measure([(CODES - 1, controls[-1])],
+                                    span=(table[-1, -1], LOADED_SHARE * table[-1, -1]))[0]
+
     print(f"cover_low_ghz = {low:.4f}")
     print(f"cover_high_ghz = {high:.4f}")
     print(f"overlap_pct = {overlap:.1f}")
@@ -720,6 +744,8 @@ def main():
     print(f"band_code = {code}")
     print(f"lock_vctl_v = {vctl:.4f}")
     print(f"kvco_ghz_per_v = {kvco:.4f}")
+    print(f"loaded_low_ghz = {loaded_low:.4f}")
+    print(f"loaded_high_ghz = {loaded_high:.4f}")
     for figure, microamps in bench.tails.items():
         print(f"{figure} = {microamps:.2f}")
 

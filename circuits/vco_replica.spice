@@ -48,23 +48,23 @@ Xcfilt vdda vbp_fix vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=10 mult=8 m=8 ad=2.
 * REPLICA HALF-CELL
 * Full scale: one cell with its input held on, the same cascoded tail, the same follower and the
 * same split load. No tail capacitor, because the replica does not switch.
-Xin rep vdda rtail vss sky130_fd_pr__nfet_01v8_lvt w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78
-Xcas rtail vcasc rmid vss sky130_fd_pr__nfet_01v8_lvt w=11 l=0.5 mult=8 m=8 ad=1.595 as=1.595 pd=11.29 ps=11.29
-Xtail rmid vbn vss vss sky130_fd_pr__nfet_01v8 w=11 l=1 mult=12 m=12 ad=3.19 as=3.19 pd=22.58 ps=22.58
+Xin rep vdda rtail vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+Xcas rtail vcasc rmid vss sky130_fd_pr__nfet_01v8_lvt w=11 l=0.5 mult=10 m=10 ad=1.595 as=1.595 pd=11.29 ps=11.29
+Xtail rmid vbn vss vss sky130_fd_pr__nfet_01v8 w=11 l=1 mult=15 m=15 ad=3.19 as=3.19 pd=22.58 ps=22.58
 Xfollow vdda vctl shift shift sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ isolated p-well, as in the cells
 Xsinkc shift vcasc smid vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xsink smid vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 mult=12 m=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xdiode rep rep vdda vdda sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-Xfix rep vbp_fix vdda vdda sky130_fd_pr__pfet_01v8 w=1.95 l=0.15 ad=0.566 as=0.566 pd=4.48 ps=4.48
-Xctl rep shift vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xdiode rep rep vdda vdda sky130_fd_pr__pfet_01v8 w=3.25 l=0.15 ad=0.943 as=0.943 pd=7.08 ps=7.08
+Xfix rep vbp_fix vdda vdda sky130_fd_pr__pfet_01v8 w=2.44 l=0.15 ad=0.708 as=0.708 pd=5.46 ps=5.46
+Xctl rep shift vdda vdda sky130_fd_pr__pfet_01v8 w=0.625 l=0.15 ad=0.181 as=0.181 pd=1.83 ps=1.83
 
 * CASCODE BIAS
-* One copy serves the replica and the three stages. A 1/24 copy of the tail sets the current, and
+* One copy serves the replica and the three stages. A 1/30 copy of the tail sets the current, and
 * the stack of a scaled cascode and a triode device puts mid at about 0.2 V at every corner.
-Xcbs cbm vbn vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ 1/24 of Xtail
+Xcbs cbm vbn vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ 1/30 of Xtail
 Xcbd cbm cbm vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xcbp vcasc cbm vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long, so vdda ripple barely moves its current
-Xcb1 vcasc vcasc cbx vss sky130_fd_pr__nfet_01v8_lvt w=3.67 l=0.5 ad=1.064 as=1.064 pd=7.92 ps=7.92 $ 1/24 of Xcas
+Xcb1 vcasc vcasc cbx vss sky130_fd_pr__nfet_01v8_lvt w=3.67 l=0.5 ad=1.064 as=1.064 pd=7.92 ps=7.92 $ 1/30 of Xcas
 Xcb2 cbx vcasc vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ sets mid
 Xcbc vss vcasc vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3 pF
 

@@ -329,6 +329,51 @@ class OperatingPointTest(unittest.TestCase):
             self.assertNotIn(node, driven)
 
 
+class AmplifierTailTest(unittest.TestCase):
+
+    def test_tails_of_case_file(self):
+        tails = vco.amplifier_tails(vco.read_point(CASES / "vco_op_tails.txt"))
+        self.assertAlmostEqual(tails["ota_tail_ua"], 38.97727, places=4)
+        self.assertAlmostEqual(tails["bias_tail_ua"], 5.515324, places=5)
+
+    def test_sign_of_the_current_does_not_matter(self):
+        point = vco.read_point(CASES / "vco_op_tails.txt")
+        flipped = {name: -value for name, value in point.items()}
+        self.assertEqual(vco.amplifier_tails(flipped), vco.amplifier_tails(point))
+
+    def test_voltages_are_not_taken_for_currents(self):
+        voltages = vco.read_first_point(CASES / "vco_op_tails.txt")
+        self.assertEqual(voltages, {"xvco.vbn": 0.6874333})
+
+    def test_missing_tail_fails(self):
+        with self.assertRaises(vco.BenchError):
+            vco.amplifier_tails(vco.read_point(CASES / "vco_op_no_tails.txt"))
+
+
+class LoadedNetlistTest(unittest.TestCase):
+
+    NETLIST = ".subckt vco vctl en outp outn vdda vss\nXa outp outn vss cell\n.ends\n"
+
+    def test_every_ring_node_gets_the_load_inside_the_subcircuit(self):
+        lines = vco.loaded_netlist(self.NETLIST).splitlines()
+        caps = [line for line in lines if line.startswith("Cextra_")]
+        self.assertEqual(len(caps), 6)
+        self.assertIn("Cextra_ring2n ring2n vss 10f", caps)
+        self.assertIn("Cextra_outp outp vss 10f", caps)
+        self.assertLess(lines.index(caps[-1]), lines.index(".ends"))
+        self.assertEqual(lines[0], ".subckt vco vctl en outp outn vdda vss")
+
+    def test_load_follows_the_argument(self):
+        self.assertIn("Cextra_ring1p ring1p vss 20f", vco.loaded_netlist(self.NETLIST, 20))
+
+    def test_netlist_without_one_vco_subcircuit_fails(self):
+        with self.assertRaises(vco.BenchError):
+            vco.loaded_netlist("Xa outp outn vss cell\n")
+        with self.assertRaises(vco.BenchError):
+            vco.loaded_netlist(self.NETLIST + self.NETLIST)
+        with self.assertRaises(vco.BenchError):
+            vco.loaded_netlist(self.NETLIST.replace("subckt vco ", "subckt vco_cell "))
+
 class FakeBench:
     """Frequencies from a formula, with every sizing request recorded."""
 
