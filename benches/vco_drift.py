@@ -12,8 +12,8 @@ import vco  # noqa: E402
 
 ENDS = (-40, 125)
 SPAN = (2.4, 0.4)  # GHz, fastest and slowest that a search or lock run may meet
-FIRST_GHZ = 1.6  # code 16 at vmid at either end, for the first step, and a faster ring is rerun
-LOCK_GHZ = 1.2  # the picked band at vmid at the other end, for the first steps of the lock search
+FIRST_GHZ = 1.4  # code 16 at vmid at either end, for the first step, and a faster ring is rerun
+LOCK_GHZ = 1.1  # the picked band at vmid at the other end, for the first steps of the lock search
 REACH = 0.1  # V from either rail: how far outside the working range the lock point is looked for
 
 

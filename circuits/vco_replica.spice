@@ -38,7 +38,7 @@ Xstart_dn start sense_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29
 Xstart_off start enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * LOAD BIAS FILTER
-* The loads and the swing amplifier see vbp_ref through a 0.15 MHz low-pass. It removes the
+* The loads and the swing amplifier see vbp_ref through a 0.13 MHz low-pass. It removes the
 * flicker of Xref, the sense devices and the bias amplifier near the loop bandwidth, where the ring
 * is about as sensitive to vbp_fix as to vctl. The capacitor returns to vdda, so vbp_fix still
 * follows the supply. vbp_fix settles within about 6 us of a start.

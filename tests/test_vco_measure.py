@@ -265,7 +265,7 @@ class FallingTest(unittest.TestCase):
 class PredictionTest(unittest.TestCase):
 
     @staticmethod
-    def periods(code, weights=(0.02, 0.07, 0.16, 0.34, 0.70)):
+    def periods(code, weights=(0.029, 0.056, 0.114, 0.226, 0.449)):
         return 1.0 + sum(weight for bit, weight in enumerate(weights) if (code >> bit) & 1)
 
     def test_line_through_two_codes(self):
