@@ -177,9 +177,13 @@ signoff/pending with their cases.
      - The VCO's bias nodes reach the ring far harder than vctl, and their flicker puts random
        jitter several times over the row.
      - serious
-     - Lower the ring's sensitivity to vbn, larger replica devices, filtered vbn and vbp_fix,
-       and a noise budget that carries every bias node. Not made yet.
-     - pending: random_jitter
+     - vbp_fix reaches the loads through a 0.13 MHz low-pass, the sense devices and the swing
+       amplifier's pair are larger, and the wider tail lowers the sensitivity to vbn from 9.06 to
+       7.94 GHz/V at tt. vbn is not filtered, because the replica carries about half of the
+       control gain. At 1 MHz the joint frequency noise of vbn and vbp_fix fell from 437 to
+       64 Hz/sqrt(Hz) at tt and from 448 to 65 at ss (schematic .noise and steps,
+       runs/vco/bias-noise.md). The noise budget is not built yet.
+     - runs/vco/bias-noise.md; pending: random_jitter
    * - V4
      - CI took about 186 CPU-minutes on the run records, and the vco and loop benches ran past
        their guards under load.
@@ -200,20 +204,24 @@ signoff/pending with their cases.
      - The VCO's fast end at ss has 12% room with 2 fF of wire on nodes that fan out to 45
        devices, and tt locks in band 8 or 9 rather than 16.
      - serious
-     - More speed at the fast end, tt near code 16, and a case with 10 fF more on every ring
-       node. Not made yet.
-     - pending: vco_fast_end
+     - The stages and the replica are a quarter wider. With 10 fF more on every ring node the
+       bank covers 0.4552 to 1.164 GHz at ss, and tt locks in band 15 with code 16 at
+       0.9891 GHz at vmid (vco bench, schematic, runs/vco/repairs-release-0.2.md).
+     - vco bench, loaded_low_ghz and loaded_high_ghz (own rows vco_loaded_low and
+       vco_loaded_high) at every corner
    * - V7
      - Band bit 0 has half its weight, so steps reach 6.1% at ss.
      - moderate
-     - Bit 0 at full weight and a row on the largest step. Not made yet. The vco bench prints
-       step_pct (6.10% at ss).
-     - pending: vco_fast_end
+     - Bit 0 is two MIM plates in series, so it tracks the other bits over the capacitor
+       corners, and the low bits' plates are drawn larger for their ties. The largest step is
+       2.93% at tt, 3.35% at ss and 2.87% at ff.
+     - vco bench, step_pct (own row vco_band_step, at most 4%) at every corner
    * - V8
      - Both replica amplifiers are starved at ss.
      - moderate
-     - Pairs with headroom at ss and -40 C, tail currents printed. Not made yet.
-     - pending: vco_fast_end
+     - Low-threshold pairs in their own wells over low-threshold mirrors. The tails carry 38.98
+       and 5.52 uA at tt, 40.75 and 5.81 uA at ss and 39.8 and 5.64 uA at ff (-40 C).
+     - vco bench, ota_tail_ua and bias_tail_ua at every corner
    * - V9
      - scl_to_cmos with its input stopped idles at mid-rail and can toggle the MMD.
      - moderate

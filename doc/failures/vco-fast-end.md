@@ -14,4 +14,4 @@ About 42 fF sits on each ring node at code 0, most of it in the two divider cloc
 
 ## Fix
 
-The pair, the tail and its cascode, and the loads of every stage and of the replica are a quarter wider (0.26 mA a stage at tt). The fixed load stays, so the ring gets faster. Code 0 at 0.45 V now runs at 1.43 GHz at ss, and 1.17 GHz with the extra 10 fF. At tt, code 16 runs at 0.993 GHz at vmid. The VCO draws about 0.2 mA more.
+The pair, the tail and its cascode, and the loads of every stage and of the replica are a quarter wider (0.26 mA a stage at tt). The fixed load stays, so the ring gets faster. In the vco bench code 0 at 0.45 V now runs at 1.4184 GHz at ss, and at 1.164 GHz with the extra 10 fF. At tt, code 16 runs at 0.9891 GHz at vmid and the search picks band 15 (runs/vco/repairs-release-0.2.md). The VCO draws about 0.2 mA more.

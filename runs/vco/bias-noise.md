@@ -1,6 +1,6 @@
 # Bias-node sensitivity and noise of the VCO
 
-We compared the VCO's bias nodes before the repair (commit eded04d) and after it (commit 17742c1) at tt and ss, on the schematic. The runs used short decks under build/dev that hold the vco bench's circuit (the VCO with its divider, converter and buffer loads, beta_bias as its reference) with the corner's model files. They were not run through signoff.
+We compared the VCO's bias nodes before the repair (commit eded04d) and after it (commit 17742c1, whose circuits differ from cb185bf only in a comment) at tt and ss, on the schematic. The runs used short decks under build/dev that hold the vco bench's circuit (the VCO with its divider, converter and buffer loads, beta_bias as its reference) with the corner's model files. They were not run through signoff.
 
 ## Method
 
