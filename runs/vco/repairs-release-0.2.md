@@ -50,3 +50,7 @@ Commit cb185bf.
 | supply | cpu_s | | not run | 176.8 | not run |
 
 Before the repairs vco_drift gave 370.9 mV and supply 11.86 ps and 49.26% at ss. Side by side at ss, vco_drift of eded04d took 60.3 s (14 357 time points) and the same bench with the sizing of cb185bf 55.1 s (14 130 time points). The searches and lock runs are now sized for the narrower bank (bank ratio 1.9, largest period step 4%), and the first search and lock runs for 1.4 and 1.1 GHz, since the new bank runs code 16 at vmid at up to 1.27 GHz (ff, -40 C) and the picked band stays within about 10% of 1.0 GHz at the other temperature end.
+
+## Loop model
+
+The model bench at tt on commit cb185bf (cpu_s 56.1) measured the new VCO at band 15, lock at 0.9264 V and -0.5888 GHz/V, and gave 2.3045 MHz bandwidth, 1.42 dB peaking and 65.3 deg phase margin at 50 uA, against 2.289 MHz, 1.43 dB and 65.3 deg in the release 0.2 record. The model bench was not run at ss or ff, and the pump and loop benches were not run.
