@@ -17,4 +17,4 @@ Bit 0 was an NMOS gate capacitor and bits 1 to 4 were MIM plates. The kit's MIM 
 - Bit 0 is two MIM plates in series, 1.51 um each, with a tie on the bottom plate and one on the middle node. It weighs 0.50 of bit 1 at ss, 0.47 at tt and 0.39 at ff.
 - The plates of the lower bits are drawn larger to make up for their ties: 1.19 um for bit 1, then 1.13, 1.10 and 1.085 um. Per plate the bits then weigh within 2% of each other at tt and ss.
 
-In the on state the middle node of bit 0 has no dc path except the off tie. Its potential moves only the small junction of that tie, which is in series with 5 fF of plates. The supply bench at ss runs band 7, with bit 0 on, and its 100-edge TIE came to 12.02 ps against 11.86 ps before the repair, so no drift of the size seen with floating plates shows in that window. A long quiet run as in the note on floating plates was not made for this node.
+In the on state the middle node of bit 0 has no dc path except the off tie. Its potential moves only the small junction of that tie, which is in series with 5 fF of plates. The supply bench at ss runs band 7, with bit 0 on, and its 100-edge TIE came to 12.02 ps against 11.86 ps before the repair, so no drift of the size seen with floating plates shows in that window. A 600 ns quiet run at ss, code 1 (bit 0 alone on), vctl at vmid, in a short deck under build/dev, read 1218.90 MHz in the first 50 ns window, 1219.09 MHz at 200 ns and 1219.10 MHz at 550 ns: 0.02 MHz over the last 350 ns, against 0.3 MHz per 100 ns with the floating plates.

@@ -53,4 +53,15 @@ Before the repairs vco_drift gave 370.9 mV and supply 11.86 ps and 49.26% at ss.
 
 ## Loop model
 
-The model bench at tt on commit cb185bf (cpu_s 56.1) measured the new VCO at band 15, lock at 0.9264 V and -0.5888 GHz/V, and gave 2.3045 MHz bandwidth, 1.42 dB peaking and 65.3 deg phase margin at 50 uA, against 2.289 MHz, 1.43 dB and 65.3 deg in the release 0.2 record. The model bench was not run at ss or ff, and the pump and loop benches were not run.
+The model bench on commit cb185bf measured the new VCO and gave these loop figures at 50 uA. The release 0.2 figures are those of the CI record.
+
+| figure | tt | ss | ff | release 0.2 (tt, ss, ff) |
+|---|---|---|---|---|
+| band_code | 15 | 7 | 31 | 8, 3, 23 |
+| kvco_ghz_per_v | -0.5888 | -0.5250 | -0.6204 | -0.5995, -0.5184, -0.6354 |
+| bw_mhz | 2.3045 | 2.6402 | 2.1290 | 2.289, 2.605, 2.180 |
+| peaking_db | 1.42 | 1.05 | 1.93 | 1.43, 1.05, 1.90 |
+| pm_deg | 65.3 | 66.1 | 61.9 | 65.3, 66.2, 62.1 |
+| cpu_s | 56.1 | 61.0 | 62.9 | |
+
+The pump and loop benches were not run.
