@@ -27,8 +27,8 @@ SAFETY = 1.15  # allowance on the predicted period for step and run length
 SLOWEST_GHZ = 0.35
 FASTEST_GHZ = 3.0
 FIRST_SPAN = (2.4, 1.0)  # GHz, code 0 at the low end of the range, and a slower ring is rerun
-BAND_STEP = 0.08  # largest period step between adjacent codes, for sizing runs only
-BANK_RATIO = 2.6  # period of code 31 over code 0, for sizing runs only
+BAND_STEP = 0.04  # largest period step between adjacent codes, for sizing runs only
+BANK_RATIO = 1.9  # period of code 31 over code 0, for sizing runs only
 PREDICTION_MARGIN = 0.05  # share of a frequency predicted from a line through measured codes
 TABLE_MARGIN = 0.015  # the same from the code before and the bit weights
 RETRY_MARGIN = 0.15  # a rerun sized from every crossing of a short run, start-up cycles included
@@ -37,6 +37,13 @@ LOCK_SPAN = (1.3, 0.75)  # GHz, sets the settling time and run length of the loc
 KVCO_SPAN = (1.2, 0.85)  # GHz, the same for the two gain runs
 LOCK_TOLERANCE_GHZ = 0.002
 ILFD_TRIM = 8  # mid code; the divider's trim changes its clock-pair bias only slightly
+EXTRA_LOAD_FF = 10  # on every ring node, for the loaded ends of the bank
+RING_NODES = ("ring1p", "ring1n", "ring2p", "ring2n", "outp", "outn")
+LOADED_SHARE = 0.7  # the loaded ring runs at least this share of its unloaded rate, for sizing runs only
+AMPLIFIER_TAILS = {
+    "ota_tail_ua": "@m.xvco.xreplica.xotail.msky130_fd_pr__pfet_01v8[id]",
+    "bias_tail_ua": "@m.xvco.xreplica.xbtail.msky130_fd_pr__pfet_01v8[id]",
+}
 
 
 class BenchError(RuntimeError):
@@ -221,8 +228,8 @@ def expected_ghz(measured, code):
 
 # OPERATING POINT
 
-def read_first_point(path):
-    """Node voltages at the first point of an ASCII rawfile, as a dict by node name."""
+def read_point(path):
+    """Every variable at the first point of an ASCII rawfile, as a dict by variable name."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise BenchError(f"{path}: no rawfile")
@@ -248,8 +255,24 @@ def read_first_point(path):
         raise BenchError(f"{path}: unreadable value in the first point") from None
     if not all(math.isfinite(value) for value in values):
         raise BenchError(f"{path}: first point holds values that are not numbers")
-    return {name[2:-1]: value for name, value in zip(names, values)
+    return dict(zip(names, values))
+
+
+def read_first_point(path):
+    """Node voltages at the first point of an ASCII rawfile, as a dict by node name."""
+    return {name[2:-1]: value for name, value in read_point(path).items()
             if name.startswith("v(") and name.endswith(")") and "#" not in name}
+
+
+def amplifier_tails(point):
+    """Tail currents of the two replica amplifiers in uA, by figure name, from a captured POINT."""
+    currents = {}
+    for figure, vector in AMPLIFIER_TAILS.items():
+        name = f"i({vector})"
+        if name not in point:
+            raise BenchError(f"{name} is not in the operating point")
+        currents[figure] = abs(point[name]) * 1e6
+    return currents
 
 
 def nodeset_line(voltages, driven):
@@ -363,8 +386,19 @@ def capture_block(name, code, vctl, vdd):
     # Newton from zero fails on this circuit and only gmin stepping converges, so go straight to it.
     lines = [".control"] + setup_commands() + ["option noopiter", "set filetype=ascii"]
     lines += setting_commands(code, vctl, vdd)
+    lines.append("save all " + " ".join(AMPLIFIER_TAILS.values()))
     lines += ["tran 1e-12 2e-12 0 1e-12", f"write {name}.raw", ".endc"]
     return "\n".join(lines)
+
+
+def loaded_netlist(text, extra_ff=EXTRA_LOAD_FF):
+    """The vco netlist TEXT with EXTRA_FF more capacitance to vss on every ring node."""
+    lines = text.splitlines()
+    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".ends"]
+    if len(ends) != 1 or not lines[0].lower().startswith(".subckt vco "):
+        raise BenchError("the vco netlist must hold exactly the one subcircuit vco")
+    caps = [f"Cextra_{node} {node} vss {extra_ff}f" for node in RING_NODES]
+    return "\n".join(lines[:ends[0]] + caps + lines[ends[0]:]) + "\n"
 
 
 # SIMULATOR SESSION
@@ -455,6 +489,7 @@ class Vco:
         self.vco_spice = pathlib.Path(__file__).resolve().parent.parent / "circuits" / "vco.spice"
         self.nodeset = None
         self.voltages = None
+        self.tails = None
         self.session = None
         self.sessions = 0
         self.in_block = False
@@ -481,7 +516,9 @@ class Vco:
         name = f"{self.tag}_op"
         body = "\n".join([circuit(), capture_block(name, code, vctl, self.corner.vdd)])
         spice.run(self.corner, name, body, includes=[self.vco_spice], temp=self.temp, kit=True)
+        point = read_point(self.corner.workdir / f"{name}.raw")
         self.voltages = read_first_point(self.corner.workdir / f"{name}.raw")
+        self.tails = amplifier_tails(point)
         self.nodeset = nodeset_line(self.voltages, driven_nodes(circuit()))
 
     def simulate(self, points):
@@ -688,6 +725,17 @@ def main():
                                      margin=TABLE_MARGIN * 2)
         kvco = (above - below) / (2 * KVCO_STEP)
 
+    # The extra load slows every band by about the same share, so bands that overlap unloaded still
+    # join, and the fast and slow ends of the bank bound the loaded cover.
+    loaded = Vco(corner, tag="loaded", periods=MIN_CYCLES)
+    loaded.vco_spice = corner.workdir / "vco_loaded.spice"
+    loaded.vco_spice.write_text(loaded_netlist(bench.vco_spice.read_text()))
+    loaded.nodeset, loaded.tails = bench.nodeset, bench.tails
+    with loaded:
+        loaded_high = loaded.measure([(0, controls[0])], span=(table[0, 0], LOADED_SHARE * table[0, 0]))[0]
+        loaded_low = loaded.measure([(CODES - 1, controls[-1])],
+                                    span=(table[-1, -1], LOADED_SHARE * table[-1, -1]))[0]
+
     print(f"cover_low_ghz = {low:.4f}")
     print(f"cover_high_ghz = {high:.4f}")
     print(f"overlap_pct = {overlap:.1f}")
@@ -696,6 +744,10 @@ def main():
     print(f"band_code = {code}")
     print(f"lock_vctl_v = {vctl:.4f}")
     print(f"kvco_ghz_per_v = {kvco:.4f}")
+    print(f"loaded_low_ghz = {loaded_low:.4f}")
+    print(f"loaded_high_ghz = {loaded_high:.4f}")
+    for figure, microamps in bench.tails.items():
+        print(f"{figure} = {microamps:.2f}")
 
 
 if __name__ == "__main__":
