@@ -198,7 +198,7 @@ class BiasNodeTest(unittest.TestCase):
         nodes = blocks.bias_nodes(cells)
         self.assertEqual(nodes["vbn"], ["xvco.vbn"])
         self.assertEqual(nodes["vbp_fix"], ["xvco.vbp_fix"])
-        self.assertEqual(nodes["vcasc"], [f"xvco.xstage{stage}.vcasc" for stage in (1, 2, 3)])
+        self.assertEqual(nodes["vcasc"], ["xvco.vcasc"])
         self.assertEqual(nodes["shift"], [f"xvco.xstage{stage}.shift" for stage in (1, 2, 3)])
         self.assertEqual(blocks.tap_stage(cells), ("xstage3", 3))
 
