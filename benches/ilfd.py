@@ -263,7 +263,7 @@ Rtap_n tap_n inn {SOURCE_OHM}
 * DIVIDER
 Xbias en trim0 trim1 trim2 trim3 boost iref_ilfd vref vtail vdda_bias 0 ilfd_bias
 Xcore inp inn outp outn vtail vdda_core 0 ilfd_core
-Xconv outp outn fin vdda 0 scl_to_cmos
+Xconv outp outn en fin vdda 0 scl_to_cmos
 {load}
 
 * START KICK

@@ -92,7 +92,7 @@ vmmd_run mmd_run 0 {vdd}
 * edge, so the first edges it compares are neighbours.
 vpfd_rst pfd_rst 0 pwl(0 {vdd} {HOLD} {vdd})
 
-xpll ref_clk en pfd_rst cp_en preset isel0 isel1 band0 band1 band2 band3 band4
+xpll ref_clk en en en en en pfd_rst cp_en preset isel0 isel1 band0 band1 band2 band3 band4
 + trim0 trim1 trim2 trim3 boost p_next0 p_next1 p_next2 mmd_run clk_out div_clk vctl vdda vddd 0 hazel_pll
 cserializer clk_out 0 150f
 

@@ -237,7 +237,7 @@ Rsrc_p src_p inp {SOURCE_OHM}
 Rsrc_n src_n inn {SOURCE_OHM}
 
 * DEVICES UNDER TEST
-Xconv inp inn fin vdda 0 scl_to_cmos
+Xconv inp inn vdda fin vdda 0 scl_to_cmos
 Xmmd fin p_next0 p_next1 p_next2 run div vddd 0 mmd
 Cpfd div 0 4f  $ the detector's two dfrtp_1 clock pins
 

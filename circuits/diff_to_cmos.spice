@@ -1,4 +1,4 @@
-.subckt diff_to_cmos inp inn out vdda vss
+.subckt diff_to_cmos inp inn en out vdda vss
 
 * INPUT STAGE
 * NMOS pair into a PMOS mirror. The ring's outputs sit 0.2 to 1 V below vdda, where the PMOS half
@@ -10,9 +10,21 @@ Xld load load vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 Xlm amp load vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * TAIL
-Xtail tail bias vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ about 0.17 mA at tt
-Xrbias vdda bias vss sky130_fd_pr__res_high_po w=0.35 l=30 $ about 28 k
-Xbias bias bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The tail node sits near 0.2 V under the ring's low level, so the tail is wide for a small Vdsat
+* (0.15 V at ss against a node at 0.19 V). The diode has the tail's length, so the 5:1 ratio holds.
+Xtail tail bias vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ about 0.15 mA at tt
+Xbias bias bias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one fifth of the tail
+Xrbias rtop bias vss sky130_fd_pr__res_high_po w=0.35 l=30 $ about 28 k, 35 uA at tt
+Xbias_sw rtop en_b vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ under 10 mV drop at 40 uA
+
+* ENABLE
+* With en low the tail and its reference carry no current, and amp is held high so out parks high.
+* Holding amp low instead would open a path from the load diode through both input devices, with
+* the stopped ring's outputs at vdda, and draw 0.15 mA.
+Xen_p en_b en vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum inverter
+Xen_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xbias_off bias en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum: only holds the gate at vss
+Xpark amp en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum: small load on amp
 
 * INVERTERS
 Xi1p ampb amp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,4 +1,4 @@
-.subckt scl_to_cmos inp inn out vdda vss
+.subckt scl_to_cmos inp inn en out vdda vss
 
 * The inputs are AC coupled onto gates held at vcm, about 1.15 V. Taken straight from the
 * divide-by-2, the pair sat at vdda - 0.1 V and ran in triode under its own diode loads, and at
@@ -8,9 +8,18 @@
 * output slews rail to rail at equal rates both ways and the duty cycle stays near 50%.
 
 * BIAS
-Xrb1 vdda vcm vss sky130_fd_pr__res_high_po w=0.35 l=72  $ about 9 uA through both segments at tt
+Xbias_sw rtop en_b vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few mV at 9 uA
+Xrb1 rtop vcm vss sky130_fd_pr__res_high_po w=0.35 l=72  $ about 9 uA through both segments at tt
 Xrb2 vcm nbias vss sky130_fd_pr__res_high_po w=0.35 l=48  $ vcm 0.4 V over the diode, so the tail keeps 0.25 V
 Xnb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ long, for a tail copy that holds over its drain swing
+
+* ENABLE
+* With en low the bias chain is opened and nbias held at vss, so vcm, both gates and the tail fall
+* to zero current, and amp is held low so out parks low.
+Xen_p en_b en vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum inverter
+Xen_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xnb_off nbias en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum: only holds the gate at vss
+Xpark amp en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum: small load on amp
 
 * INPUT COUPLING
 Xcp gate_p inp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5  $ 42 fF, ten times the gate; bottom plate (c1) on the input
