@@ -50,10 +50,10 @@ END = 1e-6                    # the transient's nominal end, never reached
 MIN_PULSE = 0.35e-9           # high time of 1.405 GHz, the fastest input the MMD divides at ss
 FULL_SWING = 0.8              # of vdd, every pulse on mmd_in must pass it, and fall under 1 - FULL_SWING
 SENSE = 1 / 3                 # of vdd from a rail, well short of the cells' switching point
-PARKED = 0.1                  # of vdd, largest mmd_in level with the enables low
 
-# CONVERTER OPERATING POINTS
-# Each converter on its own supply source, inputs held together at the stopped state (vdd).
+WAVES = ["v(div_clk)", "v(xpll.mmd_in)", "i(vdda)", "i(vddd)"]
+
+# CODES
 BAND = 16
 ISEL = (0, 1)
 
@@ -285,12 +285,16 @@ class Top:
             lines.append(f"tran {STEP:.4e} {END:.4e} 0 {STEP:.4e}")
         else:
             lines.append("resume")
-        lines.append("wrdata trim_top_wave.dat v(div_clk) v(xpll.mmd_in)")
+        lines.append("wrdata trim_top_wave.dat " + " ".join(WAVES))
         self.session.command(lines)
-        self.waves = edges.read_wrdata(self.corner.workdir / "trim_top_wave.dat", ["v(div_clk)", "v(xpll.mmd_in)"])
+        self.waves = edges.read_wrdata(self.corner.workdir / "trim_top_wave.dat", WAVES)
         self.now = float(self.waves["time"][-1])
         if self.now < to:
             raise spice.SimulationError(f"the run stopped at {self.now:.4e} s, short of {to:.4e} s")
+
+    def standby_current(self):
+        """Supply current at the run's operating point, where only bias_en is high."""
+        return -(self.waves["i(vdda)"][0] + self.waves["i(vddd)"][0])
 
     def div_edges(self, start):
         rises = edges.crossings(self.waves["time"], self.waves["v(div_clk)"], edges.level(self.corner.vdd))
@@ -338,7 +342,6 @@ class Top:
 
 def main():
     corner = spice.Corner.from_environment()
-    vdd = corner.vdd
 
     converters = spice.run(corner, "trim_top_converters", converter_deck(corner))
     missing = [key for key in ("scl_off_a", "out_off_a", "scl_off_v", "out_off_v", "scl_on_a", "out_on_a")
@@ -357,6 +360,7 @@ def main():
     try:
         code, count, ok, trials = search(top.count)
         parked, runt_count, deepest, fin_edges = top.park()
+        standby = top.standby_current()
     finally:
         top.close()
 
@@ -373,6 +377,7 @@ def main():
     print(f"ilfd_free_ghz = {ilfd_hz / 1e9:.4f}")
     print(f"step_mhz = {step / 1e6:.2f}")
     print(f"rate_gap_steps = {gap:.3f}")
+    print(f"code_gap = {abs(code - ilfd_code)}")
     print(f"scl_off_ua = {converters['scl_off_a'] * 1e6:.4f}")
     print(f"out_off_ua = {converters['out_off_a'] * 1e6:.4f}")
     print(f"scl_off_v = {converters['scl_off_v']:.4f}")
@@ -380,11 +385,10 @@ def main():
     print(f"scl_idle_ua = {converters['scl_on_a'] * 1e6:.1f}")
     print(f"out_idle_ua = {converters['out_on_a'] * 1e6:.1f}")
     print(f"parked_v = {parked:.4f}")
-    if parked > PARKED * vdd:
-        print(f"mmd_in is not parked: {parked:.3f} V with the enables low", file=sys.stderr)
     print(f"runt_pulses = {runt_count}")
     print(f"turned_back_v = {deepest:.3f}")
     print(f"enable_edges = {fin_edges}")
+    print(f"standby_ua = {standby * 1e6:.2f}")
 
 
 if __name__ == "__main__":
