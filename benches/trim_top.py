@@ -51,7 +51,7 @@ MIN_PULSE = 0.35e-9           # high time of 1.405 GHz, the fastest input the MM
 FULL_SWING = 0.8              # of vdd, every pulse on mmd_in must pass it, and fall under 1 - FULL_SWING
 SENSE = 1 / 3                 # of vdd from a rail, well short of the cells' switching point
 
-WAVES = ["v(div_clk)", "v(xpll.mmd_in)", "i(vdda)", "i(vddd)"]
+WAVES = ["v(div_clk)", "v(xpll.mmd_in)"]
 
 # CODES
 BAND = 16
@@ -269,6 +269,7 @@ class Top:
     def __init__(self, corner):
         self.corner = corner
         self.session = session.Session(corner, "trim_top", top_deck(corner), includes=PARENTS)
+        self.standby = self.standby_current()
         self.now = 0.0
         self.code = 8
         self.rates = {}
@@ -293,8 +294,16 @@ class Top:
             raise spice.SimulationError(f"the run stopped at {self.now:.4e} s, short of {to:.4e} s")
 
     def standby_current(self):
-        """Supply current at the run's operating point, where only bias_en is high."""
-        return -(self.waves["i(vdda)"][0] + self.waves["i(vddd)"][0])
+        """Supply current with only bias_en high, from an operating point of its own.
+
+        The transient's first point is no use here, because the .ic on the MMD's nodes still
+        holds them there and its current shows in the supplies.
+        """
+        found = self.session.figures(["op", "let standby_a = -(i(vdda) + i(vddd))", "print standby_a",
+                                      "destroy all"])
+        if "standby_a" not in found:
+            raise spice.SimulationError("no standby current from the operating point")
+        return found["standby_a"]
 
     def div_edges(self, start):
         rises = edges.crossings(self.waves["time"], self.waves["v(div_clk)"], edges.level(self.corner.vdd))
@@ -360,7 +369,6 @@ def main():
     try:
         code, count, ok, trials = search(top.count)
         parked, runt_count, deepest, fin_edges = top.park()
-        standby = top.standby_current()
     finally:
         top.close()
 
@@ -388,7 +396,7 @@ def main():
     print(f"runt_pulses = {runt_count}")
     print(f"turned_back_v = {deepest:.3f}")
     print(f"enable_edges = {fin_edges}")
-    print(f"standby_ua = {standby * 1e6:.2f}")
+    print(f"standby_ua = {top.standby * 1e6:.2f}")
 
 
 if __name__ == "__main__":
