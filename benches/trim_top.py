@@ -135,20 +135,21 @@ def partial_excursions(value, vdd):
     count = 0
     deepest = 0.0
     side = None
+    away = False
     extreme = 0.0
     for sample in value:
         if sample <= rest or sample >= reach:
             here = "low" if sample <= rest else "high"
-            if side == here:
+            if side == here and away:
                 depth = extreme if here == "low" else vdd - extreme
                 count += depth > SENSE * vdd
                 deepest = max(deepest, depth)
             side = here
+            away = False
             extreme = sample
-        elif side == "low":
-            extreme = max(extreme, sample)
-        elif side == "high":
-            extreme = min(extreme, sample)
+        elif side is not None:
+            away = True
+            extreme = max(extreme, sample) if side == "low" else min(extreme, sample)
     return int(count), deepest
 
 

@@ -148,6 +148,11 @@ class RuntTest(unittest.TestCase):
         self.assertEqual(trim_top.runts(time, value, VDD, 0, time[-1])[0], 0)
         self.assertAlmostEqual(trim_top.runts(time, value, VDD, 0, time[-1])[1], 0.25 * VDD)
 
+    def test_levels_inside_the_rail_bands_are_no_excursion(self):
+        time, value = self.square()
+        value = numpy.where(value > 0, 0.9 * VDD, 0.15 * VDD)
+        self.assertEqual(trim_top.runts(time, value, VDD, 0, time[-1]), (0, 0.0))
+
     def test_dip_from_high_is_caught(self):
         time, value = self.square()
         value[(time > 4.2e-9) & (time < 4.6e-9)] = 0.55 * VDD
