@@ -145,9 +145,11 @@ Review of release 0.1
 
 Release 0.1 was read as a design review, with operating points and short decks run on its
 netlists. Its nineteen findings are below. Release 0.2 repairs the run time, the logic and the
-loop model first. The circuit repairs (V1, V2, V5 to V10, V13, V17) change the oscillator and
-divider, so every bench must be rerun after them; they are not made yet and stand in
-signoff/pending with their cases.
+loop model first. The enables and converters (V1, V9, V10, V17) are repaired, and the trim_top
+bench covers them. After that repair the ilfd, mmd and trim_top benches were run at tt, the
+supply bench at ss and trim_top at ss and ff (runs/top/). The other circuit repairs (V2, V5 to
+V8, V13) change the oscillator and divider, so every bench must be rerun after them. They are not
+made yet and stand in signoff/pending with their cases.
 
 .. list-table::
    :header-rows: 1
@@ -162,10 +164,11 @@ signoff/pending with their cases.
      - One enable feeds beta_bias, the VCO and ilfd_bias, so the trim search (VCO off, divider
        free-running) cannot run on the chip.
      - serious
-     - Own enables for the VCO, the divide-by-2 with its bias, and both converters. The logic
-       already drives them (rtl/hazel_logic.sv: bias_en, vco_en, ilfd_en, scl_en, out_en); the
-       ports on hazel_pll are not drawn yet.
-     - pending: block_enables and trim_on_top
+     - hazel_pll has bias_en, vco_en, ilfd_en, scl_en and out_en in place of en, as the logic
+       drives them (doc/failures/top-single-enable.md). The trim search runs on the top netlist
+       with vco_en low.
+     - trim_top bench: trim_code equals ilfd_trim_code at tt, ss and ff, and the free rate there
+       is 0.33 to 0.48 trim steps from the ilfd bench's own (trim_on_top, trim_verify_on_top)
    * - V2
      - The adaptive bias follows the supply as much as temperature and sits at a limit at two
        crossings.
@@ -217,13 +220,19 @@ signoff/pending with their cases.
    * - V9
      - scl_to_cmos with its input stopped idles at mid-rail and can toggle the MMD.
      - moderate
-     - An enable that cuts the tail and parks the output low. Not made yet.
-     - pending: converter_enables
+     - scl_en opens the bias chain, grounds the tail gate and holds amp low, so mmd_in parks low
+       (doc/failures/scl_to_cmos-idle-mid-rail.md).
+     - trim_top bench: scl_off_ua (0.0017 uA at tt against 160.8 uA enabled and idle), parked_v,
+       and no runt on mmd_in while the divider starts, changes code and stops (scl_off_current,
+       mmd_parked, enable_runts)
    * - V10
      - diff_to_cmos's tail is in triode and mirrored from an l 0.15 diode.
      - moderate
-     - A diode of the tail's length. Not made yet.
-     - pending: converter_enables
+     - An l 0.5 diode at one fifth of a w 40 tail, which stays out of triode at ss; out_en cuts
+       the tail and parks the output high (doc/failures/diff_to_cmos-tail-triode.md,
+       diff_to_cmos-park-path.md).
+     - trim_top bench, out_off_ua (out_off_current); supply bench at ss (supply_jitter,
+       duty_cycle)
    * - V11
      - The loop run starts with a frequency error besides the phase step.
      - moderate
@@ -260,13 +269,14 @@ signoff/pending with their cases.
      - The count window starts on a restart of the divider: trim_search holds the MMD and
        releases it on the ref_clk edge that opens the window, so the count is floor(f x 1.28 us).
        The ilfd bench counts the same way, and a code is kept while the count is below 64.
-     - logic bench (cold starts), ilfd bench (trim_code); the row on the top netlist is pending
-       (trim_on_top)
+     - logic bench (cold starts), ilfd bench (trim_code), trim_top bench (rate_gap_steps at
+       every corner, trim_on_top)
    * - V17
      - Standby cannot stop the divide-by-2 and the converters while keeping the bias.
      - moderate
-     - As V1. The sequencer's STANDBY state keeps bias_en and both codes.
-     - pending: block_enables; logic bench case standby
+     - As V1. The sequencer's STANDBY state keeps bias_en and both codes, and every other
+       block now has its own enable to drop.
+     - trim_top bench, standby_ua (the top with only bias_en high); logic bench case standby
    * - V18
      - The run-time plan counted no temperature points, samples or fault reruns.
      - serious
