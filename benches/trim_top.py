@@ -39,7 +39,7 @@ BITS = 4
 # After the verifying window the three enables fall together and mmd_in must park.
 ENABLE_AT = 2e-9
 START_SETTLE = 80e-9          # the divider starts on its own about 25 ns after the enable
-CODE_SETTLE = 15e-9           # within 0.2% of a run started at the code, at tt
+CODE_SETTLE = 15e-9           # 10 ns came within 0.2% of a run started at the code, at tt
 RATE_EDGES = 2                # one div_clk period, ten fin cycles
 STEP = 40e-12                 # 50 steps a cycle of the divide-by-2 at 0.5 GHz
 FIRST_PERIOD = 21e-9          # div_clk period expected before the first window

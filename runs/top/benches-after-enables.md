@@ -24,3 +24,27 @@ which carries less current than before at ss (121 against 130 uA in the short tr
 doc/failures/diff_to_cmos-tail-triode.md). supply_jitter (at most 20 ps) and duty_cycle (45 to
 55%) stay met there, with 0.52 ps more TIE and the duty cycle 1.9 points nearer 55%. The supply bench was not rerun at tt or ff, nor the vco, vco_drift,
 pump and model benches at any corner.
+
+## Whole loop at tt
+
+The loop bench was run once at tt at commit c9b0854, whose circuits are those of 132cfb9, to
+check that the top with its five enables tied high still locks. It drives every enable of
+hazel_pll from its one en source.
+
+    signoff sim signoff/hazel.toml loop --corner tt --samples 0
+
+| figure | this run | release 0.2 CI |
+|---|---|---|
+| trim_code, band_code | 8, 9 | 8, 9 |
+| vctl_lock_point_v | 0.9028 | 0.9004 |
+| start_err_ps | 1421.5 | 1423.5 |
+| lock_err_ps | 57.5 | 56.2 |
+| offset_ps | -39.6 | -39.6 |
+| agree_pct | 6.77 | 6.49 |
+| power_mw | 3.986 | 4.026 |
+| cpu_s | 952.9 | |
+
+lock_typical, lock_all, lock_start_error, model_agreement and power are met at tt. The power is
+0.04 mW lower, which matches the converter's smaller tail current. The run took 16 CPU-minutes
+on a machine shared with other runs, against 28 to 33 in the release 0.2 CI record, and was not
+timed again alone.

@@ -1,0 +1,62 @@
+# Trim search on the top netlist
+
+The trim_top bench runs hazel_pll with vco_en low, bias_en high, band 16 and the preset held,
+and the divide-by-2, scl_to_cmos and the MMD (M = 10) enabled together after 2 ns. The search
+runs as one transient, the way the logic runs it. Each trial sets the code while the divider
+runs, waits 15 ns (80 ns after the enable for the first) and times one div_clk period. The count
+the logic would read from a window opened on a div_clk edge is floor(f_div x 1.28 us), and a
+code is kept while it is below 64. The verifying count is a window of its own at the final code.
+After it the three enables fall together and mmd_in is watched for 10 ns.
+
+For comparison the bench runs the ilfd bench's own trim search (its deck and functions) at the
+same corner. rate_gap_steps is the distance between the free rate at the code picked on the top
+and the ilfd bench's free rate at its own code, in trim steps. A trim step is the slope of a
+straight line through the top's free rates at the codes tried.
+
+    signoff sim signoff/hazel.toml trim_top --corner tt --samples 0
+
+Runs at commit 710bb96, all figures from the schematic.
+
+| corner | codes tried (count) | trim_code | ilfd_trim_code | free_ghz | ilfd_free_ghz | step_mhz | rate_gap_steps | cpu_s |
+|---|---|---|---|---|---|---|---|---|
+| tt | 8 (60), 12 (78), 10 (70), 9 (65), 8 (60) | 8 | 8 | 0.4746 | 0.4872 | 35.13 | 0.359 | 126.8 |
+| ss | 8 (68), 4 (50), 6 (60), 7 (65), 6 (60) | 6 | 6 | 0.4743 | 0.4862 | 36.06 | 0.329 | 105.4 |
+| ff | 8 (50), 12 (65), 10 (58), 11 (61), 11 (61) | 11 | 11 | 0.4822 | 0.4960 | 28.92 | 0.475 | 146.2 |
+
+trim_on_top (at most 1 step) and trim_verify_on_top are met at every corner. The top picks the
+ilfd bench's code at every corner, but its free rate is 2.4 to 2.8% lower there. The top's
+divider sees the stopped ring's outputs through the ring's own loads and drives the whole MMD,
+where the ilfd bench holds its inputs at vdd through 2.4 kOhm and drives the MMD's input cell.
+
+The last entry of each list is the verifying window, run again at the final code. At tt the
+rates were checked against an earlier, uncommitted form of the bench that started a run of its
+own at each code. With a 10 ns settle the rates of this form agreed with it within 0.2%, under a
+thirtieth of a trim step, and the bench now waits 15 ns. The first window after the enable read
+1.3% low with a 60 ns wait, so that wait is now 80 ns.
+
+## Converter enables
+
+| corner | scl_idle_ua | scl_off_ua | out_idle_ua | out_off_ua | parked_v | runt_pulses | turned_back_v | standby_ua |
+|---|---|---|---|---|---|---|---|---|
+| tt | 160.8 | 0.0017 | 197.7 | 0.0009 | 0 | 0 | 0.459 | 172.9 |
+| ss | 112.5 | 0.0261 | 163.9 | 0.0158 | 0 | 0 | 0 | 275.2 |
+| ff | 216.4 | 0.0016 | 243.5 | 0.0002 | 0 | 0 | 0 | 195.8 |
+
+The idle and off currents are operating points of each converter alone on its own supply, with
+both inputs at vdd and the enable high (idle) or low (off). With out_en low diff_to_cmos's
+output sits at vdd, and with scl_en low scl_to_cmos's at 0 V. parked_v is mmd_in's highest level
+before the enable and after the stop. A runt is a high or low interval on mmd_in under 0.35 ns,
+or an excursion past a third of vdd that turns back short of 80%. None was seen through the
+start, the code changes and the stop. turned_back_v is the deepest excursion that left a rail
+band (20% of vdd from the rail) and turned back. At tt one such bump, to 0.459 V, came at 26 ns
+while the divider started, before its first full edge. At ss and ff mmd_in never left a rail
+band without crossing to the other.
+
+standby_ua is the supply current of the top with only bias_en high, from an operating point. A
+development deck with a supply source for each block of hazel_pll at tt split it as beta_bias
+47.0 uA, ilfd_bias 45.0 uA (ilfd_en low), loop_filter 42.9 uA (preset high), charge_pump
+27.8 uA (cp_en low) and the VCO 10.0 uA, with the converters, the divide-by-2 core, the output
+buffer and the MMD each under 0.2 uA.
+
+The bench's CPU time stays under 3 minutes a corner. The ilfd bench's trim search takes about
+5 s of it and the top's transient (about 290 ns of simulated time) the rest.
