@@ -146,10 +146,10 @@ Review of release 0.1
 Release 0.1 was read as a design review, with operating points and short decks run on its
 netlists. Its nineteen findings are below. Release 0.2 repairs the run time, the logic and the
 loop model first. The enables and converters (V1, V9, V10, V17) are repaired, and the trim_top
-bench covers them. After that repair the ilfd, mmd and trim_top benches were run at tt, the
-supply bench at ss and trim_top at ss and ff (runs/top/). The other circuit repairs (V2, V5 to
-V8, V13) change the oscillator and divider, so every bench must be rerun after them. They are not
-made yet and stand in signoff/pending with their cases.
+bench covers them. After that repair the ilfd, mmd, trim_top and loop benches were run at
+tt, the supply bench at ss and trim_top at ss and ff (runs/top/). The other circuit repairs
+(V2, V5 to V8, V13) change the oscillator and divider, so every bench must be rerun after them.
+They are not made yet and stand in signoff/pending with their cases.
 
 .. list-table::
    :header-rows: 1
