@@ -10,12 +10,12 @@ Xld load load vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 Xlm amp load vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * TAIL
-* The tail node sits near 0.2 V under the ring's low level, so the tail is wide for a small Vdsat
-* (0.15 V at ss against a node at 0.19 V). The diode has the tail's length, so the 5:1 ratio holds.
+* The tail node sits near 0.2 V, below the ring's low level by the pair's Vgs, so the tail is wide
+* for a small Vdsat (about 0.15 V at ss). The diode has the tail's length, so the 5:1 ratio holds.
 Xtail tail bias vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ about 0.15 mA at tt
 Xbias bias bias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one fifth of the tail
-Xrbias rtop bias vss sky130_fd_pr__res_high_po w=0.35 l=30 $ about 28 k, 35 uA at tt
-Xbias_sw rtop en_b vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ under 10 mV drop at 40 uA
+Xrbias rtop bias vss sky130_fd_pr__res_high_po w=0.35 l=30 $ about 28 k, 33 uA at tt
+Xbias_sw rtop en_b vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 60 mV at tt, so 5% less bias current
 
 * ENABLE
 * With en low the tail and its reference carry no current, and amp is held high so out parks high.

@@ -1,5 +1,6 @@
-.subckt hazel_pll ref_clk bias_en vco_en ilfd_en scl_en out_en pfd_rst cp_en preset isel0 isel1 band0 band1 band2 band3 band4
-+ trim0 trim1 trim2 trim3 boost p_next0 p_next1 p_next2 mmd_run clk_out div_clk vctl vdda vddd vss
+.subckt hazel_pll ref_clk bias_en vco_en ilfd_en scl_en out_en pfd_rst cp_en preset isel0 isel1
++ band0 band1 band2 band3 band4 trim0 trim1 trim2 trim3 boost p_next0 p_next1 p_next2 mmd_run
++ clk_out div_clk vctl vdda vddd vss
 
 * BIAS
 xbias bias_en iref_cp iref_vco iref_ilfd vref vdda vss beta_bias

@@ -8,7 +8,7 @@
 * output slews rail to rail at equal rates both ways and the duty cycle stays near 50%.
 
 * BIAS
-Xbias_sw rtop en_b vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few mV at 9 uA
+Xbias_sw rtop en_b vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 30 mV at tt, 2% of the chain's drop
 Xrb1 rtop vcm vss sky130_fd_pr__res_high_po w=0.35 l=72  $ about 9 uA through both segments at tt
 Xrb2 vcm nbias vss sky130_fd_pr__res_high_po w=0.35 l=48  $ vcm 0.4 V over the diode, so the tail keeps 0.25 V
 Xnb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ long, for a tail copy that holds over its drain swing
