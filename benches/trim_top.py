@@ -33,25 +33,27 @@ MODULUS = 10
 BITS = 4
 
 # RUN
-# One transient runs the whole search, as the chip does: the divider, scl_to_cmos and the MMD are
-# enabled together after 2 ns, and the trim code is changed while the divider runs. Each window
-# times RATE_EDGES div_clk edges after CODE_SETTLE, and the run then goes on to the next code.
-# After the verifying window the three enables fall together and mmd_in must park.
+# One transient runs the whole search, as the chip does: the divider and scl_to_cmos are enabled
+# after 2 ns and the MMD three reference cycles later, as seq.sv orders them, and the trim code is
+# changed while the divider runs. Each window times RATE_EDGES div_clk edges after CODE_SETTLE,
+# and the run then goes on to the next code. After the verifying window mmd_run falls, the
+# divider and scl_to_cmos follow three reference cycles later, and mmd_in must park.
 ENABLE_AT = 2e-9
-START_SETTLE = 80e-9          # the divider starts on its own about 25 ns after the enable
+ORDER_DELAY = 60e-9           # three reference cycles between mmd_run and the divider's enables
+START_SETTLE = 100e-9         # the divider starts on its own about 25 ns after the enable
 CODE_SETTLE = 15e-9           # 10 ns came within 0.2% of a run started at the code, at tt
 RATE_EDGES = 2                # one div_clk period, ten fin cycles
 STEP = 40e-12                 # 50 steps a cycle of the divide-by-2 at 0.5 GHz
 FIRST_PERIOD = 21e-9          # div_clk period expected before the first window
 PERIOD_MARGIN = 1.1
 MAX_ADVANCES = 12             # advances of one window before it is taken as a stopped divider
-PARK_TIME = 10e-9             # after the enables fall
+PARK_TIME = 10e-9             # after the divider's enables fall
 END = 1e-6                    # the transient's nominal end, never reached
 MIN_PULSE = 0.35e-9           # high time of 1.405 GHz, the fastest input the MMD divides at ss
 FULL_SWING = 0.8              # of vdd, every pulse on mmd_in must pass it, and fall under 1 - FULL_SWING
 SENSE = 1 / 3                 # of vdd from a rail, well short of the cells' switching point
 
-WAVES = ["v(div_clk)", "v(xpll.mmd_in)"]
+WAVES = ["v(div_clk)", "v(xpll.mmd_in)", "v(xpll.xmmd.fin_gated)"]
 
 # CODES
 BAND = 16
@@ -178,7 +180,8 @@ def bits(name, code, width, vdd):
 def top_deck(corner):
     """hazel_pll in the trim state: VCO stopped, bias, divider and scl_to_cmos on, MMD at M = 10."""
     vdd = corner.vdd
-    enable = enable_wave(vdd, END)
+    enable = enable_wave(vdd, ENABLE_AT, END)
+    run = enable_wave(vdd, ENABLE_AT + ORDER_DELAY, END)
     mmd_state = ".ic " + " ".join(f"v(xpll.xmmd.xcell{cell}.qb)=0 v(xpll.xmmd.xcell{cell}.eb)={vdd}"
                                   for cell in range(3))
     return f"""
@@ -194,7 +197,7 @@ Vvco_en vco_en 0 0
 Vilfd_en ilfd_en 0 pwl({enable})
 Vscl_en scl_en 0 pwl({enable})
 Vout_en out_en 0 0
-Vmmd_run mmd_run 0 pwl({enable})
+Vmmd_run mmd_run 0 pwl({run})
 Vpfd_rst pfd_rst 0 {vdd}
 Vcp_en cp_en 0 0
 Vpreset preset 0 {vdd}
@@ -227,9 +230,9 @@ option numdgt=7
 """
 
 
-def enable_wave(vdd, fall):
+def enable_wave(vdd, rise, fall):
     ramp = 100e-12
-    return f"0 0 {ENABLE_AT:.4e} 0 {ENABLE_AT + ramp:.4e} {vdd} {fall:.6e} {vdd} {fall + ramp:.6e} 0"
+    return f"0 0 {rise:.4e} 0 {rise + ramp:.4e} {vdd} {fall:.6e} {vdd} {fall + ramp:.6e} 0"
 
 
 def converter_deck(corner):
@@ -334,19 +337,22 @@ class Top:
         return logic_count(rate)
 
     def park(self):
-        """Drop the three enables together and return mmd_in's highest level with them low, the
-        runt count and deepest turned-back excursion over the whole run, and the mmd_in edges."""
+        """Stop the MMD, then the divider and scl_to_cmos, and return mmd_in's highest level with
+        them off, the runt count and deepest turned-back excursion of the MMD's gated clock over
+        the whole run, and the mmd_in edges."""
         vdd = self.corner.vdd
         fall = self.now + 0.5e-9
-        wave = enable_wave(vdd, fall)
-        self.session.command([f"alter @v{name}[pwl] = [ {wave} ]" for name in ("ilfd_en", "scl_en", "mmd_run")])
-        self.advance(fall + PARK_TIME)
+        stopped = fall + ORDER_DELAY
+        commands = [f"alter @vmmd_run[pwl] = [ {enable_wave(vdd, ENABLE_AT + ORDER_DELAY, fall)} ]"]
+        commands += [f"alter @v{name}[pwl] = [ {enable_wave(vdd, ENABLE_AT, stopped)} ]" for name in ("ilfd_en", "scl_en")]
+        self.session.command(commands)
+        self.advance(stopped + PARK_TIME)
         time, fin = self.waves["time"], self.waves["v(xpll.mmd_in)"]
         before = fin[time < ENABLE_AT]
-        after = fin[time > fall + PARK_TIME / 2]
+        after = fin[time > stopped + PARK_TIME / 2]
         if before.size == 0 or after.size == 0:
             raise edges.WaveformError("no samples with the enables low")
-        count, deepest = runts(time, fin, vdd, 0, self.now)
+        count, deepest = runts(time, self.waves["v(xpll.xmmd.fin_gated)"], vdd, 0, self.now)
         return max(before.max(), after.max()), count, deepest, edges.crossings(time, fin, vdd / 2).size
 
 

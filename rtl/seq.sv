@@ -69,6 +69,10 @@ module seq #(
   logic       loop_closed;
   logic       next_closed;
   logic       next_vco;
+  logic       next_divider;
+  logic [1:0] divider_age;      // reference cycles since ilfd_en rose, saturating
+  logic [1:0] run_history;      // mmd_run over the last two cycles
+  logic       mmd_stopping;
 
   // NEXT STATE
   always_comb begin
@@ -168,6 +172,14 @@ module seq #(
 
   assign next_closed = next == ACQUIRE || next == RUN;
   assign next_vco    = next == BAND || next == CLOSE || next_closed;
+  assign next_divider = next_vco || next == TRIM;
+
+  // DIVIDER START AND STOP
+  // The divide-by-2 and scl_to_cmos need about 25 ns to start, and their first swings reach
+  // mmd_in as runt pulses, so mmd_run rises three edges (60 ns) after ilfd_en. With run low the MMD
+  // still finishes its cycle (up to 43 ns), so the divider, its converter and the VCO stay on
+  // for three edges after mmd_run falls.
+  assign mmd_stopping = mmd_run || |run_history;
 
   // STATE AND CONTROLS
   // Controls are decoded from the next state, so each changes on the edge that
@@ -176,6 +188,8 @@ module seq #(
     if (!rst_n) begin
       current      <= OFF;
       timer        <= '0;
+      divider_age  <= '0;
+      run_history  <= '0;
       attempts     <= '0;
       trim_start   <= 1'b0;
       trim_active  <= 1'b0;
@@ -217,12 +231,18 @@ module seq #(
 
       // The output converter runs with the VCO, so the band search sees its load
       bias_en <= next != OFF;
-      vco_en  <= next_vco;
-      out_en  <= next_vco;
-      ilfd_en <= next_vco || next == TRIM;
-      scl_en  <= next_vco || next == TRIM;
+      vco_en  <= next_vco || vco_en && mmd_stopping;
+      out_en  <= next_vco || vco_en && mmd_stopping;
+      ilfd_en <= next_divider || mmd_stopping;
+      scl_en  <= next_divider || mmd_stopping;
       boost   <= next == BAND;
-      mmd_run <= next_closed || (next == TRIM || next == BAND) && !mmd_hold;
+      mmd_run <= (next_closed || (next == TRIM || next == BAND) && !mmd_hold) && divider_age[1];
+
+      run_history <= {run_history[0], mmd_run};
+      if (!ilfd_en)
+        divider_age <= '0;
+      else if (divider_age != 2'd3)
+        divider_age <= divider_age + 1'b1;
 
       spread_rst_n <= next == RUN;
       spread_run   <= next == RUN && spread_en;

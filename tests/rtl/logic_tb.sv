@@ -21,15 +21,23 @@ module logic_tb;
     end
   endtask
 
+  // Enable order, counted over the whole run
+  int order_hazards = 0;
+  int order_base = 0;
+
   task automatic begin_case(input string name, input string purpose);
     case_name     = name;
     case_failures = 0;
+    order_base    = order_hazards;
     $display("");
     $display("case %s: %s", name, purpose);
   endtask
 
   task automatic end_case();
     string result;
+    check(order_hazards == order_base,
+          $sformatf("%0d edges with the MMD running on a divider that had not started or had stopped",
+                    order_hazards - order_base));
     result = case_failures == 0 ? "pass" : $sformatf("FAIL (%0d checks)", case_failures);
     $display("case %s: %s", case_name, result);
     summary.push_back($sformatf("%-16s %s", case_name, result));
@@ -348,6 +356,22 @@ module logic_tb;
       if (!bias_en && (vco_en || ilfd_en || scl_en || out_en || cp_en))
         bias_hazards++;
     end
+  end
+
+  // The MMD may run only on a divider on for three edges, and the divider may stop only three
+  // edges after the MMD, which finishes its cycle after run falls
+  int divider_on_edges = 0;
+  int run_off_edges = 3;
+
+  always @(posedge ref_clk) begin
+    if (rst_n) begin
+      if (mmd_run && divider_on_edges < 3)
+        order_hazards++;
+      if (!(ilfd_en && scl_en) && run_off_edges < 3)
+        order_hazards++;
+    end
+    divider_on_edges = ilfd_en && scl_en ? (divider_on_edges < 3 ? divider_on_edges + 1 : 3) : 0;
+    run_off_edges    = mmd_run ? 0 : (run_off_edges < 3 ? run_off_edges + 1 : 3);
   end
 
   // R3 stand-in: the first detector pulse after the close knocks the divider out

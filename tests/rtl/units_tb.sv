@@ -412,8 +412,12 @@ module units_tb;
     cycles(2);
     check(bias_en && !vco_en && !ilfd_en && state == 4'd1, "bias not settling alone");
     wait_state(4'd2, 120, "no trim search after the bias settle");
-    check(!vco_en && ilfd_en && scl_en && mmd_run && !boost && pfd_rst && !cp_en,
+    check(!vco_en && ilfd_en && scl_en && !mmd_run && !boost && pfd_rst && !cp_en,
           "trim controls wrong");
+    cycles(2);
+    check(!mmd_run, "MMD started before the divider had run for three edges");
+    cycles(1);
+    check(mmd_run, "MMD not started three edges after the divider");
     stub_hold = 1'b1;
     cycles(1);
     check(!mmd_run, "search hold does not stop the MMD");
@@ -439,6 +443,9 @@ module units_tb;
     check(state == 4'd6 && seq_lock && spread_rst_n && spread_run, "lock not taken");
     standby = 1'b1;
     cycles(2);
+    check(state == 4'd7 && bias_en && vco_en && ilfd_en && scl_en && !mmd_run && !cp_en,
+          "standby does not stop the MMD ahead of the divider");
+    cycles(3);
     check(state == 4'd7 && bias_en && !vco_en && !ilfd_en && !scl_en && !out_en && !mmd_run && !cp_en,
           "standby controls wrong");
     standby = 1'b0;
@@ -460,7 +467,7 @@ module units_tb;
     wait_state(4'd8, 2000, "no cal_fail after the lock timeouts");
     check(cal_fail && attempts == 2'd3 && trim_starts == 2, $sformatf("cal_fail with %0d attempts, %0d trims",
           attempts, trim_starts));
-    cycles(1);
+    cycles(4);
     check(!vco_en && !mmd_run && !cp_en && pfd_rst, "loop not stopped on cal_fail");
     enable = 1'b0;
     cycles(2);
