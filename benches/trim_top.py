@@ -338,8 +338,9 @@ class Top:
 
     def park(self):
         """Stop the MMD, then the divider and scl_to_cmos, and return mmd_in's highest level with
-        them off, the runt count and deepest turned-back excursion of the MMD's gated clock over
-        the whole run, and the mmd_in edges."""
+        them off, the runt count and deepest turned-back excursion (of mmd_in while mmd_run is
+        high or the MMD may still finish its cycle, and of the MMD's gated clock over the whole
+        run), and the mmd_in edges."""
         vdd = self.corner.vdd
         fall = self.now + 0.5e-9
         stopped = fall + ORDER_DELAY
@@ -352,7 +353,9 @@ class Top:
         after = fin[time > stopped + PARK_TIME / 2]
         if before.size == 0 or after.size == 0:
             raise edges.WaveformError("no samples with the enables low")
-        count, deepest = runts(time, self.waves["v(xpll.xmmd.fin_gated)"], vdd, 0, self.now)
+        running = runts(time, fin, vdd, ENABLE_AT + ORDER_DELAY, stopped)
+        gated = runts(time, self.waves["v(xpll.xmmd.fin_gated)"], vdd, 0, self.now)
+        count, deepest = running[0] + gated[0], max(running[1], gated[1])
         return max(before.max(), after.max()), count, deepest, edges.crossings(time, fin, vdd / 2).size
 
 
