@@ -44,11 +44,12 @@ DUTY_PERIODS = 2          # div periods over which the supply currents are avera
 
 # SEARCH
 # The top of the search first: when every modulus divides there, fmax_ghz is printed as a bound
-# with fmax_bound = 1. Otherwise the row frequency must divide, and four bisection steps between
-# the two find the edge to 55 MHz. If the row frequency fails, the search moves down to LOW_GHZ.
+# with fmax_bound = 1. Otherwise the row frequency must divide, and two bisection steps between
+# the two put the edge inside a 220 MHz step, whose failing end is printed as fmax_fail_ghz.
+# If the row frequency fails, the search moves down to LOW_GHZ.
 ROW_GHZ = 0.80
 HIGH_GHZ = 1.68       # more than twice the highest input the divider sees
-STEPS = 4
+STEPS = 2
 
 
 # MEASUREMENT
@@ -142,13 +143,13 @@ def mean_current(times, values, begin, end):
 
 
 def search(trial, low, high, steps):
-    """(highest frequency that passes TRIAL, bound), by a fixed count of bisection steps.
+    """(highest frequency that passes TRIAL, lowest that fails, bound), by STEPS bisection steps.
 
-    HIGH is tried first, and when it passes the search stops there with bound True: the edge lies
-    above. Otherwise LOW must pass, and STEPS bisection steps close in on the edge.
+    HIGH is tried first, and when it passes the search stops there with bound True and no failing
+    frequency: the edge lies above. Otherwise LOW must pass, and the bisection closes in on the edge.
     """
     if trial(high):
-        return high, True
+        return high, None, True
     if not trial(low):
         raise CountError(f"fails at {low} GHz, the bottom of the search")
     for _ in range(steps):
@@ -157,7 +158,7 @@ def search(trial, low, high, steps):
             low = middle
         else:
             high = middle
-    return low, False
+    return low, high, False
 
 
 def held_schedule(period):
@@ -322,17 +323,21 @@ def main():
         return verdicts[ghz]
 
     try:
-        fmax, bound = search(trial, ROW_GHZ, HIGH_GHZ, STEPS)
+        fmax, failing, bound = search(trial, ROW_GHZ, HIGH_GHZ, STEPS)
     except CountError:
-        fmax, bound = search(trial, LOW_GHZ, ROW_GHZ, STEPS)
+        fmax, failing, bound = search(trial, LOW_GHZ, ROW_GHZ, STEPS)
     if bound:
         print(f"fmax_ghz is a bound: every modulus divides at {HIGH_GHZ} GHz, the top of the search, "
               f"and the divider's own edge lies above", file=sys.stderr)
+    else:
+        print(f"fmax_ghz is a lower bound: the edge lies between {fmax:.3f} and {failing:.3f} GHz", file=sys.stderr)
     if not passes(corner, fmax, "held")[0]:
         raise SystemExit(f"a held modulus fails at {fmax:.3f} GHz, where the counting case divides")
 
     print(f"fmax_ghz = {fmax:.4f}")
     print(f"fmax_bound = {int(bound)}")
+    if not bound:
+        print(f"fmax_fail_ghz = {failing:.4f}")
     print(f"duty_pct = {duty:.2f}")
     print(f"converter_ua = {converter_ua:.1f}")
     print(f"divider_ua = {divider_ua:.1f}")

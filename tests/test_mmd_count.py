@@ -143,12 +143,17 @@ class SearchTest(unittest.TestCase):
                 trials.append(ghz)
                 return ghz <= threshold
 
-            found, bound = mmd.search(trial, 0.80, 1.68, 4)
+            found, failing, bound = mmd.search(trial, 0.80, 1.68, 2)
             self.assertFalse(bound)
             self.assertLessEqual(found, threshold)
-            self.assertLess(threshold - found, 0.0551)
+            self.assertGreater(failing, threshold)
+            self.assertAlmostEqual(failing - found, 0.22)
             self.assertEqual(trials[:2], [1.68, 0.80])
-            self.assertEqual(len(trials), 6)
+            self.assertEqual(len(trials), 4)
+
+    def test_edge_between_bisection_points(self):
+        self.assertEqual(mmd.search(lambda ghz: ghz <= 1.405, 0.80, 1.68, 2), (1.24, 1.46, False))
+        self.assertEqual(mmd.search(lambda ghz: ghz <= 1.0, 0.80, 1.68, 2), (0.80, 1.02, False))
 
     def test_top_that_divides_is_a_bound(self):
         trials = []
@@ -157,12 +162,12 @@ class SearchTest(unittest.TestCase):
             trials.append(ghz)
             return True
 
-        self.assertEqual(mmd.search(trial, 0.80, 1.68, 4), (1.68, True))
+        self.assertEqual(mmd.search(trial, 0.80, 1.68, 2), (1.68, None, True))
         self.assertEqual(trials, [1.68])
 
     def test_bottom_that_fails_raises(self):
         with self.assertRaises(mmd.CountError):
-            mmd.search(lambda ghz: ghz < 0.5, 0.80, 1.68, 4)
+            mmd.search(lambda ghz: ghz < 0.5, 0.80, 1.68, 2)
 
 
 class ScheduleTest(unittest.TestCase):
