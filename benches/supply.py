@@ -14,6 +14,7 @@ import vco  # noqa: E402
 RIPPLE_HZ = 20e6
 RIPPLE_PEAK = 0.010
 STEPS_PER_CYCLE = 200
+DUTY_STEPS_PER_CYCLE = 50  # the duty is a mean over 15 quiet cycles, so frequency-grade steps serve
 STEP_MARGIN = 1.02  # on the clock rate found by the lock search
 SETTLE = 20e-9  # the filter capacitors start charged, so only the ring and converter need settling
 RIPPLE_PERIODS = 2
@@ -119,10 +120,11 @@ def run_clocks(corner, code, vlock, ghz, nodeset):
 
     Returns (time, clock) for each, in that order.
     """
-    step = 1e-9 / (ghz * STEP_MARGIN * STEPS_PER_CYCLE)
-    runs = [("ripple", RIPPLE_PEAK, SETTLE + RIPPLE_PERIODS / RIPPLE_HZ + 2e-9), ("quiet", 0, DUTY_RUN)]
+    cycle = 1e-9 / (ghz * STEP_MARGIN)
+    runs = [("ripple", RIPPLE_PEAK, SETTLE + RIPPLE_PERIODS / RIPPLE_HZ + 2e-9, cycle / STEPS_PER_CYCLE),
+            ("quiet", 0, DUTY_RUN, cycle / DUTY_STEPS_PER_CYCLE)]
     lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
-    for name, amplitude, stop in runs:
+    for name, amplitude, stop, step in runs:
         lines += [f"alter @vdda[sin] = {ripple_vector(corner.vdd, amplitude)}",
                   f"alter @vddd[sin] = {ripple_vector(corner.vdd, amplitude)}",
                   f"tran {step:.4g} {stop:.4g} 0 {step:.4g}", f"wrdata {name}.txt v(clk_out)", "destroy all"]
@@ -131,7 +133,7 @@ def run_clocks(corner, code, vlock, ghz, nodeset):
     vco_spice = pathlib.Path(__file__).resolve().parent.parent / "circuits" / "vco.spice"
     spice.run(corner, "clocks", body, includes=[vco_spice], kit=True)
     waves = []
-    for name, _, _ in runs:
+    for name, _, _, _ in runs:
         wave = edges.read_wrdata(corner.workdir / f"{name}.txt", ["v(clk_out)"])
         waves.append((wave["time"], wave["v(clk_out)"]))
     return waves
