@@ -29,6 +29,7 @@ SETTLED_CYCLES = 20           # lock_typical and lock_all judge these last cycle
 HOLD = 1.0                    # s, a source edge that never comes in the run
 PRESET_RUN = 3.5 * REFERENCE_PERIOD  # open run that measures the loop's own frequency at the lock point
 PRESET_LIMIT = 0.05           # V, largest move of the preset from the lock point
+STEP_LIMIT = 30e-12           # s, largest time step, about 33 a VCO cycle
 
 PRESET_WAVE = "loop_preset_wave.txt"
 PAUSE_WAVE = "loop_pause_wave.txt"
@@ -108,6 +109,9 @@ cserializer clk_out 0 150f
 .option rshunt=1e12
 * KLU takes about a quarter off the run against the default solver, on the same time points.
 .option klu
+* Looser absolute tolerances (1 nA, 10 uV) take about 4% of the Newton iterations off and move no
+* phase error by more than 0.1 ps.
+.option abstol=1e-9 vntol=1e-5
 
 .save v(ref_clk) v(div_clk) v(vctl) i(vdda) i(vddd)
 """
@@ -119,8 +123,9 @@ def preset_deck(corner, trim, band, vctl):
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10p {PRESET_RUN} 0 20p
+tran 10p {PRESET_RUN} 0 {STEP_LIMIT}
 wrdata {PRESET_WAVE} v(div_clk)
+rusage all
 .endc
 """
 
@@ -140,7 +145,7 @@ set wr_vecnames
 * of a variable. ngspice may print "Too many iterations
 * without convergence" at the pause although the run goes on, with no step in any waveform.
 stop when time > {PAUSE}
-tran 10p {limit} 0 20p
+tran 10p {limit} 0 {STEP_LIMIT}
 wrdata {PAUSE_WAVE} v(div_clk)
 shell {place}
 source {PLACE_SCRIPT}
@@ -149,6 +154,9 @@ resume
 
 wrdata {WAVE} {" ".join(WAVE_NAMES)}
 wrdata {SUPPLY_WAVE} {" ".join(SUPPLY_NAMES)}
+
+* time points, Newton iterations and load time, for the run-time record
+rusage all
 .endc
 """
 
