@@ -67,3 +67,31 @@ These would bring the bench further down, and each gives up something it checks 
 - a cheaper model of the MASH's registers in place of the kit's flip-flops,
 - leaving out the held run where the counting run passes at the top,
 - fewer steps a cycle than the 50 the project uses for frequency.
+
+## Two bisection steps (release 0.2)
+
+The search now takes two bisection steps between the row frequency and the top instead of four,
+so the edge is placed inside a 220 MHz step. fmax_ghz is the passing end of that step, and the
+failing end is printed as fmax_fail_ghz (only when fmax_bound = 0). This saves two counting runs
+wherever the top fails, which in release 0.2 is ss alone. At tt and ff the top divides and the
+bench runs as before.
+
+    signoff sim signoff/hazel.toml mmd --corner ss --samples 0 -j 1 --out build/dev/so/mmd_ss_after
+
+The run before the change was made from a copy of commit eded04d in the same way, a few minutes
+later, with the machine at a load average of about 7 both times.
+
+| run | commit | counting runs (GHz) | held run | fmax_ghz | fmax_fail_ghz | duty_pct | cpu_s |
+|---|---|---|---|---|---|---|---|
+| before | eded04d | 1.68, 0.80, 1.24, 1.46, 1.35, 1.405 | 1.405 | 1.405 | | 50.33 | 261.6 |
+| after | c481b99 | 1.68, 0.80, 1.24, 1.46 | 1.24 | 1.24 | 1.46 | 50.33 | 193.3 |
+
+The edge at ss still lies between 1.405 and 1.46 GHz by the earlier run, and the odd moduli fail
+above it as before. The held run at 1.24 GHz divides every code, and mmd_fmax (at least
+0.80 GHz) is met.
+
+At tt and ff, with commit c481b99 in the same way, the top divides and the bench runs its duty
+run, one counting run and the held run at 1.68 GHz as before: fmax_ghz = 1.68 with
+fmax_bound = 1 at both, duty_pct 50.39 (tt) and 50.22 (ff), cpu_s 96.1 (tt) and 113.6 (ff). In
+the record "CI run of release 0.2", with up to eight runs side by side, the same work took 193.8
+and 236.4 CPU seconds, so CPU times from different days and loads are not compared here.
