@@ -14,10 +14,12 @@ the searches and every window are unchanged.
 
     signoff sim signoff/hazel.toml supply --corner tt --samples 0 -j 1 --out build/dev/so/supply_tt_after
 
-and likewise at ss and ff. The tt run before the change was made in the same way on commit
-eded04d three minutes earlier. The machine ran other engineers' simulations throughout (load
-average about 7 on eight cores). The CI column is from the record "CI run of release 0.2", where
-up to eight runs went side by side, and is not comparable with the others in CPU time.
+and likewise at ss and ff. The runs before the change were made in the same way on a copy of
+commit eded04d, at tt three minutes before the tt run after it, and at ss and ff half an hour
+after theirs. The machine ran other engineers' simulations throughout, at load averages from 4
+to 7 on eight cores, so the CPU times carry that spread. The CI rows are from the record "CI
+run of release 0.2", where up to eight runs went side by side, and are not comparable with the
+others in CPU time.
 
 | corner | run | commit | tie_pp_ps | duty_pct | cpu_s |
 |---|---|---|---|---|---|
@@ -25,11 +27,15 @@ up to eight runs went side by side, and is not comparable with the others in CPU
 | tt | before | eded04d | 9.90 | 49.10 | 182.8 |
 | tt | after | a03f3e2 | 9.90 | 49.04 | 163.7 |
 | ss | CI | ed8f2da | 11.86 | 49.26 | 402.5 |
+| ss | before | eded04d | 11.86 | 49.26 | 162.1 |
 | ss | after | a03f3e2 | 11.86 | 49.24 | 139.8 |
 | ff | CI | ed8f2da | 12.80 | 49.29 | 417.0 |
+| ff | before | eded04d | 12.80 | 49.29 | 210.3 |
 | ff | after | a03f3e2 | 12.80 | 49.36 | 148.7 |
 
 The TIE is the same to the printed digit at every corner, and the duty moved by at most 0.07
-points (duty_cycle allows 45 to 55%). At tt the bench took 10% less CPU time, all of it from the
-quiet transient (20 s to 9 s of wall time). The ripple transient is left as it is: its settling
-time, its two ripple periods and its 200 steps a cycle each set the figure.
+points (duty_cycle allows 45 to 55%). The quiet transient took 20 to 33 s of wall time before
+and 9 to 11 s after, which is 10 to 14% of the bench. The ff bench shows 29% less, because its
+ripple transient, the same work in both runs, took 140 s before and 107 s after with the load
+changing in between. The ripple transient is left as it is: its settling time, its two ripple
+periods and its 200 steps a cycle each set the figure.
