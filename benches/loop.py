@@ -29,7 +29,7 @@ SETTLED_CYCLES = 20           # lock_typical and lock_all judge these last cycle
 HOLD = 1.0                    # s, a source edge that never comes in the run
 PRESET_RUN = 3.5 * REFERENCE_PERIOD  # open run that measures the loop's own frequency at the lock point
 PRESET_LIMIT = 0.05           # V, largest move of the preset from the lock point
-STEP_LIMIT = 30e-12           # s, largest time step, about 33 a VCO cycle
+STEP_LIMIT = 25e-12           # s, largest time step, 40 a VCO cycle
 
 PRESET_WAVE = "loop_preset_wave.txt"
 PAUSE_WAVE = "loop_pause_wave.txt"

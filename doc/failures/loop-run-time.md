@@ -33,3 +33,15 @@ cycles where release 0.1 simulated about 120 (open run and closed run). A corner
 to 36 CPU-minutes on this machine (runs/loop/corners-release-0.2.md), so the budget of 20 is
 not met, nor the limit of 25.
 
+After release 0.2 the closed run was profiled with ngspice's rusage. The 20 ps limit set every
+time point, ngspice took 4.3 Newton iterations a point, and device load took 75% of the time, so
+only fewer points or fewer iterations could help. On a short window at tt, tolerances changed
+the iterations by 2 to 4% at most, and a 40 ps limit moved the phase errors by up to 25 ps. The
+bench now runs a 30 ps limit with abstol 1 nA and vntol 10 uV. That takes about a quarter of the
+Newton iterations off and moved lock_err_ps by 0.5 to 5.4 ps, agree_pct by 0.26 points at most
+and start_err_ps by 4.7 ps at most against the 20 ps bench. In runs made within the same hour
+the bench took 13.1 (tt) and 15.1 CPU-minutes (ff) against 15.7 and 18.3 for the 20 ps bench,
+and 12.3 at ss. The CI run of release 0.2 charged the 20 ps bench 1.8 times as much, with up to
+eight runs side by side, so ff may still come near 25 CPU-minutes in a CI run like that one (the
+record "Whole transistor loop: run time in release 0.2").
+
