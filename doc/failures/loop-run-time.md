@@ -35,13 +35,12 @@ not met, nor the limit of 25.
 
 After release 0.2 the closed run was profiled with ngspice's rusage. The 20 ps limit set every
 time point, ngspice took 4.3 Newton iterations a point, and device load took 75% of the time, so
-only fewer points or fewer iterations could help. On a short window at tt, tolerances changed
-the iterations by 2 to 4% at most, and a 40 ps limit moved the phase errors by up to 25 ps. The
-bench now runs a 30 ps limit with abstol 1 nA and vntol 10 uV. That takes about a quarter of the
-Newton iterations off and moved lock_err_ps by 0.5 to 5.4 ps, agree_pct by 0.26 points at most
-and start_err_ps by 4.7 ps at most against the 20 ps bench. In runs made within the same hour
-the bench took 13.1 (tt) and 15.1 CPU-minutes (ff) against 15.7 and 18.3 for the 20 ps bench,
-and 12.3 at ss. The CI run of release 0.2 charged the 20 ps bench 1.8 times as much, with up to
-eight runs side by side, so ff may still come near 25 CPU-minutes in a CI run like that one (the
-record "Whole transistor loop: run time in release 0.2").
-
+only fewer points or fewer iterations could help. On a short window at tt the tolerances changed
+the iterations by 2 to 4%, and a 40 ps limit moved the phase errors by up to 25 ps. Whole runs
+at 30 ps moved lock_err_ps by up to 5.4 ps (ff). The bench now runs a 25 ps limit with abstol
+1 nA and vntol 10 uV, which moved lock_err_ps by 2.2 ps, start_err_ps by 3.4 ps and agree_pct by
+0.14 points at most against the 20 ps bench. In runs made within the same hour the bench took
+747 s at tt and 894 s at ff against 945 and 1096 s at 20 ps, and 691 s at ss. The CI run of
+release 0.2 charged the 20 ps bench 1.8 times as much, with up to eight runs side by side, so ff
+may still come to about 27 CPU-minutes in a CI run like that one (record "Whole transistor loop:
+run time in release 0.2").
