@@ -94,4 +94,4 @@ At tt and ff, with commit c481b99 in the same way, the top divides and the bench
 run, one counting run and the held run at 1.68 GHz as before: fmax_ghz = 1.68 with
 fmax_bound = 1 at both, duty_pct 50.39 (tt) and 50.22 (ff), cpu_s 96.1 (tt) and 113.6 (ff). In
 the record "CI run of release 0.2", with up to eight runs side by side, the same work took 193.8
-and 236.4 CPU seconds, so CPU times from different days and loads are not compared here.
+and 236.4 CPU seconds, so CPU times from different loads are not compared here.
