@@ -34,13 +34,14 @@ BITS = 4
 
 # RUN
 # One transient runs the whole search, as the chip does: the divider and scl_to_cmos are enabled
-# after 2 ns and the MMD three reference cycles later, as seq.sv orders them, and the trim code is
+# after 2 ns and the MMD 16 reference cycles later, as seq.sv orders them, and the trim code is
 # changed while the divider runs. Each window times RATE_EDGES div_clk edges after CODE_SETTLE,
 # and the run then goes on to the next code. After the verifying window mmd_run falls, the
 # divider and scl_to_cmos follow three reference cycles later, and mmd_in must park.
 ENABLE_AT = 2e-9
-ORDER_DELAY = 60e-9           # three reference cycles between mmd_run and the divider's enables
-START_SETTLE = 100e-9         # the divider starts on its own about 25 ns after the enable
+START_DELAY = 320e-9          # 16 reference cycles from the divider's enables to mmd_run
+STOP_DELAY = 60e-9            # three reference cycles from mmd_run to the divider's enables
+START_SETTLE = 360e-9         # the divider starts 25 ns (tt) to 160 ns (ss) after its enable
 CODE_SETTLE = 15e-9           # 10 ns came within 0.2% of a run started at the code, at tt
 RATE_EDGES = 2                # one div_clk period, ten fin cycles
 STEP = 40e-12                 # 50 steps a cycle of the divide-by-2 at 0.5 GHz
@@ -171,6 +172,15 @@ def runts(time, value, vdd, start, stop, min_pulse=MIN_PULSE):
     return narrow + partial, deepest
 
 
+def divider_start(time, fin, vdd):
+    """Time from the divider's enables to the first rising edge on mmd_in."""
+    rises = edges.crossings(time, fin, vdd / 2)
+    rises = rises[rises > ENABLE_AT]
+    if rises.size == 0:
+        raise edges.WaveformError("mmd_in never rose after the enables")
+    return float(rises[0] - ENABLE_AT)
+
+
 # DECK
 
 def bits(name, code, width, vdd):
@@ -181,7 +191,7 @@ def top_deck(corner):
     """hazel_pll in the trim state: VCO stopped, bias, divider and scl_to_cmos on, MMD at M = 10."""
     vdd = corner.vdd
     enable = enable_wave(vdd, ENABLE_AT, END)
-    run = enable_wave(vdd, ENABLE_AT + ORDER_DELAY, END)
+    run = enable_wave(vdd, ENABLE_AT + START_DELAY, END)
     mmd_state = ".ic " + " ".join(f"v(xpll.xmmd.xcell{cell}.qb)=0 v(xpll.xmmd.xcell{cell}.eb)={vdd}"
                                   for cell in range(3))
     return f"""
@@ -343,8 +353,8 @@ class Top:
         run), and the mmd_in edges."""
         vdd = self.corner.vdd
         fall = self.now + 0.5e-9
-        stopped = fall + ORDER_DELAY
-        commands = [f"alter @vmmd_run[pwl] = [ {enable_wave(vdd, ENABLE_AT + ORDER_DELAY, fall)} ]"]
+        stopped = fall + STOP_DELAY
+        commands = [f"alter @vmmd_run[pwl] = [ {enable_wave(vdd, ENABLE_AT + START_DELAY, fall)} ]"]
         commands += [f"alter @v{name}[pwl] = [ {enable_wave(vdd, ENABLE_AT, stopped)} ]" for name in ("ilfd_en", "scl_en")]
         self.session.command(commands)
         self.advance(stopped + PARK_TIME)
@@ -353,7 +363,7 @@ class Top:
         after = fin[time > stopped + PARK_TIME / 2]
         if before.size == 0 or after.size == 0:
             raise edges.WaveformError("no samples with the enables low")
-        running = runts(time, fin, vdd, ENABLE_AT + ORDER_DELAY, stopped)
+        running = runts(time, fin, vdd, ENABLE_AT + START_DELAY, stopped)
         gated = runts(time, self.waves["v(xpll.xmmd.fin_gated)"], vdd, 0, self.now)
         count, deepest = running[0] + gated[0], max(running[1], gated[1])
         return max(before.max(), after.max()), count, deepest, edges.crossings(time, fin, vdd / 2).size
@@ -379,6 +389,7 @@ def main():
     try:
         code, count, ok, trials = search(top.count)
         parked, runt_count, deepest, fin_edges = top.park()
+        start = divider_start(top.waves["time"], top.waves["v(xpll.mmd_in)"], top.corner.vdd)
     finally:
         top.close()
 
@@ -406,6 +417,7 @@ def main():
     print(f"runt_pulses = {runt_count}")
     print(f"turned_back_v = {deepest:.3f}")
     print(f"enable_edges = {fin_edges}")
+    print(f"divider_start_ns = {start * 1e9:.1f}")
     print(f"standby_ua = {top.standby * 1e6:.2f}")
 
 

@@ -3,7 +3,8 @@ module seq #(
   parameter int SETTLE_CYCLES = 100,  // bias settle, 2 us
   parameter int CLOSE_CYCLES  = 4,    // boost off with the MMD held
   parameter int LOCK_TIMEOUT  = 500,  // 10 us from loop close
-  parameter int ATTEMPTS      = 3
+  parameter int ATTEMPTS      = 3,
+  parameter int DIVIDER_START = 16    // divide-by-2 start after ilfd_en, 320 ns
 ) (
   input  logic       clk,             // ref_clk
   input  logic       rst_n,
@@ -70,9 +71,11 @@ module seq #(
   logic       next_closed;
   logic       next_vco;
   logic       next_divider;
-  logic [1:0] divider_age;      // reference cycles since ilfd_en rose, saturating
+  logic [4:0] divider_age;      // reference cycles since ilfd_en rose, saturating
+  logic       divider_ready;
   logic [1:0] run_history;      // mmd_run over the last two cycles
   logic       mmd_stopping;
+  logic       trim_waiting;
 
   // NEXT STATE
   always_comb begin
@@ -175,11 +178,12 @@ module seq #(
   assign next_divider = next_vco || next == TRIM;
 
   // DIVIDER START AND STOP
-  // The divide-by-2 and scl_to_cmos need about 25 ns to start, and their first swings reach
-  // mmd_in as runt pulses, so mmd_run rises three edges (60 ns) after ilfd_en. With run low the MMD
-  // still finishes its cycle (up to 43 ns), so the divider, its converter and the VCO stay on
-  // for three edges after mmd_run falls.
-  assign mmd_stopping = mmd_run || |run_history;
+  // ilfd_bias takes up to about 160 ns to settle after ilfd_en (ss, 125 C), and the divider's
+  // first swings reach mmd_in as runt pulses, so mmd_run and the trim search wait DIVIDER_START
+  // edges after ilfd_en. With run low the MMD still finishes its cycle (up to 43 ns), so the
+  // divider, its converter and the VCO stay on for three edges after mmd_run falls.
+  assign divider_ready = divider_age == 5'(DIVIDER_START);
+  assign mmd_stopping  = mmd_run || |run_history;
 
   // STATE AND CONTROLS
   // Controls are decoded from the next state, so each changes on the edge that
@@ -190,6 +194,7 @@ module seq #(
       timer        <= '0;
       divider_age  <= '0;
       run_history  <= '0;
+      trim_waiting <= 1'b0;
       attempts     <= '0;
       trim_start   <= 1'b0;
       trim_active  <= 1'b0;
@@ -223,7 +228,8 @@ module seq #(
       else if (retry)
         attempts <= attempts + 1'b1;
 
-      trim_start  <= start_trim;
+      trim_start   <= trim_waiting && divider_ready && next == TRIM;
+      trim_waiting <= (start_trim || trim_waiting && !divider_ready) && next == TRIM;
       trim_active <= next == TRIM;
       band_start  <= start_band;
       band_active <= next == BAND;
@@ -236,12 +242,12 @@ module seq #(
       ilfd_en <= next_divider || mmd_stopping;
       scl_en  <= next_divider || mmd_stopping;
       boost   <= next == BAND;
-      mmd_run <= (next_closed || (next == TRIM || next == BAND) && !mmd_hold) && divider_age[1];
+      mmd_run <= (next_closed || (next == TRIM || next == BAND) && !mmd_hold) && divider_ready;
 
       run_history <= {run_history[0], mmd_run};
       if (!ilfd_en)
         divider_age <= '0;
-      else if (divider_age != 2'd3)
+      else if (!divider_ready)
         divider_age <= divider_age + 1'b1;
 
       spread_rst_n <= next == RUN;

@@ -171,3 +171,29 @@ class RuntTest(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class DividerStartTest(unittest.TestCase):
+
+    def square(self, first_rise, period=2e-9, end=200e-9):
+        time = numpy.arange(0, end, 10e-12)
+        phase = numpy.mod(time - first_rise, period) < period / 2
+        return time, numpy.where((time >= first_rise) & phase, VDD, 0.0)
+
+    def test_known_start(self):
+        time, value = self.square(100e-9)
+        self.assertAlmostEqual(trim_top.divider_start(time, value, VDD), 98e-9, delta=20e-12)
+
+    def test_later_start_is_longer(self):
+        early = trim_top.divider_start(*self.square(40e-9), VDD)
+        late = trim_top.divider_start(*self.square(150e-9), VDD)
+        self.assertAlmostEqual(late - early, 110e-9, delta=20e-12)
+
+    def test_falling_edge_is_not_a_start(self):
+        time, value = self.square(100e-9)
+        self.assertAlmostEqual(trim_top.divider_start(time, VDD - value, VDD), 99e-9, delta=20e-12)
+
+    def test_no_edge_fails(self):
+        time = numpy.arange(0, 200e-9, 10e-12)
+        with self.assertRaises(edges.WaveformError):
+            trim_top.divider_start(time, numpy.zeros_like(time), VDD)

@@ -358,19 +358,20 @@ module logic_tb;
     end
   end
 
-  // The MMD may run only on a divider on for three edges, and the divider may stop only three
-  // edges after the MMD, which finishes its cycle after run falls
+  // The MMD may run only on a divider on for 16 edges (320 ns, twice the slowest start of the
+  // divide-by-2 seen, at ss and 125 C), and the divider may stop only three edges after the MMD,
+  // which finishes its cycle after run falls
   int divider_on_edges = 0;
   int run_off_edges = 3;
 
   always @(posedge ref_clk) begin
     if (rst_n) begin
-      if (mmd_run && divider_on_edges < 3)
+      if (mmd_run && divider_on_edges < 16)
         order_hazards++;
       if (!(ilfd_en && scl_en) && run_off_edges < 3)
         order_hazards++;
     end
-    divider_on_edges = ilfd_en && scl_en ? (divider_on_edges < 3 ? divider_on_edges + 1 : 3) : 0;
+    divider_on_edges = ilfd_en && scl_en ? (divider_on_edges < 16 ? divider_on_edges + 1 : 16) : 0;
     run_off_edges    = mmd_run ? 0 : (run_off_edges < 3 ? run_off_edges + 1 : 3);
   end
 

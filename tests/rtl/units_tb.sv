@@ -414,10 +414,10 @@ module units_tb;
     wait_state(4'd2, 120, "no trim search after the bias settle");
     check(!vco_en && ilfd_en && scl_en && !mmd_run && !boost && pfd_rst && !cp_en,
           "trim controls wrong");
+    cycles(15);
+    check(!mmd_run, "MMD started before the divider had run for 16 edges");
     cycles(2);
-    check(!mmd_run, "MMD started before the divider had run for three edges");
-    cycles(1);
-    check(mmd_run, "MMD not started three edges after the divider");
+    check(mmd_run, "MMD not started 17 edges after the divider");
     stub_hold = 1'b1;
     cycles(1);
     check(!mmd_run, "search hold does not stop the MMD");
