@@ -177,13 +177,14 @@ signoff/pending with their cases.
      - The VCO's bias nodes reach the ring far harder than vctl, and their flicker puts random
        jitter several times over the row.
      - serious
-     - vbp_fix reaches the loads through a 0.13 MHz low-pass, the sense devices and the swing
-       amplifier's pair are larger, and the wider tail lowers the sensitivity to vbn from 9.06 to
-       7.94 GHz/V at tt. vbn is not filtered, because the replica carries about half of the
-       control gain. At 1 MHz the joint frequency noise of vbn and vbp_fix fell from 437 to
-       64 Hz/sqrt(Hz) at tt and from 448 to 65 at ss (schematic .noise and steps,
-       runs/vco/bias-noise.md). The noise budget is not built yet.
-     - runs/vco/bias-noise.md; pending: random_jitter
+     - vbp_fix reaches the loads through a 0.13 MHz low-pass, and the wider tail lowers the
+       sensitivity to vbn from 9.06 to 7.94 GHz/V at tt. The replica is four cells in parallel,
+       its reference branch eight units, and its 80 uA swing amplifier has a filtered tail bias
+       and large pair and mirror devices. vbn is not filtered, because the replica carries about
+       half of the control gain. The noise budget gives random jitter of 9.23, 11.60 and
+       8.73 ps at tt, ss and ff, with 6.94, 8.01 and 6.91 ps from the bias nodes (model
+       estimate from .noise and simulated sensitivities, commit ca7123d).
+     - model bench, random_jitter at every corner (runs/vco/noise-attempts.md)
    * - V4
      - CI took about 186 CPU-minutes on the run records, and the vco and loop benches ran past
        their guards under load.
