@@ -9,7 +9,9 @@ Xcut ota_tail enb ota_src vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.
 
 * AMPLIFIER BIAS
 * The swing amplifier's tail sees iref through a 0.27 MHz low-pass. Without it the noise of
-* beta_bias reached vbn through the 80 uA tail.
+* beta_bias reached vbn through the 80 uA tail. With the four-cell replica the low-pass also
+* doubles the ring's response to 20 MHz supply ripple (7.4 to 14.6 ps TIE at ss), for reasons not
+* yet found.
 Xrota iref ota_gate vss sky130_fd_pr__res_high_po w=0.35 l=200 $ about 185 k
 Xcota vdda ota_gate vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=10 mult=4 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 3.2 pF
 Xiref iref iref vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ terminates the 10 uA from beta_bias

@@ -110,9 +110,22 @@ The oscillator benches on the same commit:
 
 Every row of these benches is met. The vco figures match those of the first pass (runs/vco/repairs-release-0.2.md) within 0.2%.
 
+## Start-up
+
+The filter keeps its time constant, so the settling after a start should be that of the first pass. We checked it with a development transient at ss on the model bench's circuit with the final replica, en rising at 0.1 us, 8 us at a 100 ps step (not through signoff, so it printed no cpu_s). The ring ran within 1 us and at 0.985 GHz from 4 to 5 us, against 0.988 GHz from 7 to 8 us. vbp_fix came within 10, 3 and 1 mV of its final 0.689 V after 2.2, 3.7 and 4.9 us. The DC point with en low already put vbp_ref at 0.712 V, so this run did not exercise Xkick from a cold reference. The eight-unit kick was sized in proportion to Xref and was not checked by a run.
+
 ## Costs
 
 - Supply current. At the model bench's operating point at tt the deck draws 2.80 mA from vdda against 1.79 mA on the baseline, so the change costs about 1.8 mW. The power row (at most 12 mW, 4.03 mW at tt in the CI record of release 0.2) was not rerun, because the loop bench was not run.
 - Area. The model bench's area estimate rose from 0.0545 to 0.0634 mm2, mostly the 25.6 pF MOS capacitor of the vbp_fix filter and the four-cell replica. The area row was already over its 0.05 mm2 stretch limit.
-- Supply ripple. The supply bench at ss gave 14.61 ps p-p TIE on commit ca7123d, against 11.70 ps for the baseline run the same way from a clean copy of commit 9f35816 (cpu_s 160.1). The row allows 20 ps. In the AC run of the bias .noise deck, the response from vctl to vbn at 20 MHz, the ripple's frequency, is 1.3 dB higher than on the baseline (-29.2 against -30.5 dB), because the four-cell replica and the larger amplifier move the swing loop's peak down to about 16 MHz. That is the likely path, but it was not confirmed by a run.
+- Supply ripple. The supply bench at ss gave 14.61 ps p-p TIE on commit ca7123d, against 11.70 ps for the baseline run the same way from a clean copy of commit 9f35816 (cpu_s 160.1). The row allows 20 ps. We ran the same bench on uncommitted variants of ca7123d under build/dev to find the cause:
+
+  | variant of ca7123d | tie_pp_ps | cpu_s |
+  |---|---|---|
+  | as committed | 14.61 | 166.9 |
+  | Xcomp three times larger (2.4 pF on vbn) | 14.44 | 147.5 |
+  | replica of one cell, the rest as committed | 11.20 | 179.2 |
+  | amplifier tail on iref without its low-pass, the rest as committed | 7.39 | 152.5 |
+
+  The loss comes from the four-cell replica together with the low-pass on the amplifier's tail bias. Either one alone leaves the ripple at or under the baseline, and without the low-pass the four-cell replica gives 7.39 ps. The mechanism is not found yet. The response from vctl to vbn at 20 MHz, the ripple's frequency, is 1.3 dB higher than on the baseline in the AC run of the bias .noise deck, but a slower swing loop (the larger Xcomp) hardly moved the figure. Both fixes cost noise at ss. A replica of one cell gives back about 39 ps^2 of bias noise, which puts random_jitter over 12 ps. Without the low-pass, beta_bias's share returns to about 2.9 ps (K above), which puts random_jitter at about 11.95 ps by adding the shares in power. We kept the committed design for the jitter margin, and the ripple figure is the first thing to take up in the next pass.
 - vco_drift at ss gave 329.6 mV against 329.1 mV for the baseline run the same way (cpu_s 73.7), so the drift is unchanged. The 380.3 mV of the first pass's record was on an older main.
