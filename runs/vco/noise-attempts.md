@@ -32,12 +32,12 @@ Screening runs of the bias .noise deck at tt, with the gains of the baseline run
 | A | vbp_fix filter at twice R and twice C (370 k, 12.8 pF, 34 kHz) | 10.13 | dropped, settles four times more slowly (doc/failures/vco-bias-filter-settling.md) |
 | B | replica tail alone at w 22, l 2 | 12.73 | dropped, vbn fell from 686 to 661 mV, so the stages no longer copy the replica (doc/failures/vco-replica-tail-length.md) |
 | D | replica of two cells, reference branch of four units with one resistor of four times the width, filter at half R and twice C, mirror w 16 l 8, pair 128 um2 a side | 9.25 | vbp_ref moved from 685 to 664 mV, because the wide resistor is not four narrow ones in parallel |
-| E | D with four unit resistors in parallel and the amplifier at 80 uA | 8.97 | vbp_ref back at 685.5 mV, but the mirror node rose from 710 to 826 mV and the amplifier's offset from 0.3 to 1.5 mV, which takes the pair's headroom at -40 C |
-| F | E with the tails of the stages and the replica at w 22, l 2 | 8.16 | left for a later pass, because it changes the ring; vbn moves to 660 mV in both, so the match holds |
+| E | D with four unit resistors in parallel and the amplifier at 80 uA | 8.97 | vbp_ref back at 685.5 mV, but the mirror node rose from 710 to 826 mV and the amplifier's offset from 0.3 to 1.5 mV, which would eat into the pair's headroom at -40 C |
+| F | E with the tails of the stages and the replica at w 22, l 2 | 8.16 | left for a later pass, because it changes the ring. vbn moves to 660 mV, and the stages still copy the replica |
 | G | E with the mirror at w 32, l 8 | 9.34 | mirror node at 704 mV and offset 0.19 mV |
 | K | G with a replica of three cells | 8.77 | committed as 9f2ee4b and run on the model bench |
 
-The swing loop's response from vctl to vbn, from an AC run of the same deck, stays flat to 10 MHz in every attempt. It is -30.2 dB at 10 kHz in the baseline and in K, with a peak of +1.4 dB at 18 MHz in K against none in the baseline.
+An AC run of the same deck gives the swing loop's response from vctl to vbn. It is -30.2 dB at low frequency and stays within 1 dB of that up to 10 MHz in the baseline, G, K and M. K peaks by 1.4 dB at 18 MHz and M by 1.3 dB at 16 MHz, where the baseline has no peak.
 
 K on the model bench, commit 9f2ee4b:
 
@@ -61,7 +61,7 @@ Screened on the ss run of K, M gave a bias total of 8.01 ps against 10.26, and o
 
 ## Final figures
 
-Commit ca7123d. The model bench ran at ss with `--out build/signoff/m_ss`, and every other run with `--out build/signoff/f_BENCH_CORNER`, two at a time.
+Commit ca7123d. The later commits change comments and records only. The model bench ran at ss with `--out build/signoff/m_ss`, and every other run with `--out build/signoff/f_BENCH_CORNER`, two at a time.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -112,7 +112,10 @@ Every row of these benches is met. The vco figures match those of the first pass
 
 ## Start-up
 
-The filter keeps its time constant, so the settling after a start should be that of the first pass. We checked it with a development transient at ss on the model bench's circuit with the final replica, en rising at 0.1 us, 8 us at a 100 ps step (not through signoff, so it printed no cpu_s). The ring ran within 1 us and at 0.985 GHz from 4 to 5 us, against 0.988 GHz from 7 to 8 us. vbp_fix came within 10, 3 and 1 mV of its final 0.689 V after 2.2, 3.7 and 4.9 us. The DC point with en low already put vbp_ref at 0.712 V, so this run did not exercise Xkick from a cold reference. The eight-unit kick was sized in proportion to Xref and was not checked by a run.
+The filter keeps its time constant, so the settling after a start should be that of the first pass. We checked it with two development transients at ss on the model bench's circuit with the final replica, at a 100 ps step (not through signoff, so they printed no cpu_s).
+
+- Warm: en rising at 0.1 us from the DC point with en low, which already puts vbp_ref at 0.712 V. The ring ran within 1 us, at 0.985 GHz from 4 to 5 us and 0.988 GHz from 7 to 8 us. vbp_fix came within 10, 3 and 1 mV of its final 0.689 V after 2.2, 3.7 and 4.9 us.
+- Cold: vbp_ref and vbp_fix set to vdda, sense_gate and vbn to 0 V, en rising at once. The eight-unit Xkick pulled vbp_ref to 0.745 V within 0.1 us, it dipped to 0.47 V at 0.5 us and was back at 0.697 V at 1 us. vbp_fix was within 10 mV of 0.689 V after 3.7 us and 1.4 mV above it at 6 us, where the run ended. The ring ran at 0.983 GHz from 5 to 6 us.
 
 ## Costs
 
