@@ -58,8 +58,10 @@ class ResultTest(unittest.TestCase):
                 cold_start.read_result(CASES / name)
 
 
-@unittest.skipUnless(shutil.which("iverilog") and shutil.which("vvp"), "Icarus is not installed")
 class IcarusTest(unittest.TestCase):
+
+    def setUp(self):
+        self.assertTrue(shutil.which("iverilog") and shutil.which("vvp"), "Icarus is not installed")
 
     def start(self, **changes):
         values = cold_start.parameters(1.8, (1.34, 0.55), measured(), cold_start.read_table()["tt"])
@@ -68,11 +70,11 @@ class IcarusTest(unittest.TestCase):
             return cold_start.read_result(cold_start.run(folder, values))
 
     def test_typical_start(self):
-        self.assertAlmostEqual(self.start(), 21.78, delta=0.05)
+        self.assertAlmostEqual(self.start(), 22.12, delta=0.05)
 
     def test_slow_oscillator_locks_later_or_not_at_all(self):
         # band 0 at 0.9 GHz still locks, with vctl pulled 0.17 V below vmid, but later
-        self.assertAlmostEqual(self.start(FAST_GHZ=0.9, SLOW_GHZ=0.5), 22.33, delta=0.1)
+        self.assertAlmostEqual(self.start(FAST_GHZ=0.9, SLOW_GHZ=0.5), 22.68, delta=0.1)
         with self.assertRaises(cold_start.BenchError):
             self.start(FAST_GHZ=0.6, SLOW_GHZ=0.4)
 

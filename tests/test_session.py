@@ -47,7 +47,6 @@ class KitTest(unittest.TestCase):
             kit.subcircuits(["sky130_fd_sc_hd__inv_1"])
 
 
-@unittest.skipUnless(shutil.which("ngspice"), "ngspice is not installed")
 class SessionTest(unittest.TestCase):
     BODY = """
 V1 a 0 1.0
@@ -59,6 +58,7 @@ set num_threads=1
 """
 
     def setUp(self):
+        self.assertTrue(shutil.which("ngspice"), "ngspice is not installed")
         self.folder = tempfile.TemporaryDirectory()
         path = pathlib.Path(self.folder.name)
         (path / "header.spice").write_text("* no models\n")
