@@ -130,7 +130,9 @@ Second review
      - serious
      - Measure the widths of up and dn separately and count an error when either lasts over 5 ns.
      - logic bench, cases lock_window (4 ns clean, 6 ns an error, both signs) and slip_slow,
-       slip_fast; the delay line's spread over corners is pending (lock_detect_window)
+       slip_fast; the window is timed against ref_clk (tests/rtl/lock_window_tb.sv, 5.00 to
+       5.20 ns with the kit's Liberty delays), and its gate-level check waits for the flow
+       (pending: lock_detect_window)
    * - S4
      - Spread depth and profile error have no defined frequency measurement, so the rows can pass
        on the mean modulus whatever the MASH does.
@@ -144,12 +146,10 @@ Review of release 0.1
 ---------------------
 
 Release 0.1 was read as a design review, with operating points and short decks run on its
-netlists. Its nineteen findings are below. Release 0.2 repairs the run time, the logic and the
-loop model first. The enables and converters (V1, V9, V10, V17) are repaired, and the trim_top
-bench covers them. After that repair the ilfd, mmd, trim_top and loop benches were run at
-tt, the supply bench at ss and trim_top at ss and ff (runs/top/). The other circuit repairs
-(V2, V5 to V8, V13) change the oscillator and divider, so every bench must be rerun after them.
-They are not made yet and stand in signoff/pending with their cases.
+netlists. Its nineteen findings are below, each with its repair in release 0.2 and the bench
+or test that covers it. The repairs were made block by block, each block's benches run at its
+corners on its own, and the whole set was then run together by the CI run of release 0.2
+(runs/signoff/ci-release-0.2.md), whose figures the README's results table gives.
 
 .. list-table::
    :header-rows: 1
@@ -173,9 +173,14 @@ They are not made yet and stand in signoff/pending with their cases.
      - The adaptive bias follows the supply as much as temperature and sits at a limit at two
        crossings.
      - serious
-     - Compare on one rail, keep the pair linear over every crossing and a 5% supply step, steer
-       a share of the trimmed current. Not made yet.
-     - pending: ilfd_bias_repair, with the supply-step case
+     - The replica is referred to ground like vref, and a degenerated low-threshold pair steers
+       a share of the unit current that every trim branch copies. At tt the core current is 271,
+       279 and 287 uA at 1.71, 1.80 and 1.89 V (was 313, 243 and 192), and the pair's share
+       stays between 18 and 78% at the corners, both temperature ends and the four crossings
+       (runs/ilfd/bias-repair.md, runs/crossings/ilfd.md).
+     - ilfd bench: supply-step case (own rows ilfd_supply_low and ilfd_supply_high, trim held,
+       vdda 5% each way) and the steered share (own rows ilfd_steer_low and ilfd_steer_high at
+       both temperature ends)
    * - V3
      - The VCO's bias nodes reach the ring far harder than vctl, and their flicker puts random
        jitter several times over the row.
@@ -263,8 +268,10 @@ They are not made yet and stand in signoff/pending with their cases.
    * - V13
      - Mismatch spreads the divider's free rate more than process and temperature.
      - moderate
-     - Larger bias devices. Not made yet.
-     - pending: ilfd_bias_repair
+     - Larger bias and tail devices (unit mirrors of 16 um2, tail units 1/1, the load diode four
+       narrow PMOS). Over five seeds the free rate at code 8 spans 0.499 to 0.626 GHz, against
+       0.505 to 0.653 GHz over process and temperature (runs/ilfd/bias-repair.md).
+     - ilfd bench, the five mismatch samples of the lock-range rows at tt
    * - V14
      - mmd_fmax of 1.68 GHz at tt and ff is the search's cap, printed as a measurement.
      - minor

@@ -31,6 +31,8 @@ After reset the sequencer waits in OFF until enable is set. Each control changes
 
 pfd_rst is the inverse of cp_en. The output converter (out_en) runs with the VCO, so the band search sees the same load on the ring as the closed loop does.
 
+The table gives each state's settled controls. mmd_run, and the trim search's first trial, wait 16 cycles (320 ns) after ilfd_en rises, because ilfd_bias takes up to about 160 ns to settle after its enable (ss, 125 C) and the divider's first swings reach mmd_in as runt pulses. When the MMD stops, the divider, scl_to_cmos and the VCO stay on for three more cycles, because the MMD finishes its cycle (up to 43 ns) after mmd_run falls. The logic bench counts every reference edge that breaks this order (doc/failures/top-divider-start-runt.md).
+
 An attempt starts at the trim search. It fails when a verifying count is outside its window or when lock has not come 10 us after the close. A failed attempt reruns from the trim search, and the third failure sets cal_fail. Loss of lock in RUN sets loss_of_lock and, with auto_relock set, reruns from the band search as a new first attempt. Without auto_relock the loop stays closed and lock follows the detector. Standby is taken from any state from TRIM to RUN and keeps the bias and both codes. Leaving it reruns from the trim search. Clearing enable returns to OFF, which cuts the bias, clears cal_fail, loss_of_lock and attempts, and reruns from the bias settle.
 
 The spread is held in reset outside RUN, so p_next is 2 (M = 10) during the searches and the close. In RUN the spread request passes to spread, which starts and stops only at the top of the triangle.
@@ -41,7 +43,7 @@ In CLOSE the MMD is held and boost is off. The MMD restarts on the ref_clk edge 
 
 ## Searches
 
-Each trial sets its code, waits 8 cycles, holds the MMD for 6 cycles and restarts it on the ref_clk edge that opens a window of 64 cycles. The hold leaves room for the MMD to finish its cycle, which takes one more div_clk edge, and for that edge to pass the synchroniser. The count is read 66 edges after the restart, to allow for the synchroniser, so it is floor(f_div x 1.28 us) with the window starting at the restarted divider's first phase. Only the phase of the divide-by-2 at the restart is left, at most one of its cycles (a tenth of a count). A trial takes about 83 cycles, so the trim search takes about 8.3 us and the band search 10 us. With the 2 us bias settle and about 1.4 us to lock, a cold start locks after 21.8 us in the model at every corner.
+Each trial sets its code, waits 8 cycles, holds the MMD for 6 cycles and restarts it on the ref_clk edge that opens a window of 64 cycles. The hold leaves room for the MMD to finish its cycle, which takes one more div_clk edge, and for that edge to pass the synchroniser. The count is read 66 edges after the restart, to allow for the synchroniser, so it is floor(f_div x 1.28 us) with the window starting at the restarted divider's first phase. Only the phase of the divide-by-2 at the restart is left, at most one of its cycles (a tenth of a count). A trial takes about 83 cycles, so the trim search takes about 8.3 us and the band search 10 us. With the 2 us bias settle, the 0.34 us wait for the divider and about 1.4 us to lock, a cold start locks after 22.1 us in the model at every corner.
 
 | search | kept when | verification passes when | parameter |
 |---|---|---|---|

@@ -16,9 +16,16 @@ swings on. The repaired bias starts the divider with a larger first swing.
 
 ## Fix
 
-seq.sv raises mmd_run three reference edges (60 ns) after ilfd_en and scl_en, and keeps the
-divider, its converter and the VCO on for three edges after mmd_run falls, because the MMD
-finishes its cycle (up to 43 ns) after run falls. The logic bench counts every reference edge
-that breaks this order, and the units bench checks the edges. trim_top drives the enables in
-this order and counts runts on mmd_in while the MMD may run, and on the MMD's gated clock over
-the whole run. With the enables raised together the same bench counts the runt again.
+seq.sv first raised mmd_run three reference edges (60 ns) after ilfd_en and scl_en, which cleared
+the runt at tt. At ss the same bench then ran for over ten minutes without a div_clk edge: a
+transient of the top at ss and 125 C showed vtail still at 0 V 100 ns after ilfd_en and the
+divider's first edge on mmd_in at 158 ns, because ilfd_bias charges its long unit-mirror gates
+from a few microamps. The sequencer now holds mmd_run and the trim search's first trial for 16
+reference edges (320 ns) after ilfd_en, twice that start, and keeps the divider, its converter
+and the VCO on for three edges after mmd_run falls, because the MMD finishes its cycle (up to
+43 ns) after run falls. The logic bench counts every reference edge that breaks this order, and
+the units bench checks the edges. trim_top drives the enables in this order, counts runts on
+mmd_in while the MMD may run and on the MMD's gated clock over the whole run, and prints the
+divider's start time. With the three enables raised together the bench counts the runt again.
+A faster start of ilfd_bias itself (a start-up current into its unit mirror) would shorten the
+wait and is left for the drawn divider.

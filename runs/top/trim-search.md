@@ -66,7 +66,7 @@ The bench's CPU time stays under 3 minutes a corner. The ilfd bench's trim searc
 On the merge of the block enables with the repaired ilfd_bias, trim_top at tt counted one runt
 on mmd_in (0.802 V, turned back) with ilfd_en, scl_en and mmd_run raised together. After the
 sequencer was changed to start the MMD three reference edges after the divider and stop it three
-edges before (doc/failures/top-divider-start-runt.md), the bench, driving the enables in that
+edges before (a first fix, replaced by the 16-edge start below) (doc/failures/top-divider-start-runt.md), the bench, driving the enables in that
 order, gave at tt: trim code 6 (the ilfd bench's own search also 6), rate_gap_steps 0.459,
 runt_pulses 0, turned_back_v 0, parked_v 0, standby 159.1 uA, cpu_s 127.6. The same bench with the
 three enables raised together (ORDER_DELAY set to 0 in a scratch run) again gave runt_pulses 1
