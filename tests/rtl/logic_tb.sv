@@ -644,8 +644,8 @@ module logic_tb;
 
   task automatic band_search_ss();
     begin_case("band_search_ss",
-               "R4: at ss with every band 3% slower, band 0 is under 1.0 GHz at vmid; the search ends at code 0, visits no code above 16, and its verifying count lies in the pull-in window, so the loop locks without cal_fail");
-    set_corner(1, 0.97);
+               "R4: at ss with every band 18% slower, band 0 is under 1.0 GHz at vmid; the search ends at code 0, visits no code above 16, and its verifying count lies in the pull-in window, so the loop locks without cal_fail");
+    set_corner(1, 0.82);
     check(band_ghz(0) < 1.0, $sformatf("case set-up: band 0 is %.4f GHz at vmid", band_ghz(0)));
     power_up();
     run_until_settled(60);
