@@ -38,7 +38,8 @@ BITS = 4
 # changed while the divider runs. Each window times RATE_EDGES div_clk edges after CODE_SETTLE,
 # and the run then goes on to the next code. After the verifying window mmd_run falls, the
 # divider and scl_to_cmos follow three reference cycles later, and mmd_in must park.
-ENABLE_AT = 2e-9
+ENABLE_AT = 22e-9             # after a quiet 22 ns with only bias_en high, for the standby current
+QUIET = (12e-9, 20e-9)        # the standby current is averaged here, after the .ic on the MMD has let go
 START_DELAY = 320e-9          # 16 reference cycles from the divider's enables to mmd_run
 STOP_DELAY = 60e-9            # three reference cycles from mmd_run to the divider's enables
 START_SETTLE = 360e-9         # the divider starts 25 ns (tt) to 160 ns (ss) after its enable
@@ -54,7 +55,7 @@ MIN_PULSE = 0.35e-9           # high time of 1.405 GHz, the fastest input the MM
 FULL_SWING = 0.8              # of vdd, every pulse on mmd_in must pass it, and fall under 1 - FULL_SWING
 SENSE = 1 / 3                 # of vdd from a rail, well short of the cells' switching point
 
-WAVES = ["v(div_clk)", "v(xpll.mmd_in)", "v(xpll.xmmd.fin_gated)"]
+WAVES = ["v(div_clk)", "v(xpll.mmd_in)", "v(xpll.xmmd.fin_gated)", "i(vdda)", "i(vddd)"]
 
 # CODES
 BAND = 16
@@ -172,6 +173,16 @@ def runts(time, value, vdd, start, stop, min_pulse=MIN_PULSE):
     return narrow + partial, deepest
 
 
+def quiet_current(time, current, window=QUIET):
+    """Mean of CURRENT over WINDOW, by the trapezoid rule on the solver's own points."""
+    time = numpy.asarray(time, dtype=float)
+    current = numpy.asarray(current, dtype=float)
+    inside = (time >= window[0]) & (time <= window[1])
+    if numpy.count_nonzero(inside) < 2:
+        raise edges.WaveformError("no samples in the quiet window")
+    return float(numpy.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
 def divider_start(time, fin, vdd):
     """Time from the divider's enables to the first rising edge on mmd_in."""
     rises = edges.crossings(time, fin, vdd / 2)
@@ -283,7 +294,7 @@ class Top:
     def __init__(self, corner):
         self.corner = corner
         self.session = session.Session(corner, "trim_top", top_deck(corner), includes=PARENTS)
-        self.standby = self.standby_current()
+        self.standby = None
         self.now = 0.0
         self.code = 8
         self.rates = {}
@@ -308,16 +319,13 @@ class Top:
             raise spice.SimulationError(f"the run stopped at {self.now:.4e} s, short of {to:.4e} s")
 
     def standby_current(self):
-        """Supply current with only bias_en high, from an operating point of its own.
+        """Supply current with only bias_en high, averaged over QUIET before the enables rise.
 
-        The transient's first point is no use here, because the .ic on the MMD's nodes still
-        holds them there and its current shows in the supplies.
+        An operating point of its own is no use here: without the .ic the MMD's latches leave
+        ngspice stepping gmin for minutes at ss, and the transient's first point still carries
+        the .ic's current.
         """
-        found = self.session.figures(["op", "let standby_a = -(i(vdda) + i(vddd))", "print standby_a",
-                                      "destroy all"])
-        if "standby_a" not in found:
-            raise spice.SimulationError("no standby current from the operating point")
-        return found["standby_a"]
+        return quiet_current(self.waves["time"], -(self.waves["i(vdda)"] + self.waves["i(vddd)"]))
 
     def div_edges(self, start):
         rises = edges.crossings(self.waves["time"], self.waves["v(div_clk)"], edges.level(self.corner.vdd))
@@ -366,6 +374,7 @@ class Top:
         running = runts(time, fin, vdd, ENABLE_AT + START_DELAY, stopped)
         gated = runts(time, self.waves["v(xpll.xmmd.fin_gated)"], vdd, 0, self.now)
         count, deepest = running[0] + gated[0], max(running[1], gated[1])
+        self.standby = self.standby_current()
         return max(before.max(), after.max()), count, deepest, edges.crossings(time, fin, vdd / 2).size
 
 

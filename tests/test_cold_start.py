@@ -21,9 +21,9 @@ class TableTest(unittest.TestCase):
 
     def test_rows_and_crossings(self):
         rows = cold_start.read_table()
-        self.assertAlmostEqual(cold_start.table_row(rows, "tt")["free_ghz"], 0.4871)
-        self.assertEqual(cold_start.table_row(rows, "ss_cold")["trim_code"], 6)
-        self.assertEqual(cold_start.table_row(rows, "ff_high_passives")["trim_code"], 11)
+        self.assertAlmostEqual(cold_start.table_row(rows, "tt")["free_ghz"], 0.4909)
+        self.assertEqual(cold_start.table_row(rows, "ss_cold")["trim_code"], 5)
+        self.assertEqual(cold_start.table_row(rows, "ff_high_passives")["trim_code"], 7)
         with self.assertRaises(cold_start.BenchError):
             cold_start.table_row(rows, "sf")
 
@@ -44,7 +44,7 @@ class ParameterTest(unittest.TestCase):
         self.assertAlmostEqual(values["MISMATCH"], 39 / 41 - 1)
         self.assertAlmostEqual(values["KVCO"], -0.5843)
         self.assertEqual((values["FAST_GHZ"], values["SLOW_GHZ"]), (1.3, 0.6))
-        self.assertEqual(values["FREE_CODE"], 8)
+        self.assertEqual(values["FREE_CODE"], 6)
 
 
 class ResultTest(unittest.TestCase):

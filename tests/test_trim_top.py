@@ -182,7 +182,7 @@ class DividerStartTest(unittest.TestCase):
 
     def test_known_start(self):
         time, value = self.square(100e-9)
-        self.assertAlmostEqual(trim_top.divider_start(time, value, VDD), 98e-9, delta=20e-12)
+        self.assertAlmostEqual(trim_top.divider_start(time, value, VDD), 100e-9 - trim_top.ENABLE_AT, delta=20e-12)
 
     def test_later_start_is_longer(self):
         early = trim_top.divider_start(*self.square(40e-9), VDD)
@@ -191,9 +191,22 @@ class DividerStartTest(unittest.TestCase):
 
     def test_falling_edge_is_not_a_start(self):
         time, value = self.square(100e-9)
-        self.assertAlmostEqual(trim_top.divider_start(time, VDD - value, VDD), 99e-9, delta=20e-12)
+        self.assertAlmostEqual(trim_top.divider_start(time, VDD - value, VDD), 101e-9 - trim_top.ENABLE_AT, delta=20e-12)
 
     def test_no_edge_fails(self):
         time = numpy.arange(0, 200e-9, 10e-12)
         with self.assertRaises(edges.WaveformError):
             trim_top.divider_start(time, numpy.zeros_like(time), VDD)
+
+
+class QuietCurrentTest(unittest.TestCase):
+
+    def test_known_mean(self):
+        time = numpy.linspace(0, 30e-9, 3001)
+        current = numpy.where(time < 16e-9, 100e-6, 300e-6)
+        self.assertAlmostEqual(trim_top.quiet_current(time, current, (12e-9, 20e-9)), 200e-6, delta=0.5e-6)
+
+    def test_window_outside_the_run_fails(self):
+        time = numpy.linspace(0, 10e-9, 101)
+        with self.assertRaises(edges.WaveformError):
+            trim_top.quiet_current(time, numpy.ones_like(time), (12e-9, 20e-9))
