@@ -1,7 +1,7 @@
 # vco bench at the crossings
 
 The vco bench was run once at each of the four crossings of runs/crossings/ilfd.md on commit
-9b0c4c8 (the VCO of the noise pass, ca7123d), on the schematic, through a development
+e788404 (the VCO of the noise pass, ca7123d), on the schematic, through a development
 configuration under build/dev/ that is not committed. It holds the vco bench of
 signoff/hazel.toml and every row on a vco figure from signoff/hazel.limits.toml and
 signoff/hazel.toml, for example

@@ -71,3 +71,27 @@ order, gave at tt: trim code 6 (the ilfd bench's own search also 6), rate_gap_st
 runt_pulses 0, turned_back_v 0, parked_v 0, standby 159.1 uA, cpu_s 127.6. The same bench with the
 three enables raised together (ORDER_DELAY set to 0 in a scratch run) again gave runt_pulses 1
 and turned_back_v 0.802, so the check still sees the hazard.
+
+## The 16-edge start and the final figures
+
+At ss the divide-by-2's first edge on mmd_in came about 156 ns after ilfd_en, because the
+repaired ilfd_bias charges its unit-mirror gates from a few microamps. The sequencer now holds
+mmd_run and the trim search's first trial for 16 reference edges (320 ns) after ilfd_en, and the
+bench follows it: the enables rise at 22 ns, mmd_run 320 ns later, and the first window opens
+360 ns after the enables. The standby current is now the mean supply current from 12 to 20 ns
+of the same transient, with only bias_en high, because an operating point of its own (without
+the MMD's .ic) stepped gmin for over ten minutes at ss under the signoff start-up file. At tt the
+two give the same 159.1 uA.
+
+| corner | commit | trim_code (ilfd bench) | rate_gap_steps | runt_pulses | divider_start_ns | standby_ua | cpu_s |
+|---|---|---|---|---|---|---|---|
+| tt | f71f68c | 6 (6) | 0.402 | 0 | 116.7 | 159.12 | 104.6 |
+| ss | f71f68c | 5 (5) | 0.595 | 1 | 155.8 | 146.23 | 96.7 |
+| ff | 40a55e1 | 7 (7) | 0.402 | 0 | 107.3 | 181.42 (operating point) | 234.1 |
+
+The one pulse at ss is the divider's first, 342 ps wide against the 0.35 ns limit, on the MMD's
+gated clock at 159 ns, while mmd_run was still low. The MMD's clock gate closes only after the
+MMD's first cycle ends, which needs input edges, so from its power-up state it passes the
+divider's first start. The count windows come later and restart the MMD, so no count sees it,
+but the row is missed at ss and stands in signoff/pending. The CPU figure at ff is from the
+bench with the operating point and a loaded machine.
