@@ -3,7 +3,10 @@
 * ZERO AND POLE
 * MIM bottom plates (c1, metal 3) go on vdda so that vctl follows the supply.
 Xr1 vctl zero vss sky130_fd_pr__res_high_po w=1.41 l=27 $ 6.5 k at 27 C
-Xc1 zero vdda sky130_fd_pr__cap_mim_m3_1 w=32 l=32 mult=33 m=33 $ 33 x 2.07 pF, 68.2 pF
+* C1 sets the zero. At 68 pF the zero's slow tail left 104 ps of phase error 50 cycles after a
+* 1.4 ns step at ss, where R1 and C1 are both high; 23 units move the zero up by 1.43 and keep
+* at least 55 deg of margin at ff.
+Xc1 zero vdda sky130_fd_pr__cap_mim_m3_1 w=32 l=32 mult=23 m=23 $ 23 x 2.07 pF, 47.6 pF
 Xc2 vctl vdda sky130_fd_pr__cap_mim_m3_1 w=29 l=29 $ 1.70 pF
 
 * PRESET SWITCH

@@ -2,7 +2,7 @@
 
 hazel-spread is a 1.0 GHz spread-spectrum clock generator for the transmit serializer of a serial-link PHY, on SKY130 at 1.8 V. It is a type-II charge-pump PLL from a 50 MHz reference, with a three-stage differential ring VCO, an injection-locked divide-by-2 under adaptive bias as the first feedback stage, and a TSPC multi-modulus divider behind it. A MASH 1-1 on the divider gives an optional 0.5% triangular down-spread at 31.25 kHz.
 
-Release 0.1 was the whole loop as first-cut transistor circuits, locking in ngspice from preset codes. Release 0.2, in progress, adds the start-up logic (sequencer, trim and band searches, lock detection) with its real-number block models and self-checking bench, the loop model that gives bandwidth, peaking, phase margin and spread from block measurements at each corner, the model's agreement with the transistor loop, and benches cut to a CPU budget. The circuit repairs of the review of release 0.1, the noise budget, the register block, the flow and the layout are still open items in signoff/pending.
+Release 0.1 was the whole loop as first-cut transistor circuits, locking in ngspice from preset codes. Release 0.2, in progress, adds the start-up logic (sequencer, trim and band searches, lock detection) with its real-number block models and self-checking bench, the loop model and noise budget that give bandwidth, peaking, phase margin, spread and random jitter from block measurements at each corner, the model's agreement with the transistor loop, the repairs of the review of release 0.1 (one enable a block, the divider's adaptive bias, the pump reference, the VCO's fast end, band steps and bias noise, the converters' enables), and benches cut to a CPU budget. The register block, the modes, the flow and the layout, and the items listed in signoff/pending, are still open.
 
 ```
  ref_clk 50 MHz                                                       clk_out 1.0 GHz
@@ -84,7 +84,7 @@ Each leaf is one hand-written SPICE subcircuit in circuits/. The parents vco, mm
 | beta_bias | en iref_cp iref_vco iref_ilfd vref vdda vss | iref_vco and iref_ilfd sink 10 uA (PTAT); iref_cp sinks vref over eleven units of R1's resistor, so Icp x R1 holds; vref about 0.70 V, flat over temperature |
 | pfd | ref div rst up upb dn dnb vdda vss | two sky130_fd_sc_hd__dfrtp_1 with a delayed reset; rst clears and holds both |
 | charge_pump | up upb dn dnb en isel0 isel1 iref vctl vdda vss | up sinks Icp from vctl; Icp = 12.5 uA x (2 + isel0 + 2 isel1) |
-| loop_filter | vctl preset vmid vdda vss | R1 6.5 k, C1 68 pF, C2 1.7 pF to vdda; preset ties vctl to vmid = vdda/2 |
+| loop_filter | vctl preset vmid vdda vss | R1 6.5 k, C1 47.6 pF, C2 1.7 pF to vdda; preset ties vctl to vmid = vdda/2 |
 | vco_cell | inp inn outp outn vctl vbp_fix vbn vcasc band0 band1 band2 band3 band4 vdda vss | band code 0 is the fastest |
 | vco_replica | vctl en iref vbn vbp_fix vcasc vdda vss | swing, load and cascode bias, one for the three stages |
 | vco | vctl en band0 band1 band2 band3 band4 iref outp outn vdda vss | parent; outp/outn is the tap stage; en low stops it with outp = outn |

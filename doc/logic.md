@@ -98,7 +98,7 @@ An override skips its search and its verification.
 
 ## Models
 
-The block models in model/ are real-number SystemVerilog. The VCO period is linear in the band code between band 0 and band 31 at vmid, and the gain at the lock point is used everywhere. The ends at vmid come from the coverage ends through that gain. The divide-by-2 divides when its input is within 0.87 to 1.18 of twice its free rate (0.85 to 1.15 GHz at tt) or, with boost, within 0.45 to 1.60 GHz, and otherwise runs at its free rate. The MMD places each output edge at the interpolated crossing and takes p_next at each edge for the next period. Like the circuit, it finishes its cycle when run falls and stops with div_clk high, and after run rises its first rising edge comes on the M-th input edge. The detector has a 0.2 ns reset path, and the pump an up/down mismatch. The filter is R1 6.5 k, C1 68 pF and C2 1.7 pF, integrated in steps of at most 0.2 ns.
+The block models in model/ are real-number SystemVerilog. The VCO period is linear in the band code between band 0 and band 31 at vmid, and the gain at the lock point is used everywhere. The ends at vmid come from the coverage ends through that gain. The divide-by-2 divides when its input is within 0.87 to 1.18 of twice its free rate (0.85 to 1.15 GHz at tt) or, with boost, within 0.45 to 1.60 GHz, and otherwise runs at its free rate. The MMD places each output edge at the interpolated crossing and takes p_next at each edge for the next period. Like the circuit, it finishes its cycle when run falls and stops with div_clk high, and after run rises its first rising edge comes on the M-th input edge. The detector has a 0.2 ns reset path, and the pump an up/down mismatch. The filter is R1 6.5 k, C1 47.6 pF and C2 1.7 pF, integrated in steps of at most 0.2 ns.
 
 Each model counts its failed assertions:
 
