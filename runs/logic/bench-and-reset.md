@@ -54,3 +54,16 @@ name = "logic"
 command = "bash tests/rtl/logic.sh all"
 no_corners = "the logic and its testbench are digital; the block models carry their own corner table, so no transistor corner bears on the run"
 ```
+
+## After the block repairs
+
+The corner table tests/cases/model_corners.txt now holds the release 0.2 blocks (the VCO of the
+noise pass, the repaired divider bias with its new trim, the pump with its reference from vref,
+and the mmd bench's coarser search at ss), and the filter model holds the 47.6 pF C1. The ss
+fast-end case (band_search_ss) now slows every band by 18% instead of 3%, because the faster VCO
+put band 0 at 1.17 GHz at vmid at ss. The sequencer waits 16 cycles for the divide-by-2 to start
+(doc/failures/top-divider-start-runt.md), and the bench counts every edge that breaks the start
+and stop order. In the CI run of commit da3d80e the bench gave 0 failures and the reset test 0
+unknown outputs. The cold starts locked after 22.12 us at tt (trim 6, band 20), 22.12 us at ss
+(trim 5, band 9) and 22.58 us at ff (trim 7, band 31, vctl 1.118 V), and band_search_ss ended
+at band 0 and locked after 22.12 us.
