@@ -200,7 +200,8 @@ corners on its own, and the whole set was then run together by the CI run of rel
      - Every bench was cut to what its rows need (runs/vco/run-time.md, runs/ilfd/run-time.md,
        runs/mmd/run-time.md, runs/pump/run-time.md, runs/loop/). The CPU time of every run is
        printed as cpu_s and summed by ``make cpu-record``.
-     - the CI record of release 0.2 (runs/signoff/ci-release-0.2.md)
+     - the CI record of release 0.2 (runs/signoff/ci-release-0.2.md): 133.6 CPU-minutes in
+       signoff with the faults, the loop bench at most 18.6 a corner
    * - V5
      - The pump current is PTAT, so Icp x Kvco spans 0.55 to 1.64 of nominal at the crossings.
      - serious
@@ -304,7 +305,8 @@ corners on its own, and the whole set was then run together by the CI run of rel
      - The budget counts every run: 3 corners for each bench, the ilfd bench's two temperature
        ends at each corner and its five samples, the pump's five samples, and each fault's
        reruns at every corner.
-     - the CI record of release 0.2
+     - the CI record of release 0.2, which lists every run of every bench, temperature end,
+       sample and fault
    * - V19
      - The two-run form leaves model_agreement no transistor step response to compare with.
      - serious

@@ -18,50 +18,65 @@ Release 0.1 was the whole loop as first-cut transistor circuits, locking in ngsp
 
 ## Results
 
-Every figure below is from the clean-clone CI run of release 0.2 (`.ci/run` with an empty HOME at commit ed8f2da, `make test`), recorded with the CPU time of every run in runs/signoff/ci-release-0.2.md. Corners are tt (1.80 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C). The source column says whether a figure comes from the schematic (transistors) or from the model (the loop model fed by block simulations of the schematic at that corner). No block is drawn yet, so no figure is from an extracted layout. Rows marked "own" are the project's own rows.
+Every figure below is from the clean-clone CI run of the release 0.2 repairs (`.ci/run` with an empty HOME at commit da3d80e, `make test`), recorded with the CPU time of every run in runs/signoff/ci-release-0.2.md. Corners are tt (1.80 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C). The source column says whether a figure comes from the schematic (transistors) or from the model (the loop model and noise budget fed by block simulations of the schematic at that corner). No block is drawn yet, so no figure is from an extracted layout. Rows marked "own" are the project's own rows. Random jitter is an estimate from ngspice .noise and simulated sensitivities, shaped by the loop model, not a noise transient.
 
 | row | limit | tt | ss | ff | bench | source |
 |---|---|---|---|---|---|---|
-| lock_typical, lock_all: phase error over the last 20 of 70 cycles | at most 100 ps | 56.2 ps | 67.8 ps | 29.1 ps | loop | schematic |
-| lock_start_error | at least 1000 ps | 1423.5 ps | 1427.2 ps | 1435.3 ps | loop | schematic |
-| model_agreement: model against transistors after the step | at most 20% | 6.49% | 9.17% | 6.98% | loop | model and schematic |
-| power (power_all at ss, ff) | at most 12 mW | 4.026 mW | 3.328 mW | 4.815 mW | loop | schematic |
-| loop_bandwidth_low, loop_bandwidth_high | 1 to 4 MHz | 2.289 MHz | 2.605 MHz | 2.180 MHz | model | model |
-| loop_peaking | at most 3 dB | 1.43 dB | 1.05 dB | 1.90 dB | model | model |
-| phase_margin | at least 50 deg | 65.3 deg | 66.2 deg | 62.1 deg | model | model |
-| spread_depth_low, spread_depth_high | 0.45 to 0.55% | 0.5066% | 0.5066% | 0.5068% | model | model |
-| spread_profile_error | at most 0.05% | 0.0188% | 0.0184% | 0.0196% | model | model |
-| random_jitter | at most 15 ps | not measured | not measured | not measured | model | open |
-| vco_cover_low | at most 0.9 GHz | 0.5211 GHz | 0.4242 GHz | 0.6877 GHz | vco | schematic |
-| vco_cover_high | at least 1.1 GHz | 1.4734 GHz | 1.2315 GHz | 1.8447 GHz | vco | schematic |
-| vco_band_overlap | at least 25% | 692.3% | 422.3% | 1020.7% | vco | schematic |
-| vco_gain (own), Kvco at the lock point | -0.75 to -0.35 GHz/V | -0.5995 | -0.5184 | -0.6354 | vco | schematic |
-| vco_drift (own), vctl margin after 165 C with the band fixed | at least 0 mV | 420.4 mV | 370.9 mV | 394.7 mV | vco_drift | schematic |
-| supply_jitter (supply_jitter_all at tt, ff) | at most 20 ps | 9.90 ps | 11.86 ps | 12.80 ps | supply | schematic |
-| duty_cycle (stretch) | 45 to 55% | 49.10% | 49.26% | 49.29% | supply | schematic |
-| ilfd_lock_low, ilfd_lock_high, at -40 C and 125 C | at most 0.9, at least 1.1 GHz | below 0.45 to above 1.60 GHz | below 0.45 to above 1.60 GHz | below 0.45 to above 1.60 GHz | ilfd | schematic |
-| ilfd_drift_low, ilfd_drift_high (stretch) | at most 0.9, at least 1.1 GHz | below 0.45 to above 1.60 GHz | below 0.45 to 1.1625 GHz | below 0.45 to above 1.60 GHz | ilfd | schematic |
-| ilfd_free_rate (own) | 0.42 to 0.51 GHz | 0.4872 GHz | 0.4861 GHz | 0.4959 GHz | ilfd | schematic |
+| lock_typical, lock_all: phase error over the last 20 of 70 cycles | at most 100 ps | 26.7 ps | 74.1 ps | 12.5 ps | loop | schematic |
+| lock_start_error | at least 1000 ps | 1421.8 ps | 1429.6 ps | 1436.4 ps | loop | schematic |
+| model_agreement: model against transistors after the step | at most 20% | 3.16 % | 4.70 % | 3.29 % | loop | model and schematic |
+| power (power_all at ss, ff) | at most 12 mW | 6.266 mW | 5.123 mW | 7.504 mW | loop | schematic |
+| loop_bandwidth_low, loop_bandwidth_high | 1 to 4 MHz | 2.330 MHz | 2.011 MHz | 2.585 MHz | model | model |
+| loop_peaking | at most 3 dB | 2.01 dB | 1.75 dB | 2.41 dB | model | model |
+| phase_margin | at least 50 deg | 59.9 deg | 62.2 deg | 56.4 deg | model | model |
+| spread_depth_low, spread_depth_high | 0.45 to 0.55% | 0.5072 % | 0.5071 % | 0.5076 % | model | model |
+| spread_profile_error | at most 0.05% | 0.0200 % | 0.0186 % | 0.0211 % | model | model |
+| random_jitter (estimate from .noise and simulated sensitivities) | at most 15 ps | 9.14 ps | 11.46 ps | 8.68 ps | model | model |
+| random_jitter_spread (stretch, estimate) | at most 70 ps | 82.4 ps | 67.4 ps | 94.8 ps | model | model |
+| cold_start (stretch) | at most 30 us | 22.12 us | 22.12 us | 22.12 us | model | model (RTL around the block models) |
+| area_estimate (stretch) | at most 0.05 mm2 | 0.0524 mm2 | 0.0524 mm2 | 0.0524 mm2 | model | device sizes |
+| vco_cover_low | at most 0.9 GHz | 0.6068 GHz | 0.4959 GHz | 0.8005 GHz | vco | schematic |
+| vco_cover_high | at least 1.1 GHz | 1.6871 GHz | 1.4189 GHz | 2.0749 GHz | vco | schematic |
+| vco_band_overlap | at least 25% | 1212.7 % | 843.6 % | 1411.5 % | vco | schematic |
+| vco_band_step (own) | at most 4% | 2.93 % | 3.36 % | 2.86 % | vco | schematic |
+| vco_loaded_low (own), 10 fF more on every ring node | at most 0.9 GHz | 0.5511 GHz | 0.4551 GHz | 0.7201 GHz | vco | schematic |
+| vco_loaded_high (own), 10 fF more on every ring node | at least 1.1 GHz | 1.3700 GHz | 1.1646 GHz | 1.6698 GHz | vco | schematic |
+| vco_gain (own), Kvco at the lock point | -0.75 to -0.35 GHz/V | -0.5892 GHz/V | -0.5257 GHz/V | -0.6224 GHz/V | vco | schematic |
+| vco_drift (own), vctl margin after 165 C with the band fixed | at least 0 mV | 387.5 mV | 379.8 mV | 359.7 mV | vco_drift | schematic |
+| supply_jitter (supply_jitter_all at tt, ff) | at most 20 ps | 11.15 ps | 14.93 ps | 9.58 ps | supply | schematic |
+| duty_cycle (stretch) | 45 to 55% | 51.06 % | 51.26 % | 50.45 % | supply | schematic |
+| ilfd_lock_low, ilfd_lock_high, at -40 C and 125 C | at most 0.9, at least 1.1 GHz | below 0.45 to above 1.60 GHz; below 0.45 to above 1.60 GHz | below 0.45 to above 1.60 GHz; below 0.45 to above 1.60 GHz | below 0.45 to above 1.60 GHz; below 0.45 to above 1.60 GHz | ilfd | schematic |
+| ilfd_drift_low, ilfd_drift_high (stretch) | at most 0.9, at least 1.1 GHz | below 0.45 to above 1.60 GHz | below 0.45 to 1.54 GHz | below 0.45 to above 1.60 GHz | ilfd | schematic |
+| ilfd_free_rate (own), at the searched trim code | 0.42 to 0.51 GHz | 0.4909 GHz | 0.4920 GHz | 0.4846 GHz | ilfd | schematic |
 | ilfd_boost_low, ilfd_boost_high (own) | at most 0.6, at least 1.6 GHz | below 0.45 to above 1.60 GHz | below 0.45 to above 1.60 GHz | below 0.45 to above 1.60 GHz | ilfd | schematic |
-| mmd_fmax | at least 0.8 GHz | above 1.68 GHz | 1.405 GHz | above 1.68 GHz | mmd | schematic |
-| mmd_input_duty (own) | 45 to 55% | 50.39% | 50.33% | 50.22% | mmd | schematic |
-| ref_spur | at most -35 dBc | -74.31 dBc | -69.49 dBc | -77.72 dBc | pump | schematic |
-| pump_mismatch (own) | at most 5% | 0.109% | 0.206% | 0.175% | pump | schematic |
+| ilfd_supply_low, ilfd_supply_high (own), vdda 5% each way with the trim held | at most 0.9, at least 1.1 GHz | 0.90 to 1.10 GHz | 0.90 to 1.10 GHz | 0.90 to 1.10 GHz | ilfd | schematic |
+| ilfd_steer_low, ilfd_steer_high (own), at -40 C and 125 C | 10 to 90% | 64.3 to 65.7%; 23.7 to 23.7% | 75.7 to 77.5%; 29.5 to 29.6% | 52.3 to 53.2%; 18.2 to 18.3% | ilfd | schematic |
+| mmd_fmax | at least 0.8 GHz | above 1.68 GHz | 1.24 GHz | above 1.68 GHz | mmd | schematic |
+| mmd_input_duty (own) | 45 to 55% | 50.61 % | 50.35 % | 50.17 % | mmd | schematic |
+| ref_spur | at most -35 dBc | -74.57 dBc | -71.68 dBc | -76.87 dBc | pump | schematic |
+| pump_mismatch (own) | at most 5% | 0.115 % | 0.176 % | 0.137 % | pump | schematic |
 | filter_leakage (own) | at most 1000 pA | 12.36 pA | 12.33 pA | 12.37 pA | pump | schematic |
-| pfd_reset_hold (own), vctl moved with the detector held | at most 5 mV | 0 mV | 0.0002 mV | 0 mV | pfd_reset | schematic |
+| pfd_reset_hold (own), vctl moved with the detector held | at most 5 mV | 0.0000 mV | 0.0002 mV | 0.0000 mV | pfd_reset | schematic |
+| trim_on_top (own), free rate from the ilfd bench's choice | at most 1 step | 0.402 steps | 0.595 steps | 0.402 steps | trim_top | schematic |
+| trim_verify_on_top (own) | 1 | 1 | 1 | 1 | trim_top | schematic |
+| scl_off_current (own) | at most 1 uA | 0.0017 uA | 0.0261 uA | 0.0016 uA | trim_top | schematic |
+| out_off_current (own) | at most 1 uA | 0.0009 uA | 0.0158 uA | 0.0002 uA | trim_top | schematic |
+| mmd_parked (own) | at most 0.1 V | 0.0000 V | 0.0000 V | 0.0001 V | trim_top | schematic |
+| enable_runts (own) | 0 | 0 | 1 | 0 | trim_top | schematic |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | | logic | RTL around the block models |
+| logic_setup_slack, logic_hold_slack, logic_route_violations | | not run | | | flow | open (release 0.4) |
 
-The ilfd and mmd searches stop at the ends of their spans (0.45 and 1.60 GHz for the divide-by-2, 1.68 GHz for the MMD). Where the block still divides there, the bench prints the span end with a bound flag, and the table gives it as "below" or "above". Over five fixed-seed mismatch samples at tt: ref_spur -74.69 to -68.75 dBc, pump_mismatch 0.825 to 3.295%, and the divide-by-2 divides from below 0.45 to above 1.60 GHz in every sample.
+The ilfd and mmd searches stop at the ends of their spans (0.45 and 1.60 GHz for the divide-by-2, 1.68 GHz for the MMD). Where the block still divides there, the bench prints the span end with a bound flag, and the table gives it as "below" or "above". The mmd bench's search at ss now takes two bisection steps and prints the highest input it divided (1.24 GHz) with the failing end of its last step. Over five fixed-seed mismatch samples at tt: ref_spur -76.49 to -71.81 dBc, pump_mismatch 1.020 to 2.673%, and the divide-by-2 divides from below 0.45 to above 1.60 GHz in every sample, with free rates of 0.428 to 0.496 GHz at the codes its search picks.
 
-The ref_spur figures differ from release 0.1 (-68.42, -68.59 and -69.15 dBc) because the pump bench now lets the time step follow the pump's switching edges; release 0.1's figure was one point of a spread of -74 to -65 dBc set by where the edges fell on a fixed 25 ps grid (runs/pump/step-grid.md). The loop now starts from a 1.5 ns step at the loop's own lock point, where release 0.1 started from 3 ns with a frequency error besides, so its settled errors are not comparable with release 0.1's (runs/loop/corners-release-0.2.md).
+The loop starts from a 1.5 ns step at the loop's own lock point and is judged over the last 20 of 70 reference cycles, with a 25 ps limit on the time step (runs/loop/run-time-release-0.2.md). C1 is 47.6 pF since the CI run before this one missed lock_all at ss with 104.0 ps on the 68.2 pF filter (doc/failures/loop_filter-zero-tail-ss.md, runs/loop/filter-zero-release-0.2.md). The pump's reference is vref over res_high_po units, so Icp x R1 holds over process and temperature (runs/pump/reference.md), and the power figure includes the VCO's larger replica, which the noise budget asked for (runs/vco/noise-attempts.md).
 
-The model bench was also run at four crossings of process, supply, temperature and passives (runs/model/crossings.md). At 50 uA the loop rows hold there (1.63 to 3.36 MHz, at least 62 deg), but the pump current runs from 37 to 73 uA because its reference is still PTAT (pending: pump_reference).
+Some blocks were also run at four crossings of process, supply, temperature and passives, outside CI (runs/crossings/, runs/model/crossings.md). The ilfd bench meets every row there, and the pfd_reset deck holds vctl. The vco bench misses two own rows there: the largest band step is 4.94% at ss and -40 C, and Kvco is -0.794 GHz/V at ff with high passives. The model bench's crossings were run on the VCO before its noise pass, with every loop row met at 50 uA. These and the blocks not yet run there stand in signoff/pending under crossings.
 
-Not measured yet, and open in signoff/pending: random jitter (the noise budget waits for the VCO's bias repair), the flow rows (release 0.4), and the stretch rows' spread-on jitter, cold start and area figures. The whole transistor loop takes 28 to 33 CPU-minutes a corner, over the 25-minute cap, and the whole of CI about 194 CPU-minutes, over 180 (pending: loop_run_time, ci_cpu_budget).
+Still open in signoff/pending: the flow rows (release 0.4), enable_runts at ss (the divider's first pulse reaches the MMD through its clock gate's power-up state), the crossings above, the lock window's gate-level check, and the stretch rows' spread-on jitter and area, which are printed but missed.
 
-![Lock transient at tt](doc/lock_tt.png) ![VCO tuning curves at tt](doc/tuning_tt.png)
+![Lock transient at tt](doc/lock_tt.png) ![VCO tuning curves at tt](doc/tuning_tt.png) ![Phase noise by source at tt](doc/phase_noise_tt.png)
 
-Both plots are from the schematic. doc/lock_tt.png is drawn from the loop bench's tt run at commit 3d7a196 (runs/loop/corners-release-0.2.md), and doc/tuning_tt.png by `make tuning` (the vco bench at tt, three control points a band) at commit ed8f2da.
+The three plots are drawn from the run folders of that CI run at tt: doc/lock_tt.png from the loop bench (schematic) by benches/plot_lock.py, doc/tuning_tt.png from the vco bench (schematic, three control points a band) by benches/plot_tuning.py, and doc/phase_noise_tt.png from the model bench by benches/plot_phase_noise.py (model estimate from .noise and simulated sensitivities).
 
 ## Running it
 
@@ -112,7 +127,7 @@ The spread logic (rtl/spread.sv with rtl/profile.sv and rtl/mash.sv) runs on div
 
 The start-up logic (rtl/, top module hazel_logic) is described in doc/logic.md, with its sequence, the search rules and the lock-detect rules. Its bench (tests/rtl/logic_tb.sv) closes the loops around real-number SystemVerilog block models (model/*.sv) whose parameters by corner are in tests/cases/model_corners.txt, and prints logic.failures. An Icarus test of the whole logic through reset prints logic.reset_unknown.
 
-The loop model (model/*.py) takes Icp, Kvco and the filter's R1, C1 and C2 from short block simulations at the corner (benches/blocks.py), and gives the closed-loop bandwidth, peaking and phase margin with the detector's half-period sampling lag. Spread depth and profile error come from the spread RTL's moduli run through the model's time-domain loop and a 1 MHz measurement low-pass. The loop bench takes the same block measurements and compares the model's step response, started from the transistor run's own phase and frequency error, with the transistors' phase error at each reference edge (loop.agree_pct).
+The loop model (model/*.py) takes Icp, Kvco and the filter's R1, C1 and C2 from short block simulations at the corner (benches/blocks.py), and gives the closed-loop bandwidth, peaking and phase margin with the detector's half-period sampling lag. Spread depth and profile error come from the spread RTL's moduli run through the model's time-domain loop and a 1 MHz measurement low-pass. The noise budget (model/noise.py) takes each bias node of the VCO and beta_bias (vbn with vbp_fix jointly), the ring's own devices, the pump and R1 from ngspice .noise at the VCO's operating point, with sensitivities from small steps on each bias node and the ring's impulse sensitivity from charge kicks in one transient, shapes them by the loop and integrates 10 kHz to 25 MHz (model.rj_ps, an estimate). The loop bench takes the same block measurements and compares the model's step response, started from the transistor run's own phase and frequency error, with the transistors' phase error at each reference edge (loop.agree_pct).
 
 ## Layout of the repository
 

@@ -44,3 +44,7 @@ at 30 ps moved lock_err_ps by up to 5.4 ps (ff). The bench now runs a 25 ps limi
 release 0.2 charged the 20 ps bench 1.8 times as much, with up to eight runs side by side, so ff
 may still come to about 27 CPU-minutes in a CI run like that one (record "Whole transistor loop:
 run time in release 0.2").
+
+In the CI run of commit da3d80e, with the VCO's single cascode bias and the 25 ps step limit, the
+loop bench took 16.0, 14.5 and 18.6 CPU-minutes at tt, ss and ff with up to eight runs side by
+side, inside the 25-minute cap (runs/signoff/ci-release-0.2.md).
