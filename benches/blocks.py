@@ -158,21 +158,25 @@ def read_impedance(path):
 
 # SPREAD LOGIC
 
-def spread_moduli(corner):
-    """Divider modulus M of each div_clk period from the spread RTL in Icarus, spread turned on early."""
-    image = corner.workdir / "spread_modulus.vvp"
-    log = corner.workdir / "spread_modulus.log"
+def icarus(top, sources, image, log, options=(), error=BenchError):
+    """Build TOP from SOURCES into IMAGE with Icarus and run it into LOG. A failure raises ERROR."""
     try:
-        build = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "spread_modulus_tb",
-                                *map(str, SPREAD_SOURCES), str(SPREAD_BENCH)], capture_output=True, text=True)
+        build = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", top, *options, *map(str, sources)],
+                               capture_output=True, text=True)
         if build.returncode != 0:
-            raise BenchError(f"iverilog failed: {build.stderr.strip()[:400]}")
+            raise error(f"iverilog failed: {build.stderr.strip()[:400]}")
         with open(log, "w") as out:
             result = subprocess.run(["vvp", "-n", str(image)], stdout=out, stderr=subprocess.STDOUT)
-    except OSError as error:
-        raise BenchError(f"Icarus did not run: {error}") from None
+    except OSError as fault:
+        raise error(f"Icarus did not run: {fault}") from None
     if result.returncode != 0:
-        raise BenchError(f"vvp exited with {result.returncode}; see {log}")
+        raise error(f"vvp exited with {result.returncode}; see {log}")
+
+
+def spread_moduli(corner):
+    """Divider modulus M of each div_clk period from the spread RTL in Icarus, spread turned on early."""
+    log = corner.workdir / "spread_modulus.log"
+    icarus("spread_modulus_tb", [*SPREAD_SOURCES, SPREAD_BENCH], corner.workdir / "spread_modulus.vvp", log)
     return read_moduli(log)
 
 
@@ -443,7 +447,7 @@ class VcoNoise:
                                           self.control(commands)]))
         spectra = {source: noise.read_spectrum(self.corner.workdir / f"noise_{source}.txt", "onoise_spectrum")
                    for source in sources}
-        frequency, _, devices = noise.read_contributions(self.corner.workdir / "noise_bias.raw")
+        frequency, _, devices = noise.contributions(*spice.read_raw(self.corner.workdir / "noise_bias.raw"))
         if not numpy.allclose(frequency, spectra["total"][0]):
             raise BenchError("the bias noise runs disagree on their frequencies")
         return spectra, (frequency, noise.contribution(devices, ".xbias."))
@@ -456,7 +460,7 @@ class VcoNoise:
         commands = ["op", noise_command("diff", RING_SWEEP), "setplot noise1", "set filetype=ascii",
                     "write noise_ring.raw"]
         self.run("noise_ring", "\n".join([vco.circuit(), NOISE_INPUT, *cards, self.control(commands)]))
-        frequency, _, devices = noise.read_contributions(self.corner.workdir / "noise_ring.raw")
+        frequency, _, devices = noise.contributions(*spice.read_raw(self.corner.workdir / "noise_ring.raw"))
         return frequency, noise.contribution(devices, f".{VCO_INSTANCE}.{self.tap}.")
 
 
@@ -494,7 +498,7 @@ write noise_pump.raw
 .endc
 """
     spice.run(corner, "noise_pump", body)
-    frequency, total, devices = noise.read_contributions(corner.workdir / "noise_pump.raw")
+    frequency, total, devices = noise.contributions(*spice.read_raw(corner.workdir / "noise_pump.raw"))
     return frequency, total, noise.contribution(devices, ".xbias.")
 
 

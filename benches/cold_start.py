@@ -1,6 +1,5 @@
 import pathlib
 import re
-import subprocess
 import sys
 
 BENCHES = pathlib.Path(__file__).resolve().parent
@@ -93,17 +92,7 @@ def run(workdir, values):
     options = [f"-Pcold_start_tb.{name}={value:.6g}" if isinstance(value, float) else
                f"-Pcold_start_tb.{name}={value}" for name, value in values.items()]
     sources = [BENCH, *sorted((ROOT / "rtl").glob("*.sv")), *sorted((ROOT / "model").glob("*.sv"))]
-    try:
-        build = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "cold_start_tb", *options,
-                                *map(str, sources)], capture_output=True, text=True)
-        if build.returncode != 0:
-            raise BenchError(f"iverilog failed: {build.stderr.strip()[:400]}")
-        with open(log, "w") as out:
-            result = subprocess.run(["vvp", "-n", str(image)], stdout=out, stderr=subprocess.STDOUT)
-    except OSError as error:
-        raise BenchError(f"Icarus did not run: {error}") from None
-    if result.returncode != 0:
-        raise BenchError(f"vvp exited with {result.returncode}; see {log}")
+    blocks.icarus("cold_start_tb", sources, image, log, options, error=BenchError)
     return log
 
 

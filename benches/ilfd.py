@@ -546,8 +546,4 @@ def report(bench, temp):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-        spice.print_cpu()
-    except (spice.SimulationError, edges.WaveformError, kit.KitError) as fault:
-        raise SystemExit(str(fault))
+    spice.bench_main("ilfd bench", main, (edges.WaveformError, kit.KitError))

@@ -344,8 +344,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-        spice.print_cpu()
-    except (spice.SimulationError, edges.WaveformError, CountError, kit.KitError) as fault:
-        raise SystemExit(str(fault))
+    spice.bench_main("mmd bench", main, (edges.WaveformError, CountError, kit.KitError))

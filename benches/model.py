@@ -167,10 +167,5 @@ def random_jitter(corner, measured, spread_loop):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-        spice.print_cpu()
-    except (blocks.BenchError, area.AreaError, loop.ModelError, spice.SimulationError, edges.WaveformError,
-            vco.BenchError) as error:
-        print(f"model bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main("model bench", main,
+                     (blocks.BenchError, area.AreaError, loop.ModelError, edges.WaveformError, vco.BenchError))

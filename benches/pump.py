@@ -445,9 +445,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-        spice.print_cpu()
-    except (spice.SimulationError, edges.WaveformError, BenchError, vco.BenchError) as error:
-        print(f"pump: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main("pump bench", main, (edges.WaveformError, BenchError, vco.BenchError))

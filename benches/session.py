@@ -1,4 +1,3 @@
-import pathlib
 import re
 import subprocess
 
@@ -18,16 +17,8 @@ class Session:
     Everything sent and received goes to NAME.log in the corner's folder.
     """
 
-    def __init__(self, corner, name, body, includes=(), temp=None):
-        lines = [f"{name}", f".include {corner.header}"]
-        if temp is not None:
-            lines.append(f".temp {temp}")
-        lines.append(f".include {corner.netlist}")
-        lines += [f".include {pathlib.Path(path).resolve()}" for path in includes]
-        lines.append(body)
-        lines.append(".end")
-        self.deck = corner.workdir / f"{name}.sp"
-        self.deck.write_text("\n".join(lines) + "\n")
+    def __init__(self, corner, name, body, includes=(), temp=None, kit=False):
+        self.deck = spice.write_deck(corner, name, body, includes, temp, kit)
         self.log = open(corner.workdir / f"{name}.log", "w")
         self.count = 0
         self.process = subprocess.Popen(["ngspice", "-p", self.deck.name], cwd=corner.workdir, text=True,
@@ -67,19 +58,26 @@ class Session:
     def figures(self, lines):
         return spice.figures("".join(self.command(lines)))
 
-    def close(self):
-        if self.process.poll() is None:
-            try:
+    def close(self, quiet=False):
+        """End ngspice. A non-zero exit raises SimulationError unless QUIET."""
+        running = self.process.poll() is None
+        try:
+            if running:
                 self.process.stdin.write("quit\n")
-                self.process.stdin.close()
-            except BrokenPipeError:
-                pass
+            self.process.stdin.close()
+        except BrokenPipeError:
+            pass
+        if running:
+            self.log.write(self.process.stdout.read())
         self.process.wait()
         self.process.stdout.close()
         self.log.close()
+        if self.process.returncode != 0 and not quiet:
+            raise spice.SimulationError(f"{self.deck}: ngspice exit {self.process.returncode}")
 
     def __enter__(self):
         return self
 
-    def __exit__(self, *exception):
-        self.close()
+    def __exit__(self, kind, *_):
+        # Keep the error that ended the block rather than the exit that followed it
+        self.close(quiet=kind is not None)

@@ -3,6 +3,9 @@ import pathlib
 import re
 import resource
 import subprocess
+import sys
+
+import numpy
 
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
@@ -42,12 +45,11 @@ def kit_cells():
     return pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_CELLS
 
 
-def run(corner, name, body, includes=(), temp=None, kit=False):
-    """Write NAME.sp in the corner's folder around BODY, run it and return the printed figures.
+def write_deck(corner, name, body, includes=(), temp=None, kit=False):
+    """Write NAME.sp in the corner's folder: the corner's models and netlist, INCLUDES, then BODY.
 
-    BODY holds the circuit, the sources and a .control block that prints figures as 'name = value'.
-    TEMP overrides the corner's temperature (a temperature-end run inside one corner). Any ngspice
-    error, failed measure or missing figure raises SimulationError.
+    TEMP overrides the corner's temperature (a temperature-end run inside one corner), and KIT adds
+    the kit's standard cells. Returns the deck's path.
     """
     lines = [f"{name}", f".include {corner.header}"]
     if temp is not None:
@@ -60,6 +62,16 @@ def run(corner, name, body, includes=(), temp=None, kit=False):
     lines.append(".end")
     deck = corner.workdir / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
+def run(corner, name, body, includes=(), temp=None, kit=False):
+    """Write NAME.sp around BODY with write_deck, run it and return the printed figures.
+
+    BODY holds the circuit, the sources and a .control block that prints figures as 'name = value'.
+    Any ngspice error, failed measure or missing figure raises SimulationError.
+    """
+    deck = write_deck(corner, name, body, includes, temp, kit)
     log = corner.workdir / f"{name}.log"
     with open(log, "w") as out:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.workdir, stdout=out,
@@ -80,6 +92,39 @@ def figures(text):
     return found
 
 
+def read_raw(path):
+    """Variable names and values (points by variables) of an ngspice ASCII rawfile of real data."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path}: no rawfile")
+    lines = path.read_text(errors="replace").splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise SimulationError(f"{path}: not an ASCII rawfile") from None
+    names = []
+    for line in lines[start:start + count]:
+        fields = line.split()
+        if len(fields) < 3:
+            raise SimulationError(f"{path}: unreadable variable line {line!r}")
+        names.append(fields[1])
+
+    # every point is its index followed by one value a variable
+    tokens = " ".join(lines[values_at:]).split()
+    if count < 1 or points < 1 or len(names) != count or len(tokens) != points * (count + 1):
+        raise SimulationError(f"{path}: {len(tokens)} values for {points} points of {count} variables")
+    try:
+        values = numpy.array([float(token) for token in tokens]).reshape(points, count + 1)[:, 1:]
+    except ValueError:
+        raise SimulationError(f"{path}: unreadable value") from None
+    if not numpy.all(numpy.isfinite(values)):
+        raise SimulationError(f"{path}: values that are not numbers")
+    return names, values
+
+
 def cpu_seconds():
     """CPU seconds of this bench and of every simulation it ran."""
     own = resource.getrusage(resource.RUSAGE_SELF)
@@ -90,3 +135,13 @@ def cpu_seconds():
 def print_cpu():
     """Print the CPU seconds so far, for the run-time record."""
     print(f"cpu_s = {cpu_seconds():.1f}")
+
+
+def bench_main(name, main, errors):
+    """Run a command bench's MAIN and print its CPU time; any of ERRORS ends it with one line and exit 1."""
+    try:
+        main()
+        print_cpu()
+    except (SimulationError, *errors) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -180,9 +180,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-        spice.print_cpu()
-    except (BenchError, vco.BenchError, spice.SimulationError, edges.WaveformError) as error:
-        print(f"supply bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main("supply bench", main, (BenchError, vco.BenchError, edges.WaveformError))

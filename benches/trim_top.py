@@ -431,8 +431,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-        spice.print_cpu()
-    except (spice.SimulationError, edges.WaveformError, kit.KitError) as fault:
-        raise SystemExit(str(fault))
+    spice.bench_main("trim_top bench", main, (edges.WaveformError, kit.KitError))

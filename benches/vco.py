@@ -3,13 +3,13 @@
 
 import math
 import pathlib
-import subprocess
 import sys
 
 import numpy
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import edges  # noqa: E402
+import session  # noqa: E402
 import spice  # noqa: E402
 
 TARGET_GHZ = 1.0
@@ -230,32 +230,8 @@ def expected_ghz(measured, code):
 
 def read_point(path):
     """Every variable at the first point of an ASCII rawfile, as a dict by variable name."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path}: no rawfile")
-    lines = path.read_text(errors="replace").splitlines()
-    try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        start = lines.index("Variables:") + 1
-        values_at = lines.index("Values:") + 1
-    except (StopIteration, ValueError, IndexError):
-        raise BenchError(f"{path}: not an ASCII rawfile") from None
-    names = []
-    for line in lines[start:start + count]:
-        fields = line.split()
-        if len(fields) < 3:
-            raise BenchError(f"{path}: unreadable variable line '{line}'")
-        names.append(fields[1])
-    tokens = " ".join(lines[values_at:]).split()
-    if len(tokens) < count + 1 or len(names) != count:
-        raise BenchError(f"{path}: first point is incomplete")
-    try:
-        values = [float(token) for token in tokens[1:count + 1]]
-    except ValueError:
-        raise BenchError(f"{path}: unreadable value in the first point") from None
-    if not all(math.isfinite(value) for value in values):
-        raise BenchError(f"{path}: first point holds values that are not numbers")
-    return dict(zip(names, values))
+    names, values = spice.read_raw(path)
+    return dict(zip(names, values[0]))
 
 
 def read_first_point(path):
@@ -401,72 +377,6 @@ def loaded_netlist(text, extra_ff=EXTRA_LOAD_FF):
     return "\n".join(lines[:ends[0]] + caps + lines[ends[0]:]) + "\n"
 
 
-# SIMULATOR SESSION
-
-class Session:
-    """One interactive ngspice holding one deck, driven a command batch at a time.
-
-    Searches pay for the netlist once. Every batch's output goes to NAME.log and is checked as
-    spice.run checks a log. close() must be called before the bench prints its CPU time, because
-    only a finished child counts.
-    """
-
-    def __init__(self, corner, name, body, includes=(), temp=None, kit=True):
-        lines = [name, f".include {corner.header}"]
-        if temp is not None:
-            lines.append(f".temp {temp}")
-        lines.append(f".include {corner.netlist}")
-        if kit:
-            lines.append(f".include {spice.kit_cells()}")
-        lines += [f".include {pathlib.Path(path).resolve()}" for path in includes]
-        lines += [body, ".end"]
-        self.deck = corner.workdir / f"{name}.sp"
-        self.deck.write_text("\n".join(lines) + "\n")
-        self.log = open(corner.workdir / f"{name}.log", "w")
-        self.batches = 0
-        self.process = subprocess.Popen(["ngspice", "-i", self.deck.name], cwd=corner.workdir, text=True,
-                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                        stderr=subprocess.STDOUT, bufsize=1)
-        self.run(["set nomoremode", "set noaskquit"] + setup_commands())
-
-    def run(self, commands):
-        self.batches += 1
-        marker = f"@@batch{self.batches}@@"
-        try:
-            self.process.stdin.write("\n".join(commands) + f"\necho {marker}\n")
-            self.process.stdin.flush()
-        except BrokenPipeError:
-            raise spice.SimulationError(f"{self.deck}: ngspice has stopped") from None
-        faults = []
-        while True:
-            line = self.process.stdout.readline()
-            if not line:
-                self.process.wait()
-                raise spice.SimulationError(f"{self.deck}: ngspice ended with exit {self.process.returncode} "
-                                            "inside a batch; " + "; ".join(faults[:5]))
-            self.log.write(line)
-            if line.strip() == marker:
-                break
-            if spice.FAULT.search(line) and "compatibility" not in line:
-                faults.append(line.strip())
-        self.log.flush()
-        if faults:
-            raise spice.SimulationError(f"{self.deck}: " + "; ".join(faults[:5]))
-
-    def close(self):
-        if self.process.poll() is None:
-            try:
-                self.process.stdin.write("quit\n")
-                self.process.stdin.close()
-            except BrokenPipeError:
-                pass
-            self.log.write(self.process.stdout.read())
-        self.process.wait()
-        self.log.close()
-        if self.process.returncode != 0:
-            raise spice.SimulationError(f"{self.deck}: ngspice exit {self.process.returncode}")
-
-
 class Vco:
     """Runs batches of (code, vctl) points at one corner and keeps every result.
 
@@ -504,13 +414,9 @@ class Vco:
         return False
 
     def close(self, quiet=False):
-        session, self.session = self.session, None
-        if session is not None:
-            try:
-                session.close()
-            except spice.SimulationError:
-                if not quiet:
-                    raise
+        running, self.session = self.session, None
+        if running is not None:
+            running.close(quiet=quiet)
 
     def capture(self, code, vctl):
         name = f"{self.tag}_op"
@@ -526,13 +432,15 @@ class Vco:
             self.capture(points[0][1], points[0][2])
         if self.in_block and self.session is None:
             self.sessions += 1
-            self.session = Session(self.corner, f"{self.tag}_session{self.sessions}",
-                                   "\n".join([circuit(), self.nodeset]), includes=[self.vco_spice], temp=self.temp)
+            self.session = session.Session(self.corner, f"{self.tag}_session{self.sessions}",
+                                           "\n".join([circuit(), self.nodeset]), includes=[self.vco_spice],
+                                           temp=self.temp, kit=True)
+            self.session.command(setup_commands())
         if self.session is not None:
             commands = []
             for point in points:
                 commands += run_commands(*point, self.corner.vdd)
-            self.session.run(commands)
+            self.session.command(commands)
         else:
             body = "\n".join([circuit(), self.nodeset, control_block(points, self.corner.vdd)])
             spice.run(self.corner, f"{self.tag}{self.batches}", body, includes=[self.vco_spice], temp=self.temp,
@@ -751,9 +659,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-        spice.print_cpu()
-    except (BenchError, spice.SimulationError, edges.WaveformError) as error:
-        print(f"vco bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main("vco bench", main, (BenchError, edges.WaveformError))

@@ -59,9 +59,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-        spice.print_cpu()
-    except (vco.BenchError, spice.SimulationError, edges.WaveformError) as error:
-        print(f"vco_drift bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main("vco_drift bench", main, (vco.BenchError, edges.WaveformError))

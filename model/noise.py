@@ -191,40 +191,20 @@ def mash_reference_power(model, f, step_cycles):
 
 # CONTRIBUTIONS
 
-def read_contributions(path):
-    """Frequency and each device's output noise density from an ASCII rawfile of an ngspice noise plot.
+def contributions(names, values):
+    """Frequency and each device's output noise density from the variables of an ngspice noise plot.
 
-    Returns (frequency, total, devices), DEVICES mapping a device name to its density. A device's
-    parts (thermal, 1/f and so on) are left out, and the devices must add up to the total in power.
+    NAMES and VALUES (points by variables) are those of its rawfile. Returns (frequency, total,
+    devices), DEVICES mapping a device name to its density. A device's parts (thermal, 1/f and so on)
+    are left out, and the devices must add up to the total in power.
     """
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise NoiseError(f"{path}: no noise rawfile")
-    lines = path.read_text(errors="replace").splitlines()
-    try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
-        start = lines.index("Variables:") + 1
-        values_at = lines.index("Values:") + 1
-    except (StopIteration, ValueError, IndexError):
-        raise NoiseError(f"{path}: not an ASCII rawfile") from None
-    names = []
-    for line in lines[start:start + count]:
-        fields = line.split()
-        if len(fields) < 3:
-            raise NoiseError(f"{path}: unreadable variable line {line!r}")
-        names.append(fields[1])
-    tokens = " ".join(lines[values_at:]).split()
-    if count < 2 or points < 2 or len(tokens) != points * (count + 1):
-        raise NoiseError(f"{path}: {len(tokens)} values for {points} points of {count} variables")
-    try:
-        data = numpy.array([float(token) for token in tokens]).reshape(points, count + 1)[:, 1:]
-    except ValueError:
-        raise NoiseError(f"{path}: unreadable value") from None
+    data = numpy.asarray(values, dtype=float)
+    if data.ndim != 2 or data.shape[1] != len(names) or data.shape[1] < 2 or data.shape[0] < 2:
+        raise NoiseError(f"values of shape {data.shape} for {len(names)} variables: two points of two are the least")
     if not numpy.all(numpy.isfinite(data)):
-        raise NoiseError(f"{path}: values that are not numbers")
+        raise NoiseError("values that are not numbers")
     if names[0] != "frequency" or "onoise_spectrum" not in names:
-        raise NoiseError(f"{path}: not a noise spectrum")
+        raise NoiseError("not a noise spectrum")
     frequency = data[:, 0]
     total = data[:, names.index("onoise_spectrum")]
     known = set(names)
@@ -237,10 +217,10 @@ def read_contributions(path):
             continue
         devices[name[7:]] = data[:, column]
     if not devices:
-        raise NoiseError(f"{path}: no device contributions")
+        raise NoiseError("no device contributions")
     summed = numpy.sqrt(sum(density ** 2 for density in devices.values()))
     if numpy.any(numpy.abs(summed - total) > 0.01 * total):
-        raise NoiseError(f"{path}: the devices do not add up to the total")
+        raise NoiseError("the devices do not add up to the total")
     return frequency, total, devices
 
 

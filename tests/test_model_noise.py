@@ -8,6 +8,7 @@ import numpy
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import blocks  # noqa: E402
+import spice  # noqa: E402
 from model import loop, noise  # noqa: E402
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
@@ -172,7 +173,7 @@ class NoiseFileTest(unittest.TestCase):
         expected = math.sqrt(4 * BOLTZMANN * 300.15 * 1e3) / 2
         for name in ("noise_divider.txt", "noise_divider_dotted.txt"):
             with self.subTest(name=name):
-                frequency, total, devices = noise.read_contributions(CASES / name)
+                frequency, total, devices = noise.contributions(*spice.read_raw(CASES / name))
                 self.assertEqual(frequency.size, 5)
                 self.assertEqual(len(devices), 3)
                 self.assertAlmostEqual(total[0] / (math.sqrt(2) * expected), 1, delta=1e-4)
@@ -185,9 +186,16 @@ class NoiseFileTest(unittest.TestCase):
         for name in ("noise_spectrum_garbled.txt", "noise_spectrum_header.txt", "no_such_spectrum.txt"):
             with self.subTest(name=name), self.assertRaises(noise.NoiseError):
                 noise.read_spectrum(CASES / name, "onoise_spectrum")
-        for name in ("noise_divider_short.txt", "noise_divider_unbalanced.txt", "noise_spectrum.txt", "no_such.raw"):
-            with self.subTest(name=name), self.assertRaises(noise.NoiseError):
-                noise.read_contributions(CASES / name)
+        for name in ("noise_divider_short.txt", "noise_spectrum.txt", "no_such.raw"):
+            with self.subTest(name=name), self.assertRaises(spice.SimulationError):
+                spice.read_raw(CASES / name)
+        names, values = spice.read_raw(CASES / "noise_divider_unbalanced.txt")
+        with self.assertRaises(noise.NoiseError):
+            noise.contributions(names, values)
+        with self.assertRaises(noise.NoiseError):
+            noise.contributions(names, values[:1])
+        with self.assertRaises(noise.NoiseError):
+            noise.contributions(["time", "v(out)"], [[0.0, 1.0], [1e-9, 1.1]])
 
 
 class BiasNodeTest(unittest.TestCase):

@@ -5,6 +5,7 @@ import unittest
 import numpy
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+import spice  # noqa: E402
 import vco  # noqa: E402
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
@@ -308,11 +309,11 @@ class OperatingPointTest(unittest.TestCase):
         self.assertEqual(voltages, {"vctl": 0.9, "xvco.ring1p": 1.5, "xbias.vn": 0.449198})
 
     def test_short_or_missing_rawfile_fails(self):
-        with self.assertRaises(vco.BenchError):
+        with self.assertRaises(spice.SimulationError):
             vco.read_first_point(CASES / "vco_op_point_short.txt")
-        with self.assertRaises(vco.BenchError):
+        with self.assertRaises(spice.SimulationError):
             vco.read_first_point(CASES / "no_such.raw")
-        with self.assertRaises(vco.BenchError):
+        with self.assertRaises(spice.SimulationError):
             vco.read_first_point(CASES / "vco_bands.txt")
 
     def test_nodeset_leaves_out_driven_nodes(self):
