@@ -25,130 +25,73 @@ module cold_start_tb #(
 
   always #10 ref_clk = !ref_clk;
 
-  // LOGIC
-  logic       rst_n = 1'b0;
+  // LOGIC AND BLOCK MODELS
+  logic       rst_n = 1'bx;
   logic       enable = 1'b0;
-  logic       div_clk;
-  logic       up;
-  logic       dn;
-  logic       bias_en, vco_en, ilfd_en, scl_en, out_en, cp_en, pfd_rst, preset, boost, mmd_run;
-  logic [1:0] isel;
+  logic       lock, cal_fail;
   logic [4:0] band;
   logic [3:0] trim;
-  logic [2:0] p_next;
-  logic       lock, loss_of_lock, cal_fail;
-  logic [3:0] state;
   logic [1:0] attempts;
+  int         ilfd_violations;
+  int         mmd_violations;
+  int         pump_violations;
 
-  hazel_logic u_logic (
-    .ref_clk       (ref_clk),
-    .div_clk       (div_clk),
-    .up            (up),
-    .dn            (dn),
-    .rst_n         (rst_n),
-    .enable        (enable),
-    .standby       (1'b0),
-    .auto_relock   (1'b0),
-    .spread_en     (1'b0),
-    .step          (8'd66),
-    .pump          (2'd2),
-    .trim_override (1'b0),
-    .trim_code     (4'd8),
-    .target_count  (8'd64),
-    .band_override (1'b0),
-    .band_code     (5'd16),
-    .bias_en       (bias_en),
-    .vco_en        (vco_en),
-    .ilfd_en       (ilfd_en),
-    .scl_en        (scl_en),
-    .out_en        (out_en),
-    .cp_en         (cp_en),
-    .pfd_rst       (pfd_rst),
-    .preset        (preset),
-    .isel          (isel),
-    .band          (band),
-    .trim          (trim),
-    .boost         (boost),
-    .mmd_run       (mmd_run),
-    .p_next        (p_next),
-    .lock          (lock),
-    .loss_of_lock  (loss_of_lock),
-    .cal_fail      (cal_fail),
-    .state         (state),
-    .attempts      (attempts)
-  );
-
-  // BLOCK MODELS
-  real  f_vco;
-  real  f_ilfd;
-  real  f_mmd_in;
-  real  vctl;
-  real  i_pump;
-  logic ilfd_locked;
-  int   ilfd_violations;
-  int   mmd_violations;
-  int   pump_violations;
-
-  vco_model u_vco (
-    .en       (vco_en),
-    .band     (band),
-    .vctl     (vctl),
-    .vmid     (vmid),
-    .fast_ghz (FAST_GHZ),
-    .slow_ghz (SLOW_GHZ),
-    .kvco     (KVCO),
-    .f_ghz    (f_vco)
-  );
-
-  ilfd_model u_ilfd (
-    .en         (ilfd_en),
-    .boost      (boost),
-    .trim       (trim),
-    .f_in       (f_vco),
-    .free_ghz   (FREE_GHZ),
-    .free_code  (FREE_CODE),
-    .trim_step  (TRIM_STEP),
-    .upset      (1'b0),
-    .upset_ns   (0.0),
-    .f_out      (f_ilfd),
-    .locked     (ilfd_locked),
-    .violations (ilfd_violations)
-  );
-
-  assign f_mmd_in = scl_en ? f_ilfd : 0.0;
-
-  mmd_model u_mmd (
-    .run        (mmd_run),
-    .p          (p_next),
-    .f_in       (f_mmd_in),
-    .fmax_ghz   (FMAX_GHZ),
-    .div_clk    (div_clk),
-    .violations (mmd_violations)
-  );
-
-  pfd_pump_model u_pump (
-    .ref_clk    (ref_clk),
-    .div_clk    (div_clk),
-    .pfd_rst    (pfd_rst),
-    .cp_en      (cp_en),
-    .isel       (isel),
-    .mismatch   (MISMATCH),
-    .leak_a     (0.0),
-    .scale      (PUMP),
-    .vctl       (vctl),
-    .vdd        (VDD),
-    .up         (up),
-    .dn         (dn),
-    .i_out      (i_pump),
-    .violations (pump_violations)
-  );
-
-  filter_model #(.R1(R1), .C1(C1), .C2(C2)) u_filter (
-    .i_in   (i_pump),
-    .preset (preset),
-    .vmid   (vmid),
-    .vdd    (VDD),
-    .vctl   (vctl)
+  logic_harness #(.R1(R1), .C1(C1), .C2(C2)) u_harness (
+    .ref_clk         (ref_clk),
+    .rst_n           (rst_n),
+    .enable          (enable),
+    .standby         (1'b0),
+    .auto_relock     (1'b0),
+    .spread_en       (1'b0),
+    .step            (8'd66),
+    .pump            (2'd2),
+    .div_clk_in      (1'b0),
+    .up_in           (1'b0),
+    .dn_in           (1'b0),
+    .vdd             (VDD),
+    .vmid            (vmid),
+    .fast_ghz        (FAST_GHZ),
+    .slow_ghz        (SLOW_GHZ),
+    .kvco            (KVCO),
+    .free_ghz        (FREE_GHZ),
+    .free_code       (FREE_CODE),
+    .trim_step       (TRIM_STEP),
+    .upset           (1'b0),
+    .upset_ns        (0.0),
+    .fmax_ghz        (FMAX_GHZ),
+    .mismatch        (MISMATCH),
+    .leak_a          (0.0),
+    .pump_scale      (PUMP),
+    .bias_en         (),
+    .vco_en          (),
+    .ilfd_en         (),
+    .scl_en          (),
+    .out_en          (),
+    .cp_en           (),
+    .pfd_rst         (),
+    .preset          (),
+    .isel            (),
+    .band            (band),
+    .trim            (trim),
+    .boost           (),
+    .mmd_run         (),
+    .p_next          (),
+    .lock            (lock),
+    .loss_of_lock    (),
+    .cal_fail        (cal_fail),
+    .state           (),
+    .attempts        (attempts),
+    .div_clk         (),
+    .up              (),
+    .dn              (),
+    .f_vco           (),
+    .f_ilfd          (),
+    .vctl            (),
+    .i_pump          (),
+    .ilfd_locked     (),
+    .ilfd_violations (ilfd_violations),
+    .mmd_violations  (mmd_violations),
+    .pump_violations (pump_violations)
   );
 
   // RUN
@@ -157,7 +100,10 @@ module cold_start_tb #(
   int      waited;
   int      base;
 
+  // Reset is asserted by an edge, because a level held from time zero would leave the
+  // divider count's asynchronous reset to a race in Icarus.
   initial begin
+    #1 rst_n = 1'b0;
     repeat (5) @(posedge ref_clk);
     #1 rst_n = 1'b1;
     repeat (3) @(posedge ref_clk);

@@ -57,7 +57,7 @@ fi
 # The testbench goes first, so its timescale carries to the sources behind it.
 if [ "$mode" != bench ]; then
   if iverilog -g2012 -o "$work/reset.vvp" -s reset_tb "$root/tests/rtl/reset_tb.sv" "$rtl"/*.sv \
-       >"$work/reset_build.log" 2>&1; then
+       "$root"/model/*.sv >"$work/reset_build.log" 2>&1; then
     vvp -n "$work/reset.vvp" >"$work/reset.log" 2>&1
     code=$?
     grep -v -E '^(reset_unknown = |.*\$finish called)' "$work/reset.log"

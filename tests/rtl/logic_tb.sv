@@ -150,7 +150,7 @@ module logic_tb;
 
   always #10 ref_clk = !ref_clk;
 
-  // LOGIC
+  // LOGIC AND BLOCK MODELS
   logic       rst_n = 1'b0;
   logic       enable = 1'b0;
   logic       standby = 1'b0;
@@ -169,117 +169,16 @@ module logic_tb;
   logic       lock, loss_of_lock, cal_fail;
   logic [3:0] state;
   logic [1:0] attempts;
+  real        f_vco;
+  real        f_ilfd;
+  real        vctl;
+  real        i_pump;
+  logic       ilfd_locked;
+  int         ilfd_violations;
+  int         mmd_violations;
+  int         pump_violations;
 
-  hazel_logic u_logic (
-    .ref_clk       (ref_clk),
-    .div_clk       (div_clk),
-    .up            (up),
-    .dn            (dn),
-    .rst_n         (rst_n),
-    .enable        (enable),
-    .standby       (standby),
-    .auto_relock   (auto_relock),
-    .spread_en     (spread_en),
-    .step          (step),
-    .pump          (pump),
-    .trim_override (1'b0),
-    .trim_code     (4'd8),
-    .target_count  (8'd64),
-    .band_override (1'b0),
-    .band_code     (5'd16),
-    .bias_en       (bias_en),
-    .vco_en        (vco_en),
-    .ilfd_en       (ilfd_en),
-    .scl_en        (scl_en),
-    .out_en        (out_en),
-    .cp_en         (cp_en),
-    .pfd_rst       (pfd_rst),
-    .preset        (preset),
-    .isel          (isel),
-    .band          (band),
-    .trim          (trim),
-    .boost         (boost),
-    .mmd_run       (mmd_run),
-    .p_next        (p_next),
-    .lock          (lock),
-    .loss_of_lock  (loss_of_lock),
-    .cal_fail      (cal_fail),
-    .state         (state),
-    .attempts      (attempts)
-  );
-
-  // BLOCK MODELS
-  real  f_vco;
-  real  f_ilfd;
-  real  f_mmd_in;
-  real  vctl;
-  real  i_pump;
-  logic ilfd_locked;
-  int   ilfd_violations;
-  int   mmd_violations;
-  int   pump_violations;
-
-  vco_model u_vco (
-    .en       (vco_en),
-    .band     (band),
-    .vctl     (vctl),
-    .vmid     (vmid),
-    .fast_ghz (fast_ghz),
-    .slow_ghz (slow_ghz),
-    .kvco     (kvco),
-    .f_ghz    (f_vco)
-  );
-
-  ilfd_model u_ilfd (
-    .en         (ilfd_en),
-    .boost      (boost),
-    .trim       (trim),
-    .f_in       (f_vco),
-    .free_ghz   (free_ghz),
-    .free_code  (free_code),
-    .trim_step  (trim_step),
-    .upset      (upset),
-    .upset_ns   (upset_ns),
-    .f_out      (f_ilfd),
-    .locked     (ilfd_locked),
-    .violations (ilfd_violations)
-  );
-
-  assign f_mmd_in = scl_en ? f_ilfd : 0.0;
-
-  mmd_model u_mmd (
-    .run        (mmd_run),
-    .p          (p_next),
-    .f_in       (f_mmd_in),
-    .fmax_ghz   (fmax_ghz),
-    .div_clk    (div_clk),
-    .violations (mmd_violations)
-  );
-
-  pfd_pump_model u_pump (
-    .ref_clk    (ref_clk),
-    .div_clk    (div_clk),
-    .pfd_rst    (pfd_rst),
-    .cp_en      (cp_en),
-    .isel       (isel),
-    .mismatch   (mismatch),
-    .leak_a     (leak_a),
-    .scale      (pump_scale),
-    .vctl       (vctl),
-    .vdd        (vdd),
-    .up         (up),
-    .dn         (dn),
-    .i_out      (i_pump),
-    .violations (pump_violations)
-  );
-
-  filter_model u_filter (
-    .i_in   (i_pump),
-    .preset (preset),
-    .vmid   (vmid),
-    .vdd    (vdd),
-    .vctl   (vctl)
-  );
+  logic_harness u_harness (.*, .div_clk_in(1'b0), .up_in(1'b0), .dn_in(1'b0));
 
   // Assertions failed since the case began
   int violation_base = 0;
@@ -342,9 +241,9 @@ module logic_tb;
       // R3: lock must never stand while the divider is out of lock
       if (lock && !ilfd_locked)
         false_locks++;
-      if (u_logic.detect_run && !ilfd_locked) begin
+      if (u_harness.u_logic.detect_run && !ilfd_locked) begin
         unlocked_cycles++;
-        if (u_logic.u_lock.count_good)
+        if (u_harness.u_logic.u_lock.count_good)
           unlocked_count_good++;
       end
 
@@ -433,20 +332,20 @@ module logic_tb;
   logic [19:0] lowest_fraction;
 
   always @(negedge div_clk) begin
-    if (u_logic.u_spread.active && !last_active) begin
+    if (u_harness.u_logic.u_spread.active && !last_active) begin
       spread_starts++;
       if (last_fraction != TOP)
         starts_off_top++;
     end
-    if (!u_logic.u_spread.active && last_active) begin
+    if (!u_harness.u_logic.u_spread.active && last_active) begin
       spread_stops++;
-      if (u_logic.u_spread.fraction != TOP || p_next != 3'd2)
+      if (u_harness.u_logic.u_spread.fraction != TOP || p_next != 3'd2)
         stops_off_top++;
     end
-    if (u_logic.u_spread.fraction < lowest_fraction)
-      lowest_fraction = u_logic.u_spread.fraction;
-    last_fraction = u_logic.u_spread.fraction;
-    last_active   = u_logic.u_spread.active;
+    if (u_harness.u_logic.u_spread.fraction < lowest_fraction)
+      lowest_fraction = u_harness.u_logic.u_spread.fraction;
+    last_fraction = u_harness.u_logic.u_spread.fraction;
+    last_active   = u_harness.u_logic.u_spread.active;
   end
 
   // HELPERS
@@ -489,11 +388,11 @@ module logic_tb;
   task automatic wait_spread(input int limit);
     int waited;
     waited = 0;
-    while (!u_logic.u_spread.active && waited < limit) begin
+    while (!u_harness.u_logic.u_spread.active && waited < limit) begin
       @(posedge ref_clk);
       waited++;
     end
-    check(u_logic.u_spread.active, "spread never started");
+    check(u_harness.u_logic.u_spread.active, "spread never started");
   endtask
 
   // Mean VCO frequency over a number of reference cycles. Samples at the reference
@@ -851,11 +750,11 @@ module logic_tb;
     @(posedge ref_clk);
     #1 spread_en = 1'b0;
     waited = 0;
-    while (u_logic.u_spread.active && waited < 2000) begin
+    while (u_harness.u_logic.u_spread.active && waited < 2000) begin
       @(posedge ref_clk);
       waited++;
     end
-    check(!u_logic.u_spread.active, "spread never stopped");
+    check(!u_harness.u_logic.u_spread.active, "spread never stopped");
     cycles(100);
     held = lock && !loss_of_lock;
     check(spread_starts == 1 && starts_off_top == 0, $sformatf("%0d starts, %0d away from the top", spread_starts, starts_off_top));

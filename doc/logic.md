@@ -108,6 +108,8 @@ Each model counts its failed assertions:
 | mmd_model | modulus 8 to 15 and known, input under fmax |
 | pfd_pump_model | vctl within 0.45 V to vdd - 0.45 V while the pump is on |
 
+model/logic_harness.sv closes the loops around hazel_logic with these models, and the logic bench and the model bench's cold start both instance it. With LOOP at 0 it holds no model and takes div_clk, up and dn from the testbench, as the reset test does.
+
 We typed the corner figures into tests/cases/model_corners.txt, each with its source. The model's band does not match the vco bench's band_code (at tt it picks band 12, the record has 8), because the drawn bank is not linear in the code. The trim step of 20 MHz is not in the record.
 
 ## Verification
