@@ -4,10 +4,11 @@
 xreplica vctl en iref vbn vbp_fix vcasc vdda vss vco_replica
 
 * RING
-* Stage 3 is the tap. The crossing from stage 3 back to stage 1 gives the odd inversion.
+* Stage 3 is the tap. The crossing from stage 3 back to stage 1 gives the odd inversion. Stages 2
+* and 3 hold band bit 0 off, so the LSB is switched on stage 1 alone (vco_cell, band capacitors).
 xstage1 outn outp ring1p ring1n vctl vbp_fix vbn vcasc band0 band1 band2 band3 band4 vdda vss vco_cell
-xstage2 ring1p ring1n ring2p ring2n vctl vbp_fix vbn vcasc band0 band1 band2 band3 band4 vdda vss vco_cell
-xstage3 ring2p ring2n outp outn vctl vbp_fix vbn vcasc band0 band1 band2 band3 band4 vdda vss vco_cell
+xstage2 ring1p ring1n ring2p ring2n vctl vbp_fix vbn vcasc vss band1 band2 band3 band4 vdda vss vco_cell
+xstage3 ring2p ring2n outp outn vctl vbp_fix vbn vcasc vss band1 band2 band3 band4 vdda vss vco_cell
 
 * DUMMY LOADS
 * Kit devices rather than copies of the load cells, because two copies of ilfd_core and

@@ -45,17 +45,21 @@ Xctln outn shift vdda vdda sky130_fd_pr__pfet_01v8 w=0.625 l=0.15 ad=0.181 as=0.
 
 * BAND CAPACITORS
 * Every bit is made of MIM plates, so the bit weights keep their ratios over the capacitor corners.
-* An NMOS gate capacitor as bit 0 weighed half of bit 1 at ss but more than bit 1 at ff. The
-* smallest plate is too large for the LSB, so bit 0 is two plates in series. With its switch off a
-* plate is tied to its ring node by a minimum PMOS. A floating plate charged up through the
-* switch's junction for microseconds after each start, and the rate drifted with it. Each tie adds
-* its junction and gate to the off state of its bit, so the plates of the low bits are drawn
-* larger to keep the bits binary.
-Xcp0a outp mp0 sky130_fd_pr__cap_mim_m3_1 w=1.51 l=1.51 $ with Xcp0b, half of bit 1 after its two ties
-Xcp0b mp0 bp0 sky130_fd_pr__cap_mim_m3_1 w=1.51 l=1.51
-Xcp1 outp bp1 sky130_fd_pr__cap_mim_m3_1 w=1.19 l=1.19
-Xcp2 outp bp2 sky130_fd_pr__cap_mim_m3_1 w=1.13 l=1.13 mult=2 m=2
-Xcp3 outp bp3 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 mult=4 m=4
+* An NMOS gate capacitor as bit 0 weighed half of bit 1 at ss but more than bit 1 at ff. With its
+* switch off a plate is tied to its ring node by a minimum PMOS. A floating plate charged up through
+* the switch's junction for microseconds after each start, and the rate drifted with it. Each tie
+* adds its junction and gate to the off state of its bit. Its gate counts only while the ring node
+* is above |Vtp|, so a tie weighs less at -40 C, where |Vtp| is higher and the swing reaches down to
+* 0.4 V. The plates of bits 1 and 2 are drawn a little larger to make up for their ties, sized
+* between the two temperature ends.
+* The smallest plate is too large for the LSB, so only stage 1 switches bit 0 (vco.spice holds it
+* off in stages 2 and 3) and its plate is one and a half times bit 1's. It then has as many ties
+* for its weight as bit 1 and tracks it over temperature. Two plates in series with a tie on each
+* node, on every stage, weighed 0.61 of bit 1 at ss and -40 C against 0.50 at 125 C.
+Xcp0 outp bp0 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ on two ring nodes of six, half of bit 1
+Xcp1 outp bp1 sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.14
+Xcp2 outp bp2 sky130_fd_pr__cap_mim_m3_1 w=1.105 l=1.105 mult=2 m=2
+Xcp3 outp bp3 sky130_fd_pr__cap_mim_m3_1 w=1.085 l=1.085 mult=4 m=4
 Xcp4 outp bp4 sky130_fd_pr__cap_mim_m3_1 w=1.085 l=1.085 mult=8 m=8
 * minimum switches: their drain junctions are the off-state capacitance of the bank
 Xsp0 bp0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -64,16 +68,14 @@ Xsp2 bp2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=2 m=2 ad=0.122
 Xsp3 bp3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=4 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xsp4 bp4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=8 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xtp0 bp0 band0 outp vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xtp0m mp0 band0 outp vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xtp1 bp1 band1 outp vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xtp2 bp2 band2 outp vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xtp3 bp3 band3 outp vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xtp4 bp4 band4 outp vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xcn0a outn mn0 sky130_fd_pr__cap_mim_m3_1 w=1.51 l=1.51
-Xcn0b mn0 bn0 sky130_fd_pr__cap_mim_m3_1 w=1.51 l=1.51
-Xcn1 outn bn1 sky130_fd_pr__cap_mim_m3_1 w=1.19 l=1.19
-Xcn2 outn bn2 sky130_fd_pr__cap_mim_m3_1 w=1.13 l=1.13 mult=2 m=2
-Xcn3 outn bn3 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 mult=4 m=4
+Xcn0 outn bn0 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+Xcn1 outn bn1 sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.14
+Xcn2 outn bn2 sky130_fd_pr__cap_mim_m3_1 w=1.105 l=1.105 mult=2 m=2
+Xcn3 outn bn3 sky130_fd_pr__cap_mim_m3_1 w=1.085 l=1.085 mult=4 m=4
 Xcn4 outn bn4 sky130_fd_pr__cap_mim_m3_1 w=1.085 l=1.085 mult=8 m=8
 Xsn0 bn0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xsn1 bn1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -81,10 +83,15 @@ Xsn2 bn2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=2 m=2 ad=0.122
 Xsn3 bn3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=4 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xsn4 bn4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=8 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xtn0 bn0 band0 outn vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xtn0m mn0 band0 outn vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xtn1 bn1 band1 outn vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xtn2 bn2 band2 outn vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xtn3 bn3 band3 outn vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xtn4 bn4 band4 outn vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* FIXED LOAD
+* One off-state tie on each output in place of the middle-node tie of the old bit 0. Without it the
+* slowest band at ss, 125 C with low passives ran at 0.902 GHz at the top of the pump's range.
+Xfillp outp vss outp vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xfilln outn vss outn vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 .ends
