@@ -18,4 +18,4 @@ The replica sets the fixed part of the load current, the diode's and the biased 
 
 ## Status
 
-Not mended in this release. A control path whose transconductance follows 1/R would take the resistor out of the ratio, for example a converter that turns vctl into a current on a res_high_po resistor and mirrors it into the control devices, with the same path in the replica. Plain source degeneration of the control device was not tried, because a resistor large enough to set its transconductance would also take much of its headroom. Either change touches the control path of the ring and the replica, the gain at the low end of the pump's range and the noise of the control path, and needs the loop and noise benches again. The row stays under crossings in signoff/pending.
+Not mended in this release. A control path whose transconductance follows 1/R would take the resistor out of the ratio, for example a converter that turns vctl into a current on a res_high_po resistor and mirrors it into the control devices, with the same path in the replica. Development runs with about 1.5 kOhm of res_high_po in the source of each control device (runs/vco/crossings-attempts.md, attempt 3) brought the spread down from 2.04 to 1.66, but every band then tuned over a narrower range and the cover ends at ss_low_passives and ss had almost no room left. Either change touches the control path of the ring and the replica, the gain at the low end of the pump's range and the noise of the control path, and needs the loop and noise benches again. The row stays under crossings in signoff/pending.

@@ -77,6 +77,20 @@ Against commit 894ba0c (runs/vco/noise-attempts.md, final figures, and runs/cros
 
 Verdict: vco_band_step is met at every corner and crossing, with 3.86% at ss_cold the largest. The steps at the hot corners grew (ss 3.35 to 3.72%, tt 2.93 to 3.30%), because the low plates now sit between the two temperature ends. vco_gain is still missed at ff_high_passives with -0.7976 GHz/V. It stays in signoff/pending under crossings with its best figure, -0.773 GHz/V from attempt 1, which was dropped because it narrows ss_low_passives to -0.357.
 
+## Attempt 3: degenerated control device (development runs only)
+
+On top of commit c50b593, a res_high_po resistor of w 0.35, l 1.6 um (about 1.5 kOhm) in the source of each control device, four in parallel in the replica, and the control devices widened from 0.625 to 0.875 um to win back part of the gain. The resistor makes the control transconductance follow 1/R in part, as the fixed load current does. Not committed and not run through signoff. The gain runs search the band at vmid and then take the bench's lock and gain steps, with runs sized from spans rather than from the bench's table. The two single points use the 11 ns runs of the screening above.
+
+| figure | tt | ss | ff | ss_low_passives | ff_high_passives |
+|---|---|---|---|---|---|
+| band at 1.0 GHz | 14 | 7 | 29 | 31 | 6 |
+| lock_vctl_v | 0.9325 | 0.8659 | 0.9636 | 0.9556 | 0.9600 |
+| kvco_ghz_per_v | -0.5008 | -0.4407 | -0.4917 | -0.3679 | -0.6125 |
+| code 31 at vdd - 0.45 V (GHz) | | | 0.8171 | 0.8985 | |
+| code 0 at 0.45 V (GHz) | | 1.3652 | | | |
+
+The spread of the gain over these corners falls from 2.04 to 1.66, inside the row's 2.14, and at ff 1.0 GHz moves from band 31 to band 29. A slightly wider control device would centre the gains in the row. But every band now tunes over a narrower range: code 31 at the top of the pump's range at ss_low_passives runs at 0.8985 GHz (0.8868 GHz in the bench on c50b593), at the edge of the 0.9 GHz cover row, and code 0 at the bottom of the range at ss is 4% slower (1.3652 against 1.4196 GHz before the bank change), which leaves vco_loaded_high about 1.5% of room there. Widening the bank to win back the cover ends would raise the band step at ss_cold again. Verdict: not kept. It needs a new plan for the bank's span and each band's tuning range together, with the vco, loop and noise benches at every corner, and that did not fit in this pass. The gain row stays missed at ff_high_passives with the figures of attempt 2.
+
 ## Other benches on commit c50b593
 
 | bench | figure | row | tt | ss | ff | commit 894ba0c (tt, ss, ff) |
