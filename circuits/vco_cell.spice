@@ -53,9 +53,10 @@ Xctln outn shift vdda vdda sky130_fd_pr__pfet_01v8 w=0.625 l=0.15 ad=0.181 as=0.
 * 0.4 V. The plates of bits 1 and 2 are drawn a little larger to make up for their ties, sized
 * between the two temperature ends.
 * The smallest plate is too large for the LSB, so only stage 1 switches bit 0 (vco.spice holds it
-* off in stages 2 and 3) and its plate is one and a half times bit 1's. It then has as many ties
-* for its weight as bit 1 and tracks it over temperature. Two plates in series with a tie on each
-* node, on every stage, weighed 0.61 of bit 1 at ss and -40 C against 0.50 at 125 C.
+* off in stages 2 and 3) and its plate is one and a half times bit 1's. For its weight it then has
+* two thirds of bit 1's ties rather than four times as many, and it tracks bit 1 over temperature.
+* Two plates in series with a tie on each node, on every stage, weighed 0.61 of bit 1 at ss and
+* -40 C against 0.50 at 125 C.
 Xcp0 outp bp0 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ on two ring nodes of six, half of bit 1
 Xcp1 outp bp1 sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.14
 Xcp2 outp bp2 sky130_fd_pr__cap_mim_m3_1 w=1.105 l=1.105 mult=2 m=2

@@ -16,7 +16,7 @@ Two checks ruled out the other suspects. Switches of twice the width left bit 0 
 
 ## Fix
 
-- Bit 0 is one plate of 1.45 um with one tie, and only stage 1 switches it: stages 2 and 3 get band0 tied to vss. The three stages stay one cell. Bit 0 then has as many ties for its weight as bit 1 and follows it over temperature (1.21 times heavier cold than hot, against 1.19 for bit 1).
+- Bit 0 is one plate of 1.45 um with one tie, and only stage 1 switches it: stages 2 and 3 get band0 tied to vss. The three stages stay one cell. For its weight bit 0 then has two thirds of bit 1's ties rather than four times as many, and it follows bit 1 over temperature (1.21 times heavier cold than hot, against 1.19 for bit 1).
 - The plates of bits 1, 2 and 3 are 1.14, 1.105 and 1.085 um (1.19, 1.13 and 1.10 before), sized so the largest step is about the same at -40 C (fast end) and at 125 C (the step into bit 4).
 - One off-state tie on each output (Xfillp, Xfilln) replaces the middle-node tie of the old bit 0, so the slowest band at ss, 125 C with low passives stays under 0.9 GHz at the top of the pump's range.
 

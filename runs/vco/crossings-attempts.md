@@ -15,7 +15,7 @@ Commit 894ba0c, run again at the two crossings that missed (base_ss_cold, base_f
 
 ## Finding the causes
 
-Development runs under build/dev, not through signoff, with the bench's circuit and its frequency measurement over a 2 ns settle and the rest of an 11 ns run. They read a few codes at vmid at ss and -40 C and at ss and 125 C (ss_cold with its temperature changed), so their frequencies are within about 1% of the bench's.
+Development runs under build/dev, not through signoff, with the bench's circuit and its frequency measurement over a 2 ns settle and the rest of a 9 ns run (11 ns for the full columns and the single points below). They read a few codes at vmid at ss and -40 C and at ss and 125 C (ss_cold with its temperature changed), so their frequencies are within about 1% of the bench's.
 
 | variant of 894ba0c | bit weights at -40 C (ps) | bit weights at 125 C (ps) | bit 0 over bit 1, cold and hot |
 |---|---|---|---|
@@ -50,7 +50,7 @@ The bank above, the fixed ties, and the control device of the stages and the rep
 | loaded_high_ghz | 1.4543 | 1.3357 |
 | cpu_s | 209.9 | 248.1 |
 
-tt, ss and ff were not run. Code 0 at 0.45 V at ss ran at 1.3737 GHz against 1.4196 GHz before (development run), so the fast end also lost 3%. Verdict: dropped. The cut took 8.6% off the gain at low resistors but only 2.6% at high resistors, and the spread grew from 2.03 to 2.16 against the row's 2.14, so no width meets both ends.
+tt, ss and ff were not run. Code 0 at 0.45 V at ss ran at 1.3737 GHz against 1.4196 GHz before (development run), so the fast end also lost 3%. Verdict: dropped. The cut took 8.6% off the gain at low resistors but only 2.6% at high resistors, and the spread grew from 2.03 to 2.16 against the row's 2.14, so narrowing the control device alone cannot meet both ends.
 
 ## Attempt 2: bank and fixed ties (kept)
 
@@ -73,7 +73,7 @@ Commit c50b593. Bit 0 as one 1.45 um plate with one tie switched on stage 1 only
 
 Bit weights in period at vmid, bits 0 to 4 (ps): 20.8, 36.5, 77.6, 158.2, 321.6 at tt; 25.3, 50.6, 107.1, 218.8, 445.4 at ss; 31.1, 60.4, 121.5, 241.9, 485.8 at ss_cold; 27.1, 53.3, 110.5, 221.2, 439.8 at ff_high_passives.
 
-Against commit 894ba0c (runs/vco/noise-attempts.md, final figures, and runs/crossings/vco.md) the gain at the lock point moved by at most 1.6% at any corner (tt -0.5880 to -0.5925, ss -0.5247 to -0.5323, ff -0.6209 to -0.6226), so the loop bench was not rerun. The bands at 1.0 GHz are the same at every corner and crossing. At ss_cold the search now ends one code higher (7 against 6). The fast end at ss with the extra load (loaded_high_ghz) is 1.1625 GHz against 1.1634 GHz, and ff still locks in band 31 at 1.008 V.
+Against commit 894ba0c (runs/vco/noise-attempts.md, final figures, and runs/crossings/vco.md) the gain at the lock point moved by at most 1.6% at any corner (tt -0.5880 to -0.5925, ss -0.5247 to -0.5323, ff -0.6209 to -0.6226), so the loop bench was not rerun. The bands at 1.0 GHz are the same at every corner and at three crossings. At ss_cold the search now ends one code higher (7 against 6). The fast end at ss with the extra load (loaded_high_ghz) is 1.1625 GHz against 1.1634 GHz, and ff still locks in band 31 at 1.008 V.
 
 Verdict: vco_band_step is met at every corner and crossing, with 3.86% at ss_cold the largest. The steps at the hot corners grew (ss 3.35 to 3.72%, tt 2.93 to 3.30%), because the low plates now sit between the two temperature ends. vco_gain is still missed at ff_high_passives with -0.7976 GHz/V. It stays in signoff/pending under crossings with its best figure, -0.773 GHz/V from attempt 1, which was dropped because it narrows ss_low_passives to -0.357.
 
