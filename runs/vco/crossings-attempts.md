@@ -54,7 +54,7 @@ tt, ss and ff were not run. Code 0 at 0.45 V at ss ran at 1.3737 GHz against 1.4
 
 ## Attempt 2: bank and fixed ties (kept)
 
-Commit c50b593. Bit 0 as one 1.45 um plate with one tie switched on stage 1 only, bits 1 to 3 at 1.14, 1.105 and 1.085 um, bit 4 unchanged at 1.085 um, one fixed tie on each stage output. The control device stays at 0.625 um.
+Commit c50b593 (the commits after it change comments and records only). Bit 0 as one 1.45 um plate with one tie switched on stage 1 only, bits 1 to 3 at 1.14, 1.105 and 1.085 um, bit 4 unchanged at 1.085 um, one fixed tie on each stage output. The control device stays at 0.625 um.
 
 | figure (row) | tt | ss | ff | ss_cold | ff_hot_low | ss_low_passives | ff_high_passives |
 |---|---|---|---|---|---|---|---|
