@@ -1,9 +1,11 @@
+import dataclasses
 import math
 import pathlib
 import sys
 import unittest
 
 import numpy
+from scipy import signal
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
@@ -13,6 +15,7 @@ from model import loop, noise  # noqa: E402
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 BOLTZMANN = 1.380649e-23
+STEP = 2  # oscillator cycles a unit of modulus behind the divide-by-2
 
 
 def nominal():
@@ -96,6 +99,51 @@ class ShapingTest(unittest.TestCase):
         self.assertTrue(numpy.allclose(doubled / single, 4))
         expected = (2 * math.pi / model.n) ** 2 * (2 * math.pi * f * model.tref) ** 2 * model.tref / 6
         self.assertTrue(numpy.allclose(single, expected, rtol=1e-3))
+
+
+class MashTest(unittest.TestCase):
+
+    @staticmethod
+    def modulator(fraction):
+        """Carries of a MASH 1-1 on FRACTION (units of 2^-20), c = c1 + c2 - c2 delayed, as in rtl/mash.sv."""
+        first = second = last = 0
+        out = []
+        for value in fraction:
+            first += int(value)
+            carry_first, first = divmod(first, 1 << 20)
+            second += first
+            carry_second, second = divmod(second, 1 << 20)
+            out.append(carry_first + carry_second - last)
+            last = carry_second
+        return numpy.array(out)
+
+    def test_total_phase_variance(self):
+        # the edge moves by the first difference of a uniform unit error, so by 2 / 12 unit^2 in all
+        model = nominal()
+        f = numpy.linspace(0, 0.5 / model.tref, 200001)
+        for step in (1, 2):
+            power = noise.mash_reference_power(model, f, step)
+            area = float(numpy.sum((power[1:] + power[:-1]) / 2 * numpy.diff(f)))
+            self.assertAlmostEqual(area / ((2 * math.pi * step / model.n) ** 2 / 6), 1, delta=1e-4)
+
+    def test_modulator_sequence_agrees(self):
+        # a down-spread ramp of the fraction from 1 to 0.95 and back, as the profile makes it
+        count = 1 << 16
+        ramp = numpy.abs((numpy.arange(count) % 1600) - 800) / 800
+        fraction = numpy.round(((1 << 20) - 1) - 52800 * (1 - ramp))
+        carries = self.modulator(fraction)
+        model = dataclasses.replace(nominal(), n=19.95)
+        edge = numpy.cumsum(carries - fraction / (1 << 20))
+        phase = 2 * math.pi * STEP * (edge - edge.mean()) / model.n
+        f, density = signal.welch(phase, fs=1 / model.tref, nperseg=1 << 13)
+        grid = noise.band_grid()
+        sequence = noise.power_on_grid(f[1:], numpy.sqrt(density[1:]), grid)
+        carrier = model.n / model.tref
+        found = noise.jitter_ps(grid, noise.output_phase(model, grid, "reference", sequence), carrier)
+        formula = noise.mash_reference_power(model, grid, STEP)
+        expected = noise.jitter_ps(grid, noise.output_phase(model, grid, "reference", formula), carrier)
+        self.assertAlmostEqual(found / expected, 1, delta=0.05)
+        self.assertGreater(expected, 50)
 
 
 class RingTest(unittest.TestCase):
