@@ -36,7 +36,10 @@ def main():
     print(f"filter_misfit_pct = {measured['misfit'] * 100:.5f}")
 
     # AREA AND COLD START
-    print(f"area_mm2 = {area.estimate_mm2():.4f}")
+    total, parts = area.estimate_mm2()
+    print(f"area_mm2 = {total:.4f}")
+    for name, value in parts.items():
+        print(f"area_{name}_mm2 = {value:.4f}")
     before = spice.cpu_seconds()
     try:
         print(f"start_us = {cold_start.start_us(corner, measured):.2f}")

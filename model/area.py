@@ -1,9 +1,12 @@
 import os
 import pathlib
 import re
+import subprocess
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CELL_LEF = "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
+CELL_LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+LOGIC_TOP = "hazel_logic"
 
 # Footprint over the drawn w x l. A MOS device adds its source and drain with contacts and the
 # spacing to its neighbours, and a resistor its heads. A MIM plate adds the plate spacing (0.84 um)
@@ -111,6 +114,48 @@ def default_lef():
     return pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / CELL_LEF
 
 
+def default_liberty():
+    return pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / CELL_LIBERTY
+
+
+# LOGIC
+# Until the logic goes through the stock flow, its area is the cells of a plain yosys synthesis,
+# without placement, as the analog devices are counted without routing.
+
+def read_chip_area(text, top):
+    """Cell area in um2 that yosys's stat -liberty printed for module TOP."""
+    found = re.findall(rf"Chip area for (?:top )?module '\\?{re.escape(top)}': *([0-9.eE+-]+)", text)
+    if len(found) != 1:
+        raise AreaError(f"yosys printed {len(found)} chip areas for {top}")
+    try:
+        area = float(found[0])
+    except ValueError:
+        raise AreaError(f"chip area {found[0]!r} is not a number") from None
+    if not area > 0:
+        raise AreaError(f"chip area of {top} is {area}")
+    return area
+
+
+def logic_um2(sources=None, liberty=None, top=LOGIC_TOP):
+    """Standard-cell area of the logic TOP in um2, synthesised from SOURCES to the kit's cells."""
+    sources = sorted(sources or (ROOT / "rtl").glob("*.sv"))
+    liberty = pathlib.Path(liberty or default_liberty())
+    if not sources or not all(pathlib.Path(source).is_file() for source in sources):
+        raise AreaError("no logic sources")
+    if not liberty.is_file():
+        raise AreaError(f"{liberty}: no cell library")
+    script = "; ".join([f"read_liberty -lib {liberty}", "read_verilog -sv " + " ".join(map(str, sources)),
+                        f"synth -top {top} -flatten", f"dfflibmap -liberty {liberty}", f"abc -liberty {liberty}",
+                        "opt_clean", f"stat -liberty {liberty}"])
+    try:
+        result = subprocess.run(["yosys", "-p", script], capture_output=True, text=True)
+    except OSError as error:
+        raise AreaError(f"yosys did not run: {error}") from None
+    if result.returncode != 0:
+        raise AreaError(f"yosys failed: {(result.stderr or result.stdout).strip()[-400:]}")
+    return read_chip_area(result.stdout, top)
+
+
 # AREA
 
 def device_area(model, parameters):
@@ -162,8 +207,14 @@ def area_um2(top, subcircuits, cells):
     return total(top, ())
 
 
-def estimate_mm2(top="hazel_pll", circuits=None, lef=None):
+def analog_mm2(top="hazel_pll", circuits=None, lef=None):
     paths = sorted((circuits or ROOT / "circuits").glob("*.spice"))
     if not paths:
         raise AreaError("no netlists")
     return area_um2(top, read_subcircuits(paths), cell_areas(lef or default_lef())) / 1e6
+
+
+def estimate_mm2():
+    """Analog devices of hazel_pll and the cells of the logic, in mm2, and each part."""
+    parts = {"analog": analog_mm2(), "logic": logic_um2() / 1e6}
+    return sum(parts.values()), parts

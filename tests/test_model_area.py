@@ -1,6 +1,8 @@
+import os
 import pathlib
 import sys
 import unittest
+from unittest import mock
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -49,9 +51,41 @@ class HierarchyTest(unittest.TestCase):
                                             {"w": 4, "l": 0.5, "ad": 1.16, "as": 1.16, "pd": 8.58, "ps": 8.58}))
 
     def test_project_estimate(self):
-        estimate = area.estimate_mm2()
-        self.assertGreater(estimate, 0.03)
-        self.assertLess(estimate, 0.1)
+        total, parts = area.estimate_mm2()
+        self.assertGreater(parts["analog"], 0.03)
+        self.assertLess(parts["analog"], 0.1)
+        self.assertGreater(parts["logic"], 0.005)
+        self.assertLess(parts["logic"], 0.05)
+        self.assertAlmostEqual(total, parts["analog"] + parts["logic"])
+
+
+class LogicTest(unittest.TestCase):
+
+    def test_two_flops(self):
+        # two sky130_fd_sc_hd__dfrtp_1 of 9.20 x 2.72 um and nothing else
+        self.assertAlmostEqual(area.logic_um2([CASES / "two_flops.sv"], top="two_flops"), 2 * 9.2 * 2.72, delta=1e-3)
+
+    def test_printed_area(self):
+        text = "   Chip area for module '\\two_flops': 50.048000\n"
+        self.assertAlmostEqual(area.read_chip_area(text, "two_flops"), 50.048)
+        self.assertAlmostEqual(area.read_chip_area("Chip area for top module '\\top': 12.5", "top"), 12.5)
+
+    def test_missing_or_garbled_area_fails(self):
+        for text in ("", "Chip area for module '\\other': 50.0", "Chip area for module '\\top': 0.0",
+                     "Chip area for module '\\top': 1.0\nChip area for module '\\top': 2.0"):
+            with self.subTest(text=text), self.assertRaises(area.AreaError):
+                area.read_chip_area(text, "top")
+
+    def test_broken_sources_fail(self):
+        for sources in ([CASES / "no_such.sv"], [CASES / "broken.sv"]):
+            with self.subTest(sources=sources), self.assertRaises(area.AreaError):
+                area.logic_um2(sources, top="two_flops")
+        with self.assertRaises(area.AreaError):
+            area.logic_um2([CASES / "two_flops.sv"], liberty=CASES / "no_such.lib", top="two_flops")
+
+    def test_missing_yosys_fails(self):
+        with mock.patch.dict(os.environ, {"PATH": str(CASES)}), self.assertRaises(area.AreaError):
+            area.logic_um2([CASES / "two_flops.sv"], top="two_flops")
 
 
 class BrokenInputTest(unittest.TestCase):
