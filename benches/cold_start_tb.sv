@@ -8,7 +8,7 @@ module cold_start_tb #(
   parameter real KVCO      = -0.6,   // GHz/V
   parameter real PUMP      = 1.0,    // pump current over its nominal
   parameter real MISMATCH  = 0.0,    // up over dn, less 1
-  parameter real R1        = 6.5e3,
+  parameter real R1        = 7.15e3,
   parameter real C1        = 47.6e-12,
   parameter real C2        = 1.7e-12,
   parameter real FREE_GHZ  = 0.487,

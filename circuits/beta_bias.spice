@@ -49,7 +49,7 @@ Xrb vref vss vss sky130_fd_pr__res_high_po w=0.69 l=123 $ 58 k, with Xra trimmed
 Xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF on the 26 k source, a 6 MHz pole
 
 * PUMP REFERENCE
-* vref across eleven units of loop_filter's R1, so Icp x R1 = vref x 5/11 over process and
+* vref across ten units of loop_filter's R1, so Icp x R1 = vref x 5/10 over process and
 * temperature. The amplifier holds vr at vref through Xpr. vr goes to the diode side of the pair.
 Xtail atail vn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ a quarter of Xn1: 2.5 uA tail
 Xina amir vr atail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 mult=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold for the tail's headroom at 0.7 V, l=2 for offset
@@ -60,16 +60,15 @@ Xccomp vpc vdda sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.9 pF: dominant pole, we
 Xpr vr vpc vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=2 mult=2 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two of Xp1, for headroom at vpc: about 10 uA into the resistor
 Xpm vnc vpc vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=2 mult=2 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of Xpr into the NMOS diode
 Xnc vnc vnc vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as Xn3
-Xrr1 vr r1 vss sky130_fd_pr__res_high_po w=1.41 l=27 $ R1's unit, 6.5 k
-Xrr2 r1 r2 vss sky130_fd_pr__res_high_po w=1.41 l=27
-Xrr3 r2 r3 vss sky130_fd_pr__res_high_po w=1.41 l=27
-Xrr4 r3 r4 vss sky130_fd_pr__res_high_po w=1.41 l=27
-Xrr5 r4 r5 vss sky130_fd_pr__res_high_po w=1.41 l=27
-Xrr6 r5 r6 vss sky130_fd_pr__res_high_po w=1.41 l=27
-Xrr7 r6 r7 vss sky130_fd_pr__res_high_po w=1.41 l=27
-Xrr8 r7 r8 vss sky130_fd_pr__res_high_po w=1.41 l=27
-Xrr9 r8 r9 vss sky130_fd_pr__res_high_po w=1.41 l=27
-Xrr10 r9 r10 vss sky130_fd_pr__res_high_po w=1.41 l=27
-Xrr11 r10 vss vss sky130_fd_pr__res_high_po w=1.41 l=27
+Xrr1 vr r1 vss sky130_fd_pr__res_high_po w=1.41 l=29.7 $ R1's unit, 7.15 k
+Xrr2 r1 r2 vss sky130_fd_pr__res_high_po w=1.41 l=29.7
+Xrr3 r2 r3 vss sky130_fd_pr__res_high_po w=1.41 l=29.7
+Xrr4 r3 r4 vss sky130_fd_pr__res_high_po w=1.41 l=29.7
+Xrr5 r4 r5 vss sky130_fd_pr__res_high_po w=1.41 l=29.7
+Xrr6 r5 r6 vss sky130_fd_pr__res_high_po w=1.41 l=29.7
+Xrr7 r6 r7 vss sky130_fd_pr__res_high_po w=1.41 l=29.7
+Xrr8 r7 r8 vss sky130_fd_pr__res_high_po w=1.41 l=29.7
+Xrr9 r8 r9 vss sky130_fd_pr__res_high_po w=1.41 l=29.7
+Xrr10 r9 vss vss sky130_fd_pr__res_high_po w=1.41 l=29.7
 
 .ends

@@ -2,7 +2,9 @@
 
 * ZERO AND POLE
 * MIM bottom plates (c1, metal 3) go on vdda so that vctl follows the supply.
-Xr1 vctl zero vss sky130_fd_pr__res_high_po w=1.41 l=27 $ 6.5 k at 27 C
+* R1 is 1.1 of the 6.5 k that the loop first had, with the pump's current held, so that ss with low
+* passives and the lowest Kvco keeps its margin with the smaller C1.
+Xr1 vctl zero vss sky130_fd_pr__res_high_po w=1.41 l=29.7 $ 7.15 k at 27 C
 * C1 sets the zero. At 68 pF the zero's slow tail left 104 ps of phase error 50 cycles after a
 * 1.4 ns step at ss, where R1 and C1 are both high; 23 units move the zero up by 1.43 and keep
 * at least 55 deg of margin at ff.

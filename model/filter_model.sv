@@ -1,6 +1,6 @@
 // Real-number model of the loop filter with its preset switch.
 module filter_model #(
-  parameter real R1      = 6.5e3,
+  parameter real R1      = 7.15e3,
   parameter real C1      = 47.6e-12,
   parameter real C2      = 1.7e-12,
   parameter real STEP_NS = 0.2

@@ -1,7 +1,7 @@
 // Start-up logic with its loops closed around the block models, or left open for the testbench.
 module logic_harness #(
   parameter bit  LOOP = 1'b1,       // 0: div_clk, up and dn come from the _in ports, and no model runs
-  parameter real R1   = 6.5e3,      // filter_model's own values
+  parameter real R1   = 7.15e3,      // filter_model's own values
   parameter real C1   = 47.6e-12,
   parameter real C2   = 1.7e-12
 ) (
