@@ -16,10 +16,9 @@ is right (runs/model/stretch-attempts.md).
 
 ## Fix
 
-- Spread on runs the pump at 37.5 uA, which narrows the loop in that mode, and the loop rows take
-  the worst of both modes. That alone brought ff to 71.1 ps.
-- C2 is two units (3.41 pF) and R1 is 1.15 times longer, so the pole sits at 5 to 9 MHz over the
-  corners and the margin holds. The row then reads 55.0, 44.5 and 65.4 ps at tt, ss and ff, and
-  the other rows of the benches that hold the filter stand as before at tt, ss and ff
-  (runs/model/stretch-attempts.md). With spread on, the crossing of ss with low passives misses
-  the peaking and margin rows, and is listed.
+None that keeps the binding rows. Spread on at 37.5 uA, and then a lower C2 pole with a longer
+R1, brought the row to 55.0, 44.5 and 65.4 ps at tt, ss and ff, but with spread on the crossing
+of ss with low passives then missed loop_peaking (3.35 dB) and phase_margin (48.9 deg). Both were
+dropped, because a narrower loop that meets this stretch row at the cost of a binding one is the
+wrong trade. The row stays open and listed with its figure on the landed filter
+(runs/model/stretch-attempts.md).

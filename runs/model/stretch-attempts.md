@@ -77,7 +77,8 @@ Every non-stretch row of the bench holds, with spread on now the worst mode for 
 at every corner. The row is met at tt and ss and missed at ff by 1.1 ps. The peak phase error with
 spread on, which the lock detector's 5 ns window must clear, stayed at 2.05 to 2.11 ns. The
 stretch_a1_ss run's area figure is left out, because the filter of attempt 2 was already in the
-tree when it printed. Verdict: kept (commit dc28f97).
+tree when it printed. Verdict: not kept, because the narrower loop misses peaking and margin at a
+crossing (see Outcome).
 
 ### Attempt 2: a lower pole from a larger C2 and R1
 
@@ -85,11 +86,11 @@ Half of the MASH term lies above 8 MHz, where the loop of release 0.2 falls at o
 decade up to its C2 pole near 15 MHz. A sweep of the loop model over C2 and R1, with each
 corner's block figures from the baseline runs, showed that doubling C2 lowers the term most for
 the margin it costs, and that raising R1 by 1.15 wins that margin back by lifting the crossover
-against the zero. circuits/loop_filter.spice now has C2 as two 29 um units (3.41 pF) and R1 at
+against the zero. circuits/loop_filter.spice was given C2 as two 29 um units (3.41 pF) and R1 at
 l = 31 um (7.42 kOhm fitted at tt), with C1 unchanged, which puts the pole at 6.7, 5.0 and
 9.1 MHz at tt, ss and ff. Spread on stays at 37.5 uA. The filter's real-number model and the
-filter_swap fault follow the new values (commit 622d189). Every run of this attempt was made on
-the working tree ahead of that commit, whose netlist differs from it in comments only.
+filter_swap fault followed the new values, on a branch that was not merged. Every run of this attempt was made on
+that branch's working tree.
 
 Model bench, runs stretch_a2_model_tt, stretch_a2_model_ss and stretch_a2_ff:
 
@@ -126,8 +127,8 @@ unknown outputs on the new real-number filter, and `make rtl` and the unit tests
 The filter_swap fault, applied with `patch -p1` to a copy of the working tree outside it, still
 fails phase_margin at every corner (-2.5, -1.9 and -3.2 deg), with peaking of 26 to 31 dB.
 
-Verdict: kept. random_jitter_spread is met at tt, ss and ff, at 65.4 ps at the worst corner.
-The costs are 0.0009 mm2 of MIM for the second C2 unit, 0.1 to 0.4 ps more rj_ps, and 3 to 6 deg
+Verdict: met random_jitter_spread at tt, ss and ff (65.4 ps at the worst corner), but not kept,
+because with spread on it misses two binding rows at a crossing (below and Outcome). The costs were 0.0009 mm2 of MIM for the second C2 unit, 0.1 to 0.4 ps more rj_ps, and 3 to 6 deg
 less margin with spread off (53.6 deg at ff against 56.4).
 
 ### At the crossings
@@ -147,8 +148,7 @@ attempt 2 (runs stretch_a2_x_CORNER).
 With spread on, ss_low_passives misses peaking (3.35 dB) and margin (48.9 deg), because Kvco is
 lowest there and the crossover at 37.5 uA comes close to the zero. The same block figures with
 the release 0.2 filter give 3.05 dB with spread off at 50 uA and 3.61 dB with spread on at
-37.5 uA (loop model, not run), so that crossing was already over 3 dB on the present VCO. The
-case is listed under crossings in signoff/pending.
+37.5 uA (loop model, not run), so that crossing was already over 3 dB on the present VCO. 
 
 ### Attempt 3: 25 uA with spread on, or a third-order MASH
 
@@ -159,6 +159,22 @@ edge through two differences. On the filter of attempt 2 it would give 59.7 ps a
 against 64.6 ps for the MASH 1-1, but on the release 0.2 filter at 50 uA it is worse (107.9
 against 94.4 ps), because more of its noise sits above 8 MHz. Its output spans -3 to +4, so M
 would run from 6 to 13 about the mean of 9.975, outside the 8 to 15 that the MMD divides.
+
+### Outcome
+
+Neither attempt was kept. With spread on at 37.5 uA the loop misses loop_peaking and
+phase_margin at ss with low passives, a crossing where Kvco is lowest (-0.391 GHz/V), and the
+design review's finding on spread-on jitter asks for this row to be listed with its figure rather
+than met by a weaker loop. A loop-model check of attempt 2's filter with spread on at 50 uA, on
+the block figures of the crossings, gave 2.84 dB of peaking at ss with low passives and 51.9 deg
+of margin at ff with high passives, less margin on binding rows than the filter that landed.
+
+The landed filter keeps C1 and C2 and makes R1 1.1 times longer (7.15 k), with the pump
+reference on ten units of the new R1 so that Icp holds; it was chosen for the peaking at ss with
+low passives (runs/loop/filter-r1-crossings.md). On it, with spread on at the default 50 uA, the
+model bench gave rj_spread_ps of 89.1, 73.0 and 102.4 ps at tt, ss and ff (model estimate; runs
+r1_model_tt, _ss and _ff on the tree of commit be63454, schematic block figures). The row stays
+open, listed with that figure.
 
 ## Area
 
@@ -193,5 +209,5 @@ about 0.006 mm2, so k would be about 4.5: Icp near 11 uA, under the pump's lowes
 change within this release. Placing the MIM over other circuits is a layout question for
 release 0.3, and the estimate counts footprints side by side.
 
-Verdict: the row stays unmet. Its best figure is 0.0700 mm2 on the release 0.2 circuits, and
-0.0709 mm2 on the landed filter of attempt 2.
+Verdict: the row stays unmet. Its best figure is 0.0700 mm2 on the release 0.2 circuits; the
+filter of attempt 2 that would have added 0.0009 mm2 was not kept.
