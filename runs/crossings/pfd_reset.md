@@ -16,3 +16,10 @@ The pump's reference was already vref over a res_high_po (runs/pump/reference.md
 
 open_mv is the same deck's vctl movement with the reset released, which shows that the held
 figure is not a stopped pump. The row pfd_reset_hold holds at every crossing.
+
+## Rerun on the changed pump reference
+
+The deck was run again at the four crossings on commit 2ef781f, where R1 is 7.15 k and the pump
+reference sits on ten of its units. held_mv was 0, 0.0002, 0.0002 and 0 mV at ss_cold,
+ff_hot_low, ss_low_passives and ff_high_passives, with open_mv of 529.1, 649.7, 653.3 and
+539.0 mV. The row holds at every crossing.
