@@ -1,5 +1,8 @@
 # Loop model at the corners and crossings
 
+These runs were on the VCO before its noise pass and the filter before R1 was lengthened;
+runs/crossings/model.md has the release 0.2 circuits at the same points.
+
 The model bench of commit 4549dcf, with the pump reference from vref over R1's unit, was run at
 tt, ss and ff through signoff/hazel.toml and at four crossings that the signoff corners do not
 reach through a development configuration that is not committed. That configuration lists the
