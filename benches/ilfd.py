@@ -241,8 +241,8 @@ def worst_range(ranges):
 
 # DECK
 
-MMD_CELLS = ["sky130_fd_sc_hd__dlclkp_1", "sky130_fd_sc_hd__nand2b_1", "sky130_fd_sc_hd__dfxtp_1",
-             "sky130_fd_sc_hd__clkbuf_4"]
+MMD_CELLS = ["sky130_fd_sc_hd__dlclkp_1", "sky130_fd_sc_hd__o21bai_1", "sky130_fd_sc_hd__dfxtp_1",
+             "sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__inv_1"]
 CONTROLS = ["trim0", "trim1", "trim2", "trim3", "boost"]
 
 
