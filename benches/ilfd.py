@@ -241,8 +241,9 @@ def worst_range(ranges):
 
 # DECK
 
-MMD_CELLS = ["sky130_fd_sc_hd__dlclkp_1", "sky130_fd_sc_hd__o21bai_1", "sky130_fd_sc_hd__dfxtp_1",
-             "sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__inv_1"]
+INPUT_CELLS = ["sky130_fd_sc_hd__dlclkp_1", "sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__dfstp_1"]
+MMD_CELLS = INPUT_CELLS + ["sky130_fd_sc_hd__o21bai_1", "sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__clkbuf_4",
+                           "sky130_fd_sc_hd__inv_1"]
 CONTROLS = ["trim0", "trim1", "trim2", "trim3", "boost"]
 
 
@@ -254,10 +255,12 @@ def deck(corner, whole_mmd):
         load = """Xmmd fin p_next0 p_next1 p_next2 run div vddd 0 mmd
 Cpfd div 0 4f  $ the detector's two dfrtp_1 clock pins"""
     else:
-        load = """* the MMD's input cell, its clock gate, open as with run high
+        load = """* the MMD's input cell: its clock gate, open as with run high, and the two flops that retime run
 Xclock fin vddd 0 0 vddd vddd fin_gated sky130_fd_sc_hd__dlclkp_1
+Xrun_s fin vddd vddd 0 0 vddd vddd run_s sky130_fd_sc_hd__dfrtp_1
+Xarmed_s fin 0 vddd 0 0 vddd vddd armed_b sky130_fd_sc_hd__dfstp_1
 Cgated fin_gated 0 15f  $ clock pins of the first 2/3 cell and its wire"""
-    cells = kit.subcircuits(MMD_CELLS if whole_mmd else MMD_CELLS[:1])
+    cells = kit.subcircuits(MMD_CELLS if whole_mmd else INPUT_CELLS)
     # The whole-MMD deck falls back at ss, 125 C with low passives, and 20 ns leaves beta_bias
     # off there, so the MMD never toggles. 2 us lets it start, at about a minute a run.
     settle = "2u" if whole_mmd else "20n"

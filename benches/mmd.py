@@ -25,6 +25,7 @@ END_CYCLES = 4        # after the last counted period, so its closing edge is se
 CODES = range(8)
 PROBES = ["v(src_p)-v(src_n)", "v(fin)", "v(div)", "v(p_next0)", "v(p_next1)", "v(p_next2)", "i(vdda)", "i(vddd)"]
 KIT_CELLS = ["sky130_fd_sc_hd__dlclkp_1", "sky130_fd_sc_hd__o21bai_1", "sky130_fd_sc_hd__dfxtp_1",
+             "sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__dfstp_1",
              "sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__inv_1",
              "sky130_fd_sc_hd__xor2_1", "sky130_fd_sc_hd__and2_1"]
 

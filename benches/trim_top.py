@@ -18,7 +18,8 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 PARENTS = [ROOT / "circuits" / name for name in ("vco.spice", "mmd.spice", "hazel_pll.spice")]
 KIT_CELLS = ["sky130_fd_sc_hd__clkbuf_16", "sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__nand2_1",
              "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__dlclkp_1", "sky130_fd_sc_hd__o21bai_1",
-             "sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__buf_4"]
+             "sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__buf_4",
+             "sky130_fd_sc_hd__dfstp_1"]
 
 # TRIM COUNT
 # The logic restarts the MMD on the ref_clk edge that opens its window, so the window starts on a

@@ -8,22 +8,32 @@
 
 * RUN GATE
 * With run low the divider finishes its cycle and the gate closes after the next rising edge
-* of mod_out, at most 15 input cycles later. It then stops in the same state every time, with
+* of mod_out, at most 16 input cycles later. It then stops in the same state every time, with
 * div high, and holds it (2 us checked at ss, 125 C). After run rises the next div rising edge
-* comes on the M-th input edge.
-Xgate armed_b mod0 run vss vss vddd vddd gate sky130_fd_sc_hd__o21bai_1  $ gate = run | (!mod0 & !armed_b)
+* comes on the M-th input edge after the one that samples run.
+Xgate mod0 armed_b run_s vss vss vddd vddd gate sky130_fd_sc_hd__o21bai_1  $ gate = run_s | (!mod0 & !armed_b)
 Xclock fin gate vss vss vddd vddd fin_gated sky130_fd_sc_hd__dlclkp_1  $ latch on fin low, so no runt pulse
+
+* RETIMING
+* run comes from ref_clk and can change just before an input edge, inside the clock gate's
+* setup. Both of the gate's inputs from run are taken on the input's rising edge, as mod0 is, so
+* the gate only moves while its latch is shut.
+Xrun_s fin run armed vss vss vddd vddd run_s sky130_fd_sc_hd__dfrtp_1
+Xarmed_s fin vss armed vss vss vddd vddd armed_b sky130_fd_sc_hd__dfstp_1  $ low one input edge after armed rises
 
 * ARMING
 * The cells can power up anywhere in their cycle, and the divide-by-2's first swings are runts, so
-* the finishing path is only armed by run. armed_b is pulled low while run is high and recharges
-* through Xrarm when run falls, which leaves the finish path open for about 200 ns, several times
-* the 43 ns a cycle can take. At power-up and after a long stop armed_b sits at vddd and the gate
-* stays closed whatever state the cells are in, until run rises.
+* the finishing path is only armed by run. armed is pulled up while run is high and falls through
+* Xrarm into run when run falls, which leaves the finish path open for about 200 ns, several
+* times the 46 ns a cycle can take. At power-up and after a long stop armed sits at 0 V, which
+* holds both retiming flops and closes the gate whatever state the cells are in, until run rises.
+* The cells are not parked then, so the first div periods after the first rise of run can be
+* short. The logic stops the MMD before every count and before the loop closes, so none of them
+* is used.
 Xrun_b run vss vss vddd vddd run_b sky130_fd_sc_hd__inv_1
-Xarm armed_b run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ discharges Xcarm within a few ns
-Xrarm armed_b run_b vss sky130_fd_pr__res_xhigh_po w=0.35 l=136  $ 1 MOhm, no static current in either run state
-Xcarm armed_b vddd sky130_fd_pr__cap_mim_m3_1 w=12 l=12  $ 0.3 pF to vddd, so armed_b rises with the supply
+Xarm armed run_b vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ charges Xcarm within a few ns
+Xrarm armed run vss sky130_fd_pr__res_xhigh_po w=0.35 l=136  $ 1 MOhm, no static current in either run state
+Xcarm armed vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12  $ 0.3 pF to vss, so armed starts at 0 V with the supply
 
 * 2/3 CELLS
 Xcell0 fin_gated mod1 p0 f1 mod0 vddd vss mmd_cell
