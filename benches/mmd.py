@@ -18,8 +18,11 @@ SOURCE_OHM = 2700     # divide-by-2 load resistor, 0.4 V over its 0.15 mA tail
 EDGE_SHARE = 0.3      # rise and fall each take this share of the input period
 STEPS_PER_CYCLE = 50
 
+# The run gate stays shut from the operating point until run rises, so the cells leave their
+# operating-point state only after the release, and the chain can take two short periods to
+# reach its running state (2 and then 4 input cycles at M = 8, ff, -40 C, 1.89 V).
 RUN_CYCLES = 3        # input cycles with run low at the start
-SKIP_EDGES = 1        # div edges after the release of run before the count starts
+SKIP_EDGES = 2        # div edges after the release of run before the count starts
 SETTLE_CYCLES = 30    # longest wait for those edges, as the operating point leaves any state
 END_CYCLES = 4        # after the last counted period, so its closing edge is seen
 CODES = range(8)
