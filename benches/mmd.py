@@ -203,7 +203,7 @@ def modulator(held, period, vdd):
         sources = "\n".join(f"Vheld{b} d{b} 0 {pwl([(t, (c >> b) & 1) for t, c in changes], vdd, 100e-12)}"
                             for b in range(3))
         return sources + "\n" + registers, stop
-    stop = (RUN_CYCLES + SETTLE_CYCLES + 8 * 11.5 + END_CYCLES) * period
+    stop = (RUN_CYCLES + SETTLE_CYCLES + (len(CODES) + SKIP_EDGES - 1) * 11.5 + END_CYCLES) * period
     counter = """Xnext0 p_next0 0 0 vaux vaux d0 sky130_fd_sc_hd__inv_1
 Xnext1 p_next1 p_next0 0 0 vaux vaux d1 sky130_fd_sc_hd__xor2_1
 Xcarry p_next1 p_next0 0 0 vaux vaux carry sky130_fd_sc_hd__and2_1
