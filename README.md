@@ -70,9 +70,9 @@ The ilfd and mmd searches stop at the ends of their spans (0.45 and 1.60 GHz for
 
 The loop starts from a 1.5 ns step at the loop's own lock point and is judged over the last 20 of 70 reference cycles, with a 25 ps limit on the time step (runs/loop/run-time-release-0.2.md). C1 is 47.6 pF since the CI run before this one missed lock_all at ss with 104.0 ps on the 68.2 pF filter (doc/failures/loop_filter-zero-tail-ss.md, runs/loop/filter-zero-release-0.2.md). The pump's reference is vref over res_high_po units, so Icp x R1 holds over process and temperature (runs/pump/reference.md), and the power figure includes the VCO's larger replica, which the noise budget asked for (runs/vco/noise-attempts.md).
 
-Some blocks were also run at four crossings of process, supply, temperature and passives, outside CI (runs/crossings/, runs/model/crossings.md). The ilfd bench meets every row there, and the pfd_reset deck holds vctl. The vco bench misses two own rows there: the largest band step is 4.94% at ss and -40 C, and Kvco is -0.794 GHz/V at ff with high passives. The model bench's crossings were run on the VCO before its noise pass, with every loop row met at 50 uA. These and the blocks not yet run there stand in signoff/pending under crossings.
+Some blocks were also run at four crossings of process, supply, temperature and passives, outside CI (runs/crossings/, runs/model/crossings.md). The ilfd bench meets every row there, and the pfd_reset deck holds vctl. The vco bench misses two own rows there: the largest band step is 4.94% at ss and -40 C, and Kvco is -0.794 GHz/V at ff with high passives. The model bench's crossings were run on the VCO before its noise pass, with every loop row met at 50 uA. The mmd bench meets its rows at the four crossings, and trim_top meets enable_runts there but misses its trim rows at ss and -40 C and its verifying count at ff with high passives (runs/crossings/). These and the blocks not yet run there stand in signoff/pending under crossings.
 
-Still open in signoff/pending: the flow rows (release 0.4), enable_runts at ss (the divider's first pulse reaches the MMD through its clock gate's power-up state), the crossings above, the lock window's gate-level check, and the stretch rows' spread-on jitter and area, which are printed but missed.
+Still open in signoff/pending: the flow rows (release 0.4), the crossings above, the lock window's gate-level check, and the stretch rows' spread-on jitter and area, which are printed but missed. enable_runts, missed at ss in that run because the divider's first pulse reached the MMD through its clock gate's power-up state, is met at tt, ss and ff since the MMD's run gate is armed by run and retimed on its input (runs/top/trim-search.md).
 
 ![Lock transient at tt](doc/lock_tt.png) ![VCO tuning curves at tt](doc/tuning_tt.png) ![Phase noise by source at tt](doc/phase_noise_tt.png)
 

@@ -27,3 +27,12 @@ by which time the chain has made one full pass and the state is the one the runn
 divider always returns to. A separate run at tt (run low for 100 ns mid-run) and at ss
 (run low for 2 us at 125 C) showed the divider stopping in that state and giving its next
 div edge on the tenth input edge after release at M = 10.
+
+## Two short periods (release 0.2)
+
+Since the MMD's run gate stays shut from power-up until run rises, the cells leave their
+operating-point state only after the release. At ff, 1.89 V, -40 C with high passives the div
+edges after the release came 2, 4 and then 8 input cycles apart at M = 8, and the held case
+failed on the period of 4. The bench now drops two div edges after the release, and its
+counting run is one period longer to keep eight counted periods
+(runs/mmd/run-gate-arming.md).

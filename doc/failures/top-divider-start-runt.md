@@ -29,3 +29,32 @@ mmd_in while the MMD may run and on the MMD's gated clock over the whole run, an
 divider's start time. With the three enables raised together the bench counts the runt again.
 A faster start of ilfd_bias itself (a start-up current into its unit mirror) would shorten the
 wait and is left for the drawn divider.
+
+## The gate's power-up state (ss)
+
+With the 16-edge start, trim_top still counted one runt at ss: the divide-by-2's first pulse,
+342 ps wide against the 0.35 ns limit, on the MMD's gated clock 159 ns after ilfd_en, while
+mmd_run was still low. The run gate was `run | !mod0`, so it was open whenever cell 0's mod_out
+came up low, and it closed only after the MMD had finished a cycle, which needs input edges.
+The bench's .ic on the cells gives exactly that state, and a chip can power up in it too. No
+wait in the sequencer can help, because the gate was open before any edge came.
+
+The MMD now arms its finishing path from run. A node of its own, armed, is pulled up while run
+is high and discharges into run through 1 MOhm of res_xhigh_po with 0.3 pF of MIM when run
+falls. The divider therefore finishes its cycle and parks with div high as before (armed
+crosses mid-rail 158 ns after run falls at ff, 125 C with low passives, against at most 46 ns
+for the cycle). At power-up and after a long stop armed sits at 0 V, so the gate is closed in
+any cell state until run rises. A reset port from the sequencer would do the same, but it would
+reach the logic, the top and every bench for a gate that run can already arm.
+
+The first form of this fix fed run and the arming straight into the gate. It met the row at tt,
+ss and ff, but at ss, -40 C with high passives run fell 0.4 ns before an input edge while mod0
+was high, the gate moved inside its latch's setup, and a 0.6 ns pulse reaching 1.15 V clocked
+the cells. The old gate had the same race. run and the arming are now taken by two flops on the
+input's rising edge, as the cells are, so the gate only moves while its latch is shut. A start
+or stop takes one or two input cycles longer.
+
+The cells are not parked at power-up, so the first one or two div periods after run first rises
+can be short. The logic parks the MMD before it counts or closes the loop (each search window
+holds it for 6 cycles and CLOSE for 4), so no count and no detector comparison sees those
+periods. The records are runs/mmd/run-gate-arming.md and runs/top/trim-search.md.

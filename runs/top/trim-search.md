@@ -95,3 +95,31 @@ MMD's first cycle ends, which needs input edges, so from its power-up state it p
 divider's first start. The count windows come later and restart the MMD, so no count sees it,
 but the row is missed at ss and stands in signoff/pending. The CPU figure at ff is from the
 bench with the operating point and a loaded machine.
+
+## The armed and retimed run gate
+
+The MMD's run gate was `run | !mod0`, open from power-up whenever cell 0's mod_out came up low,
+which is the state the bench's .ic gives. It now arms its finishing path from run and takes run
+and the arming on the input's rising edge, so it stays closed until mmd_run rises and only moves
+while its latch is shut (circuits/mmd.spice, runs/mmd/run-gate-arming.md,
+doc/failures/top-divider-start-runt.md). The bench is unchanged apart from its kit cell list.
+Runs at commit ca529fa, all figures from the schematic:
+
+    signoff sim signoff/hazel.toml trim_top --corner ss --samples 0 -j 1 --out build/signoff/arm2.trim_top.ss
+
+and the same with tt and ff (run folders build/signoff/arm2.trim_top.tt and arm2.trim_top.ff).
+
+| corner | trim_code (ilfd bench) | rate_gap_steps | runt_pulses | turned_back_v | parked_v | divider_start_ns | standby_ua | cpu_s |
+|---|---|---|---|---|---|---|---|---|
+| tt | 6 (6) | 0.403 | 0 | 0 | 0.0001 | 116.7 | 159.15 | 320.1 |
+| ss | 5 (5) | 0.583 | 0 | 0 | 0.0001 | 155.8 | 146.26 | 259.2 |
+| ff | 7 (7) | 0.399 | 0 | 0 | 0 | 107.3 | 181.47 | 307.3 |
+
+Every trim_top row is met at the three corners, enable_runts among them. The codes are those of
+the runs before the change and the standby currents lie within 0.05 uA of them, since the gate
+differs only while mmd_run is low. The rate gaps move by up to 0.012 steps, because the retimed
+start moves the div edges by an input cycle or two, and the bench times each window from the
+edges it finds. The
+first form of the repair (commit 4eaf0eb, without the retiming) also met every row at the three
+corners (runt_pulses 0, run folders build/signoff/arm1.trim_top.*) but missed enable_runts at one
+crossing. The CPU times are from a machine shared with four other workers.
