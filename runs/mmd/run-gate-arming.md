@@ -83,7 +83,10 @@ edge (commit f7e1df9):
 
 | corner | fmax_ghz | fmax_bound | fmax_fail_ghz | duty_pct | converter_ua | divider_ua | cpu_s |
 |---|---|---|---|---|---|---|---|
-ARM4_ROWS
+| tt | 1.68 | 1 | | 50.62 | 119.1 | 63.2 | 180.4 |
+| ss | 1.24 | 0 | 1.46 | 50.31 | 98.2 | 61.7 | 372.6 |
+
+Both rows are met at tt and ss (run folders build/signoff/arm4.mmd.tt and arm4.mmd.ss).
 
 The crossings other than ff_high_passives were run on commit ca529fa, with one dropped edge and
 the shorter counting run, and were not run again.
