@@ -20,8 +20,9 @@ The ff_high_passives column is from commit 55a2f52, where the bench drops two di
 the release of run instead of one (build/signoff/arm3.mmd.ff_high_passives). On commit ca529fa
 the bench stopped there with "a held modulus fails at 1.680 GHz", because the cells' second
 period from their operating-point state was counted (runs/mmd/run-gate-arming.md). The counting
-run was later made one period longer for the second dropped edge (commit f7e1df9), and the
-crossings were not run again on that commit.
+run was later made one period longer for the second dropped edge (commit f7e1df9). On that
+commit ff_high_passives gave the same figures (cpu_s 199.5, build/signoff/arm4.mmd.ff_high_passives),
+and the other three crossings were not run again.
 
 Both rows are met at the four crossings. Where the search does not reach its top, the edge lies
 in the same step as at ss (1.24 to 1.46 GHz). At ss_cold the bench on commit 4eaf0eb, before

@@ -85,8 +85,9 @@ edge (commit f7e1df9):
 |---|---|---|---|---|---|---|---|
 | tt | 1.68 | 1 | | 50.62 | 119.1 | 63.2 | 180.4 |
 | ss | 1.24 | 0 | 1.46 | 50.31 | 98.2 | 61.7 | 372.6 |
+| ff | 1.68 | 1 | | 50.07 | 149.6 | 66.7 | 188.8 |
 
-Both rows are met at tt and ss (run folders build/signoff/arm4.mmd.tt and arm4.mmd.ss).
-
-The crossings other than ff_high_passives were run on commit ca529fa, with one dropped edge and
-the shorter counting run, and were not run again.
+Both rows are met at tt, ss and ff (run folders build/signoff/arm4.mmd.tt, .ss and .ff). The
+ff_high_passives crossing on the same commit gave the figures of commit 55a2f52 again
+(build/signoff/arm4.mmd.ff_high_passives). The other three crossings were run on commit ca529fa,
+with one dropped edge and the shorter counting run, and were not run again.
