@@ -18,13 +18,17 @@ SOURCE_OHM = 2700     # divide-by-2 load resistor, 0.4 V over its 0.15 mA tail
 EDGE_SHARE = 0.3      # rise and fall each take this share of the input period
 STEPS_PER_CYCLE = 50
 
+# The run gate stays shut from the operating point until run rises, so the cells leave their
+# operating-point state only after the release, and the chain can take two short periods to
+# reach its running state (2 and then 4 input cycles at M = 8, ff, -40 C, 1.89 V).
 RUN_CYCLES = 3        # input cycles with run low at the start
-SKIP_EDGES = 1        # div edges after the release of run before the count starts
+SKIP_EDGES = 2        # div edges after the release of run before the count starts
 SETTLE_CYCLES = 30    # longest wait for those edges, as the operating point leaves any state
 END_CYCLES = 4        # after the last counted period, so its closing edge is seen
 CODES = range(8)
 PROBES = ["v(src_p)-v(src_n)", "v(fin)", "v(div)", "v(p_next0)", "v(p_next1)", "v(p_next2)", "i(vdda)", "i(vddd)"]
-KIT_CELLS = ["sky130_fd_sc_hd__dlclkp_1", "sky130_fd_sc_hd__nand2b_1", "sky130_fd_sc_hd__dfxtp_1",
+KIT_CELLS = ["sky130_fd_sc_hd__dlclkp_1", "sky130_fd_sc_hd__o21bai_1", "sky130_fd_sc_hd__dfxtp_1",
+             "sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__dfstp_1",
              "sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__inv_1",
              "sky130_fd_sc_hd__xor2_1", "sky130_fd_sc_hd__and2_1"]
 
@@ -199,7 +203,7 @@ def modulator(held, period, vdd):
         sources = "\n".join(f"Vheld{b} d{b} 0 {pwl([(t, (c >> b) & 1) for t, c in changes], vdd, 100e-12)}"
                             for b in range(3))
         return sources + "\n" + registers, stop
-    stop = (RUN_CYCLES + SETTLE_CYCLES + 8 * 11.5 + END_CYCLES) * period
+    stop = (RUN_CYCLES + SETTLE_CYCLES + (len(CODES) + SKIP_EDGES - 1) * 11.5 + END_CYCLES) * period
     counter = """Xnext0 p_next0 0 0 vaux vaux d0 sky130_fd_sc_hd__inv_1
 Xnext1 p_next1 p_next0 0 0 vaux vaux d1 sky130_fd_sc_hd__xor2_1
 Xcarry p_next1 p_next0 0 0 vaux vaux carry sky130_fd_sc_hd__and2_1
