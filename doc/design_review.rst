@@ -35,8 +35,9 @@ First review
      - The 2 MHz target taken as the crossover gives a 3.1 MHz closed-loop bandwidth at tt and
        over 4 MHz at ss.
      - serious
-     - Bandwidth is the closed-loop -3 dB frequency of the reference-to-output transfer. R1 6.5 k,
-       C1 68 pF, C2 1.7 pF.
+     - Bandwidth is the closed-loop -3 dB frequency of the reference-to-output transfer. R1 7.15 k,
+       C1 47.6 pF, C2 1.7 pF, after C1 was cut for the settling tail at ss and R1 lengthened for
+       the peaking at ss with low passives (runs/loop/filter-r1-crossings.md).
      - model bench, bw_mhz, peaking_db and pm_deg (loop_bandwidth_low, loop_bandwidth_high,
        phase_margin, loop_peaking); fault filter_swap
    * - R3
@@ -76,7 +77,9 @@ First review
      - Spread-on jitter of 75 to 90 ps against the 70 ps stretch row.
      - moderate
      - The model carries the MASH term at its doubled step; the row stays open with its figure.
-     - pending: random_jitter_spread, with the noise budget
+     - pending: random_jitter_spread, with the noise budget; a narrower loop with spread on met
+       it but missed peaking at ss with low passives, so it was not kept
+       (runs/model/stretch-attempts.md)
    * - R9
      - The supply-jitter budget missed vctl coupling and the buffer.
      - serious
@@ -241,7 +244,9 @@ corners on its own, and the whole set was then run together by the CI run of rel
      - scl_to_cmos with its input stopped idles at mid-rail and can toggle the MMD.
      - moderate
      - scl_en opens the bias chain, grounds the tail gate and holds amp low, so mmd_in parks low
-       (doc/failures/scl_to_cmos-idle-mid-rail.md).
+       (doc/failures/scl_to_cmos-idle-mid-rail.md). The MMD's run gate is armed from run and
+       retimed on the input's rising edge, so it stays closed from power-up until mmd_run rises
+       (doc/failures/top-divider-start-runt.md).
      - trim_top bench: scl_off_ua (0.0017 uA at tt against 160.8 uA enabled and idle), parked_v,
        and no runt on mmd_in while the divider starts, changes code and stops (scl_off_current,
        mmd_parked, enable_runts)

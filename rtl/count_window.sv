@@ -15,7 +15,7 @@ module count_window #(
 );
 
   // mmd_run falls on the edge after hold rises, and the MMD then finishes its cycle with
-  // one more div_clk edge (up to 15 input cycles, 43 ns at 0.35 GHz). HOLD leaves room for
+  // one more div_clk edge (up to 16 input cycles, 46 ns at 0.35 GHz). HOLD leaves room for
   // that edge to pass the synchroniser before the start count is taken. The MMD restarts
   // on the edge after hold falls, and the count reaches ref_clk two edges late, so
   // closing WINDOW + 2 edges after the restart takes exactly the div_clk edges of WINDOW

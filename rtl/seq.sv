@@ -180,7 +180,7 @@ module seq #(
   // DIVIDER START AND STOP
   // ilfd_bias takes up to about 160 ns to settle after ilfd_en (ss, 125 C), and the divider's
   // first swings reach mmd_in as runt pulses, so mmd_run and the trim search wait DIVIDER_START
-  // edges after ilfd_en. With run low the MMD still finishes its cycle (up to 43 ns), so the
+  // edges after ilfd_en. With run low the MMD still finishes its cycle (up to 46 ns), so the
   // divider, its converter and the VCO stay on for three edges after mmd_run falls.
   assign divider_ready = divider_age == 5'(DIVIDER_START);
   assign mmd_stopping  = mmd_run || |run_history;

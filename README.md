@@ -99,7 +99,7 @@ Each leaf is one hand-written SPICE subcircuit in circuits/. The parents vco, mm
 | beta_bias | en iref_cp iref_vco iref_ilfd vref vdda vss | iref_vco and iref_ilfd sink 10 uA (PTAT); iref_cp sinks vref over eleven units of R1's resistor, so Icp x R1 holds; vref about 0.70 V, flat over temperature |
 | pfd | ref div rst up upb dn dnb vdda vss | two sky130_fd_sc_hd__dfrtp_1 with a delayed reset; rst clears and holds both |
 | charge_pump | up upb dn dnb en isel0 isel1 iref vctl vdda vss | up sinks Icp from vctl; Icp = 12.5 uA x (2 + isel0 + 2 isel1) |
-| loop_filter | vctl preset vmid vdda vss | R1 6.5 k, C1 47.6 pF, C2 1.7 pF to vdda; preset ties vctl to vmid = vdda/2 |
+| loop_filter | vctl preset vmid vdda vss | R1 7.15 k, C1 47.6 pF, C2 1.7 pF to vdda; preset ties vctl to vmid = vdda/2 |
 | vco_cell | inp inn outp outn vctl vbp_fix vbn vcasc band0 band1 band2 band3 band4 vdda vss | band code 0 is the fastest |
 | vco_replica | vctl en iref vbn vbp_fix vcasc vdda vss | swing, load and cascode bias, one for the three stages |
 | vco | vctl en band0 band1 band2 band3 band4 iref outp outn vdda vss | parent; outp/outn is the tap stage; en low stops it with outp = outn |

@@ -31,7 +31,7 @@ After reset the sequencer waits in OFF until enable is set. Each control changes
 
 pfd_rst is the inverse of cp_en. The output converter (out_en) runs with the VCO, so the band search sees the same load on the ring as the closed loop does.
 
-The table gives each state's settled controls. mmd_run, and the trim search's first trial, wait 16 cycles (320 ns) after ilfd_en rises, because ilfd_bias takes up to about 160 ns to settle after its enable (ss, 125 C) and the divider's first swings reach mmd_in as runt pulses. When the MMD stops, the divider, scl_to_cmos and the VCO stay on for three more cycles, because the MMD finishes its cycle (up to 43 ns) after mmd_run falls. The logic bench counts every reference edge that breaks this order (doc/failures/top-divider-start-runt.md).
+The table gives each state's settled controls. mmd_run, and the trim search's first trial, wait 16 cycles (320 ns) after ilfd_en rises, because ilfd_bias takes up to about 160 ns to settle after its enable (ss, 125 C) and the divider's first swings reach mmd_in as runt pulses. When the MMD stops, the divider, scl_to_cmos and the VCO stay on for three more cycles, because the MMD finishes its cycle (up to 46 ns, with the input flip-flop that retimes run) after mmd_run falls. The logic bench counts every reference edge that breaks this order (doc/failures/top-divider-start-runt.md).
 
 An attempt starts at the trim search. It fails when a verifying count is outside its window or when lock has not come 10 us after the close. A failed attempt reruns from the trim search, and the third failure sets cal_fail. Loss of lock in RUN sets loss_of_lock and, with auto_relock set, reruns from the band search as a new first attempt. Without auto_relock the loop stays closed and lock follows the detector. Standby is taken from any state from TRIM to RUN and keeps the bias and both codes. Leaving it reruns from the trim search. Clearing enable returns to OFF, which cuts the bias, clears cal_fail, loss_of_lock and attempts, and reruns from the bias settle.
 
@@ -43,7 +43,7 @@ In CLOSE the MMD is held and boost is off. The MMD restarts on the ref_clk edge 
 
 ## Searches
 
-Each trial sets its code, waits 8 cycles, holds the MMD for 6 cycles and restarts it on the ref_clk edge that opens a window of 64 cycles. The hold leaves room for the MMD to finish its cycle, which takes one more div_clk edge, and for that edge to pass the synchroniser. The count is read 66 edges after the restart, to allow for the synchroniser, so it is floor(f_div x 1.28 us) with the window starting at the restarted divider's first phase. Only the phase of the divide-by-2 at the restart is left, at most one of its cycles (a tenth of a count). A trial takes about 83 cycles, so the trim search takes about 8.3 us and the band search 10 us. With the 2 us bias settle, the 0.34 us wait for the divider and about 1.4 us to lock, a cold start locks after 22.1 us in the model at every corner.
+Each trial sets its code, waits 8 cycles, holds the MMD for 6 cycles and restarts it on the ref_clk edge that opens a window of 64 cycles. The hold leaves room for the MMD to finish its cycle, which takes one more div_clk edge, and for that edge to pass the synchroniser. The count is read 66 edges after the restart, to allow for the synchroniser, so it is floor(f_div x 1.28 us) with the window starting at the restarted divider's first phase. Only the phase of the divide-by-2 at the restart is left, at most one of its cycles (a tenth of a count), and the one or two input cycles by which the MMD's retimed run reaches its gate, the same for every window. A trial takes about 83 cycles, so the trim search takes about 8.3 us and the band search 10 us. With the 2 us bias settle, the 0.34 us wait for the divider and about 1.4 us to lock, a cold start locks after 22.1 us in the model at every corner.
 
 | search | kept when | verification passes when | parameter |
 |---|---|---|---|
@@ -98,7 +98,7 @@ An override skips its search and its verification.
 
 ## Models
 
-The block models in model/ are real-number SystemVerilog. The VCO period is linear in the band code between band 0 and band 31 at vmid, and the gain at the lock point is used everywhere. The ends at vmid come from the coverage ends through that gain. The divide-by-2 divides when its input is within 0.87 to 1.18 of twice its free rate (0.85 to 1.15 GHz at tt) or, with boost, within 0.45 to 1.60 GHz, and otherwise runs at its free rate. The MMD places each output edge at the interpolated crossing and takes p_next at each edge for the next period. Like the circuit, it finishes its cycle when run falls and stops with div_clk high, and after run rises its first rising edge comes on the M-th input edge. The detector has a 0.2 ns reset path, and the pump an up/down mismatch. The filter is R1 6.5 k, C1 47.6 pF and C2 1.7 pF, integrated in steps of at most 0.2 ns.
+The block models in model/ are real-number SystemVerilog. The VCO period is linear in the band code between band 0 and band 31 at vmid, and the gain at the lock point is used everywhere. The ends at vmid come from the coverage ends through that gain. The divide-by-2 divides when its input is within 0.87 to 1.18 of twice its free rate (0.85 to 1.15 GHz at tt) or, with boost, within 0.45 to 1.60 GHz, and otherwise runs at its free rate. The MMD places each output edge at the interpolated crossing and takes p_next at each edge for the next period. Like the circuit, it finishes its cycle when run falls and stops with div_clk high, and after run rises its first rising edge comes on the M-th input edge. The circuit differs in two ways that no count or loop run sees: its run is retimed by an input flip-flop, so the start comes one or two input cycles later, and its cells are not reset at power-up, so the first one or two periods after the very first start can be short. The logic stops and restarts the MMD before every count and before the loop closes. The detector has a 0.2 ns reset path, and the pump an up/down mismatch. The filter is R1 7.15 k, C1 47.6 pF and C2 1.7 pF, integrated in steps of at most 0.2 ns.
 
 Each model counts its failed assertions:
 
