@@ -97,7 +97,7 @@ def circuit(vlock, ripple):
         "xilfd_bias en trim0 trim1 trim2 trim3 boost iref_ilfd vref vtail vdda 0 ilfd_bias",
         "xilfd vco_p vco_n scl_p scl_n vtail vdda 0 ilfd_core",
         "xout vco_p vco_n en clk_int vdda 0 diff_to_cmos",
-        "xbuf clk_int 0 0 vddd vddd clk_out sky130_fd_sc_hd__clkbuf_16",
+        "xbuf clk_int 0 0 vddd vddd clk_out sky130_fd_sc_hd__clkinv_16",
         "Cload clk_out 0 150f",
         "Cw_vco_p vco_p 0 6f $ wire estimate",
         "Cw_vco_n vco_n 0 6f $ wire estimate",

@@ -16,7 +16,7 @@ import spice  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 PARENTS = [ROOT / "circuits" / name for name in ("vco.spice", "mmd.spice", "hazel_pll.spice")]
-KIT_CELLS = ["sky130_fd_sc_hd__clkbuf_16", "sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__nand2_1",
+KIT_CELLS = ["sky130_fd_sc_hd__clkinv_16", "sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__nand2_1",
              "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__dlclkp_1", "sky130_fd_sc_hd__nand2b_1",
              "sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__buf_4"]
 

@@ -13,7 +13,7 @@ xfilter vctl preset vmid vdda vss loop_filter
 * OSCILLATOR AND OUTPUT
 xvco vctl vco_en band0 band1 band2 band3 band4 iref_vco vco_p vco_n vdda vss vco
 xout vco_p vco_n out_en clk_int vdda vss diff_to_cmos
-xbuf clk_int vss vss vddd vddd clk_out sky130_fd_sc_hd__clkbuf_16
+xbuf clk_int vss vss vddd vddd clk_out sky130_fd_sc_hd__clkinv_16
 
 * FEEDBACK DIVIDER
 xilfd_bias ilfd_en trim0 trim1 trim2 trim3 boost iref_ilfd vref vtail vdda vss ilfd_bias

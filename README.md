@@ -6,7 +6,7 @@ Release 0.1 was the whole loop as first-cut transistor circuits, locking in ngsp
 
 ```
  ref_clk 50 MHz                                                       clk_out 1.0 GHz
- ──────► pfd ──up/dn──► charge_pump ──vctl──► vco (3 x vco_cell, ──► diff_to_cmos ─► clkbuf_16 ─► serializer
+ ──────► pfd ──up/dn──► charge_pump ──vctl──► vco (3 x vco_cell, ──► diff_to_cmos ─► clkinv_16 ─► serializer
           ▲ rst             │            │     vco_replica, band[4:0])
           │           loop_filter (R1 C1 C2 to vdda, preset to vmid)
           │                                        │ vco_p/n
@@ -109,7 +109,7 @@ Each leaf is one hand-written SPICE subcircuit in circuits/. The parents vco, mm
 | scl_to_cmos | inp inn en out vdda vss | NMOS input, after the ILFD; en low cuts its tail and parks out low |
 | mmd_cell | fin mod_in p fout mod_out vddd vss | TSPC 2/3 cell |
 | mmd | fin p_next0 p_next1 p_next2 run div vddd vss | parent; M = 8 + p, p retimed by cell 0's mod_out; run low holds it still |
-| hazel_pll | ref_clk bias_en vco_en ilfd_en scl_en out_en pfd_rst cp_en preset isel0 isel1 band0..band4 trim0..trim3 boost p_next0..p_next2 mmd_run clk_out div_clk vctl vdda vddd vss | parent, with the output clkbuf_16; one enable a block, driven by hazel_logic |
+| hazel_pll | ref_clk bias_en vco_en ilfd_en scl_en out_en pfd_rst cp_en preset isel0 isel1 band0..band4 trim0..trim3 boost p_next0..p_next2 mmd_run clk_out div_clk vctl vdda vddd vss | parent, with the output clkinv_16; one enable a block, driven by hazel_logic |
 
 The VCO gain is negative, so an up pulse (reference leading) lowers vctl. The charge pump's working range is 0.45 V to vdda - 0.45 V, and the preset level vmid is its middle.
 
