@@ -164,14 +164,19 @@ Kept. ss_cold stays missed at 24.93 ps. Its ring share alone is about 8.7 ps of 
 clk_out, which is already 17 to 19 ps p-p, so no change to the converter or the buffer can bring
 it under 20 ps.
 
-## What the cells would need
+## Changes in the cells
 
-These changes lie in vco_cell and were not made. They are listed with what was measured.
+Two changes in vco_cell were tried in scratch copies of this change at ss_cold. Neither was kept,
+and vco_cell is unchanged.
 
-- The tail stack has no room at ss_cold. In a dc sweep of one stage's stack at ss_cold (vbn
-  0.743 V, vcasc 0.819 V, tail node 0.25 to 0.36 V), the output conductance is 8.4 uS with the
-  cascode at ten fingers, 5.1 uS at twenty and 4.4 uS at thirty. Twenty fingers would take about
-  40% off the stack's 30 MHz/V share, at the cost of more junction on the tail node.
-- The control follower passes 96.7% of the ripple at ss_cold, and its output lags. A capacitor from
-  shift to vdda in each cell, as on vbp_fix, would remove the lagging part.
-- Neither was run in the supply bench.
+- In a dc sweep of one stage's stack at ss_cold (vbn 0.743 V, vcasc 0.819 V, tail node 0.25 to
+  0.36 V) the output conductance is 8.4 uS with the cascode at ten fingers, 5.1 uS at twenty and
+  4.4 uS at thirty. With twenty fingers in the ring, though, the supply bench gave 34.68 ps (band
+  6, vctl 0.921 V). The ring's rate part grew from 5.8 to 9.0 ps, its delay part from -5.1 to
+  -7.8 ps, and the drift term quadrupled, so the larger cascode's junction and kick-back on the
+  tail node outweigh its output conductance.
+- A 50 fF MIM capacitor from the control follower's output (shift) to vdda in each cell gave
+  24.87 ps against 24.93 ps. The follower's lag is not what matters.
+
+The ring's rate sensitivity at -40 C is still the open item. Its parts that were not taken apart
+(about 24 of 74 MHz/V) and the tail node's operating point at ss_cold are where to look next.
