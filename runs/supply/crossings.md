@@ -155,7 +155,9 @@ with the circuits and benches of this change:
 
 supply_jitter is met at ss and now at ss_low_passives, and supply_jitter_all at every corner
 but ss_cold. duty_cycle holds everywhere, with its least margin at ff_high_passives (0.92
-points). A 5 um Xi2p would sit nearer the middle of the range, but it was not run.
+points). A scratch copy with Xi2p at 5 um gave 47.28% and 8.69 ps at ff_high_passives and
+52.61% and 19.32 ps at ss_low_passives, which centres the duty better. It was not run at the
+other corners or through the vco and model benches, so it is not in this change.
 
 The vco bench at tt on the same files gave the same rows as the CI run of release 0.2:
 Kvco -0.5898 GHz/V, step 2.93%, cover 0.6068 to 1.6871 GHz, loaded 0.5511 and 1.3701 GHz.
