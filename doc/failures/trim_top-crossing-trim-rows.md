@@ -21,7 +21,8 @@ ilfd bench's own rate at that code gives 59.
 
 ## Fix
 
-Not made. A longer wait after each code change in the bench, nearer the logic's 160 ns, met both
-rows at ss and -40 C in a scratch run, at about a quarter more CPU time. The step at ff with
-high passives needs a finer trim step in ilfd_bias there. Both stand in signoff/pending under
-crossings.
+The bench now waits 160 ns after each code change, as the logic does, and both rows are met at
+ss_cold and ff_high_passives (runs/crossings/trim_top.md). The ff reading of code 12 moved from 64
+to 63 with the settle, so the search kept it. The trim step at ff with high passives is still
+about 6 counts, wider than twice the verifying tolerance, so a finer step there remains worth
+having in ilfd_bias.

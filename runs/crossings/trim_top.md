@@ -60,3 +60,31 @@ a step down from code 8 has therefore not settled 15 ns after the step at -40 C,
 bench's settle, checked at tt, does not allow for. The logic itself waits 8 reference cycles
 (160 ns) after a code change. The bench is unchanged, and the two trim rows at ss_cold stand as
 missed in this record.
+
+## With the logic's wait after a code change
+
+The bench then opened each code's window 160 ns after the code changed, as the logic's count
+window waits eight reference cycles, instead of 15 ns (commit 1eb35cf, with the output buffer of
+the supply work merged, commit 8259dcb). It was run at tt, ss and ff through signoff/hazel.toml
+and at ss_cold and ff_high_passives through the crossings configuration, on the schematic (runs
+z_trim_CORNER):
+
+| figure (row) | tt | ss | ff | ss_cold | ff_high_passives |
+|---|---|---|---|---|---|
+| trim_code (ilfd bench's code) | 6 (6) | 5 (5) | 7 (7) | 4 (4) | 12 (11) |
+| verifying count, trim_ok | 61, 1 | 61, 1 | 60, 1 | 61, 1 | 63, 1 |
+| rate_gap_steps (trim_on_top, at most 1) | 0.317 | 0.453 | 0.395 | 0.308 | 0.732 |
+| runt_pulses (enable_runts, 0) | 0 | 0 | 0 | 0 | 0 |
+| parked_v, scl_off_ua, out_off_ua | 0.0001, 0.0017, 0.0009 | 0, 0.0261, 0.0158 | 0, 0.0016, 0.0002 | 0.0001, 0.0001, 0 | 0, 0.0016, 0.0002 |
+| standby_ua | 159.3 | 146.4 | 181.7 | 130.7 | 135.3 |
+| cpu_s | 530.0 | 450.9 | 553.4 | 521.5 | 602.2 |
+
+Every row of the bench is met at the three corners and both crossings. At ss_cold the settled
+reading of code 4 stays under 64, so the top picks the ilfd bench's code. At ff_high_passives code
+12 now reads 63 after its settle, where the 15 ns reading gave 64, so the search keeps it and the
+verifying count is within the tolerance. The ilfd bench's own search there keeps code 11 (count 59
+from a divider started at the code), and code 12 lies 0.732 steps from it. The trim step there is
+still 46 MHz at the divider input, about 6 counts, so a verifying count can fall outside the
+tolerance of 4 when a code's count lies near a step's lower end. ff_hot_low and ss_low_passives
+were not run again. The longer waits cost about a quarter more simulated time; the runs above
+shared the machine with other benches.

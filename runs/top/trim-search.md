@@ -123,3 +123,13 @@ edges it finds. The
 first form of the repair (commit 4eaf0eb, without the retiming) also met every row at the three
 corners (runt_pulses 0, run folders build/signoff/arm1.trim_top.*) but missed enable_runts at one
 crossing. The CPU times are from a machine shared with four other workers.
+
+## The logic's wait after a code change
+
+The bench's window for each code now opens 160 ns after the code changes, the eight reference
+cycles that the logic's count window waits, where it opened after 15 ns before; at the crossing
+of ss with -40 C the 15 ns reading had tipped the search off the ilfd bench's code
+(runs/crossings/trim_top.md). With the output buffer of the supply work (clkinv_16), runs
+z_trim_tt, _ss and _ff on commit 8259dcb gave trim codes 6, 5 and 7 (the ilfd bench's own),
+rate_gap_steps 0.317, 0.453 and 0.395, runt_pulses 0 at every corner and standby currents of
+159.3, 146.4 and 181.7 uA, in 530, 451 and 553 CPU seconds on a shared machine.
