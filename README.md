@@ -70,9 +70,29 @@ The ilfd and mmd searches stop at the ends of their spans (0.45 and 1.60 GHz for
 
 The loop starts from a 1.5 ns step at the loop's own lock point and is judged over the last 20 of 70 reference cycles, with a 25 ps limit on the time step (runs/loop/run-time-release-0.2.md). C1 is 47.6 pF since the CI run before this one missed lock_all at ss with 104.0 ps on the 68.2 pF filter (doc/failures/loop_filter-zero-tail-ss.md, runs/loop/filter-zero-release-0.2.md). The pump's reference is vref over res_high_po units, so Icp x R1 holds over process and temperature (runs/pump/reference.md), and the power figure includes the VCO's larger replica, which the noise budget asked for (runs/vco/noise-attempts.md).
 
-Some blocks were also run at four crossings of process, supply, temperature and passives, outside CI (runs/crossings/, runs/model/crossings.md). The ilfd bench meets every row there, and the pfd_reset deck holds vctl. The vco bench misses two own rows there: the largest band step is 4.94% at ss and -40 C, and Kvco is -0.794 GHz/V at ff with high passives. The model bench's crossings were run on the VCO before its noise pass, with every loop row met at 50 uA. The mmd bench meets its rows at the four crossings, and trim_top meets enable_runts there but misses its trim rows at ss and -40 C and its verifying count at ff with high passives (runs/crossings/). These and the blocks not yet run there stand in signoff/pending under crossings.
+Every block's shortest bench was also run once at four crossings of process, supply, temperature and passives, outside CI (runs/crossings/). The figures there are from the schematic, and the loop and jitter figures from the model fed by the schematic's block figures at each point.
 
-Still open in signoff/pending: the flow rows (release 0.4), the crossings above, the lock window's gate-level check, and the stretch rows' spread-on jitter and area, which are printed but missed. enable_runts, missed at ss in that run because the divider's first pulse reached the MMD through its clock gate's power-up state, is met at tt, ss and ff since the MMD's run gate is armed by run and retimed on its input (runs/top/trim-search.md).
+| figure (row, limit) | ss_cold: ss, 1.71 V, -40 C, R and C high | ff_hot_low: ff, 1.71 V, 125 C, low | ss_low_passives: ss, 1.71 V, 125 C, low | ff_high_passives: ff, 1.89 V, -40 C, high | record |
+|---|---|---|---|---|---|
+| vco step_pct (vco_band_step, at most 4%) | 3.86 | 3.85 | 3.22 | 3.59 | runs/crossings/vco.md |
+| vco kvco_ghz_per_v (vco_gain, -0.75 to -0.35) | -0.5171 | -0.6314 | -0.3913 | -0.7976, missed | runs/crossings/vco.md |
+| vco cover_low / cover_high (GHz) | 0.503 / 1.427 | 0.792 / 1.963 | 0.887 / 1.837 | 0.478 / 1.687 | runs/crossings/vco.md |
+| supply tie_pp_ps (supply_jitter, at most 20 ps) | 24.93, missed | 11.45 | 19.44 | 8.74 | runs/supply/crossings.md |
+| model bw_mhz (1 to 4 MHz) | 2.128 | 2.812 | 1.797 | 3.605 | runs/crossings/model.md |
+| model peaking_db (at most 3 dB) | 1.68 | 1.98 | 2.70 | 1.24 | runs/crossings/model.md |
+| model pm_deg (at least 50 deg) | 62.4 | 59.4 | 55.0 | 61.2 | runs/crossings/model.md |
+| model rj_ps (at most 15 ps, estimate) | 8.11 | 12.19 | 10.39 | 8.53 | runs/crossings/model.md |
+| pump spur_dbc (ref_spur, at most -35 dBc) | -76.49 | -69.71 | -70.25 | -78.70 | runs/crossings/pump.md |
+| pump mismatch_pct (at most 5%) | 0.214 | 0.488 | 0.206 | 0.275 | runs/crossings/pump.md |
+| pfd_reset held_mv (at most 5 mV) | 0 | 0.0002 | 0.0002 | 0 | runs/crossings/pfd_reset.md |
+| ilfd lock range, at -40 C and 125 C (0.9 to 1.1 GHz) | below 0.45 to above 1.60 | below 0.45 to above 1.60 | below 0.45 to above 1.60 | below 0.45 to above 1.60 | runs/crossings/ilfd.md |
+| mmd fmax_ghz (at least 0.8 GHz) | 1.24 | above 1.68 | 1.24 | above 1.68 | runs/crossings/mmd.md |
+| trim_top trim code (ilfd bench's), rate_gap_steps (at most 1) | 4 (4), 0.308 | 8 (8), 0.281 | 0 (0), 0.425 | 12 (11), 0.732 | runs/crossings/trim_top.md |
+| trim_top runt_pulses (enable_runts, 0) | 0 | 0 | 0 | 0 | runs/crossings/trim_top.md |
+
+Two rows are missed there after three recorded attempts each, and stand in signoff/pending under crossings. Kvco at ff with high passives is 6% over its range, because the VCO's fixed load current follows the resistor corner while its control device does not (doc/failures/vco-gain-passives.md). The supply-ripple TIE at ss and -40 C is 24.9 ps, most of it the ring's own rate sensitivity and the replica amplifier's late correction through vbn (doc/failures/vco-replica-loop-ripple.md). R1 was lengthened to 7.15 k in this release because ss with low passives had 3.05 dB of peaking on the 6.5 k filter (runs/loop/filter-r1-crossings.md).
+
+Still open in signoff/pending: the flow rows (release 0.4), the two crossing misses above, the lock window's gate-level check (release 0.4), and the stretch rows' spread-on jitter and area, which are printed but missed.
 
 ![Lock transient at tt](doc/lock_tt.png) ![VCO tuning curves at tt](doc/tuning_tt.png) ![Phase noise by source at tt](doc/phase_noise_tt.png)
 
