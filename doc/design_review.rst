@@ -230,9 +230,11 @@ corners on its own, and the whole set was then run together by the CI run of rel
    * - V7
      - Band bit 0 has half its weight, so steps reach 6.1% at ss.
      - moderate
-     - Bit 0 is two MIM plates in series, so it tracks the other bits over the capacitor
-       corners, and the low bits' plates are drawn larger for their ties. The largest step is
-       2.93% at tt, 3.35% at ss and 2.87% at ff.
+     - Bit 0 is one plate with one tie, switched on the first stage only, so it tracks bit 1
+       over temperature (the ties weigh less when cold), and the low bits' plates are sized
+       between the cold and hot ends. The largest step is 3.30% at tt, 3.72% at ss, 3.12% at ff
+       and 3.86% at ss and -40 C (vco bench, schematic, runs/vco/crossings-attempts.md,
+       doc/failures/vco-band-step-cold.md).
      - vco bench, step_pct (own row vco_band_step, at most 4%) at every corner
    * - V8
      - Both replica amplifiers are starved at ss.
@@ -295,7 +297,8 @@ corners on its own, and the whole set was then run together by the CI run of rel
      - moderate
      - The count window starts on a restart of the divider: trim_search holds the MMD and
        releases it on the ref_clk edge that opens the window, so the count is floor(f x 1.28 us).
-       The ilfd bench counts the same way, and a code is kept while the count is below 64.
+       The ilfd bench counts the same way, and a code is kept while the count is below 64. The
+       trim_top bench opens each window 160 ns after the code changes, as the logic waits.
      - logic bench (cold starts), ilfd bench (trim_code), trim_top bench (rate_gap_steps at
        every corner, trim_on_top)
    * - V17
