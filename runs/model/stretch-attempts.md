@@ -210,4 +210,5 @@ change within this release. Placing the MIM over other circuits is a layout ques
 release 0.3, and the estimate counts footprints side by side.
 
 Verdict: the row stays unmet. Its best figure is 0.0700 mm2 on the release 0.2 circuits; the
-filter of attempt 2 that would have added 0.0009 mm2 was not kept.
+filter of attempt 2 that would have added 0.0009 mm2 was not kept. The release's CI run, with the MMD's two
+retiming flip-flops, prints 0.0703 mm2 (0.0527 of devices and 0.0176 of the logic).
