@@ -27,7 +27,7 @@ GUARD = 0.5e-9                # least time from the pause to the release
 LOOP_CYCLES = 70              # compared reference edges after release, past the undershoot
 SETTLED_CYCLES = 20           # lock_typical and lock_all judge these last cycles
 HOLD = 1.0                    # s, a source edge that never comes in the run
-PRESET_RUN = 3.5 * REFERENCE_PERIOD  # open run that measures the loop's own frequency at the lock point
+PRESET_RUN = 4.5 * REFERENCE_PERIOD  # open run that measures the loop's own frequency at the lock point, with three edges after the MMD's retimed start
 PRESET_LIMIT = 0.05           # V, largest move of the preset from the lock point
 STEP_LIMIT = 25e-12           # s, largest time step, 40 a VCO cycle
 
