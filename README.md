@@ -18,57 +18,57 @@ Release 0.1 was the whole loop as first-cut transistor circuits, locking in ngsp
 
 ## Results
 
-Every figure below is from the clean-clone CI run of the release 0.2 repairs (`.ci/run` with an empty HOME at commit da3d80e, `make test`), recorded with the CPU time of every run in runs/signoff/ci-release-0.2.md. Corners are tt (1.80 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C). The source column says whether a figure comes from the schematic (transistors) or from the model (the loop model and noise budget fed by block simulations of the schematic at that corner). No block is drawn yet, so no figure is from an extracted layout. Rows marked "own" are the project's own rows. Random jitter is an estimate from ngspice .noise and simulated sensitivities, shaped by the loop model, not a noise transient.
+Every figure below is from the clean-clone CI run of the crossing repairs (`.ci/run` with an empty HOME at commit 344f9e3, `make test`), recorded with the CPU time of every run in runs/signoff/ci-release-0.2.md, except the loop bench at ss. That run stopped there on a bench fault (doc/failures/loop-preset-run-mmd-start.md), and the loop row at ss is from the loop bench run alone at ss on the mended bench (commit 5761868, `signoff sim signoff/hazel.toml loop --corner ss`). Corners are tt (1.80 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C). The source column says whether a figure comes from the schematic (transistors) or from the model (the loop model and noise budget fed by block simulations of the schematic at that corner). No block is drawn yet, so no figure is from an extracted layout. Rows marked "own" are the project's own rows. Random jitter is an estimate from ngspice .noise and simulated sensitivities, shaped by the loop model, not a noise transient.
 
 | row | limit | tt | ss | ff | bench | source |
 |---|---|---|---|---|---|---|
-| lock_typical, lock_all: phase error over the last 20 of 70 cycles | at most 100 ps | 26.7 ps | 74.1 ps | 12.5 ps | loop | schematic |
-| lock_start_error | at least 1000 ps | 1421.8 ps | 1429.6 ps | 1436.4 ps | loop | schematic |
-| model_agreement: model against transistors after the step | at most 20% | 3.16 % | 4.70 % | 3.29 % | loop | model and schematic |
-| power (power_all at ss, ff) | at most 12 mW | 6.266 mW | 5.123 mW | 7.504 mW | loop | schematic |
-| loop_bandwidth_low, loop_bandwidth_high | 1 to 4 MHz | 2.330 MHz | 2.011 MHz | 2.585 MHz | model | model |
-| loop_peaking | at most 3 dB | 2.01 dB | 1.75 dB | 2.41 dB | model | model |
-| phase_margin | at least 50 deg | 59.9 deg | 62.2 deg | 56.4 deg | model | model |
-| spread_depth_low, spread_depth_high | 0.45 to 0.55% | 0.5072 % | 0.5071 % | 0.5076 % | model | model |
-| spread_profile_error | at most 0.05% | 0.0200 % | 0.0186 % | 0.0211 % | model | model |
-| random_jitter (estimate from .noise and simulated sensitivities) | at most 15 ps | 9.14 ps | 11.46 ps | 8.68 ps | model | model |
-| random_jitter_spread (stretch, estimate) | at most 70 ps | 82.4 ps | 67.4 ps | 94.8 ps | model | model |
+| lock_typical, lock_all: phase error over the last 20 of 70 cycles | at most 100 ps | 30.7 ps | 69.2 ps | 7.8 ps | loop | schematic |
+| lock_start_error | at least 1000 ps | 1421.8 ps | 1421.7 ps | 1437.4 ps | loop | schematic |
+| model_agreement: model against transistors after the step | at most 20% | 3.46 % | 5.08 % | 3.86 % | loop | model and schematic |
+| power (power_all at ss, ff) | at most 12 mW | 6.285 mW | 5.141 mW | 7.538 mW | loop | schematic |
+| loop_bandwidth_low, loop_bandwidth_high | 1 to 4 MHz | 2.566 MHz | 2.244 MHz | 2.802 MHz | model | model |
+| loop_peaking | at most 3 dB | 1.76 dB | 1.52 dB | 2.13 dB | model | model |
+| phase_margin | at least 50 deg | 61.2 deg | 63.0 deg | 58.3 deg | model | model |
+| spread_depth_low, spread_depth_high | 0.45 to 0.55% | 0.5071 % | 0.5070 % | 0.5073 % | model | model |
+| spread_profile_error | at most 0.05% | 0.0199 % | 0.0188 % | 0.0209 % | model | model |
+| random_jitter (estimate from .noise and simulated sensitivities) | at most 15 ps | 8.97 ps | 11.35 ps | 8.44 ps | model | model |
+| random_jitter_spread (stretch, estimate) | at most 70 ps | 89.2 ps | 73.0 ps | 102.4 ps | model | model |
 | cold_start (stretch) | at most 30 us | 22.12 us | 22.12 us | 22.12 us | model | model (RTL around the block models) |
-| area_estimate (stretch) | at most 0.05 mm2 | 0.0524 mm2 | 0.0524 mm2 | 0.0524 mm2 | model | device sizes |
-| vco_cover_low | at most 0.9 GHz | 0.6068 GHz | 0.4959 GHz | 0.8005 GHz | vco | schematic |
-| vco_cover_high | at least 1.1 GHz | 1.6871 GHz | 1.4189 GHz | 2.0749 GHz | vco | schematic |
-| vco_band_overlap | at least 25% | 1212.7 % | 843.6 % | 1411.5 % | vco | schematic |
-| vco_band_step (own) | at most 4% | 2.93 % | 3.36 % | 2.86 % | vco | schematic |
-| vco_loaded_low (own), 10 fF more on every ring node | at most 0.9 GHz | 0.5511 GHz | 0.4551 GHz | 0.7201 GHz | vco | schematic |
-| vco_loaded_high (own), 10 fF more on every ring node | at least 1.1 GHz | 1.3700 GHz | 1.1646 GHz | 1.6698 GHz | vco | schematic |
-| vco_gain (own), Kvco at the lock point | -0.75 to -0.35 GHz/V | -0.5892 GHz/V | -0.5257 GHz/V | -0.6224 GHz/V | vco | schematic |
-| vco_drift (own), vctl margin after 165 C with the band fixed | at least 0 mV | 387.5 mV | 379.8 mV | 359.7 mV | vco_drift | schematic |
-| supply_jitter (supply_jitter_all at tt, ff) | at most 20 ps | 11.15 ps | 14.93 ps | 9.58 ps | supply | schematic |
-| duty_cycle (stretch) | 45 to 55% | 51.06 % | 51.26 % | 50.45 % | supply | schematic |
-| ilfd_lock_low, ilfd_lock_high, at -40 C and 125 C | at most 0.9, at least 1.1 GHz | below 0.45 to above 1.60 GHz; below 0.45 to above 1.60 GHz | below 0.45 to above 1.60 GHz; below 0.45 to above 1.60 GHz | below 0.45 to above 1.60 GHz; below 0.45 to above 1.60 GHz | ilfd | schematic |
-| ilfd_drift_low, ilfd_drift_high (stretch) | at most 0.9, at least 1.1 GHz | below 0.45 to above 1.60 GHz | below 0.45 to 1.54 GHz | below 0.45 to above 1.60 GHz | ilfd | schematic |
+| area_estimate (stretch), analog devices and the logic's cells | at most 0.05 mm2 | 0.0703 mm2 | 0.0703 mm2 | 0.0703 mm2 | model | device sizes and a yosys synthesis |
+| vco_cover_low | at most 0.9 GHz | 0.6104 GHz | 0.4997 GHz | 0.8030 GHz | vco | schematic |
+| vco_cover_high | at least 1.1 GHz | 1.6819 GHz | 1.4149 GHz | 2.0696 GHz | vco | schematic |
+| vco_band_overlap | at least 25% | 1050.7 % | 759.0 % | 1261.2 % | vco | schematic |
+| vco_band_step (own) | at most 4% | 3.30 % | 3.72 % | 3.11 % | vco | schematic |
+| vco_loaded_low (own), 10 fF more on every ring node | at most 0.9 GHz | 0.5539 GHz | 0.4582 GHz | 0.7220 GHz | vco | schematic |
+| vco_loaded_high (own), 10 fF more on every ring node | at least 1.1 GHz | 1.3674 GHz | 1.1625 GHz | 1.6672 GHz | vco | schematic |
+| vco_gain (own), Kvco at the lock point | -0.75 to -0.35 GHz/V | -0.5923 GHz/V | -0.5323 GHz/V | -0.6224 GHz/V | vco | schematic |
+| vco_drift (own), vctl margin after 165 C with the band fixed | at least 0 mV | 377.4 mV | 361.0 mV | 359.4 mV | vco_drift | schematic |
+| supply_jitter (supply_jitter_all at tt, ff) | at most 20 ps | 10.75 ps | 13.25 ps | 9.36 ps | supply | schematic |
+| duty_cycle (stretch) | 45 to 55% | 47.95 % | 49.23 % | 47.42 % | supply | schematic |
+| ilfd_lock_low, ilfd_lock_high, at -40 C and 125 C | at most 0.9, at least 1.1 GHz | below 0.45 GHz to above 1.60 GHz; below 0.45 GHz to above 1.60 GHz | below 0.45 GHz to above 1.60 GHz; below 0.45 GHz to above 1.60 GHz | below 0.45 GHz to above 1.60 GHz; below 0.45 GHz to above 1.60 GHz | ilfd | schematic |
+| ilfd_drift_low, ilfd_drift_high (stretch) | at most 0.9, at least 1.1 GHz | below 0.45 GHz to above 1.60 GHz | below 0.45 GHz to 1.54 GHz | below 0.45 GHz to above 1.60 GHz | ilfd | schematic |
 | ilfd_free_rate (own), at the searched trim code | 0.42 to 0.51 GHz | 0.4909 GHz | 0.4920 GHz | 0.4846 GHz | ilfd | schematic |
-| ilfd_boost_low, ilfd_boost_high (own) | at most 0.6, at least 1.6 GHz | below 0.45 to above 1.60 GHz | below 0.45 to above 1.60 GHz | below 0.45 to above 1.60 GHz | ilfd | schematic |
-| ilfd_supply_low, ilfd_supply_high (own), vdda 5% each way with the trim held | at most 0.9, at least 1.1 GHz | 0.90 to 1.10 GHz | 0.90 to 1.10 GHz | 0.90 to 1.10 GHz | ilfd | schematic |
+| ilfd_boost_low, ilfd_boost_high (own) | at most 0.6, at least 1.6 GHz | below 0.45 GHz to above 1.60 GHz | below 0.45 GHz to above 1.60 GHz | below 0.45 GHz to above 1.60 GHz | ilfd | schematic |
+| ilfd_supply_low, ilfd_supply_high (own), vdda 5% each way with the trim held | at most 0.9, at least 1.1 GHz | below 0.90 GHz to above 1.10 GHz | below 0.90 GHz to above 1.10 GHz | below 0.90 GHz to above 1.10 GHz | ilfd | schematic |
 | ilfd_steer_low, ilfd_steer_high (own), at -40 C and 125 C | 10 to 90% | 64.3 to 65.7%; 23.7 to 23.7% | 75.7 to 77.5%; 29.5 to 29.6% | 52.3 to 53.2%; 18.2 to 18.3% | ilfd | schematic |
 | mmd_fmax | at least 0.8 GHz | above 1.68 GHz | 1.24 GHz | above 1.68 GHz | mmd | schematic |
-| mmd_input_duty (own) | 45 to 55% | 50.61 % | 50.35 % | 50.17 % | mmd | schematic |
-| ref_spur | at most -35 dBc | -74.57 dBc | -71.68 dBc | -76.87 dBc | pump | schematic |
-| pump_mismatch (own) | at most 5% | 0.115 % | 0.176 % | 0.137 % | pump | schematic |
+| mmd_input_duty (own) | 45 to 55% | 50.62 % | 50.31 % | 50.07 % | mmd | schematic |
+| ref_spur | at most -35 dBc | -74.47 dBc | -71.75 dBc | -76.64 dBc | pump | schematic |
+| pump_mismatch (own) | at most 5% | 0.114 % | 0.175 % | 0.136 % | pump | schematic |
 | filter_leakage (own) | at most 1000 pA | 12.36 pA | 12.33 pA | 12.37 pA | pump | schematic |
 | pfd_reset_hold (own), vctl moved with the detector held | at most 5 mV | 0.0000 mV | 0.0002 mV | 0.0000 mV | pfd_reset | schematic |
-| trim_on_top (own), free rate from the ilfd bench's choice | at most 1 step | 0.402 steps | 0.595 steps | 0.402 steps | trim_top | schematic |
+| trim_on_top (own), free rate from the ilfd bench's choice | at most 1 step | 0.317 steps | 0.453 steps | 0.395 steps | trim_top | schematic |
 | trim_verify_on_top (own) | 1 | 1 | 1 | 1 | trim_top | schematic |
 | scl_off_current (own) | at most 1 uA | 0.0017 uA | 0.0261 uA | 0.0016 uA | trim_top | schematic |
 | out_off_current (own) | at most 1 uA | 0.0009 uA | 0.0158 uA | 0.0002 uA | trim_top | schematic |
-| mmd_parked (own) | at most 0.1 V | 0.0000 V | 0.0000 V | 0.0001 V | trim_top | schematic |
-| enable_runts (own) | 0 | 0 | 1 | 0 | trim_top | schematic |
+| mmd_parked (own) | at most 0.1 V | 0.0001 V | 0.0000 V | 0.0000 V | trim_top | schematic |
+| enable_runts (own) | 0 | 0 | 0 | 0 | trim_top | schematic |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | | logic | RTL around the block models |
 | logic_setup_slack, logic_hold_slack, logic_route_violations | | not run | | | flow | open (release 0.4) |
 
-The ilfd and mmd searches stop at the ends of their spans (0.45 and 1.60 GHz for the divide-by-2, 1.68 GHz for the MMD). Where the block still divides there, the bench prints the span end with a bound flag, and the table gives it as "below" or "above". The mmd bench's search at ss now takes two bisection steps and prints the highest input it divided (1.24 GHz) with the failing end of its last step. Over five fixed-seed mismatch samples at tt: ref_spur -76.49 to -71.81 dBc, pump_mismatch 1.020 to 2.673%, and the divide-by-2 divides from below 0.45 to above 1.60 GHz in every sample, with free rates of 0.428 to 0.496 GHz at the codes its search picks.
+The ilfd and mmd searches stop at the ends of their spans (0.45 and 1.60 GHz for the divide-by-2, 1.68 GHz for the MMD). Where the block still divides there, the bench prints the span end with a bound flag, and the table gives it as "below" or "above". The mmd bench's search at ss takes two bisection steps and prints the highest input it divided (1.24 GHz) with the failing end of its last step. Over five fixed-seed mismatch samples at tt: ref_spur -77.59 to -71.80 dBc, pump_mismatch 0.362 to 2.009%, and the divide-by-2 divides from below 0.45 to above 1.60 GHz in every sample, with free rates of 0.466 to 0.500 GHz at the codes its search picks.
 
-The loop starts from a 1.5 ns step at the loop's own lock point and is judged over the last 20 of 70 reference cycles, with a 25 ps limit on the time step (runs/loop/run-time-release-0.2.md). C1 is 47.6 pF since the CI run before this one missed lock_all at ss with 104.0 ps on the 68.2 pF filter (doc/failures/loop_filter-zero-tail-ss.md, runs/loop/filter-zero-release-0.2.md). The pump's reference is vref over res_high_po units, so Icp x R1 holds over process and temperature (runs/pump/reference.md), and the power figure includes the VCO's larger replica, which the noise budget asked for (runs/vco/noise-attempts.md).
+The loop starts from a 1.5 ns step at the loop's own lock point and is judged over the last 20 of 70 reference cycles, with a 25 ps limit on the time step (runs/loop/run-time-release-0.2.md). The filter is R1 7.15 k, C1 47.6 pF and C2 1.7 pF. C1 was cut from 68.2 pF after a CI run missed lock_all at ss with 104.0 ps (doc/failures/loop_filter-zero-tail-ss.md), and R1 lengthened from 6.5 k after the model gave 3.05 dB of peaking at ss with low passives (runs/loop/filter-r1-crossings.md). The pump's reference is vref over ten units of R1, so Icp x R1 holds over process and temperature (runs/pump/reference.md). The band bank's bit 0 was redrawn for the step at ss and -40 C (doc/failures/vco-band-step-cold.md), the output buffer is clkinv_16 for the supply-ripple TIE (doc/failures/output-buffer-supply-delay.md), and the MMD's run gate is closed from power-up until mmd_run rises, which meets enable_runts at ss (runs/top/trim-search.md). The area estimate counts the logic's cells from a yosys synthesis since this run (doc/failures/model-area-without-logic.md).
 
 Every block's shortest bench was also run once at four crossings of process, supply, temperature and passives, outside CI (runs/crossings/). The figures there are from the schematic, and the loop and jitter figures from the model fed by the schematic's block figures at each point.
 
@@ -96,7 +96,7 @@ Still open in signoff/pending: the flow rows (release 0.4), the two crossing mis
 
 ![Lock transient at tt](doc/lock_tt.png) ![VCO tuning curves at tt](doc/tuning_tt.png) ![Phase noise by source at tt](doc/phase_noise_tt.png)
 
-The three plots are drawn from the run folders of that CI run at tt: doc/lock_tt.png from the loop bench (schematic) by benches/plot_lock.py, doc/tuning_tt.png from the vco bench (schematic, three control points a band) by benches/plot_tuning.py, and doc/phase_noise_tt.png from the model bench by benches/plot_phase_noise.py (model estimate from .noise and simulated sensitivities).
+The three plots are drawn from the run folders of the CI run of commit 344f9e3 at tt: doc/lock_tt.png from the loop bench (schematic) by benches/plot_lock.py, doc/tuning_tt.png from the vco bench (schematic, three control points a band) by benches/plot_tuning.py, and doc/phase_noise_tt.png from the model bench by benches/plot_phase_noise.py (model estimate from .noise and simulated sensitivities).
 
 ## Running it
 

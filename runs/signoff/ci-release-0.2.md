@@ -1,4 +1,110 @@
-# CI run of release 0.2
+# CI runs of release 0.2
+
+## The crossing repairs, commit 344f9e3
+
+`.ci/run` on a clean clone of commit 344f9e3 with an empty HOME and CI=true, with a read-only copy
+of shared/ beside it, on the eight-core machine (one other loop run shared it while the faults ran), took 30.3 minutes of
+wall time (117.3 CPU-minutes of user time by `time`). The unit tests (376) passed, the RTL tests
+(tests/rtl/run.sh: lint, Verilator seeds 1 to 4 and Icarus) gave 0 failures, and `signoff run
+signoff/hazel.toml` ended SIGNOFF FAIL: lock passed, faults passed 3 of 3 (ilfd_trim_reversed,
+filter_swap and band_search_sign each caught), and spec had 46 of 52 items passed. Three of the
+six failures were the flow rows on the pending list (release 0.4). The other three were errors of
+the loop bench at ss, which stopped in its open run with two divider edges where it needs three
+(doc/failures/loop-preset-run-mmd-start.md); tt and ff ran to the end and met every loop row.
+That run is the source of the README's results table.
+
+The open run was lengthened to 4.5 reference periods (commit 5761868), and the loop bench was run
+alone at ss on that commit (`signoff sim signoff/hazel.toml loop --corner ss --samples 0 -j 1`,
+schematic, with other benches sharing the machine): lock_err_ps 69.2, start_err_ps 1421.7,
+agree_pct 5.08, power_mw 5.141, every loop row met, in 695.6 CPU seconds. Its line stands for
+spec/loop/ss in the table below.
+
+### CPU time
+
+Read by benches/cpu_time.py from that run's logs under build/signoff/hazel/ of the clone, each
+command bench's cpu_s line and for the pfd_reset deck ngspice's elapsed time, with the loop at ss
+from the separate run above.
+
+| run | CPU s | CPU min |
+|---|---|---|
+| faults/band_search_sign/run/spec/logic/tt | 120.9 | 2.02 |
+| faults/filter_swap/run/spec/model/ff | 104.9 | 1.75 |
+| faults/filter_swap/run/spec/model/ss | 99.4 | 1.66 |
+| faults/filter_swap/run/spec/model/tt | 103.5 | 1.73 |
+| faults/ilfd_trim_reversed/run/spec/ilfd/ff | 39.1 | 0.65 |
+| faults/ilfd_trim_reversed/run/spec/ilfd/ss | 503.6 | 8.39 |
+| faults/ilfd_trim_reversed/run/spec/ilfd/tt | 40.6 | 0.68 |
+| spec/ilfd/ff | 41.2 | 0.69 |
+| spec/ilfd/ff_temp_-40 | 46.6 | 0.78 |
+| spec/ilfd/ff_temp_125 | 40.7 | 0.68 |
+| spec/ilfd/ss | 63.0 | 1.05 |
+| spec/ilfd/ss_temp_-40 | 60.9 | 1.01 |
+| spec/ilfd/ss_temp_125 | 69.4 | 1.16 |
+| spec/ilfd/tt | 39.1 | 0.65 |
+| spec/ilfd/tt_sample_1 | 42.4 | 0.71 |
+| spec/ilfd/tt_sample_2 | 38.5 | 0.64 |
+| spec/ilfd/tt_sample_3 | 46.9 | 0.78 |
+| spec/ilfd/tt_sample_4 | 38.6 | 0.64 |
+| spec/ilfd/tt_sample_5 | 43.0 | 0.72 |
+| spec/ilfd/tt_temp_-40 | 49.9 | 0.83 |
+| spec/ilfd/tt_temp_125 | 42.3 | 0.70 |
+| spec/logic/tt | 112.0 | 1.87 |
+| spec/loop/ff | 808.0 | 13.47 |
+| spec/loop/ss | 695.6 | 11.59 |
+| spec/loop/tt | 737.4 | 12.29 |
+| spec/mmd/ff | 140.9 | 2.35 |
+| spec/mmd/ss | 275.9 | 4.60 |
+| spec/mmd/tt | 137.3 | 2.29 |
+| spec/model/ff | 112.6 | 1.88 |
+| spec/model/ss | 111.5 | 1.86 |
+| spec/model/tt | 113.3 | 1.89 |
+| spec/pfd_reset/ff | 10.9 | 0.18 |
+| spec/pfd_reset/ss | 10.2 | 0.17 |
+| spec/pfd_reset/tt | 10.4 | 0.17 |
+| spec/pump/ff | 47.8 | 0.80 |
+| spec/pump/ss | 46.0 | 0.77 |
+| spec/pump/tt | 46.8 | 0.78 |
+| spec/pump/tt_sample_1 | 46.7 | 0.78 |
+| spec/pump/tt_sample_2 | 46.1 | 0.77 |
+| spec/pump/tt_sample_3 | 48.3 | 0.80 |
+| spec/pump/tt_sample_4 | 49.7 | 0.83 |
+| spec/pump/tt_sample_5 | 50.5 | 0.84 |
+| spec/supply/ff | 127.6 | 2.13 |
+| spec/supply/ss | 150.9 | 2.52 |
+| spec/supply/tt | 145.5 | 2.42 |
+| spec/trim_top/ff | 406.3 | 6.77 |
+| spec/trim_top/ss | 360.8 | 6.01 |
+| spec/trim_top/tt | 403.5 | 6.72 |
+| spec/vco/ff | 144.9 | 2.42 |
+| spec/vco/ss | 141.9 | 2.37 |
+| spec/vco/tt | 142.8 | 2.38 |
+| spec/vco_drift/ff | 58.0 | 0.97 |
+| spec/vco_drift/ss | 54.1 | 0.90 |
+| spec/vco_drift/tt | 55.6 | 0.93 |
+| total, 54 runs | 7524.3 | 125.40 |
+
+| bench | runs in CI | CPU-minutes | largest run |
+|---|---|---|---|
+| loop | 3 | 37.4 | 13.5 |
+| trim_top | 3 | 19.5 | 6.8 |
+| ilfd | 14, and 3 for the fault ilfd_trim_reversed | 20.7 | 8.4 |
+| mmd | 3 | 9.2 | 4.6 |
+| model | 3, and 3 for the fault filter_swap | 10.7 | 1.9 |
+| vco | 3 | 7.2 | 2.4 |
+| supply | 3 | 7.1 | 2.5 |
+| pump | 8 | 6.4 | 0.8 |
+| logic | 1, and 1 for the fault band_search_sign | 3.9 | 2.0 |
+| vco_drift | 3 | 2.8 | 1.0 |
+| pfd_reset | 3 | 0.5 | 0.2 |
+
+signoff took 125.4 CPU-minutes with the faults, and no run took more than 13.5 (the loop at ff).
+With `make unit rtl` (about 3.1 CPU-minutes in the run before) and the virtual environment's
+install, the whole of CI comes to about 129 CPU-minutes, under the 180 of the budget. trim_top
+grew from 3.4 to 4.1 CPU-minutes a corner to 6.0 to 6.8 with the 160 ns wait after each code
+change, and the fault ilfd_trim_reversed at ss took 8.4 CPU-minutes, where the reversed trim runs
+the ilfd bench's search to the slow end.
+
+## The release 0.2 repairs, commit da3d80e
 
 `.ci/run` on a clean clone of commit da3d80e with an empty HOME and CI=true, with a read-only copy
 of shared/ beside it, on the eight-core machine with nothing else running. It took about 34
@@ -13,13 +119,13 @@ The verdict was SIGNOFF OPEN (exit 0):
   the MMD through its clock gate's power-up state, runs/top/trim-search.md).
 - faults passed, 3 of 3: ilfd_trim_reversed, filter_swap and band_search_sign were each caught.
 
-## Figures
+### Figures
 
 The README's results table gives every row at tt, ss and ff from this run, with its bench and
 whether it comes from the schematic or the model. The loop's figures by corner were 26.7, 74.1
 and 12.5 ps (lock_err_ps), 3.16, 4.70 and 3.29% (agree_pct) and 6.266, 5.123 and 7.504 mW.
 
-## Earlier CI runs of this release
+### Earlier CI runs of this release
 
 - Commit ed8f2da (47.9 minutes): SIGNOFF FAIL on the band_search_sign fault alone, because the
   logic bench exited 1 when it reported failures (doc/failures/logic-bench-exit-code.md). About
@@ -28,7 +134,7 @@ and 12.5 ps (lock_err_ps), 3.16, 4.70 and 3.29% (agree_pct) and 6.266, 5.123 and
   104.0 ps against 100, with every fault caught and 168.0 CPU-minutes in signoff. The filter's C1
   was then cut from 68.2 to 47.6 pF (doc/failures/loop_filter-zero-tail-ss.md).
 
-## CPU time
+### CPU time
 
 Read by `make cpu-record` (benches/cpu_time.py) from the run's own logs under
 build/signoff/hazel/ of the clone: each command bench's cpu_s line (its own CPU time and that of
