@@ -18,14 +18,14 @@ Release 0.1 was the whole loop as first-cut transistor circuits, locking in ngsp
 
 ## Results
 
-Every figure below is from the clean-clone CI run of the crossing repairs (`.ci/run` with an empty HOME at commit 344f9e3, `make test`), recorded with the CPU time of every run in runs/signoff/ci-release-0.2.md, except the loop bench at ss. That run stopped there on a bench fault (doc/failures/loop-preset-run-mmd-start.md), and the loop row at ss is from the loop bench run alone at ss on the mended bench (commit 5761868, `signoff sim signoff/hazel.toml loop --corner ss`). Corners are tt (1.80 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C). The source column says whether a figure comes from the schematic (transistors) or from the model (the loop model and noise budget fed by block simulations of the schematic at that corner). No block is drawn yet, so no figure is from an extracted layout. Rows marked "own" are the project's own rows. Random jitter is an estimate from ngspice .noise and simulated sensitivities, shaped by the loop model, not a noise transient.
+Every figure below is from the clean-clone CI run of the crossing repairs (`.ci/run` with an empty HOME at commit 7d03740, `make test`), recorded with the CPU time of every run in runs/signoff/ci-release-0.2.md. Corners are tt (1.80 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C). The source column says whether a figure comes from the schematic (transistors) or from the model (the loop model and noise budget fed by block simulations of the schematic at that corner). No block is drawn yet, so no figure is from an extracted layout. Rows marked "own" are the project's own rows. Random jitter is an estimate from ngspice .noise and simulated sensitivities, shaped by the loop model, not a noise transient.
 
 | row | limit | tt | ss | ff | bench | source |
 |---|---|---|---|---|---|---|
-| lock_typical, lock_all: phase error over the last 20 of 70 cycles | at most 100 ps | 30.7 ps | 69.2 ps | 7.8 ps | loop | schematic |
-| lock_start_error | at least 1000 ps | 1421.8 ps | 1421.7 ps | 1437.4 ps | loop | schematic |
-| model_agreement: model against transistors after the step | at most 20% | 3.46 % | 5.08 % | 3.86 % | loop | model and schematic |
-| power (power_all at ss, ff) | at most 12 mW | 6.285 mW | 5.141 mW | 7.538 mW | loop | schematic |
+| lock_typical, lock_all: phase error over the last 20 of 70 cycles | at most 100 ps | 30.7 ps | 69.2 ps | 7.1 ps | loop | schematic |
+| lock_start_error | at least 1000 ps | 1421.7 ps | 1421.7 ps | 1437.1 ps | loop | schematic |
+| model_agreement: model against transistors after the step | at most 20% | 3.47 % | 5.08 % | 3.88 % | loop | model and schematic |
+| power (power_all at ss, ff) | at most 12 mW | 6.286 mW | 5.141 mW | 7.538 mW | loop | schematic |
 | loop_bandwidth_low, loop_bandwidth_high | 1 to 4 MHz | 2.566 MHz | 2.244 MHz | 2.802 MHz | model | model |
 | loop_peaking | at most 3 dB | 1.76 dB | 1.52 dB | 2.13 dB | model | model |
 | phase_margin | at least 50 deg | 61.2 deg | 63.0 deg | 58.3 deg | model | model |
@@ -96,7 +96,7 @@ Still open in signoff/pending: the flow rows (release 0.4), the two crossing mis
 
 ![Lock transient at tt](doc/lock_tt.png) ![VCO tuning curves at tt](doc/tuning_tt.png) ![Phase noise by source at tt](doc/phase_noise_tt.png)
 
-The three plots are drawn from the run folders of the CI run of commit 344f9e3 at tt: doc/lock_tt.png from the loop bench (schematic) by benches/plot_lock.py, doc/tuning_tt.png from the vco bench (schematic, three control points a band) by benches/plot_tuning.py, and doc/phase_noise_tt.png from the model bench by benches/plot_phase_noise.py (model estimate from .noise and simulated sensitivities).
+The three plots are drawn from the run folders of the CI run of commit 7d03740 at tt: doc/lock_tt.png from the loop bench (schematic) by benches/plot_lock.py, doc/tuning_tt.png from the vco bench (schematic, three control points a band) by benches/plot_tuning.py, and doc/phase_noise_tt.png from the model bench by benches/plot_phase_noise.py (model estimate from .noise and simulated sensitivities).
 
 ## Running it
 

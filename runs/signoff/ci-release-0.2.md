@@ -1,108 +1,115 @@
 # CI runs of release 0.2
 
-## The crossing repairs, commit 344f9e3
+## The crossing repairs, commit 7d03740
 
-`.ci/run` on a clean clone of commit 344f9e3 with an empty HOME and CI=true, with a read-only copy
-of shared/ beside it, on the eight-core machine (one other loop run shared it while the faults ran), took 30.3 minutes of
-wall time (117.3 CPU-minutes of user time by `time`). The unit tests (376) passed, the RTL tests
-(tests/rtl/run.sh: lint, Verilator seeds 1 to 4 and Icarus) gave 0 failures, and `signoff run
-signoff/hazel.toml` ended SIGNOFF FAIL: lock passed, faults passed 3 of 3 (ilfd_trim_reversed,
-filter_swap and band_search_sign each caught), and spec had 46 of 52 items passed. Three of the
-six failures were the flow rows on the pending list (release 0.4). The other three were errors of
-the loop bench at ss, which stopped in its open run with two divider edges where it needs three
-(doc/failures/loop-preset-run-mmd-start.md); tt and ff ran to the end and met every loop row.
-That run is the source of the README's results table.
+`.ci/run` on a clean clone of commit 7d03740 with an empty HOME and CI=true, with a read-only copy
+of shared/ beside it, on the eight-core machine with nothing else running, took 33.2 minutes of
+wall time (140.7 CPU-minutes of user time by `time`). It ran the unit tests (376, all passed), the
+RTL tests (tests/rtl/run.sh: lint, Verilator seeds 1 to 4 and Icarus, 0 failures),
+`signoff run signoff/hazel.toml` and printed signoff/pending.
 
-The open run was lengthened to 4.5 reference periods (commit 5761868), and the loop bench was run
-alone at ss on that commit (`signoff sim signoff/hazel.toml loop --corner ss --samples 0 -j 1`,
-schematic, with other benches sharing the machine): lock_err_ps 69.2, start_err_ps 1421.7,
-agree_pct 5.08, power_mw 5.141, every loop row met, in 695.6 CPU seconds. Its line stands for
-spec/loop/ss in the table below.
+The verdict was SIGNOFF OPEN (exit 0):
+- lock passed.
+- spec was OPEN, with 49 of 52 items passed. The three failures are the flow rows on the pending
+  list (release 0.4).
+- faults passed, 3 of 3: ilfd_trim_reversed, filter_swap and band_search_sign were each caught.
+
+The README's results table gives every row at tt, ss and ff from this run. The loop gave 30.7,
+69.2 and 7.1 ps (lock_err_ps), 3.47, 5.08 and 3.88% (agree_pct) and 6.286, 5.141 and 7.538 mW.
 
 ### CPU time
 
-Read by benches/cpu_time.py from that run's logs under build/signoff/hazel/ of the clone, each
-command bench's cpu_s line and for the pfd_reset deck ngspice's elapsed time, with the loop at ss
-from the separate run above.
+Read by `make cpu-record` (benches/cpu_time.py) from the run's own logs under build/signoff/hazel/
+of the clone: each command bench's cpu_s line, and for the pfd_reset deck ngspice's elapsed time,
+which stands for CPU time because the run is one single-threaded process. Up to eight runs went
+side by side, so these are the figures of a loaded machine.
 
 | run | CPU s | CPU min |
 |---|---|---|
-| faults/band_search_sign/run/spec/logic/tt | 120.9 | 2.02 |
-| faults/filter_swap/run/spec/model/ff | 104.9 | 1.75 |
-| faults/filter_swap/run/spec/model/ss | 99.4 | 1.66 |
-| faults/filter_swap/run/spec/model/tt | 103.5 | 1.73 |
-| faults/ilfd_trim_reversed/run/spec/ilfd/ff | 39.1 | 0.65 |
-| faults/ilfd_trim_reversed/run/spec/ilfd/ss | 503.6 | 8.39 |
-| faults/ilfd_trim_reversed/run/spec/ilfd/tt | 40.6 | 0.68 |
+| faults/band_search_sign/run/spec/logic/tt | 135.5 | 2.26 |
+| faults/filter_swap/run/spec/model/ff | 111.3 | 1.85 |
+| faults/filter_swap/run/spec/model/ss | 110.3 | 1.84 |
+| faults/filter_swap/run/spec/model/tt | 115.4 | 1.92 |
+| faults/ilfd_trim_reversed/run/spec/ilfd/ff | 40.9 | 0.68 |
+| faults/ilfd_trim_reversed/run/spec/ilfd/ss | 532.2 | 8.87 |
+| faults/ilfd_trim_reversed/run/spec/ilfd/tt | 44.7 | 0.74 |
 | spec/ilfd/ff | 41.2 | 0.69 |
-| spec/ilfd/ff_temp_-40 | 46.6 | 0.78 |
-| spec/ilfd/ff_temp_125 | 40.7 | 0.68 |
-| spec/ilfd/ss | 63.0 | 1.05 |
-| spec/ilfd/ss_temp_-40 | 60.9 | 1.01 |
-| spec/ilfd/ss_temp_125 | 69.4 | 1.16 |
-| spec/ilfd/tt | 39.1 | 0.65 |
-| spec/ilfd/tt_sample_1 | 42.4 | 0.71 |
+| spec/ilfd/ff_temp_-40 | 44.0 | 0.73 |
+| spec/ilfd/ff_temp_125 | 41.2 | 0.69 |
+| spec/ilfd/ss | 66.5 | 1.11 |
+| spec/ilfd/ss_temp_-40 | 60.2 | 1.00 |
+| spec/ilfd/ss_temp_125 | 68.2 | 1.14 |
+| spec/ilfd/tt | 37.4 | 0.62 |
+| spec/ilfd/tt_sample_1 | 40.3 | 0.67 |
 | spec/ilfd/tt_sample_2 | 38.5 | 0.64 |
-| spec/ilfd/tt_sample_3 | 46.9 | 0.78 |
-| spec/ilfd/tt_sample_4 | 38.6 | 0.64 |
-| spec/ilfd/tt_sample_5 | 43.0 | 0.72 |
-| spec/ilfd/tt_temp_-40 | 49.9 | 0.83 |
-| spec/ilfd/tt_temp_125 | 42.3 | 0.70 |
-| spec/logic/tt | 112.0 | 1.87 |
-| spec/loop/ff | 808.0 | 13.47 |
-| spec/loop/ss | 695.6 | 11.59 |
-| spec/loop/tt | 737.4 | 12.29 |
-| spec/mmd/ff | 140.9 | 2.35 |
-| spec/mmd/ss | 275.9 | 4.60 |
-| spec/mmd/tt | 137.3 | 2.29 |
-| spec/model/ff | 112.6 | 1.88 |
-| spec/model/ss | 111.5 | 1.86 |
-| spec/model/tt | 113.3 | 1.89 |
-| spec/pfd_reset/ff | 10.9 | 0.18 |
-| spec/pfd_reset/ss | 10.2 | 0.17 |
-| spec/pfd_reset/tt | 10.4 | 0.17 |
-| spec/pump/ff | 47.8 | 0.80 |
-| spec/pump/ss | 46.0 | 0.77 |
-| spec/pump/tt | 46.8 | 0.78 |
-| spec/pump/tt_sample_1 | 46.7 | 0.78 |
-| spec/pump/tt_sample_2 | 46.1 | 0.77 |
-| spec/pump/tt_sample_3 | 48.3 | 0.80 |
-| spec/pump/tt_sample_4 | 49.7 | 0.83 |
-| spec/pump/tt_sample_5 | 50.5 | 0.84 |
-| spec/supply/ff | 127.6 | 2.13 |
-| spec/supply/ss | 150.9 | 2.52 |
-| spec/supply/tt | 145.5 | 2.42 |
-| spec/trim_top/ff | 406.3 | 6.77 |
-| spec/trim_top/ss | 360.8 | 6.01 |
-| spec/trim_top/tt | 403.5 | 6.72 |
-| spec/vco/ff | 144.9 | 2.42 |
-| spec/vco/ss | 141.9 | 2.37 |
-| spec/vco/tt | 142.8 | 2.38 |
-| spec/vco_drift/ff | 58.0 | 0.97 |
-| spec/vco_drift/ss | 54.1 | 0.90 |
-| spec/vco_drift/tt | 55.6 | 0.93 |
-| total, 54 runs | 7524.3 | 125.40 |
+| spec/ilfd/tt_sample_3 | 41.4 | 0.69 |
+| spec/ilfd/tt_sample_4 | 39.8 | 0.66 |
+| spec/ilfd/tt_sample_5 | 41.3 | 0.69 |
+| spec/ilfd/tt_temp_-40 | 48.6 | 0.81 |
+| spec/ilfd/tt_temp_125 | 42.4 | 0.71 |
+| spec/logic/tt | 130.6 | 2.18 |
+| spec/loop/ff | 914.9 | 15.25 |
+| spec/loop/ss | 768.0 | 12.80 |
+| spec/loop/tt | 844.9 | 14.08 |
+| spec/mmd/ff | 164.9 | 2.75 |
+| spec/mmd/ss | 326.2 | 5.44 |
+| spec/mmd/tt | 162.4 | 2.71 |
+| spec/model/ff | 132.4 | 2.21 |
+| spec/model/ss | 137.4 | 2.29 |
+| spec/model/tt | 133.8 | 2.23 |
+| spec/pfd_reset/ff | 11.7 | 0.20 |
+| spec/pfd_reset/ss | 11.9 | 0.20 |
+| spec/pfd_reset/tt | 11.4 | 0.19 |
+| spec/pump/ff | 52.8 | 0.88 |
+| spec/pump/ss | 49.9 | 0.83 |
+| spec/pump/tt | 49.2 | 0.82 |
+| spec/pump/tt_sample_1 | 51.2 | 0.85 |
+| spec/pump/tt_sample_2 | 54.9 | 0.91 |
+| spec/pump/tt_sample_3 | 58.7 | 0.98 |
+| spec/pump/tt_sample_4 | 58.4 | 0.97 |
+| spec/pump/tt_sample_5 | 57.8 | 0.96 |
+| spec/supply/ff | 165.6 | 2.76 |
+| spec/supply/ss | 157.9 | 2.63 |
+| spec/supply/tt | 157.2 | 2.62 |
+| spec/trim_top/ff | 465.6 | 7.76 |
+| spec/trim_top/ss | 413.3 | 6.89 |
+| spec/trim_top/tt | 449.8 | 7.50 |
+| spec/vco/ff | 140.5 | 2.34 |
+| spec/vco/ss | 135.4 | 2.26 |
+| spec/vco/tt | 141.6 | 2.36 |
+| spec/vco_drift/ff | 61.9 | 1.03 |
+| spec/vco_drift/ss | 63.9 | 1.06 |
+| spec/vco_drift/tt | 71.1 | 1.18 |
+| total, 54 runs | 8348.6 | 139.14 |
 
 | bench | runs in CI | CPU-minutes | largest run |
 |---|---|---|---|
-| loop | 3 | 37.4 | 13.5 |
-| trim_top | 3 | 19.5 | 6.8 |
-| ilfd | 14, and 3 for the fault ilfd_trim_reversed | 20.7 | 8.4 |
-| mmd | 3 | 9.2 | 4.6 |
-| model | 3, and 3 for the fault filter_swap | 10.7 | 1.9 |
-| vco | 3 | 7.2 | 2.4 |
-| supply | 3 | 7.1 | 2.5 |
-| pump | 8 | 6.4 | 0.8 |
-| logic | 1, and 1 for the fault band_search_sign | 3.9 | 2.0 |
-| vco_drift | 3 | 2.8 | 1.0 |
-| pfd_reset | 3 | 0.5 | 0.2 |
+| loop | 3 | 42.1 | 15.2 |
+| trim_top | 3 | 22.1 | 7.8 |
+| ilfd | 14, and 3 for the fault ilfd_trim_reversed | 21.1 | 8.9 |
+| mmd | 3 | 10.9 | 5.4 |
+| model | 3, and 3 for the fault filter_swap | 12.3 | 2.3 |
+| supply | 3 | 8.0 | 2.8 |
+| pump | 8 | 7.2 | 1.0 |
+| vco | 3 | 7.0 | 2.4 |
+| logic | 1, and 1 for the fault band_search_sign | 4.5 | 2.3 |
+| vco_drift | 3 | 3.3 | 1.2 |
+| pfd_reset | 3 | 0.6 | 0.2 |
 
-signoff took 125.4 CPU-minutes with the faults, and no run took more than 13.5 (the loop at ff).
-With `make unit rtl` (about 3.1 CPU-minutes in the run before) and the virtual environment's
-install, the whole of CI comes to about 129 CPU-minutes, under the 180 of the budget. trim_top
-grew from 3.4 to 4.1 CPU-minutes a corner to 6.0 to 6.8 with the 160 ns wait after each code
-change, and the fault ilfd_trim_reversed at ss took 8.4 CPU-minutes, where the reversed trim runs
-the ilfd bench's search to the slow end.
+signoff took 139.1 CPU-minutes with the faults, and no run took more than 15.2 (the loop at ff).
+With `make unit rtl` (about 3.1 CPU-minutes) and the virtual environment's install, the whole of
+CI comes to about 142 CPU-minutes, under the 180 of the budget. trim_top grew from 3.4 to 4.1
+CPU-minutes a corner to 6.9 to 7.8 with the 160 ns wait after each code change, and the fault
+ilfd_trim_reversed at ss took 8.9 CPU-minutes, where the reversed trim runs the ilfd bench's
+search to the slow end.
+
+### The run before it, commit 344f9e3
+
+The same check on commit 344f9e3 (30.3 minutes) ended SIGNOFF FAIL on errors of the loop bench at
+ss alone: its open run before the closed one was too short for the MMD's retimed start, with two
+divider edges where it needs three (doc/failures/loop-preset-run-mmd-start.md). Every other row
+was met or pending, and the faults were caught. The open run was lengthened to 4.5 reference
+periods in commit 5761868; the loop bench run alone at ss on that commit gave 69.2 ps, as above.
 
 ## The release 0.2 repairs, commit da3d80e
 
