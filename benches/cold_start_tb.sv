@@ -12,13 +12,23 @@ module cold_start_tb #(
   parameter real C1        = 47.6e-12,
   parameter real C2        = 1.7e-12,
   parameter real FREE_GHZ  = 0.487,
-  parameter int  FREE_CODE = 8,
-  parameter real TRIM_STEP = 0.02,
+  parameter int  FREE_CODE = 16,
+  parameter real TRIM_STEP = 0.02,   // GHz a code, where the ends below are not given
+  parameter real FREE_LOWEST_GHZ  = -1.0,  // free rate at code 0
+  parameter real FREE_HIGHEST_GHZ = -1.0,  // free rate at code 31
+  parameter real LOCK_LOW_GHZ  = 0.45,     // divider's lock range at FREE_CODE: the ilfd bench's
+  parameter real LOCK_HIGH_GHZ = 1.60,     // span ends, where it still divided in release 0.2
+  parameter real SETTLE_SHARE  = 0.0688,   // VCO load bias, fitted to a cold start at ff
+  parameter real SETTLE_US     = 2.78,
   parameter real FMAX_GHZ  = 1.68,
   parameter int  LIMIT_US  = 60
 );
 
   real vmid = VDD / 2.0;
+
+  // Without the measured ends, the free rate takes the same step at every code
+  real free_low  = FREE_LOWEST_GHZ > 0.0 ? FREE_LOWEST_GHZ : FREE_GHZ - TRIM_STEP * real'(FREE_CODE);
+  real free_high = FREE_HIGHEST_GHZ > 0.0 ? FREE_HIGHEST_GHZ : FREE_GHZ + TRIM_STEP * real'(31 - FREE_CODE);
 
   // CLOCK
   logic ref_clk = 1'b0;
@@ -30,7 +40,7 @@ module cold_start_tb #(
   logic       enable = 1'b0;
   logic       lock, cal_fail;
   logic [4:0] band;
-  logic [3:0] trim;
+  logic [4:0] trim;
   logic [1:0] attempts;
   int         ilfd_violations;
   int         mmd_violations;
@@ -53,11 +63,18 @@ module cold_start_tb #(
     .fast_ghz        (FAST_GHZ),
     .slow_ghz        (SLOW_GHZ),
     .kvco            (KVCO),
+    .settle_share    (SETTLE_SHARE),
+    .settle_us       (SETTLE_US),
+    .free_low_ghz    (free_low),
     .free_ghz        (FREE_GHZ),
     .free_code       (FREE_CODE),
-    .trim_step       (TRIM_STEP),
+    .free_high_ghz   (free_high),
+    .lock_low_ghz    (LOCK_LOW_GHZ),
+    .lock_high_ghz   (LOCK_HIGH_GHZ),
+    .drift_ghz       (0.0),
     .upset           (1'b0),
     .upset_ns        (0.0),
+    .halt            (1'b0),
     .fmax_ghz        (FMAX_GHZ),
     .mismatch        (MISMATCH),
     .leak_a          (0.0),

@@ -1,5 +1,6 @@
 // Start-up, calibration, lock detection and spread control of the hazel-spread PLL.
 module hazel_logic #(
+  parameter int         TRIM_BITS = 5,
   parameter logic [7:0] PULL_LOW  = 8'd56,  // band pull-in window at vmid, counts
   parameter logic [7:0] PULL_HIGH = 8'd72
 ) (
@@ -17,7 +18,7 @@ module hazel_logic #(
   input  logic [7:0] step,
   input  logic [1:0] pump,
   input  logic       trim_override,
-  input  logic [3:0] trim_code,
+  input  logic [TRIM_BITS-1:0] trim_code,
   input  logic [7:0] target_count,
   input  logic       band_override,
   input  logic [4:0] band_code,
@@ -33,7 +34,7 @@ module hazel_logic #(
   output logic       preset,
   output logic [1:0] isel,
   output logic [4:0] band,
-  output logic [3:0] trim,
+  output logic [TRIM_BITS-1:0] trim,
   output logic       boost,
   output logic       mmd_run,
   output logic [2:0] p_next,
@@ -124,7 +125,7 @@ module hazel_logic #(
   );
 
   // SEARCHES
-  trim_search u_trim (
+  trim_search #(.WIDTH(TRIM_BITS)) u_trim (
     .clk           (ref_clk),
     .rst_n         (ref_rst_n),
     .active        (trim_active),

@@ -15,6 +15,8 @@ module lock_detect #(
 
   localparam logic [6:0] CLEAN_CYCLES = 7'd64;
   localparam logic [4:0] COUNT_LAST   = 5'd31;   // 32-cycle count window
+  localparam logic [7:0] COUNT_LOW    = 8'd31;   // div_clk edges a window, in lock
+  localparam logic [7:0] COUNT_HIGH   = 8'd33;
   localparam int         LOSS_ERRORS  = 4;
 
   logic       up_late;
@@ -37,6 +39,8 @@ module lock_detect #(
   logic [7:0] count_start;
   logic [7:0] count_difference;
   logic       count_good;
+  logic       count_in_band;
+  logic       count_lost;
   logic [14:0] history;      // errors of the previous 15 cycles
   logic [4:0] errors;
   logic       error;              // a pulse over the limit, one cycle
@@ -148,7 +152,12 @@ module lock_detect #(
   end
 
   // COUNT OVER 32 CYCLES
+  // A stopped divider leaves up or dn high, so it makes one error and no more. In lock, a window
+  // whose count leaves the band is a loss by itself, so a stopped or runaway divider is lost at the
+  // end of the window in which it went wrong or of the next one.
   assign count_difference = count - count_start;
+  assign count_in_band    = count_difference >= COUNT_LOW && count_difference <= COUNT_HIGH;
+  assign count_lost       = count_timer == COUNT_LAST && !count_in_band;
 
   // LOCK
   always_ff @(posedge clk or negedge rst_n) begin
@@ -175,7 +184,7 @@ module lock_detect #(
 
       if (count_timer == COUNT_LAST) begin
         count_start <= count;
-        count_good  <= count_difference >= 8'd31 && count_difference <= 8'd33;
+        count_good  <= count_in_band;
       end
 
       if (error)
@@ -183,7 +192,7 @@ module lock_detect #(
       else if (clean != CLEAN_CYCLES)
         clean <= clean + 1'b1;
 
-      if (lock && errors >= 5'(LOSS_ERRORS)) begin
+      if (lock && (errors >= 5'(LOSS_ERRORS) || count_lost)) begin
         lock    <= 1'b0;
         loss    <= 1'b1;
         clean   <= '0;

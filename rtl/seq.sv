@@ -4,7 +4,8 @@ module seq #(
   parameter int CLOSE_CYCLES  = 4,    // boost off with the MMD held
   parameter int LOCK_TIMEOUT  = 500,  // 10 us from loop close
   parameter int ATTEMPTS      = 3,
-  parameter int DIVIDER_START = 16    // divide-by-2 start after ilfd_en, 320 ns
+  parameter int DIVIDER_START = 16,   // divide-by-2 start after ilfd_en, 320 ns
+  parameter int VCO_SETTLE    = 200   // VCO load bias after vco_en, 4 us
 ) (
   input  logic       clk,             // ref_clk
   input  logic       rst_n,
@@ -76,6 +77,9 @@ module seq #(
   logic [1:0] run_history;      // mmd_run over the last two cycles
   logic       mmd_stopping;
   logic       trim_waiting;
+  logic [7:0] vco_age;          // reference cycles since vco_en rose, saturating
+  logic       vco_ready;
+  logic       band_waiting;
 
   // NEXT STATE
   always_comb begin
@@ -185,6 +189,12 @@ module seq #(
   assign divider_ready = divider_age == 5'(DIVIDER_START);
   assign mmd_stopping  = mmd_run || |run_history;
 
+  // VCO LOAD BIAS
+  // vbp_fix settles through the replica's 0.13 MHz low-pass after vco_en rises, and the ring runs
+  // slow until it has, so the band search starts VCO_SETTLE edges after vco_en. A relock finds
+  // the VCO running and starts at once.
+  assign vco_ready = vco_age == 8'(VCO_SETTLE);
+
   // STATE AND CONTROLS
   // Controls are decoded from the next state, so each changes on the edge that
   // enters its state.
@@ -195,6 +205,8 @@ module seq #(
       divider_age  <= '0;
       run_history  <= '0;
       trim_waiting <= 1'b0;
+      vco_age      <= '0;
+      band_waiting <= 1'b0;
       attempts     <= '0;
       trim_start   <= 1'b0;
       trim_active  <= 1'b0;
@@ -230,9 +242,10 @@ module seq #(
 
       trim_start   <= trim_waiting && divider_ready && next == TRIM;
       trim_waiting <= (start_trim || trim_waiting && !divider_ready) && next == TRIM;
-      trim_active <= next == TRIM;
-      band_start  <= start_band;
-      band_active <= next == BAND;
+      trim_active  <= next == TRIM;
+      band_start   <= (start_band || band_waiting) && vco_ready && next == BAND;
+      band_waiting <= (start_band || band_waiting) && !vco_ready && next == BAND;
+      band_active  <= next == BAND;
       detect_run  <= next_closed;
 
       // The output converter runs with the VCO, so the band search sees its load
@@ -249,6 +262,11 @@ module seq #(
         divider_age <= '0;
       else if (!divider_ready)
         divider_age <= divider_age + 1'b1;
+
+      if (!vco_en)
+        vco_age <= '0;
+      else if (!vco_ready)
+        vco_age <= vco_age + 1'b1;
 
       spread_rst_n <= next == RUN;
       spread_run   <= next == RUN && spread_en;

@@ -22,8 +22,8 @@ class TableTest(unittest.TestCase):
     def test_rows_and_crossings(self):
         rows = cold_start.read_table()
         self.assertAlmostEqual(cold_start.table_row(rows, "tt")["free_ghz"], 0.4909)
-        self.assertEqual(cold_start.table_row(rows, "ss_cold")["trim_code"], 5)
-        self.assertEqual(cold_start.table_row(rows, "ff_high_passives")["trim_code"], 7)
+        self.assertEqual(cold_start.table_row(rows, "ss_cold")["trim_code"], 10)
+        self.assertEqual(cold_start.table_row(rows, "ff_high_passives")["trim_code"], 14)
         with self.assertRaises(cold_start.BenchError):
             cold_start.table_row(rows, "sf")
 
@@ -44,7 +44,7 @@ class ParameterTest(unittest.TestCase):
         self.assertAlmostEqual(values["MISMATCH"], 39 / 41 - 1)
         self.assertAlmostEqual(values["KVCO"], -0.5843)
         self.assertEqual((values["FAST_GHZ"], values["SLOW_GHZ"]), (1.3, 0.6))
-        self.assertEqual(values["FREE_CODE"], 6)
+        self.assertEqual(values["FREE_CODE"], 12)
 
 
 class ResultTest(unittest.TestCase):
@@ -70,11 +70,11 @@ class IcarusTest(unittest.TestCase):
             return cold_start.read_result(cold_start.run(folder, values))
 
     def test_typical_start(self):
-        self.assertAlmostEqual(self.start(), 22.12, delta=0.05)
+        self.assertAlmostEqual(self.start(), 27.80, delta=0.05)
 
     def test_slow_oscillator_locks_later_or_not_at_all(self):
         # band 0 at 0.9 GHz still locks, with vctl pulled 0.17 V below vmid, but later
-        self.assertAlmostEqual(self.start(FAST_GHZ=0.9, SLOW_GHZ=0.5), 22.68, delta=0.1)
+        self.assertAlmostEqual(self.start(FAST_GHZ=0.9, SLOW_GHZ=0.5), 28.36, delta=0.1)
         with self.assertRaises(cold_start.BenchError):
             self.start(FAST_GHZ=0.6, SLOW_GHZ=0.4)
 

@@ -37,10 +37,11 @@ figure() {
 
 # LOGIC BENCH
 if [ "$mode" != reset ]; then
-  if verilator --binary --timing --timescale 1ns/1ps -j 2 --assert -Wno-ZERODLY \
+  if verilator --binary --timing --timescale 1ns/1ps -j 1 --assert -Wno-ZERODLY \
        --top-module logic_tb -Mdir "$work/bench" "$rtl"/*.sv "$root"/model/*.sv \
        "$root/tests/rtl/logic_tb.sv" >"$work/bench_build.log" 2>&1; then
-    (cd "$root" && "$work/bench/Vlogic_tb" +corners="$root/tests/cases/model_corners.txt") \
+    (cd "$root" && "$work/bench/Vlogic_tb" +corners="$root/tests/cases/model_corners.txt" \
+      +divider="$root/tests/cases/model_divider.txt") \
       >"$work/bench.log" 2>&1
     code=$?
     grep -v -E '^(- |failures = )' "$work/bench.log"

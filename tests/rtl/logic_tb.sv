@@ -43,8 +43,9 @@ module logic_tb;
     summary.push_back($sformatf("%-16s %s", case_name, result));
   endtask
 
-  // CORNER TABLE
+  // CORNER TABLES
   string table_path = "tests/cases/model_corners.txt";
+  string divider_path = "tests/cases/model_divider.txt";
   string corner_names[3] = '{"tt", "ss", "ff"};
   logic  corner_found[3] = '{1'b0, 1'b0, 1'b0};
   real   table_vdd[3];
@@ -56,6 +57,13 @@ module logic_tb;
   real   table_trim_step[3];
   real   table_fmax[3];
   real   table_mismatch[3];
+  logic  divider_found[3] = '{1'b0, 1'b0, 1'b0};
+  real   table_free_lowest[3];
+  real   table_free_highest[3];
+  int    table_trim_count[3];
+  real   table_step_counts[3];
+  real   table_lock_low[3];
+  real   table_lock_high[3];
 
   // A missing file, an unparsed line or a missing corner is a failure, never a default.
   task automatic read_table();
@@ -99,6 +107,38 @@ module logic_tb;
     $fclose(fd);
     for (int i = 0; i < 3; i++)
       check(corner_found[i], $sformatf("corner %s missing from %s", corner_names[i], table_path));
+
+    // DIVIDER
+    void'($value$plusargs("divider=%s", divider_path));
+    fd = $fopen(divider_path, "r");
+    check(fd != 0, $sformatf("divider table %s cannot be read", divider_path));
+    if (fd == 0)
+      return;
+    while (!$feof(fd)) begin
+      line = "";
+      status = $fgets(line, fd);
+      if (status == 0 || line.len() < 2 || line.substr(0, 0) == "#")
+        continue;
+      fields = $sscanf(line, "%s %f %f %d %f %f %f", name, values[0], values[1], code, values[2],
+                       values[3], values[4]);
+      check(fields == 7, $sformatf("divider table line not understood: %s", line));
+      if (fields != 7)
+        continue;
+      for (int i = 0; i < 3; i++) begin
+        if (name == corner_names[i]) begin
+          divider_found[i]      = 1'b1;
+          table_free_lowest[i]  = values[0];
+          table_free_highest[i] = values[1];
+          table_trim_count[i]   = code;
+          table_step_counts[i]  = values[2];
+          table_lock_low[i]     = values[3];
+          table_lock_high[i]    = values[4];
+        end
+      end
+    end
+    $fclose(fd);
+    for (int i = 0; i < 3; i++)
+      check(divider_found[i], $sformatf("corner %s missing from %s", corner_names[i], divider_path));
   endtask
 
   // MODEL SETTINGS
@@ -108,8 +148,13 @@ module logic_tb;
   real  slow_ghz = 0.8;
   real  kvco = -0.6;
   real  free_ghz = 0.487;
-  int   free_code = 8;
-  real  trim_step = 0.02;
+  int   free_code = 16;
+  real  free_low_ghz = 0.3;
+  real  free_high_ghz = 0.7;
+  real  lock_low_ghz = 0.9;
+  real  lock_high_ghz = 1.1;
+  real  drift_ghz = 0.0;
+  logic halt = 1'b0;
   real  fmax_ghz = 1.68;
   real  mismatch = 0.0;
   real  pump_scale = 1.0;
@@ -117,6 +162,16 @@ module logic_tb;
   real  upset_ns = 0.0;
   logic upset = 1'b0;
   logic upset_armed = 1'b0;
+
+  // VCO load bias after vco_en, one time constant fitted to the two count windows of a cold start
+  // at ff on the release 0.2 circuits (1.201 against 1.263 GHz settled over 0.32 to 1.60 us, and
+  // 2.7% low over the next window). The 0.13 MHz pole alone would leave the second window 1.3%
+  // low, so the fit is the slower of the two and is used at every corner.
+  real  settle_share = 0.0688;
+  real  settle_us = 2.78;
+
+  // A count reads floor(f_free x 128) for the divider's free rate in GHz
+  localparam real COUNTS_PER_GHZ = 128.0;
 
   // VCO ends at vmid from the ends of the coverage, through the gain at the lock point.
   // SCALE slows every band, for cases that move the VCO away from the record.
@@ -128,7 +183,11 @@ module logic_tb;
     slow_ghz  = scale * (table_cover_low[index] - kvco * (vmid - 0.45));
     free_ghz  = table_free[index];
     free_code = table_trim[index];
-    trim_step = table_trim_step[index];
+    free_low_ghz  = table_free_lowest[index];
+    free_high_ghz = table_free_highest[index];
+    lock_low_ghz  = table_lock_low[index];
+    lock_high_ghz = table_lock_high[index];
+    drift_ghz     = 0.0;
     fmax_ghz  = table_fmax[index];
     mismatch  = table_mismatch[index];
     pump_scale = 1.0;
@@ -142,8 +201,18 @@ module logic_tb;
   endfunction
 
   function automatic real trim_ghz(input int code);
-    return free_ghz + trim_step * real'(code - free_code);
+    if (code <= free_code)
+      return free_code == 0 ? free_ghz : free_low_ghz + (free_ghz - free_low_ghz) * real'(code) / real'(free_code);
+    return free_ghz + (free_high_ghz - free_ghz) * real'(code - free_code) / real'(31 - free_code);
   endfunction
+
+  // Free rate by code with the same step at every code, through COUNTS at CODE
+  task automatic set_trim_line(input int code, input real counts, input real step_counts);
+    free_code     = code;
+    free_ghz      = counts / COUNTS_PER_GHZ;
+    free_low_ghz  = (counts - step_counts * real'(code)) / COUNTS_PER_GHZ;
+    free_high_ghz = (counts + step_counts * real'(31 - code)) / COUNTS_PER_GHZ;
+  endtask
 
   // CLOCK
   logic ref_clk = 1'b0;
@@ -164,7 +233,7 @@ module logic_tb;
   logic       bias_en, vco_en, ilfd_en, scl_en, out_en, cp_en, pfd_rst, preset, boost, mmd_run;
   logic [1:0] isel;
   logic [4:0] band;
-  logic [3:0] trim;
+  logic [4:0] trim;
   logic [2:0] p_next;
   logic       lock, loss_of_lock, cal_fail;
   logic [3:0] state;
@@ -272,6 +341,45 @@ module logic_tb;
     end
     divider_on_edges = ilfd_en && scl_en ? (divider_on_edges < 16 ? divider_on_edges + 1 : 16) : 0;
     run_off_edges    = mmd_run ? 0 : (run_off_edges < 3 ? run_off_edges + 1 : 3);
+  end
+
+  // TRIM VERIFY
+  // With verify_counts set, the divider's free rate drifts when the verify starts, so that its
+  // count reads exactly verify_counts, and drifts back when a search starts again. Every verify
+  // count read is kept.
+  localparam logic [1:0] TRIM_VERIFY = 2'd2;
+  localparam logic [1:0] TRIM_SEARCH = 2'd1;
+  int verify_counts = 0;
+  int verify_reads[$];
+
+  always @(posedge ref_clk) begin
+    #1;
+    if (verify_counts > 0 && u_harness.u_logic.u_trim.phase == TRIM_SEARCH)
+      drift_ghz = 0.0;
+    if (verify_counts > 0 && u_harness.u_logic.u_trim.phase == TRIM_VERIFY)
+      drift_ghz = (real'(verify_counts) + 0.5) / COUNTS_PER_GHZ - trim_ghz(int'(trim));
+  end
+
+  always @(posedge ref_clk)
+    if (u_harness.u_logic.u_trim.done)
+      verify_reads.push_back(int'(u_harness.u_logic.u_trim.result));
+
+  // Band search start and its first count after vco_en rises
+  realtime vco_rise;
+  realtime band_first_start;
+  int      band_first_count;
+
+  always @(posedge vco_en) begin
+    vco_rise = $realtime;
+    band_first_start = 0;
+    band_first_count = -1;
+  end
+
+  always @(posedge ref_clk) begin
+    if (u_harness.u_logic.band_start && band_first_start == 0)
+      band_first_start = $realtime;
+    if (u_harness.u_logic.u_band.window_done && band_first_count < 0)
+      band_first_count = int'(u_harness.u_logic.u_band.result);
   end
 
   // R3 stand-in: the first detector pulse after the close knocks the divider out
@@ -534,6 +642,9 @@ module logic_tb;
     begin_case($sformatf("cold_%s", corner_names[index]),
                "cold start to lock within 30 us in one attempt, trim within one step of the ilfd bench, band the last at or above 1.0 GHz, output at 1.0 GHz, no model assertion");
     set_corner(index, 1.0);
+    check(table_step_counts[index] <= 4.0,
+          $sformatf("the ilfd bench's largest trim step is %.2f counts, over the 4 that the verify allows for",
+                    table_step_counts[index]));
     power_up();
     run_until_settled(60);
     check_cold_start(index);
@@ -582,9 +693,11 @@ module logic_tb;
   task automatic divider_drop();
     int rerun_attempts;
     begin_case("divider_drop",
-               "R3: the first detector pulse after the close knocks the divider out for 2 us and it stays out; lock is never reported while the divider is out of lock though the count rule alone passes, the timeout reruns and the second attempt locks");
+               "R3: the first detector pulse after the close knocks the divider out for 10.5 us, past the lock timeout; lock is never reported while the divider is out of lock though the count rule alone passes, the timeout reruns and the second attempt locks");
     set_corner(0, 1.0);
-    upset_ns = 2000.0;
+    // The divider's measured lock range is wide enough that it locks again after a short upset,
+    // so the upset itself outlasts the attempt.
+    upset_ns = 10500.0;
     upset_armed = 1'b1;
     power_up();
     run_until_settled(80);
@@ -619,7 +732,7 @@ module logic_tb;
     took = $realtime - start_at;
     check(cal_fail && attempts == 2'd3, $sformatf("cal_fail %0d after %0d attempts", cal_fail, attempts));
     check(lock_rises == 0 && false_locks == 0, "lock reported");
-    check(took > 3.0 * 10000.0 && took < 90000.0, $sformatf("cal_fail after %.1f us", took / 1000.0));
+    check(took > 3.0 * 10000.0 && took < 120000.0, $sformatf("cal_fail after %.1f us", took / 1000.0));
     $display("  cal_fail after %.2f us; the count rule passed in %0d of %0d cycles with the divider out of lock",
              took / 1000.0, unlocked_count_good, unlocked_cycles);
     leak_a = 0.0;
@@ -830,7 +943,7 @@ module logic_tb;
   endtask
 
   task automatic standby_case();
-    logic [3:0] kept_trim;
+    logic [4:0] kept_trim;
     logic [4:0] kept_band;
     begin_case("standby",
                "standby after lock stops the VCO, divider, converters, MMD and pump, keeps the bias and both codes; leaving it reruns from the trim search and locks again");
@@ -861,12 +974,154 @@ module logic_tb;
     end_case();
   endtask
 
+  task automatic trim_step_case();
+    begin_case("trim_step_4",
+               "W1: a divider with the largest trim step, 4 counts a code, and code 16 just over the target (64.02 counts): the search leaves code 15 or 16, the verify reads 59 to 64 and accepts it, and the loop locks in one attempt");
+    set_corner(0, 1.0);
+    set_trim_line(16, 64.02, 4.0);
+    verify_reads.delete();
+    power_up();
+    run_until_settled(60);
+    check(trim == 5'd15 || trim == 5'd16, $sformatf("trim %0d", trim));
+    check(verify_reads.size() == 1 && verify_reads[0] >= 59 && verify_reads[0] <= 64,
+          $sformatf("%0d verify counts, the first %0d", verify_reads.size(), verify_reads.size() > 0 ? verify_reads[0] : -1));
+    check(lock && !cal_fail && attempts == 2'd1, $sformatf("lock %0d, cal_fail %0d, %0d attempts", lock, cal_fail, attempts));
+    check(violations() == 0, $sformatf("%0d model assertions failed", violations()));
+    $display("  trim %0d (%.2f counts), verify count %0d, lock after %.2f us", trim, trim_ghz(int'(trim)) * COUNTS_PER_GHZ,
+             verify_reads.size() > 0 ? verify_reads[0] : -1, (lock_at - start_at) / 1000.0);
+    power_down();
+    end_case();
+  endtask
+
+  // The free rate drifts between the search and the verify so that the verify reads COUNTS
+  task automatic verify_edge(input int counts, input logic accept);
+    logic  band_seen;
+    int    waited;
+    string reads;
+    string outcome;
+    begin_case($sformatf("verify_%0d", counts),
+               accept ? $sformatf("W1: a verify count of %0d (target %s) is accepted, and the loop locks in one attempt",
+                                  counts, counts < 64 ? "- 5" : "+ 1")
+                      : $sformatf("W1: a verify count of %0d (target %s) is refused in each of three attempts, then cal_fail, and lock is never reported",
+                                  counts, counts < 64 ? "- 6" : "+ 2"));
+    set_corner(0, 1.0);
+    verify_reads.delete();
+    verify_counts = counts;
+    power_up();
+    band_seen = 1'b0;
+    waited = 0;
+    while (!lock && !cal_fail && waited < 100 * 50) begin
+      @(posedge ref_clk);
+      if (state == 4'd3) band_seen = 1'b1;
+      waited++;
+    end
+    #1;
+    if (accept) begin
+      check(verify_reads.size() == 1 && verify_reads[0] == counts,
+            $sformatf("%0d verify counts, the first %0d", verify_reads.size(), verify_reads.size() > 0 ? verify_reads[0] : -1));
+      check(lock && !cal_fail && attempts == 2'd1, $sformatf("lock %0d, cal_fail %0d, %0d attempts", lock, cal_fail, attempts));
+      check(violations() == 0, $sformatf("%0d model assertions failed", violations()));
+    end else begin
+      check(verify_reads.size() == 3, $sformatf("%0d verify counts, not 3", verify_reads.size()));
+      foreach (verify_reads[i])
+        check(verify_reads[i] == counts, $sformatf("verify %0d read %0d", i + 1, verify_reads[i]));
+      check(cal_fail && attempts == 2'd3, $sformatf("cal_fail %0d after %0d attempts", cal_fail, attempts));
+      check(!band_seen, "band search run after a refused verify");
+      check(lock_rises == 0, "lock reported");
+      cycles(2);
+      check(!vco_en && !mmd_run && !cp_en && pfd_rst && state == 4'd8, "loop not stopped after cal_fail");
+    end
+    reads = "";
+    foreach (verify_reads[i])
+      reads = {reads, $sformatf(" %0d", verify_reads[i])};
+    outcome = lock ? "lock" : cal_fail ? "cal_fail" : "neither";
+    $display("  verify counts%s, trim %0d, %s after %.2f us", reads, trim, outcome, ($realtime - start_at) / 1000.0);
+    verify_counts = 0;
+    drift_ghz = 0.0;
+    power_down();
+    end_case();
+  endtask
+
+  task automatic old_step_case();
+    begin_case("sample_4_old_step",
+               "W1: the release 0.2 ilfd bench's tt sample 4 on the old step (code 5 at 59 counts, code 6 at 65): the search leaves code 5, the verify reads 59 and accepts it, and the loop locks in one attempt");
+    set_corner(0, 1.0);
+    set_trim_line(5, 59.5, 6.0);
+    verify_reads.delete();
+    power_up();
+    run_until_settled(60);
+    check(trim == 5'd5, $sformatf("trim %0d", trim));
+    check(verify_reads.size() == 1 && verify_reads[0] == 59,
+          $sformatf("%0d verify counts, the first %0d", verify_reads.size(), verify_reads.size() > 0 ? verify_reads[0] : -1));
+    check(lock && !cal_fail && attempts == 2'd1, $sformatf("lock %0d, cal_fail %0d, %0d attempts", lock, cal_fail, attempts));
+    check(violations() == 0, $sformatf("%0d model assertions failed", violations()));
+    $display("  trim %0d, verify count %0d, lock after %.2f us", trim, verify_reads.size() > 0 ? verify_reads[0] : -1,
+             (lock_at - start_at) / 1000.0);
+    power_down();
+    end_case();
+  endtask
+
+  task automatic divider_stop();
+    int waited;
+    int lock_lost;
+    begin_case("divider_stop",
+               "W5: the divide-by-2 stops in lock, so div_clk stops; loss_of_lock rises within 40 reference cycles and lock falls");
+    set_corner(0, 1.0);
+    power_up();
+    run_until_settled(60);
+    check(lock, "no lock before the stop");
+    cycles(17);
+    halt = 1'b1;
+    waited = 0;
+    lock_lost = -1;
+    while (!loss_of_lock && waited < 200) begin
+      @(posedge ref_clk);
+      waited++;
+      if (!lock && lock_lost < 0) lock_lost = waited;
+    end
+    #1;
+    check(loss_of_lock && waited <= 40, $sformatf("loss_of_lock %0d after %0d cycles", loss_of_lock, waited));
+    check(!lock, "lock still reported");
+    $display("  loss_of_lock %0d reference cycles after the stop, lock fell after %0d", waited, lock_lost);
+    halt = 1'b0;
+    power_down();
+    end_case();
+  endtask
+
+  task automatic band_wait_ff();
+    real scale;
+    real unwaited;
+    begin_case("band_wait_ff",
+               "W6: cold start at ff with band 16 set 2.5% over 1.0 GHz at vmid and the VCO's load bias settling; the band search starts 4 us after vco_en, its first count keeps code 16, and it ends at the last band at or above 1.0 GHz");
+    set_corner(2, 1.0);
+    scale = 1.025 / band_ghz(16);
+    set_corner(2, scale);
+    // Mean rate missing over the first window, had it opened 0.32 us after vco_en
+    unwaited = settle_share * settle_us / 1.28 * ($exp(-0.32 / settle_us) - $exp(-1.60 / settle_us));
+    check(band_ghz(16) * (1.0 - unwaited) < 1.0,
+          $sformatf("case set-up: band 16 would read %.4f GHz without the wait", band_ghz(16) * (1.0 - unwaited)));
+    power_up();
+    run_until_settled(60);
+    check(band_first_start - vco_rise >= 4000.0, $sformatf("band search started %.2f us after vco_en",
+          (band_first_start - vco_rise) / 1000.0));
+    check(band_first_count >= 64, $sformatf("first band count %0d at code 16", band_first_count));
+    check(band >= 5'd16 && band_ghz(int'(band)) >= 1.0 && (band == 5'd31 || band_ghz(int'(band) + 1) < 1.0),
+          $sformatf("band %0d is not the last at or above 1.0 GHz at vmid", band));
+    check(lock && !cal_fail && attempts == 2'd1, $sformatf("lock %0d, cal_fail %0d, %0d attempts", lock, cal_fail, attempts));
+    check(violations() == 0, $sformatf("%0d model assertions failed", violations()));
+    $display("  band search %.2f us after vco_en, first count %0d (%.4f GHz settled, %.4f GHz without the wait), band %0d, lock after %.2f us",
+             (band_first_start - vco_rise) / 1000.0, band_first_count, band_ghz(16), band_ghz(16) * (1.0 - unwaited), band,
+             (lock_at - start_at) / 1000.0);
+    power_down();
+    end_case();
+  endtask
+
   // WATCHDOG
   // Every case waits with a limit, so this only catches a bench that hangs.
   initial begin
-    #2.0ms;
+    #3.0ms;
     failures++;
-    $display("FAIL %s: simulation limit of 2 ms reached", case_name);
+    $display("FAIL %s: simulation limit of 3 ms reached", case_name);
     $display("failures = %0d", failures);
     $finish;
   end
@@ -891,6 +1146,14 @@ module logic_tb;
       step_with_enable();
       relock();
       standby_case();
+      trim_step_case();
+      verify_edge(59, 1'b1);
+      verify_edge(65, 1'b1);
+      verify_edge(58, 1'b0);
+      verify_edge(66, 1'b0);
+      old_step_case();
+      divider_stop();
+      band_wait_ff();
     end
 
     $display("");

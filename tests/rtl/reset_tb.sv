@@ -22,7 +22,7 @@ module reset_tb;
   logic       bias_en, vco_en, ilfd_en, scl_en, out_en, cp_en, pfd_rst, preset, boost, mmd_run;
   logic [1:0] isel;
   logic [4:0] band;
-  logic [3:0] trim;
+  logic [4:0] trim;
   logic [2:0] p_next;
   logic       lock, loss_of_lock, cal_fail;
   logic [3:0] state;
@@ -43,11 +43,18 @@ module reset_tb;
     .fast_ghz        (0.0),
     .slow_ghz        (0.0),
     .kvco            (0.0),
+    .settle_share    (0.0),
+    .settle_us       (0.0),
+    .free_low_ghz    (0.0),
     .free_ghz        (0.0),
     .free_code       (0),
-    .trim_step       (0.0),
+    .free_high_ghz   (0.0),
+    .lock_low_ghz    (0.0),
+    .lock_high_ghz   (0.0),
+    .drift_ghz       (0.0),
     .upset           (1'b0),
     .upset_ns        (0.0),
+    .halt            (1'b0),
     .fmax_ghz        (0.0),
     .mismatch        (0.0),
     .leak_a          (0.0),

@@ -34,14 +34,15 @@ module units_tb;
   logic       trim_start = 1'b0;
   logic       trim_active = 1'b0;
   logic       trim_override = 1'b0;
-  logic [3:0] trim;
+  logic [4:0] trim;
   logic       trim_done;
   logic       trim_hold;
   logic       trim_ok;
   real        trim_base = 0.4958;
+  real        trim_slope = 0.02;
 
-  function automatic real free_ghz(input logic [3:0] code);
-    return trim_base + 0.02 * (real'(code) - 11.0);
+  function automatic real free_ghz(input logic [4:0] code);
+    return trim_base + trim_slope * (real'(code) - 11.0);
   endfunction
 
   // The MMD restarts on the edge after mmd_hold falls, and its first output edge comes
@@ -80,7 +81,7 @@ module units_tb;
     .active        (trim_active),
     .start         (trim_start),
     .override      (trim_override),
-    .override_code (4'd5),
+    .override_code (5'd5),
     .target        (8'd64),
     .count         (trim_count),
     .trim          (trim),
@@ -89,7 +90,7 @@ module units_tb;
     .ok            (trim_ok)
   );
 
-  task automatic run_trim(output logic [3:0] code, output logic ok);
+  task automatic run_trim(output logic [4:0] code, output logic ok);
     int waited;
     @(posedge ref_clk);
     #1 trim_active = 1'b1;
@@ -330,11 +331,12 @@ module units_tb;
   endtask
 
   // SEQUENCE
-  logic [3:0] code;
-  logic [3:0] first_code;
+  logic [4:0] code;
+  logic [4:0] first_code;
   logic [4:0] band_code;
   logic       ok;
   int         different;
+  realtime    vco_started;
 
   initial begin
     cycles(3);
@@ -354,17 +356,19 @@ module units_tb;
     end
     $display("trim search: code %0d (%.4f GHz) from 8 window phases, %0d different", first_code,
              free_ghz(first_code), different);
-    check(first_code == 4'd11, $sformatf("trim code %0d, expected 11", first_code));
+    check(first_code == 5'd11, $sformatf("trim code %0d, expected 11", first_code));
     check(different == 0, "trim code depends on the window phase");
 
-    // Trim: no code fast enough, so the verifying count fails
-    trim_base = 0.35;
+    // Trim: every code at 57.6 counts, so the search ends at the top and the verify refuses it
+    trim_base = 0.45;
+    trim_slope = 0.0;
     run_trim(code, ok);
-    check(code == 4'd15 && !ok, $sformatf("unreachable trim gave code %0d ok %0d", code, ok));
+    check(code == 5'd31 && !ok, $sformatf("unreachable trim gave code %0d ok %0d", code, ok));
     trim_base = 0.4958;
+    trim_slope = 0.02;
     trim_override = 1'b1;
     run_trim(code, ok);
-    check(code == 4'd5 && ok, "trim override not taken");
+    check(code == 5'd5 && ok, "trim override not taken");
     trim_override = 1'b0;
 
     // Band: code 13 is the last at or above 1.0 GHz
@@ -427,6 +431,9 @@ module units_tb;
     wait_state(4'd3, 40, "no band search after the trim");
     #10;
     check(vco_en && out_en && boost && preset && mmd_run && pfd_rst && !cp_en, "band controls wrong");
+    vco_started = $realtime;
+    wait (seq_band_start);
+    check($realtime - vco_started > 3990.0, $sformatf("band search started %.1f ns after vco_en", $realtime - vco_started));
 
     // Close: MMD held, then released on a rising edge with the detector on the next falling edge
     wait_state(4'd4, 40, "no close after the band");
@@ -451,7 +458,7 @@ module units_tb;
     standby = 1'b0;
     cycles(2);
     check(state == 4'd2 && attempts == 2'd1, "standby exit not at the trim search");
-    wait_state(4'd6, 200, "no lock after standby");
+    wait_state(4'd6, 400, "no lock after standby");
 
     // Loss with auto_relock reruns from the band search
     auto_relock = 1'b1;
@@ -464,7 +471,7 @@ module units_tb;
 
     // Lock that never comes: three attempts, then cal_fail
     trim_starts = 0;
-    wait_state(4'd8, 2000, "no cal_fail after the lock timeouts");
+    wait_state(4'd8, 3000, "no cal_fail after the lock timeouts");
     check(cal_fail && attempts == 2'd3 && trim_starts == 2, $sformatf("cal_fail with %0d attempts, %0d trims",
           attempts, trim_starts));
     cycles(4);
@@ -476,7 +483,7 @@ module units_tb;
     // A failed band verification counts as a failed attempt
     stub_band_ok = 1'b0;
     enable = 1'b1;
-    wait_state(4'd8, 1000, "failed verifications did not end in cal_fail");
+    wait_state(4'd8, 1500, "failed verifications did not end in cal_fail");
     check(attempts == 2'd3, "band failure attempts");
     enable = 1'b0;
 
