@@ -4,7 +4,7 @@ CONFIG := signoff/hazel.toml
 CORNER ?= tt
 RUNS := build/signoff/hazel.sim
 
-.PHONY: test venv unit rtl signoff pending cpu-record lock plots tuning phase-noise bench loop-behavioural clean
+.PHONY: test venv unit rtl signoff pending cpu-record corner-table lock plots tuning phase-noise bench loop-behavioural clean
 
 # PYTHON
 # The benches and tests run in a virtual environment of their own, so nothing is installed into the
@@ -34,6 +34,10 @@ pending:
 # CPU time of every run of the last signoff run, from the runs' own logs
 cpu-record: venv
 	$(PYTHON) benches/cpu_time.py build/signoff/hazel
+
+# The logic bench's block tables, from the figures of the last signoff run
+corner-table: venv
+	$(PYTHON) benches/corner_table.py build/signoff/hazel/report.json
 
 # MAIN JOB
 # The whole transistor loop at tt, from the codes the start-up searches pick, and its plot.
