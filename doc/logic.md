@@ -5,10 +5,10 @@ The start-up logic brings the PLL from reset to lock and keeps it there. hazel_l
 | module | clock | function |
 |---|---|---|
 | seq | ref_clk | states, timers, attempts and the analog controls |
-| trim_search | ref_clk | binary search of trim[3:0] with the VCO stopped, then a verifying count |
+| trim_search | ref_clk | binary search of trim[4:0] from code 16 with the VCO stopped, then a verifying count |
 | band_search | ref_clk | binary search of band[4:0] from code 16 with vctl preset, then a verifying count |
 | count_window | ref_clk | div_clk edges over 64 reference cycles after a divider restart |
-| lock_detect | ref_clk | pulse widths of up and dn, lock and loss |
+| lock_detect | ref_clk | pulse widths of up and dn and the divider count, lock and loss |
 | pulse_delay | none | one delay segment of 0 to 15 cells and a tap multiplexer |
 | div_count | div_clk to ref_clk | free-running div_clk count, Gray code through two flip-flops |
 | spread, profile, mash | div_clk | triangle and MASH 1-1, p_next one period early |
@@ -31,7 +31,7 @@ After reset the sequencer waits in OFF until enable is set. Each control changes
 
 pfd_rst is the inverse of cp_en. The output converter (out_en) runs with the VCO, so the band search sees the same load on the ring as the closed loop does.
 
-The table gives each state's settled controls. mmd_run, and the trim search's first trial, wait 16 cycles (320 ns) after ilfd_en rises, because ilfd_bias takes up to about 160 ns to settle after its enable (ss, 125 C) and the divider's first swings reach mmd_in as runt pulses. When the MMD stops, the divider, scl_to_cmos and the VCO stay on for three more cycles, because the MMD finishes its cycle (up to 46 ns, with the input flip-flop that retimes run) after mmd_run falls. The logic bench counts every reference edge that breaks this order (doc/failures/top-divider-start-runt.md).
+The table gives each state's settled controls. The band search starts 200 cycles (4 us) after vco_en rises, because vbp_fix settles through the replica's 0.13 MHz low-pass after the enable and the ring runs slow until it has (VCO_SETTLE in seq). From a cold start at ff the first count at code 16 read 1.201 GHz against 1.263 GHz settled without the wait. A relock from RUN finds the VCO running and starts the band search at once. mmd_run, and the trim search's first trial, wait 16 cycles (320 ns) after ilfd_en rises, because ilfd_bias takes up to about 160 ns to settle after its enable (ss, 125 C) and the divider's first swings reach mmd_in as runt pulses. When the MMD stops, the divider, scl_to_cmos and the VCO stay on for three more cycles, because the MMD finishes its cycle (up to 46 ns, with the input flip-flop that retimes run) after mmd_run falls. The logic bench counts every reference edge that breaks this order (doc/failures/top-divider-start-runt.md).
 
 An attempt starts at the trim search. It fails when a verifying count is outside its window or when lock has not come 10 us after the close. A failed attempt reruns from the trim search, and the third failure sets cal_fail. Loss of lock in RUN sets loss_of_lock and, with auto_relock set, reruns from the band search as a new first attempt. Without auto_relock the loop stays closed and lock follows the detector. Standby is taken from any state from TRIM to RUN and keeps the bias and both codes. Leaving it reruns from the trim search. Clearing enable returns to OFF, which cuts the bias, clears cal_fail, loss_of_lock and attempts, and reruns from the bias settle.
 
@@ -43,12 +43,14 @@ In CLOSE the MMD is held and boost is off. The MMD restarts on the ref_clk edge 
 
 ## Searches
 
-Each trial sets its code, waits 8 cycles, holds the MMD for 6 cycles and restarts it on the ref_clk edge that opens a window of 64 cycles. The hold leaves room for the MMD to finish its cycle, which takes one more div_clk edge, and for that edge to pass the synchroniser. The count is read 66 edges after the restart, to allow for the synchroniser, so it is floor(f_div x 1.28 us) with the window starting at the restarted divider's first phase. Only the phase of the divide-by-2 at the restart is left, at most one of its cycles (a tenth of a count), and the one or two input cycles by which the MMD's retimed run reaches its gate, the same for every window. A trial takes about 83 cycles, so the trim search takes about 8.3 us and the band search 10 us. With the 2 us bias settle, the 0.34 us wait for the divider and about 1.4 us to lock, a cold start locks after 22.1 us in the model at every corner.
+Each trial sets its code, waits 8 cycles, holds the MMD for 6 cycles and restarts it on the ref_clk edge that opens a window of 64 cycles. The hold leaves room for the MMD to finish its cycle, which takes one more div_clk edge, and for that edge to pass the synchroniser. The count is read 66 edges after the restart, to allow for the synchroniser, so it is floor(f_div x 1.28 us) with the window starting at the restarted divider's first phase. Only the phase of the divide-by-2 at the restart is left, at most one of its cycles (a tenth of a count), and the one or two input cycles by which the MMD's retimed run reaches its gate, the same for every window. A trial takes about 83 cycles, so each search of five bits and a verify takes about 10 us. With the 2 us bias settle, the 0.34 us wait for the divider, the 4 us wait for the VCO's load bias and about 1.4 us to lock, a cold start locks after 27.8 us at tt and ss and 28.2 us at ff in the logic bench, on the block models and the tables below (runs/logic/bench-release-0.3.md).
 
-| search | kept when | verification passes when | parameter |
+| search | kept when | verification passes when | parameters |
 |---|---|---|---|
-| trim | count < target_count (f_free under 0.5 GHz at 64) | count within target_count ± 4 | TOLERANCE = 4 |
+| trim | count < target_count (f_free under 0.5 GHz at 64) | target_count - 5 ≤ count ≤ target_count + 1 | WIDTH = 5, VERIFY_BELOW = 5, VERIFY_ABOVE = 1 |
 | band | count ≥ 64 (f_vco at vmid at or above 1.0 GHz) | 56 ≤ count ≤ 72 (0.875 to 1.125 GHz at vmid) | PULL_LOW, PULL_HIGH |
+
+The trim search keeps the highest code that counts under the target, so a right code counts from one trim step under the target up to the target. The divider's trim DAC must keep one step at most 4 counts at every corner and sample, and the verify widens that bracket by one count on each side for the window's phase. A verify outside it means the divider moved between the search and the verify, or its step is too coarse, and the attempt fails.
 
 A band search that ends at code 0 or 31 is not a failure by itself. The pull-in window is set so that 1.0 GHz is reached within 0.24 V of vmid at a gain of -0.52 GHz/V, which leaves 0.16 V of the pump's working range at ss. We keep the window as a parameter of hazel_logic until the vco bench gives a range by band.
 
@@ -74,7 +76,9 @@ In synthesis all six segments (two windows and four in the timed line) must be k
 |---|---|
 | error | up or dn high for longer than the delay |
 | lock | 64 cycles without error and the last count over 32 cycles within 31 to 33 |
-| loss | 4 errors in the last 16 cycles while locked |
+| loss | 4 errors in the last 16 cycles while locked, or a count over 32 cycles outside 31 to 33 while locked |
+
+A stopped divider leaves up or dn high after its last edge, so it makes one error and then no more edges to time. The count rule catches it at the end of the window in which it stopped or of the next one, so loss_of_lock rises within 40 reference cycles of the last div_clk edge. A runaway divider is caught the same way.
 
 ## Ports
 
@@ -86,11 +90,11 @@ In synthesis all six segments (two windows and four in the timed line) must be k
 | enable, standby, auto_relock | in | CTRL |
 | spread_en, step[7:0] | in | CTRL and SPREAD |
 | pump[1:0] | in | PUMP, passed to isel |
-| trim_override, trim_code[3:0], target_count[7:0] | in | TRIM |
+| trim_override, trim_code[4:0], target_count[7:0] | in | TRIM |
 | band_override, band_code[4:0] | in | BAND |
 | bias_en, vco_en, ilfd_en, scl_en, out_en | out | block enables |
 | cp_en, pfd_rst, preset, isel[1:0] | out | pump, detector and filter |
-| band[4:0], trim[3:0], boost | out | VCO band, divider trim and boost |
+| band[4:0], trim[4:0], boost | out | VCO band, divider trim and boost |
 | mmd_run, p_next[2:0] | out | MMD hold and modulus |
 | lock, loss_of_lock, cal_fail, state[3:0], attempts[1:0] | out | STATUS |
 
@@ -98,7 +102,11 @@ An override skips its search and its verification.
 
 ## Models
 
-The block models in model/ are real-number SystemVerilog. The VCO period is linear in the band code between band 0 and band 31 at vmid, and the gain at the lock point is used everywhere. The ends at vmid come from the coverage ends through that gain. The divide-by-2 divides when its input is within 0.87 to 1.18 of twice its free rate (0.85 to 1.15 GHz at tt) or, with boost, within 0.45 to 1.60 GHz, and otherwise runs at its free rate. The MMD places each output edge at the interpolated crossing and takes p_next at each edge for the next period. Like the circuit, it finishes its cycle when run falls and stops with div_clk high, and after run rises its first rising edge comes on the M-th input edge. The circuit differs in two ways that no count or loop run sees: its run is retimed by an input flip-flop, so the start comes one or two input cycles later, and its cells are not reset at power-up, so the first one or two periods after the very first start can be short. The logic stops and restarts the MMD before every count and before the loop closes. The detector has a 0.2 ns reset path, and the pump an up/down mismatch. The filter is R1 7.15 k, C1 47.6 pF and C2 1.7 pF, integrated in steps of at most 0.2 ns.
+The block models in model/ are real-number SystemVerilog. The VCO period is linear in the band code between band 0 and band 31 at vmid, and the gain at the lock point is used everywhere. The ends at vmid come from the coverage ends through that gain. Each time vco_en rises the VCO starts slow and settles with one time constant, fitted to the two count windows of the ff cold start in the design review of release 0.2, W6 (2.78 us, 6.88% slow at the enable). A single pole at 0.13 MHz would leave the second window 1.3% slow rather than the 2.7% seen, so the fit is the slower one, and the bench uses it at every corner. After the 4 us wait the first band count still reads up to 1.2% slow in the model, which is under one count.
+
+The divide-by-2's free rate is linear from code 0 to the ilfd bench's code and from there to code 31, through the bench's free_lowest_ghz, free_ghz and free_highest_ghz. It divides when its input is within the bench's lock range, moved in proportion to the free rate away from the bench's code, or, with boost, within 0.45 to 1.60 GHz, and otherwise runs at its free rate.
+
+The MMD places each output edge at the interpolated crossing and takes p_next at each edge for the next period. Like the circuit, it finishes its cycle when run falls and stops with div_clk high, and after run rises its first rising edge comes on the M-th input edge. The circuit differs in two ways that no count or loop run sees: its run is retimed by an input flip-flop, so the start comes one or two input cycles later, and its cells are not reset at power-up, so the first one or two periods after the very first start can be short. The logic stops and restarts the MMD before every count and before the loop closes. The detector has a 0.2 ns reset path, and the pump an up/down mismatch. The filter is R1 7.15 k, C1 47.6 pF and C2 1.7 pF, integrated in steps of at most 0.2 ns.
 
 Each model counts its failed assertions:
 
@@ -110,7 +118,7 @@ Each model counts its failed assertions:
 
 model/logic_harness.sv closes the loops around hazel_logic with these models, and the logic bench and the model bench's cold start both instance it. With LOOP at 0 it holds no model and takes div_clk, up and dn from the testbench, as the reset test does.
 
-We typed the corner figures into tests/cases/model_corners.txt, each with its source. The model's band does not match the vco bench's band_code (at tt it picks band 12, the record has 8), because the drawn bank is not linear in the code. The trim step of 20 MHz is not in the record.
+The block figures by corner are in two tables, tests/cases/model_corners.txt (VCO, divider code and step, MMD and pump) and tests/cases/model_divider.txt (the divider's free rate at both end codes, its count, largest step and lock range). `make corner-table` writes both with benches/corner_table.py from the report and run logs of a whole `signoff run` (build/signoff/hazel/), and fails on a missing run, corner or figure. The tables committed now are typed in from the release 0.2 CI run of commit 7d03740, with the 4-bit divider's codes doubled and its step halved, and must be written again from the first CI run of the 5-bit divider. The first corner table keeps the columns that benches/cold_start.py reads. The model's band does not match the vco bench's band_code, because the drawn bank is not linear in the code.
 
 ## Verification
 
@@ -118,10 +126,10 @@ We typed the corner figures into tests/cases/model_corners.txt, each with its so
 
 | case | checks |
 |---|---|
-| cold_tt, cold_ss, cold_ff | lock within 30 us in one attempt, trim within one step of the ilfd bench, band the last at or above 1.0 GHz, output at 1.0 GHz, no assertion |
+| cold_tt, cold_ss, cold_ff | lock within 30 us in one attempt, trim within one step of the ilfd bench, band the last at or above 1.0 GHz, output at 1.0 GHz, no assertion, the table's largest trim step at most 4 counts |
 | band_search_ss | ss with every band 3% slow: the search ends at code 0 and still locks without cal_fail |
 | cal_fail | no band reaches 1.0 GHz: cal_fail after exactly three attempts |
-| divider_drop | divider knocked out at the first pulse: no lock while it is out of lock, although the count rule passes, and lock on attempt 2 |
+| divider_drop | divider knocked out at the first pulse for 10.5 us, past the lock timeout: no lock while it is out of lock, although the count rule passes, and lock on attempt 2 |
 | no_lock | pump stuck sinking: three lock timeouts, then cal_fail |
 | detector_release | release on the falling edge after the MMD start, first edges compared under 10 ns apart, first pulse under 5 ns |
 | lock_window | edges 4 ns early or late are clean, 6 ns are errors, three errors in 16 cycles keep lock and four lose it |
@@ -130,5 +138,11 @@ We typed the corner figures into tests/cases/model_corners.txt, each with its so
 | step_with_enable | a step written with spread_en sets the first period's depth |
 | relock | loss with auto_relock reruns the band search and locks again |
 | standby | standby keeps the bias and codes, and leaving it locks again |
+| trim_step_4 | a step of 4 counts with code 16 at 64.02 counts: the verify accepts what the search leaves and the loop locks |
+| verify_59, verify_65 | a verify count of target - 5 or target + 1 is accepted and the loop locks in one attempt |
+| verify_58, verify_66 | a verify count of target - 6 or target + 2 is refused three times, then cal_fail, with no band search and no lock |
+| sample_4_old_step | the release 0.2 ilfd bench's tt sample 4 (code 5 at 59 counts, code 6 at 65): verify 59, lock |
+| divider_stop | the divide-by-2 stops in lock: loss_of_lock within 40 reference cycles, and lock falls |
+| band_wait_ff | ff with band 16 at 1.025 GHz at vmid, which the first count would read as 0.975 GHz without the wait: the band search starts 4 us after vco_en, keeps code 16 and ends at the last band at or above 1.0 GHz |
 
 The reset test runs hazel_logic in Icarus from an unknown reset level through idle, a whole start-up with its lock timeouts, and a second reset. It counts the outputs found unknown on any clock edge after reset is first asserted. The fault tests/faults/band_search_sign.patch turns the band comparison round and must fail the testbench.
