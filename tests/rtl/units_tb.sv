@@ -197,7 +197,14 @@ module units_tb;
   real        dn_ns = 0.3;
   int         losses = 0;
 
-  always #10 detect_clk = !detect_clk;
+  // Divider state: 0 runs at the reference rate, 1 stops, 2 runs at twice the rate
+  int detect_divider = 0;
+
+  always begin
+    #(detect_divider == 2 ? 5.0 : 10.0);
+    if (detect_divider != 1)
+      detect_clk = !detect_clk;
+  end
 
   always @(posedge ref_clk) begin
     fork
@@ -337,6 +344,7 @@ module units_tb;
   logic       ok;
   int         different;
   realtime    vco_started;
+  int         waited;
 
   initial begin
     cycles(3);
@@ -409,6 +417,23 @@ module units_tb;
     long_pulses(4, 3, 1'b0, 5.5);
     cycles(5);
     check(!detect_lock && losses == 2, "four long dn pulses in 16 cycles did not break lock");
+
+    // A stopped or runaway divider with clean pulses is lost on its count within 40 cycles
+    for (int mode = 1; mode <= 2; mode++) begin
+      cycles(110);
+      check(detect_lock, "no relock before the divider test");
+      detect_divider = mode;
+      waited = 0;
+      while (detect_lock && waited < 100) begin
+        cycles(1);
+        waited++;
+      end
+      cycles(2);
+      check(!detect_lock && waited <= 40 && losses == mode + 2,
+            $sformatf("%s divider: lock %0d after %0d cycles, %0d losses", mode == 1 ? "stopped" : "runaway",
+                      detect_lock, waited, losses));
+      detect_divider = 0;
+    end
     detect_run = 1'b0;
 
     // Sequencer: bias settle, trim with the VCO off, band with boost and preset

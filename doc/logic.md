@@ -31,7 +31,7 @@ After reset the sequencer waits in OFF until enable is set. Each control changes
 
 pfd_rst is the inverse of cp_en. The output converter (out_en) runs with the VCO, so the band search sees the same load on the ring as the closed loop does.
 
-The table gives each state's settled controls. The band search starts 200 cycles (4 us) after vco_en rises, because vbp_fix settles through the replica's 0.13 MHz low-pass after the enable and the ring runs slow until it has (VCO_SETTLE in seq). From a cold start at ff the first count at code 16 read 1.201 GHz against 1.263 GHz settled without the wait. A relock from RUN finds the VCO running and starts the band search at once. mmd_run, and the trim search's first trial, wait 16 cycles (320 ns) after ilfd_en rises, because ilfd_bias takes up to about 160 ns to settle after its enable (ss, 125 C) and the divider's first swings reach mmd_in as runt pulses. When the MMD stops, the divider, scl_to_cmos and the VCO stay on for three more cycles, because the MMD finishes its cycle (up to 46 ns, with the input flip-flop that retimes run) after mmd_run falls. The logic bench counts every reference edge that breaks this order (doc/failures/top-divider-start-runt.md).
+The table gives each state's settled controls. The band search starts 200 cycles (4 us) after vco_en rises, because vbp_fix settles through the replica's 0.13 MHz low-pass after the enable and the ring runs slow until it has (VCO_SETTLE in seq). Without the wait, the first count at code 16 from a cold start at ff read 1.201 GHz against 1.263 GHz settled (the design review of release 0.2, W6). A relock from RUN finds the VCO running and starts the band search at once. mmd_run, and the trim search's first trial, wait 16 cycles (320 ns) after ilfd_en rises, because ilfd_bias takes up to about 160 ns to settle after its enable (ss, 125 C) and the divider's first swings reach mmd_in as runt pulses. When the MMD stops, the divider, scl_to_cmos and the VCO stay on for three more cycles, because the MMD finishes its cycle (up to 46 ns, with the input flip-flop that retimes run) after mmd_run falls. The logic bench counts every reference edge that breaks this order (doc/failures/top-divider-start-runt.md).
 
 An attempt starts at the trim search. It fails when a verifying count is outside its window or when lock has not come 10 us after the close. A failed attempt reruns from the trim search, and the third failure sets cal_fail. Loss of lock in RUN sets loss_of_lock and, with auto_relock set, reruns from the band search as a new first attempt. Without auto_relock the loop stays closed and lock follows the detector. Standby is taken from any state from TRIM to RUN and keeps the bias and both codes. Leaving it reruns from the trim search. Clearing enable returns to OFF, which cuts the bias, clears cal_fail, loss_of_lock and attempts, and reruns from the bias settle.
 
@@ -102,7 +102,7 @@ An override skips its search and its verification.
 
 ## Models
 
-The block models in model/ are real-number SystemVerilog. The VCO period is linear in the band code between band 0 and band 31 at vmid, and the gain at the lock point is used everywhere. The ends at vmid come from the coverage ends through that gain. Each time vco_en rises the VCO starts slow and settles with one time constant, fitted to the two count windows of the ff cold start in the design review of release 0.2, W6 (2.78 us, 6.88% slow at the enable). A single pole at 0.13 MHz would leave the second window 1.3% slow rather than the 2.7% seen, so the fit is the slower one, and the bench uses it at every corner. After the 4 us wait the first band count still reads up to 1.2% slow in the model, which is under one count.
+The block models in model/ are real-number SystemVerilog. The VCO period is linear in the band code between band 0 and band 31 at vmid, and the gain at the lock point is used everywhere. The ends at vmid come from the coverage ends through that gain. Each time vco_en rises the VCO starts slow and settles with one time constant, fitted to the two count windows of the ff cold start in the design review of release 0.2, W6 (2.78 us, 6.88% slow at the enable). A single pole at 0.13 MHz would leave the second window 1.3% slow rather than the 2.7% seen, so the fit is the slower one, and the bench uses it at every corner. After the 4 us wait the first band count still reads up to 1.2% slow in the model, which is under one count. A band less than 1.2% over 1.0 GHz at vmid can still be read as slow, and the search then ends one band faster, with vctl higher by up to a band step over the gain.
 
 The divide-by-2's free rate is linear from code 0 to the ilfd bench's code and from there to code 31, through the bench's free_lowest_ghz, free_ghz and free_highest_ghz. It divides when its input is within the bench's lock range, moved in proportion to the free rate away from the bench's code, or, with boost, within 0.45 to 1.60 GHz, and otherwise runs at its free rate.
 
