@@ -127,7 +127,7 @@ The block figures by corner are in two tables, tests/cases/model_corners.txt (VC
 | case | checks |
 |---|---|
 | cold_tt, cold_ss, cold_ff | lock within 30 us in one attempt, trim within one step of the ilfd bench, band the last at or above 1.0 GHz, output at 1.0 GHz, no assertion, the table's largest trim step at most 4 counts |
-| band_search_ss | ss with every band 3% slow: the search ends at code 0 and still locks without cal_fail |
+| band_search_ss | ss with every band 18% slow: the search ends at code 0 and still locks without cal_fail |
 | cal_fail | no band reaches 1.0 GHz: cal_fail after exactly three attempts |
 | divider_drop | divider knocked out at the first pulse for 10.5 us, past the lock timeout: no lock while it is out of lock, although the count rule passes, and lock on attempt 2 |
 | no_lock | pump stuck sinking: three lock timeouts, then cal_fail |
@@ -139,10 +139,10 @@ The block figures by corner are in two tables, tests/cases/model_corners.txt (VC
 | relock | loss with auto_relock reruns the band search and locks again |
 | standby | standby keeps the bias and codes, and leaving it locks again |
 | trim_step_4 | a step of 4 counts with code 16 at 64.02 counts: the verify accepts what the search leaves and the loop locks |
-| verify_59, verify_65 | a verify count of target - 5 or target + 1 is accepted and the loop locks in one attempt |
-| verify_58, verify_66 | a verify count of target - 6 or target + 2 is refused three times, then cal_fail, with no band search and no lock |
+| verify_59, verify_65 | the free rate moves between the search and the verify so that the verify reads target - 5 or target + 1: accepted, and the loop locks in one attempt |
+| verify_58, verify_66 | as above with target - 6 or target + 2: refused three times, then cal_fail, with no band search and no lock |
 | sample_4_old_step | the release 0.2 ilfd bench's tt sample 4 (code 5 at 59 counts, code 6 at 65): verify 59, lock |
 | divider_stop | the divide-by-2 stops in lock: loss_of_lock within 40 reference cycles, and lock falls |
 | band_wait_ff | ff with band 16 at 1.025 GHz at vmid, which the first count would read as 0.975 GHz without the wait: the band search starts 4 us after vco_en, keeps code 16 and ends at the last band at or above 1.0 GHz |
 
-The reset test runs hazel_logic in Icarus from an unknown reset level through idle, a whole start-up with its lock timeouts, and a second reset. It counts the outputs found unknown on any clock edge after reset is first asserted. The fault tests/faults/band_search_sign.patch turns the band comparison round and must fail the testbench.
+The reset test runs hazel_logic in Icarus from an unknown reset level through idle, a whole start-up to RUN with the spread on, a restart of enable and a second reset. It counts the outputs found unknown on any clock edge after reset is first asserted. The fault tests/faults/band_search_sign.patch turns the band comparison round and must fail the testbench.
