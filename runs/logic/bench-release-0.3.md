@@ -48,7 +48,8 @@ band wait. It stays under the 30 us of the cold_start stretch row by 1.8 us at f
 
 At commit 59ff523, tests/faults/band_search_sign.patch applied without change to a copy of rtl/
 (`patch -p1` in /tmp), and `RTL_DIR=<copy>/rtl bash tests/rtl/logic.sh all` gave failures = 56 and
-reset_unknown = 0, cpu_s = 198.5, exit 0 (the figure carries the failures). Every case that runs
+reset_unknown = 0, cpu_s = 198.5, exit 0 (the figure carries the failures). The same at commit
+ab7ab57 gave failures = 56, reset_unknown = 0 and cpu_s = 217.0. Every case that runs
 the band search failed. cal_fail, no_lock, verify_58, verify_66 and the four lock detect cases
 passed, since they end in cal_fail either way or do not use the band search.
 
