@@ -8,6 +8,9 @@ BENCHES = pathlib.Path(__file__).resolve().parent
 ROOT = BENCHES.parent
 sys.path.insert(0, str(BENCHES))
 import edges  # noqa: E402
+import kit  # noqa: E402
+import mmd  # noqa: E402
+import session  # noqa: E402
 import spice  # noqa: E402
 import vco  # noqa: E402
 
@@ -195,6 +198,159 @@ def read_moduli(path):
     if len(moduli) != SPREAD_PERIODS:
         raise BenchError(f"{path}: {len(moduli)} moduli, {SPREAD_PERIODS} expected")
     return numpy.array(moduli)
+
+
+# DIVIDE-BY-2 FREE RATE
+# The trim width and ilfd_bias's port order are kept here alone, for every bench that builds the
+# divider from Python.
+TRIM_BITS = 4
+TRIM_PINS = tuple(f"trim{bit}" for bit in range(TRIM_BITS))
+ILFD_BIAS_PORTS = ("en", *TRIM_PINS, "boost", "iref", "vref", "vtail", "vdda", "vss")
+
+# The chip trims with the VCO stopped and both taps at vdda, and counts div_clk at M = 10 over 64
+# reference cycles. Each code is run from the divider's enable edge without a start kick, and its
+# rate is timed after the sequencer's wait from ilfd_en to mmd_run, so a ring that starts late
+# or not at all reads slow, as it does in the chip.
+TAP_OHM = 2400                # tap stage's output resistance with its output high (tt)
+ENABLE_AT = 2e-9
+START_WAIT = 320e-9           # DIVIDER_START of seq.sv, 16 reference cycles
+RATE_WINDOW = 40e-9           # twenty cycles of the divider at 0.5 GHz
+FREE_STEP = 40e-12            # 50 steps a cycle at 0.5 GHz
+COUNT_CYCLES = 64
+TARGET_COUNT = 64
+INPUT_CELLS = ("sky130_fd_sc_hd__dlclkp_1", "sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__dfstp_1")
+
+
+def ilfd_bias_instance(name, nets):
+    """An ilfd_bias instance line. NETS maps ports to nets, and a port not in NETS keeps its own name."""
+    unknown = set(nets) - set(ILFD_BIAS_PORTS)
+    if unknown:
+        raise BenchError(f"ilfd_bias has no port {', '.join(sorted(unknown))}")
+    return f"X{name} " + " ".join(nets.get(port, port) for port in ILFD_BIAS_PORTS) + " ilfd_bias"
+
+
+def trim_sources(code, vdd):
+    return "\n".join(f"V{pin} {pin} 0 {vdd if code >> bit & 1 else 0}" for bit, pin in enumerate(TRIM_PINS))
+
+
+def logic_count(fin_hz):
+    """The trim logic's count of div_clk at M = MODULUS over COUNT_CYCLES reference periods."""
+    if fin_hz < 0 or not numpy.isfinite(fin_hz):
+        raise BenchError(f"divider rate {fin_hz} Hz")
+    return int(numpy.floor(fin_hz / MODULUS * COUNT_CYCLES * REFERENCE_PERIOD + 1e-9))
+
+
+def window_rate(rises, start, stop):
+    """Mean rate of the rising edges in START..STOP, or edges over the window with fewer than three."""
+    if stop <= start:
+        raise BenchError("empty rate window")
+    inside = numpy.asarray([t for t in rises if start <= t <= stop], dtype=float)
+    if inside.size < 3:
+        return inside.size / (stop - start)
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
+def search_trim(rate_at, bits=TRIM_BITS, target=TARGET_COUNT):
+    """Successive approximation from the top bit, as trim_search.sv runs it. A bit is kept while the
+    count at the trial code stays under TARGET. Returns the code found."""
+    code = 0
+    for bit in reversed(range(bits)):
+        trial = code | 1 << bit
+        if logic_count(rate_at(trial)) < target:
+            code = trial
+    return code
+
+
+def trim_figures(rate_at, bits=TRIM_BITS):
+    """Code found by the search, its free rate in Hz and the rate step a code to the next code up.
+
+    At the top code the step is taken from the code below. A code that does not run, or a rate
+    that falls as the code rises, fails: the cold-start model takes the rate as a straight line
+    through these two codes.
+    """
+    code = search_trim(rate_at, bits)
+    rate = rate_at(code)
+    if logic_count(rate) < 1:
+        raise BenchError(f"the divider does not run at trim code {code}")
+    other = code + 1 if code + 1 < 1 << bits else code - 1
+    step = (rate_at(other) - rate) / (other - code)
+    if step <= 0:
+        raise BenchError(f"free rate does not rise from code {min(code, other)} to {max(code, other)}")
+    return code, rate, step
+
+
+def free_rate_deck(vdd):
+    return f"""
+* SUPPLIES AND CONTROLS
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vdd}
+Vbias_en bias_en 0 {vdd}
+Ven en 0 pwl(0 0 {ENABLE_AT:.4e} 0 {ENABLE_AT + 100e-12:.4e} {vdd})
+Vboost boost 0 0
+{trim_sources(0, vdd)}
+
+* BIAS
+Xbeta bias_en iref_cp iref_vco iref_ilfd vref vdda 0 beta_bias
+Xload_cp iref_cp iref_cp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xload_vco iref_vco iref_vco vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* STOPPED VCO
+Rtap_p vdda inp {TAP_OHM}
+Rtap_n vdda inn {TAP_OHM}
+
+* DIVIDER AND THE MMD'S INPUT CELL
+{ilfd_bias_instance("bias", {"iref": "iref_ilfd", "vss": "0"})}
+Xcore inp inn outp outn vtail vdda 0 ilfd_core
+Xconv outp outn en fin vdda 0 scl_to_cmos
+Xclock fin vddd 0 0 vddd vddd fin_gated sky130_fd_sc_hd__dlclkp_1
+Xrun_s fin vddd vddd 0 0 vddd vddd run_s sky130_fd_sc_hd__dfrtp_1
+Xarmed_s fin 0 vddd 0 0 vddd vddd armed_b sky130_fd_sc_hd__dfstp_1
+Cgated fin_gated 0 15f  $ clock pins of the first 2/3 cell and its wire
+
+{kit.subcircuits(INPUT_CELLS)}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+.endc
+"""
+
+
+def free_rates(corner):
+    """Search the trim code as the logic does. Returns the code, its rate and the step in Hz."""
+    vdd = corner.vdd
+    stop = ENABLE_AT + START_WAIT + RATE_WINDOW
+    rates = {}
+    with session.Session(corner, "model_free", free_rate_deck(vdd)) as running:
+        def rate_at(code):
+            if code not in rates:
+                lines = [f"alter v{pin} dc = {vdd if code >> bit & 1 else 0}" for bit, pin in enumerate(TRIM_PINS)]
+                lines += [f"tran {FREE_STEP:.4e} {stop:.4e} 0 {FREE_STEP:.4e}", "wrdata free.dat v(fin)", "destroy all"]
+                running.command(lines)
+                waves = edges.read_wrdata(corner.workdir / "free.dat", ["v(fin)"])
+                rises = edges.crossings(waves["time"], waves["v(fin)"], edges.level(vdd))
+                rates[code] = window_rate(rises, stop - RATE_WINDOW, stop)
+                print(f"trim {code:2d}: divider {rates[code] / 1e9:.4f} GHz", file=sys.stderr)
+            return rates[code]
+
+        return trim_figures(rate_at)
+
+
+# MMD BOUND
+# The cold-start model asserts that the MMD's input stays under its fmax. The fastest input it
+# gives the MMD is band 0 at vmid through the divide-by-2, so the MMD is run at M = 10 a little
+# above that, and the frequency it divides at stands as a lower bound on fmax.
+FMAX_MARGIN = 1.1
+
+
+def mmd_bound(corner, fastest_ghz):
+    """FMAX_MARGIN x FASTEST_GHZ in GHz when the MMD divides there at M = 10."""
+    ghz = FMAX_MARGIN * fastest_ghz
+    if not mmd.passes(corner, ghz, "duty")[0]:
+        raise BenchError(f"the MMD does not divide by 10 at {ghz:.3f} GHz, the cold start's fastest input")
+    return ghz
 
 
 # ALL BLOCKS

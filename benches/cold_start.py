@@ -9,9 +9,6 @@ import blocks  # noqa: E402
 import vco  # noqa: E402
 
 BENCH = BENCHES / "cold_start_tb.sv"
-CORNER_TABLE = ROOT / "tests" / "cases" / "model_corners.txt"
-TABLE_COLUMNS = ("vdd_v", "kvco_ghz_per_v", "cover_low_ghz", "cover_high_ghz", "free_ghz", "trim_code",
-                 "trim_step_ghz", "mmd_fmax_ghz", "mismatch_pct")
 NOMINAL_ICP = 50e-6  # default setting
 LAST_BAND = 31
 RESULT = re.compile(r"^(\w+) = (-?\d+(?:\.\d+)?)$")
@@ -23,35 +20,6 @@ class BenchError(RuntimeError):
 
 # INPUTS
 
-def read_table(path=CORNER_TABLE):
-    """Rows of the logic bench's corner table by corner name."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path}: no corner table")
-    rows = {}
-    for line in path.read_text(errors="replace").splitlines():
-        fields = line.split()
-        if not fields or fields[0].startswith("#"):
-            continue
-        if len(fields) != len(TABLE_COLUMNS) + 1:
-            raise BenchError(f"{path}: line not understood: {line.strip()!r}")
-        try:
-            rows[fields[0]] = {name: float(value) for name, value in zip(TABLE_COLUMNS, fields[1:])}
-        except ValueError:
-            raise BenchError(f"{path}: line not understood: {line.strip()!r}") from None
-    if not rows:
-        raise BenchError(f"{path}: no corners")
-    return rows
-
-
-def table_row(rows, corner_name):
-    """The corner's own row, or for a crossing (ss_cold) the row of its process."""
-    for name in (corner_name, corner_name.split("_")[0]):
-        if name in rows:
-            return rows[name]
-    raise BenchError(f"no divider figures for corner {corner_name}")
-
-
 def band_ends(corner):
     """Band 0 and band 31 at vmid, in GHz."""
     oscillator = vco.Vco(corner, tag="start_vco")
@@ -62,9 +30,16 @@ def band_ends(corner):
     return fast, slow
 
 
-def parameters(vdd, ends, measured, row):
-    """Top-level parameters of the cold-start bench from the corner's figures."""
+def parameters(vdd, ends, measured, divider, fmax_ghz):
+    """Top-level parameters of the cold-start bench, each from a block run of the same model run.
+
+    ENDS are band_ends. MEASURED is blocks.measure: the VCO's gain at the lock point, the pump's
+    currents at the default setting and the filter's fitted R1, C1 and C2. DIVIDER is
+    blocks.free_rates: the trim code the logic's search finds, the free rate there and the step
+    to the next code, in Hz. FMAX_GHZ is blocks.mmd_bound.
+    """
     sink, source = measured["currents"][blocks.DEFAULT_SETTING]
+    code, rate, step = divider
     return {
         "VDD": vdd,
         "FAST_GHZ": ends[0],
@@ -75,10 +50,10 @@ def parameters(vdd, ends, measured, row):
         "R1": measured["r1"],
         "C1": measured["c1"],
         "C2": measured["c2"],
-        "FREE_GHZ": row["free_ghz"],
-        "FREE_CODE": int(row["trim_code"]),
-        "TRIM_STEP": row["trim_step_ghz"],
-        "FMAX_GHZ": row["mmd_fmax_ghz"],
+        "FREE_GHZ": rate / 1e9,
+        "FREE_CODE": int(code),
+        "TRIM_STEP": step / 1e9,
+        "FMAX_GHZ": fmax_ghz,
     }
 
 
@@ -119,7 +94,7 @@ def read_result(path):
 
 
 def start_us(corner, measured):
-    """Cold start to lock of the model at this corner, in us."""
-    row = table_row(read_table(), corner.name)
-    values = parameters(corner.vdd, band_ends(corner), measured, row)
-    return read_result(run(corner.workdir, values))
+    """Cold start to lock of the model at this corner in us, and the parameters it ran on."""
+    ends = band_ends(corner)
+    values = parameters(corner.vdd, ends, measured, blocks.free_rates(corner), blocks.mmd_bound(corner, ends[0] / 2))
+    return read_result(run(corner.workdir, values)), values

@@ -9,6 +9,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import blocks  # noqa: E402
 import cold_start  # noqa: E402
 import edges  # noqa: E402
+import kit  # noqa: E402
+import mmd  # noqa: E402
 import spice  # noqa: E402
 import vco  # noqa: E402
 from model import area, loop, noise, spread, step  # noqa: E402
@@ -42,8 +44,16 @@ def main():
         print(f"area_{name}_mm2 = {value:.4f}")
     before = spice.cpu_seconds()
     try:
-        print(f"start_us = {cold_start.start_us(corner, measured):.2f}")
-    except (cold_start.BenchError, vco.BenchError, spice.SimulationError) as error:
+        lock_us, values = cold_start.start_us(corner, measured)
+        print(f"start_fast_ghz = {values['FAST_GHZ']:.4f}")
+        print(f"start_slow_ghz = {values['SLOW_GHZ']:.4f}")
+        print(f"start_trim_code = {values['FREE_CODE']}")
+        print(f"start_free_ghz = {values['FREE_GHZ']:.4f}")
+        print(f"start_trim_step_ghz = {values['TRIM_STEP']:.4f}")
+        print(f"start_fmax_ghz = {values['FMAX_GHZ']:.4f}")
+        print(f"start_us = {lock_us:.2f}")
+    except (cold_start.BenchError, blocks.BenchError, mmd.CountError, edges.WaveformError, kit.KitError,
+            vco.BenchError, spice.SimulationError) as error:
         # Leave the stretch row without a figure, so it fails, and go on to the loop rows.
         print(f"model bench: no cold start ({error})", file=sys.stderr)
     print(f"start_cpu_s = {spice.cpu_seconds() - before:.1f}")

@@ -8,43 +8,131 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import blocks  # noqa: E402
 import cold_start  # noqa: E402
+import spice  # noqa: E402
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases" / "cold_start"
 
 
-def measured(sink=50.67e-6, source=50.64e-6):
-    return {"currents": {blocks.DEFAULT_SETTING: (sink, source)}, "kvco": -0.5843e9, "r1": 6496.2,
-            "c1": 68.221e-12, "c2": 1.716e-12}
+def read_rates(name):
+    """{code: Hz} from a case file of code and GHz columns."""
+    rates = {}
+    for line in (CASES / name).read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            code, ghz = line.split()
+            rates[int(code)] = float(ghz) * 1e9
+    return rates
 
 
-class TableTest(unittest.TestCase):
+def model_run(name="model_tt.txt"):
+    """Block figures, divider figures, band ends and MMD bound from a model bench's printed lines."""
+    found = spice.figures((CASES / name).read_text())
+    setting = blocks.setting_name(blocks.DEFAULT_SETTING)
+    measured = {"currents": {blocks.DEFAULT_SETTING: (found[f"icp_up_ua_{setting}"] * 1e-6,
+                                                      found[f"icp_dn_ua_{setting}"] * 1e-6)},
+                "kvco": found["kvco_ghz_per_v"] * 1e9, "r1": found["r1_kohm"] * 1e3,
+                "c1": found["c1_pf"] * 1e-12, "c2": found["c2_pf"] * 1e-12}
+    divider = (int(found["start_trim_code"]), found["start_free_ghz"] * 1e9, found["start_trim_step_ghz"] * 1e9)
+    ends = (found["start_fast_ghz"], found["start_slow_ghz"])
+    return measured, divider, ends, found["start_fmax_ghz"], found["start_us"]
 
-    def test_rows_and_crossings(self):
-        rows = cold_start.read_table()
-        self.assertAlmostEqual(cold_start.table_row(rows, "tt")["free_ghz"], 0.4909)
-        self.assertEqual(cold_start.table_row(rows, "ss_cold")["trim_code"], 5)
-        self.assertEqual(cold_start.table_row(rows, "ff_high_passives")["trim_code"], 7)
-        with self.assertRaises(cold_start.BenchError):
-            cold_start.table_row(rows, "sf")
 
-    def test_broken_tables_fail(self):
-        for name in ("short_table.txt", "no_such_table.txt"):
-            with self.subTest(name=name), self.assertRaises(cold_start.BenchError):
-                cold_start.read_table(CASES / name)
+class TrimTest(unittest.TestCase):
+
+    def figures(self, name):
+        rates = read_rates(name)
+        tried = []
+
+        def rate_at(code):
+            tried.append(code)
+            return rates[code]
+
+        return blocks.trim_figures(rate_at), tried
+
+    def test_count(self):
+        self.assertEqual(blocks.logic_count(0.5e9), 64)
+        self.assertEqual(blocks.logic_count(0.4999e9), 63)
+        self.assertEqual(blocks.logic_count(0.25e9), 32)
+        for bad in (-1.0, float("nan")):
+            with self.subTest(rate=bad), self.assertRaises(blocks.BenchError):
+                blocks.logic_count(bad)
+
+    def test_even_rates(self):
+        (code, rate, step), tried = self.figures("rates_even.txt")
+        self.assertEqual(code, 4)
+        self.assertAlmostEqual(rate, 0.48e9)
+        self.assertAlmostEqual(step, 0.02e9, delta=1)
+        self.assertEqual(tried[:blocks.TRIM_BITS], [8, 4, 6, 5])
+
+    def test_uneven_rates_take_the_step_at_the_code(self):
+        (code, rate, step), _ = self.figures("rates_uneven.txt")
+        self.assertEqual(code, 6)
+        self.assertAlmostEqual(rate, 0.4909e9)
+        self.assertAlmostEqual(step, 0.0399e9, delta=1)
+
+    def test_top_code_takes_the_step_below(self):
+        (code, rate, step), _ = self.figures("rates_slow.txt")
+        self.assertEqual(code, (1 << blocks.TRIM_BITS) - 1)
+        self.assertAlmostEqual(rate, 0.46e9)
+        self.assertAlmostEqual(step, 0.02e9, delta=1)
+
+    def test_dead_or_falling_divider_fails(self):
+        for name in ("rates_dead.txt", "rates_falling.txt"):
+            with self.subTest(name=name), self.assertRaises(blocks.BenchError):
+                self.figures(name)
+
+    def test_window_rate(self):
+        rises = [1e-9 * k for k in range(10)]
+        self.assertAlmostEqual(blocks.window_rate(rises, 2.5e-9, 9.5e-9), 1e9, delta=1)
+        self.assertAlmostEqual(blocks.window_rate([3e-9], 0, 10e-9), 1e8, delta=1)
+        with self.assertRaises(blocks.BenchError):
+            blocks.window_rate(rises, 5e-9, 5e-9)
+
+
+class PortTest(unittest.TestCase):
+
+    def test_instance_follows_the_port_list(self):
+        line = blocks.ilfd_bias_instance("bias", {"iref": "iref_ilfd", "vss": "0"})
+        fields = line.split()
+        self.assertEqual(fields[0], "Xbias")
+        self.assertEqual(fields[-1], "ilfd_bias")
+        self.assertEqual(fields[1:-1], [{"iref": "iref_ilfd", "vss": "0"}.get(port, port)
+                                        for port in blocks.ILFD_BIAS_PORTS])
+        self.assertEqual(fields[2:2 + blocks.TRIM_BITS], list(blocks.TRIM_PINS))
+
+    def test_unknown_port_fails(self):
+        with self.assertRaises(blocks.BenchError):
+            blocks.ilfd_bias_instance("bias", {"trim9": "x"})
+
+    def test_trim_sources(self):
+        lines = blocks.trim_sources(5, 1.8).splitlines()
+        self.assertEqual(len(lines), blocks.TRIM_BITS)
+        self.assertEqual(lines[0].split()[-1], "1.8")
+        self.assertEqual(lines[1].split()[-1], "0")
+        self.assertEqual(lines[2].split()[-1], "1.8")
 
 
 class ParameterTest(unittest.TestCase):
 
+    def test_every_parameter_from_the_run(self):
+        measured, divider, ends, fmax, _ = model_run()
+        values = cold_start.parameters(1.8, ends, measured, divider, fmax)
+        self.assertAlmostEqual(values["C1"], measured["c1"])
+        self.assertAlmostEqual(values["KVCO"], measured["kvco"] / 1e9)
+        self.assertEqual(values["FREE_CODE"], divider[0])
+        self.assertAlmostEqual(values["FREE_GHZ"], divider[1] / 1e9)
+        self.assertAlmostEqual(values["TRIM_STEP"], divider[2] / 1e9)
+        self.assertEqual(values["FMAX_GHZ"], fmax)
+        self.assertEqual((values["FAST_GHZ"], values["SLOW_GHZ"]), ends)
+
     def test_pump_scale_and_mismatch_sign(self):
-        row = cold_start.read_table()["tt"]
-        values = cold_start.parameters(1.8, (1.3, 0.6), measured(41e-6, 39e-6), row)
+        measured, divider, ends, fmax, _ = model_run()
+        measured["currents"][blocks.DEFAULT_SETTING] = (41e-6, 39e-6)
+        values = cold_start.parameters(1.8, ends, measured, divider, fmax)
         self.assertAlmostEqual(values["PUMP"], 0.8)
         self.assertAlmostEqual(values["MISMATCH"], 41 / 39 - 1)
-        values = cold_start.parameters(1.8, (1.3, 0.6), measured(39e-6, 41e-6), row)
+        measured["currents"][blocks.DEFAULT_SETTING] = (39e-6, 41e-6)
+        values = cold_start.parameters(1.8, ends, measured, divider, fmax)
         self.assertAlmostEqual(values["MISMATCH"], 39 / 41 - 1)
-        self.assertAlmostEqual(values["KVCO"], -0.5843)
-        self.assertEqual((values["FAST_GHZ"], values["SLOW_GHZ"]), (1.3, 0.6))
-        self.assertEqual(values["FREE_CODE"], 6)
 
 
 class ResultTest(unittest.TestCase):
@@ -64,17 +152,27 @@ class IcarusTest(unittest.TestCase):
         self.assertTrue(shutil.which("iverilog") and shutil.which("vvp"), "Icarus is not installed")
 
     def start(self, **changes):
-        values = cold_start.parameters(1.8, (1.34, 0.55), measured(), cold_start.read_table()["tt"])
+        measured, divider, ends, fmax, _ = model_run()
+        values = cold_start.parameters(1.8, ends, measured, divider, fmax)
         values.update(changes)
         with tempfile.TemporaryDirectory() as folder:
-            return cold_start.read_result(cold_start.run(folder, values))
+            log = cold_start.run(folder, values)
+            lock_us = cold_start.read_result(log)
+            trim = spice.figures(pathlib.Path(log).read_text())["trim"]
+        return lock_us, trim
 
-    def test_typical_start(self):
-        self.assertAlmostEqual(self.start(), 22.12, delta=0.05)
+    def test_typical_start_finds_the_measured_code(self):
+        lock_us, trim = self.start()
+        self.assertAlmostEqual(lock_us, model_run()[4], delta=0.05)
+        self.assertEqual(trim, model_run()[1][0])
 
-    def test_slow_oscillator_locks_later_or_not_at_all(self):
-        # band 0 at 0.9 GHz still locks, with vctl pulled 0.17 V below vmid, but later
-        self.assertAlmostEqual(self.start(FAST_GHZ=0.9, SLOW_GHZ=0.5), 22.68, delta=0.1)
+    def test_search_follows_the_free_rate(self):
+        # one step slower at every code moves the search one code up
+        _, divider, _, _, _ = model_run()
+        _, trim = self.start(FREE_GHZ=divider[1] / 1e9 - divider[2] / 1e9)
+        self.assertEqual(trim, divider[0] + 1)
+
+    def test_slow_oscillator_fails(self):
         with self.assertRaises(cold_start.BenchError):
             self.start(FAST_GHZ=0.6, SLOW_GHZ=0.4)
 
