@@ -4,7 +4,7 @@ CONFIG := signoff/hazel.toml
 CORNER ?= tt
 RUNS := build/signoff/hazel.sim
 
-.PHONY: test venv unit rtl signoff pending cpu-record lock plots tuning phase-noise bench loop-behavioural clean
+.PHONY: test venv unit rtl signoff pending cpu-record lock plots tuning phase-noise bench loop-behavioural crossings clean
 
 # PYTHON
 # The benches and tests run in a virtual environment of their own, so nothing is installed into the
@@ -56,6 +56,24 @@ phase-noise: venv
 	$(PYTHON) benches/plot_phase_noise.py $(RUNS).model/spec/model/tt doc/phase_noise_tt.png
 
 plots: tuning lock phase-noise
+
+# CROSSINGS
+# Every block's shortest bench once at each crossing, outside CI, in a run folder of its own under
+# build/crossings/BENCH/CROSSING. make -j N sets how many run at once, e.g.
+# make crossings -j 2 CROSSING_BENCHES=pfd_reset CROSSINGS=ss_cold
+CROSSING_CONFIG := benches/crossings.toml
+CROSSINGS ?= ss_cold ff_hot_low ss_low_passives ff_high_passives
+CROSSING_BENCHES ?= pfd_reset pump vco supply mmd ilfd trim_top model
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach crossing,$(CROSSINGS),crossing/$(bench)/$(crossing)))
+
+crossings: $(CROSSING_RUNS)
+	$(PYTHON) benches/cpu_time.py build/crossings
+
+crossing/%: venv
+	@mkdir -p build/crossings
+	signoff sim $(CROSSING_CONFIG) $(word 1,$(subst /, ,$*)) --corner $(word 2,$(subst /, ,$*)) --samples 0 -j 1 \
+		--out build/crossings/$* > build/crossings/$(subst /,.,$*).log 2>&1 || (tail -5 build/crossings/$(subst /,.,$*).log; exit 1)
+	@tail -1 build/crossings/$(subst /,.,$*).log
 
 # BEHAVIOURAL LOOP
 # Transistor detector, pump, filter and bias around a behavioural oscillator and divider.
