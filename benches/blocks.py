@@ -8,6 +8,7 @@ BENCHES = pathlib.Path(__file__).resolve().parent
 ROOT = BENCHES.parent
 sys.path.insert(0, str(BENCHES))
 import edges  # noqa: E402
+import ilfd_ports  # noqa: E402
 import kit  # noqa: E402
 import mmd  # noqa: E402
 import session  # noqa: E402
@@ -201,12 +202,6 @@ def read_moduli(path):
 
 
 # DIVIDE-BY-2 FREE RATE
-# The trim width and ilfd_bias's port order are kept here alone, for every bench that builds the
-# divider from Python.
-TRIM_BITS = 4
-TRIM_PINS = tuple(f"trim{bit}" for bit in range(TRIM_BITS))
-ILFD_BIAS_PORTS = ("en", *TRIM_PINS, "boost", "iref", "vref", "vtail", "vdda", "vss")
-
 # The chip trims with the VCO stopped and both taps at vdda, and counts div_clk at M = 10 over 64
 # reference cycles. Each code is run from the divider's enable edge without a start kick, and its
 # rate is timed after the sequencer's wait from ilfd_en to mmd_run, so a ring that starts late
@@ -219,18 +214,6 @@ FREE_STEP = 40e-12            # 50 steps a cycle at 0.5 GHz
 COUNT_CYCLES = 64
 TARGET_COUNT = 64
 INPUT_CELLS = ("sky130_fd_sc_hd__dlclkp_1", "sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__dfstp_1")
-
-
-def ilfd_bias_instance(name, nets):
-    """An ilfd_bias instance line. NETS maps ports to nets, and a port not in NETS keeps its own name."""
-    unknown = set(nets) - set(ILFD_BIAS_PORTS)
-    if unknown:
-        raise BenchError(f"ilfd_bias has no port {', '.join(sorted(unknown))}")
-    return f"X{name} " + " ".join(nets.get(port, port) for port in ILFD_BIAS_PORTS) + " ilfd_bias"
-
-
-def trim_sources(code, vdd):
-    return "\n".join(f"V{pin} {pin} 0 {vdd if code >> bit & 1 else 0}" for bit, pin in enumerate(TRIM_PINS))
 
 
 def logic_count(fin_hz):
@@ -250,7 +233,7 @@ def window_rate(rises, start, stop):
     return (inside.size - 1) / (inside[-1] - inside[0])
 
 
-def search_trim(rate_at, bits=TRIM_BITS, target=TARGET_COUNT):
+def search_trim(rate_at, bits=ilfd_ports.TRIM_BITS, target=TARGET_COUNT):
     """Successive approximation from the top bit, as trim_search.sv runs it. A bit is kept while the
     count at the trial code stays under TARGET. Returns the code found."""
     code = 0
@@ -261,7 +244,7 @@ def search_trim(rate_at, bits=TRIM_BITS, target=TARGET_COUNT):
     return code
 
 
-def trim_figures(rate_at, bits=TRIM_BITS):
+def trim_figures(rate_at, bits=ilfd_ports.TRIM_BITS):
     """Code found by the search, its free rate in Hz and the rate step a code to the next code up.
 
     At the top code the step is taken from the code below. A code that does not run, or a rate
@@ -287,7 +270,7 @@ Vddd vddd 0 {vdd}
 Vbias_en bias_en 0 {vdd}
 Ven en 0 pwl(0 0 {ENABLE_AT:.4e} 0 {ENABLE_AT + 100e-12:.4e} {vdd})
 Vboost boost 0 0
-{trim_sources(0, vdd)}
+{ilfd_ports.trim_sources(0, vdd)}
 
 * BIAS
 Xbeta bias_en iref_cp iref_vco iref_ilfd vref vdda 0 beta_bias
@@ -299,7 +282,7 @@ Rtap_p vdda inp {TAP_OHM}
 Rtap_n vdda inn {TAP_OHM}
 
 * DIVIDER AND THE MMD'S INPUT CELL
-{ilfd_bias_instance("bias", {"iref": "iref_ilfd", "vss": "0"})}
+{ilfd_ports.bias_instance("bias", {"iref": "iref_ilfd", "vss": "0"})}
 Xcore inp inn outp outn vtail vdda 0 ilfd_core
 Xconv outp outn en fin vdda 0 scl_to_cmos
 Xclock fin vddd 0 0 vddd vddd fin_gated sky130_fd_sc_hd__dlclkp_1
@@ -326,7 +309,8 @@ def free_rates(corner):
     with session.Session(corner, "model_free", free_rate_deck(vdd)) as running:
         def rate_at(code):
             if code not in rates:
-                lines = [f"alter v{pin} dc = {vdd if code >> bit & 1 else 0}" for bit, pin in enumerate(TRIM_PINS)]
+                lines = [f"alter v{pin} dc = {vdd if code >> bit & 1 else 0}"
+                         for bit, pin in enumerate(ilfd_ports.TRIM_PINS)]
                 lines += [f"tran {FREE_STEP:.4e} {stop:.4e} 0 {FREE_STEP:.4e}", "wrdata free.dat v(fin)", "destroy all"]
                 running.command(lines)
                 waves = edges.read_wrdata(corner.workdir / "free.dat", ["v(fin)"])

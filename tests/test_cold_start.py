@@ -8,6 +8,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import blocks  # noqa: E402
 import cold_start  # noqa: E402
+import ilfd_ports  # noqa: E402
 import spice  # noqa: E402
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases" / "cold_start"
@@ -46,7 +47,8 @@ class TrimTest(unittest.TestCase):
             tried.append(code)
             return rates[code]
 
-        return blocks.trim_figures(rate_at), tried
+        # the case tables hold 16 codes, so they are searched at their own width
+        return blocks.trim_figures(rate_at, bits=(len(rates) - 1).bit_length()), tried
 
     def test_count(self):
         self.assertEqual(blocks.logic_count(0.5e9), 64)
@@ -61,7 +63,7 @@ class TrimTest(unittest.TestCase):
         self.assertEqual(code, 4)
         self.assertAlmostEqual(rate, 0.48e9)
         self.assertAlmostEqual(step, 0.02e9, delta=1)
-        self.assertEqual(tried[:blocks.TRIM_BITS], [8, 4, 6, 5])
+        self.assertEqual(tried[:4], [8, 4, 6, 5])
 
     def test_uneven_rates_take_the_step_at_the_code(self):
         (code, rate, step), _ = self.figures("rates_uneven.txt")
@@ -71,7 +73,7 @@ class TrimTest(unittest.TestCase):
 
     def test_top_code_takes_the_step_below(self):
         (code, rate, step), _ = self.figures("rates_slow.txt")
-        self.assertEqual(code, (1 << blocks.TRIM_BITS) - 1)
+        self.assertEqual(code, 15)
         self.assertAlmostEqual(rate, 0.46e9)
         self.assertAlmostEqual(step, 0.02e9, delta=1)
 
@@ -91,24 +93,21 @@ class TrimTest(unittest.TestCase):
 class PortTest(unittest.TestCase):
 
     def test_instance_follows_the_port_list(self):
-        line = blocks.ilfd_bias_instance("bias", {"iref": "iref_ilfd", "vss": "0"})
-        fields = line.split()
+        nets = {"iref": "iref_ilfd", "vss": "0"}
+        fields = ilfd_ports.bias_instance("bias", nets).split()
         self.assertEqual(fields[0], "Xbias")
         self.assertEqual(fields[-1], "ilfd_bias")
-        self.assertEqual(fields[1:-1], [{"iref": "iref_ilfd", "vss": "0"}.get(port, port)
-                                        for port in blocks.ILFD_BIAS_PORTS])
-        self.assertEqual(fields[2:2 + blocks.TRIM_BITS], list(blocks.TRIM_PINS))
+        self.assertEqual(fields[1:-1], [nets.get(port, port) for port in ilfd_ports.ILFD_BIAS_PORTS])
+        self.assertEqual(fields[2:2 + ilfd_ports.TRIM_BITS], list(ilfd_ports.TRIM_PINS))
 
     def test_unknown_port_fails(self):
-        with self.assertRaises(blocks.BenchError):
-            blocks.ilfd_bias_instance("bias", {"trim9": "x"})
+        with self.assertRaises(ilfd_ports.PortError):
+            ilfd_ports.bias_instance("bias", {"trim9": "x"})
 
     def test_trim_sources(self):
-        lines = blocks.trim_sources(5, 1.8).splitlines()
-        self.assertEqual(len(lines), blocks.TRIM_BITS)
-        self.assertEqual(lines[0].split()[-1], "1.8")
-        self.assertEqual(lines[1].split()[-1], "0")
-        self.assertEqual(lines[2].split()[-1], "1.8")
+        lines = ilfd_ports.trim_sources(5, 1.8).splitlines()
+        self.assertEqual(len(lines), ilfd_ports.TRIM_BITS)
+        self.assertEqual([line.split()[-1] for line in lines[:3]], ["1.8", "0", "1.8"])
 
 
 class ParameterTest(unittest.TestCase):
