@@ -1,32 +1,54 @@
 #!/usr/bin/env python3
-"""Multi-modulus divider behind scl_to_cmos: highest input frequency at which every modulus divides."""
+"""Multi-modulus divider behind scl_to_cmos and the divide-by-2: highest input frequency at which every modulus divides."""
 
 import bisect
 import pathlib
 import statistics
 import sys
 
+import numpy
+
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import edges  # noqa: E402
+import ilfd_ports  # noqa: E402
 import kit  # noqa: E402
 import spice  # noqa: E402
+import vco  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
+# IDEAL INPUT
+# The cold-start model's MMD bound drives scl_to_cmos from pulse sources shaped as the divide-by-2
+# outputs.
 SWING = 0.40          # single-ended swing of the divide-by-2 outputs, down from vdda
 SOURCE_OHM = 2700     # divide-by-2 load resistor, 0.4 V over its 0.15 mA tail
 EDGE_SHARE = 0.3      # rise and fall each take this share of the input period
 STEPS_PER_CYCLE = 50
 
+# DIVIDER INPUT
+# The bench itself drives scl_to_cmos from ilfd_core under ilfd_bias, fed at twice the MMD's input
+# frequency by a sine with the VCO tap's levels at the corner (band 31 at vmid, where the ilfd
+# bench found the smallest swing) through the tap stage's output resistance. The fmax runs set the
+# top trim code with boost, the divide-by-2's fastest setting, and the duty run the mid code
+# without boost. A run whose divide-by-2 fails counts as a failure at that frequency.
+TAP_BAND = 31
+TAP_OHM = 2400        # tap stage's output resistance with its output high (tt)
+TAP_SETTLE = 0.5      # share of the VCO run left out before the levels are read
+FAST_CODE = (1 << ilfd_ports.TRIM_BITS) - 1
+MID_CODE = 1 << (ilfd_ports.TRIM_BITS - 1)
+HALF_TOLERANCE = 0.25  # of a tap period, for each divide-by-2 output period
+
 # The run gate stays shut from the operating point until run rises, so the cells leave their
 # operating-point state only after the release, and the chain can take two short periods to
-# reach its running state (2 and then 4 input cycles at M = 8, ff, -40 C, 1.89 V).
-RUN_CYCLES = 3        # input cycles with run low at the start
+# reach its running state (2 and then 4 input cycles at M = 8, ff, -40 C, 1.89 V). The divide-by-2
+# takes up to 22 tap cycles to start at ss and 125 C, so run stays low for 12 of its output cycles.
+RUN_CYCLES = 12       # input cycles with run low at the start
 SKIP_EDGES = 2        # div edges after the release of run before the count starts
 SETTLE_CYCLES = 30    # longest wait for those edges, as the operating point leaves any state
 END_CYCLES = 4        # after the last counted period, so its closing edge is seen
 CODES = range(8)
-PROBES = ["v(src_p)-v(src_n)", "v(fin)", "v(div)", "v(p_next0)", "v(p_next1)", "v(p_next2)", "i(vdda)", "i(vddd)"]
+PROBES = ["v(inp)-v(inn)", "v(outp)-v(outn)", "v(fin)", "v(div)", "v(p_next0)", "v(p_next1)", "v(p_next2)",
+          "i(vdda)", "i(vddd)"]
 KIT_CELLS = ["sky130_fd_sc_hd__dlclkp_1", "sky130_fd_sc_hd__o21bai_1", "sky130_fd_sc_hd__dfxtp_1",
              "sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__dfstp_1",
              "sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__inv_1",
@@ -36,7 +58,7 @@ KIT_CELLS = ["sky130_fd_sc_hd__dlclkp_1", "sky130_fd_sc_hd__o21bai_1", "sky130_f
 # At the slowest divide-by-2 output, with p_next held at 2 (M = 10), as in lock.
 LOW_GHZ = 0.40
 HELD_CODE = 2
-DUTY_BEGIN_CYCLES = 18    # run low, then the first div edge at most 15 input cycles later
+DUTY_BEGIN_CYCLES = RUN_CYCLES + 15  # run low, then the first div edge at most 15 input cycles later
 DUTY_PERIODS = 2          # div periods over which the supply currents are averaged
 
 # HELD CODES
@@ -138,6 +160,37 @@ def duty_percent(times, values, level, begin):
     return 100 * high / (rises[-1] - rises[0])
 
 
+def halves(tap_edges, out_edges, begin):
+    """True when every divide-by-2 output period after BEGIN lasts two tap periods."""
+    taps = [t for t in tap_edges if t > begin]
+    outs = [t for t in out_edges if t > begin]
+    if len(taps) < 5 or len(outs) < 3:
+        return False
+    period = statistics.median(b - a for a, b in zip(taps, taps[1:]))
+    return all(abs(b - a - 2 * period) <= HALF_TOLERANCE * period for a, b in zip(outs, outs[1:]))
+
+
+def tap_levels(time, value, settle_share=TAP_SETTLE):
+    """Lowest and highest level of a tap waveform after SETTLE_SHARE of the run."""
+    time = numpy.asarray(time, dtype=float)
+    value = numpy.asarray(value, dtype=float)
+    if time.size < 2 or time.shape != value.shape:
+        raise CountError("no tap waveform")
+    inside = value[time >= time[0] + settle_share * (time[-1] - time[0])]
+    low, high = float(inside.min()), float(inside.max())
+    if not high - low > 0.05:
+        raise CountError(f"the tap swings {high - low:.3f} V: the VCO does not run")
+    return low, high
+
+
+def corner_taps(corner):
+    """The VCO tap's levels at this corner, band TAP_BAND at vmid."""
+    oscillator = vco.Vco(corner, tag="mmd_vco")
+    oscillator.measure([(TAP_BAND, corner.vdd / 2)])
+    waves = edges.read_wrdata(corner.workdir / "mmd_vco1_0.txt", ["v(vco_p)", "v(vco_n)"])
+    return tap_levels(waves["time"], waves["v(vco_p)"])
+
+
 def mean_current(times, values, begin, end):
     charge = 0.0
     for i in range(1, len(times)):
@@ -216,12 +269,49 @@ def code_sources(vdd, code):
     return "\n".join(f"Vnext{b} p_next{b} 0 {vdd if (code >> b) & 1 else 0}" for b in range(3))
 
 
-def deck(corner, ghz, mode):
-    """MODE "counting" or "held" runs the MASH registers with that code, "duty" holds M = 10."""
-    period = 1e-9 / ghz
-    vdd = corner.vdd
+def ideal_source(vdd, period):
     rise = EDGE_SHARE * period
     width = 0.5 * period - rise
+    return f"""* DIVIDE-BY-2 OUTPUTS
+Vsrc_p src_p 0 pulse({vdd - SWING} {vdd} 0 {rise:.4e} {rise:.4e} {width:.4e} {period:.4e})
+Vsrc_n src_n 0 pulse({vdd} {vdd - SWING} 0 {rise:.4e} {rise:.4e} {width:.4e} {period:.4e})
+Rsrc_p src_p outp {SOURCE_OHM}
+Rsrc_n src_n outn {SOURCE_OHM}
+Vinp inp 0 0
+Vinn inn 0 0"""
+
+
+def divider_source(vdd, period, taps, code, boost):
+    """The divide-by-2 under its bias, fed at twice 1 / PERIOD by a sine between the TAPS levels."""
+    low, high = taps
+    middle, amplitude = 0.5 * (high + low), 0.5 * (high - low)
+    nets = {"iref": "iref_ilfd", "vdda": "vdda_bias", "vss": "0"}
+    return f"""* VCO TAP
+Vtap_p tap_p 0 sin({middle:.4f} {amplitude:.4f} {2 / period:.6e})
+Vtap_n tap_n 0 sin({middle:.4f} {-amplitude:.4f} {2 / period:.6e})
+Rtap_p tap_p inp {TAP_OHM}
+Rtap_n tap_n inn {TAP_OHM}
+
+* DIVIDE-BY-2 AND ITS BIAS
+Vcore vdda_core 0 {vdd}
+Vbias vdda_bias 0 {vdd}
+Ven en 0 {vdd}
+Vboost boost 0 {vdd if boost else 0}
+{ilfd_ports.trim_sources(code, vdd)}
+Xbeta en iref_cp iref_vco iref_ilfd vref vdda_bias 0 beta_bias
+Xload_cp iref_cp iref_cp vdda_bias vdda_bias sky130_fd_pr__pfet_01v8 w=1 l=1 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xload_vco iref_vco iref_vco vdda_bias vdda_bias sky130_fd_pr__pfet_01v8 w=1 l=1 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+{ilfd_ports.bias_instance("bias", nets)}
+Xcore inp inn outp outn vtail vdda_core 0 ilfd_core"""
+
+
+def deck(corner, ghz, mode, taps=None):
+    """MODE "counting" or "held" runs the MASH registers with that code, "duty" holds M = 10.
+
+    With TAPS (low, high) the divide-by-2 drives the converter, otherwise the ideal source does.
+    """
+    period = 1e-9 / ghz
+    vdd = corner.vdd
     step = period / STEPS_PER_CYCLE
     release = RUN_CYCLES * period
     if mode == "duty":
@@ -229,20 +319,22 @@ def deck(corner, ghz, mode):
         stop = (DUTY_BEGIN_CYCLES + (DUTY_PERIODS + 1) * (8 + HELD_CODE) + 2) * period
     else:
         logic, stop = modulator(mode == "held", period, vdd)
+    if taps is None:
+        source = ideal_source(vdd, period)
+    elif mode == "duty":
+        source = divider_source(vdd, period, taps, MID_CODE, False)
+    else:
+        source = divider_source(vdd, period, taps, FAST_CODE, True)
     return f"""
 * SUPPLIES
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vdd}
 Vaux vaux 0 {vdd}
 
-* DIVIDE-BY-2 OUTPUTS
-Vsrc_p src_p 0 pulse({vdd - SWING} {vdd} 0 {rise:.4e} {rise:.4e} {width:.4e} {period:.4e})
-Vsrc_n src_n 0 pulse({vdd} {vdd - SWING} 0 {rise:.4e} {rise:.4e} {width:.4e} {period:.4e})
-Rsrc_p src_p inp {SOURCE_OHM}
-Rsrc_n src_n inn {SOURCE_OHM}
+{source}
 
 * DEVICES UNDER TEST
-Xconv inp inn vdda fin vdda 0 scl_to_cmos
+Xconv outp outn vdda fin vdda 0 scl_to_cmos
 Xmmd fin p_next0 p_next1 p_next2 run div vddd 0 mmd
 Cpfd div 0 4f  $ the detector's two dfrtp_1 clock pins
 
@@ -267,15 +359,26 @@ wrdata waves.dat {' '.join(PROBES)}
 """
 
 
-def simulate(corner, ghz, mode):
-    """Run one input frequency; return the periods counted and the waveforms."""
+class DividerError(CountError):
+    pass
+
+
+def simulate(corner, ghz, mode, taps=None):
+    """Run one input frequency; return the periods counted and the waveforms.
+
+    With TAPS, a divide-by-2 output that does not last two tap periods raises DividerError.
+    """
     name = f"mmd_{mode}_{ghz * 1000:.0f}mhz"
-    spice.run(corner, name, deck(corner, ghz, mode), includes=[ROOT / "circuits" / "mmd.spice"])
+    spice.run(corner, name, deck(corner, ghz, mode, taps), includes=[ROOT / "circuits" / "mmd.spice"])
     waves = edges.read_wrdata(corner.workdir / "waves.dat", PROBES)
     times = waves["time"]
     bits = [waves[f"v(p_next{bit})"] for bit in range(3)]
     period = 1e-9 / ghz
-    fin_edges = edges.crossings(times, waves["v(src_p)-v(src_n)"], 0.0)
+    fin_edges = edges.crossings(times, waves["v(outp)-v(outn)"], 0.0)
+    if taps is not None:
+        tap_edges = edges.crossings(times, waves["v(inp)-v(inn)"], 0.0)
+        if not halves(tap_edges, fin_edges, RUN_CYCLES * period):
+            raise DividerError(f"the divide-by-2 does not divide {2 * ghz:.3f} GHz")
     rises = edges.crossings(times, waves["v(div)"], edges.level(corner.vdd))
     # the operating point leaves the cells in any state, so the first periods are not counted
     div_edges = [t for t in rises if t > RUN_CYCLES * period]
@@ -285,12 +388,13 @@ def simulate(corner, ghz, mode):
     return count_cycles(fin_edges, div_edges, codes), waves
 
 
-def passes(corner, ghz, mode="counting"):
+def passes(corner, ghz, mode="counting", taps=None):
+    """(verdict, waveforms, True when a failure lies in the divide-by-2 and not in the MMD)."""
     try:
-        periods, data = simulate(corner, ghz, mode)
+        periods, data = simulate(corner, ghz, mode, taps)
     except CountError as fault:
         print(f"{ghz:.3f} GHz {mode}: {fault}", file=sys.stderr)
-        return False, None
+        return False, None, isinstance(fault, DividerError)
     if mode == "duty":
         good = bool(periods) and all(expected == counted for _, expected, counted, _ in periods)
     else:
@@ -298,14 +402,17 @@ def passes(corner, ghz, mode="counting"):
     wrong = [(expected, counted) for _, expected, counted, _ in periods if expected != counted]
     print(f"{ghz:.3f} GHz {mode}: {'divides' if good else 'fails'}, "
           f"{len(periods)} periods, {len(wrong)} wrong {wrong[:4]}", file=sys.stderr)
-    return good, data
+    return good, data, False
 
 
 def main():
     corner = spice.Corner.from_environment()
+    taps = corner_taps(corner)
+    print(f"tap_low_v = {taps[0]:.4f}")
+    print(f"tap_high_v = {taps[1]:.4f}")
 
     # DUTY AND CURRENTS
-    good, waves = passes(corner, LOW_GHZ, "duty")
+    good, waves, _ = passes(corner, LOW_GHZ, "duty", taps)
     if not good:
         raise SystemExit(f"mmd does not divide by {8 + HELD_CODE} at {LOW_GHZ} GHz")
     times = waves["time"]
@@ -320,10 +427,13 @@ def main():
 
     # FMAX
     verdicts = {}
+    in_divider = set()
 
     def trial(ghz):
         if ghz not in verdicts:
-            verdicts[ghz] = passes(corner, ghz)[0]
+            verdicts[ghz], _, divider_failed = passes(corner, ghz, taps=taps)
+            if divider_failed:
+                in_divider.add(ghz)
         return verdicts[ghz]
 
     try:
@@ -335,17 +445,20 @@ def main():
               f"and the divider's own edge lies above", file=sys.stderr)
     else:
         print(f"fmax_ghz is a lower bound: the edge lies between {fmax:.3f} and {failing:.3f} GHz", file=sys.stderr)
-    if not passes(corner, fmax, "held")[0]:
+    if failing in in_divider:
+        print(f"at {failing:.3f} GHz the divide-by-2 failed before the MMD could be judged", file=sys.stderr)
+    if not passes(corner, fmax, "held", taps)[0]:
         raise SystemExit(f"a held modulus fails at {fmax:.3f} GHz, where the counting case divides")
 
     print(f"fmax_ghz = {fmax:.4f}")
     print(f"fmax_bound = {int(bound)}")
     if not bound:
         print(f"fmax_fail_ghz = {failing:.4f}")
+        print(f"fmax_fail_divider = {int(failing in in_divider)}")
     print(f"duty_pct = {duty:.2f}")
     print(f"converter_ua = {converter_ua:.1f}")
     print(f"divider_ua = {divider_ua:.1f}")
 
 
 if __name__ == "__main__":
-    spice.bench_main("mmd bench", main, (edges.WaveformError, CountError, kit.KitError))
+    spice.bench_main("mmd bench", main, (edges.WaveformError, CountError, kit.KitError, vco.BenchError))

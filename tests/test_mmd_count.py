@@ -1,3 +1,4 @@
+import math
 import pathlib
 import sys
 import unittest
@@ -212,6 +213,54 @@ class MeasureTest(unittest.TestCase):
     def test_mean_current(self):
         times, values = sampled(lambda t: -1e-4 if (t % PERIOD) < 0.5 * PERIOD else -3e-4, 10 * PERIOD)
         self.assertAlmostEqual(mmd.mean_current(times, values, 0.0, 10 * PERIOD), -2e-4, delta=2e-6)
+
+
+
+class DividerInputTest(unittest.TestCase):
+
+    def tap_edges(self, count=40, period=0.5 * PERIOD):
+        return [0.1 * PERIOD + k * period for k in range(count)]
+
+    def test_halving_output_passes(self):
+        taps = self.tap_edges()
+        outs = taps[::2]
+        self.assertTrue(mmd.halves(taps, outs, 0.0))
+
+    def test_output_at_the_tap_rate_or_a_third_fails(self):
+        taps = self.tap_edges()
+        self.assertFalse(mmd.halves(taps, taps, 0.0))
+        self.assertFalse(mmd.halves(taps, taps[::3], 0.0))
+
+    def test_one_slipped_period_fails(self):
+        taps = self.tap_edges()
+        outs = taps[:20:2] + taps[21::2]
+        self.assertFalse(mmd.halves(taps, outs, 0.0))
+
+    def test_start_before_begin_is_left_out(self):
+        taps = self.tap_edges()
+        outs = [taps[0], taps[3]] + taps[6::2]
+        self.assertFalse(mmd.halves(taps, outs, 0.0))
+        self.assertTrue(mmd.halves(taps, outs, taps[5]))
+
+    def test_stopped_divider_fails(self):
+        self.assertFalse(mmd.halves(self.tap_edges(), [], 0.0))
+        self.assertFalse(mmd.halves([], [], 0.0))
+
+    def test_tap_levels_after_the_settle(self):
+        times = [k * 0.01 * PERIOD for k in range(401)]
+        values = [1.8 if t < PERIOD else 1.2 + 0.2 * math.sin(2 * math.pi * t / PERIOD) for t in times]
+        low, high = mmd.tap_levels(times, values)
+        self.assertAlmostEqual(low, 1.0, places=3)
+        self.assertAlmostEqual(high, 1.4, places=3)
+
+    def test_still_or_missing_tap_fails(self):
+        times = [k * 0.01 * PERIOD for k in range(401)]
+        with self.assertRaises(mmd.CountError):
+            mmd.tap_levels(times, [1.8] * len(times))
+        with self.assertRaises(mmd.CountError):
+            mmd.tap_levels([], [])
+        with self.assertRaises(mmd.CountError):
+            mmd.tap_levels(times, [1.8] * 3)
 
 
 if __name__ == "__main__":
