@@ -171,7 +171,10 @@ class IcarusTest(unittest.TestCase):
         _, trim = self.start(FREE_GHZ=divider[1] / 1e9 - divider[2] / 1e9)
         self.assertEqual(trim, divider[0] + 1)
 
-    def test_slow_oscillator_fails(self):
+    def test_slow_oscillator_locks_later_or_not_at_all(self):
+        # band 0 at 0.9 GHz still locks, with vctl pulled away from vmid, but later
+        lock_us, _ = self.start(FAST_GHZ=0.9, SLOW_GHZ=0.5)
+        self.assertGreater(lock_us, model_run()[4] + 0.2)
         with self.assertRaises(cold_start.BenchError):
             self.start(FAST_GHZ=0.6, SLOW_GHZ=0.4)
 

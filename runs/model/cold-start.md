@@ -1,0 +1,73 @@
+# Cold start on the blocks of the model run
+
+The model bench's cold start (benches/cold_start.py around benches/cold_start_tb.sv) now takes
+every parameter from block runs made in the same model run at the corner. Before, the divider's
+free rate, trim code and trim step and the MMD's fmax came from tests/cases/model_corners.txt, so
+start_us could not follow the corner.
+
+| parameter | taken from |
+|---|---|
+| FAST_GHZ, SLOW_GHZ | band 0 and band 31 at vmid, vco bench's circuit (cold_start.band_ends) |
+| KVCO | blocks.vco_gain at the band the search picks |
+| PUMP, MISMATCH | blocks.pump_currents at the default setting (50 uA) |
+| R1, C1, C2 | blocks.filter_impedance, fitted by model/filter.py |
+| FREE_CODE, FREE_GHZ, TRIM_STEP | blocks.free_rates: the trim search run as trim_search.sv runs it, with the VCO stopped (taps at vdda through 2.4 kOhm), each code started from the divider's enable edge with no start kick and timed over 40 ns after the sequencer's 320 ns wait. The step is the rate at the next code up less the rate at the code found |
+| FMAX_GHZ | blocks.mmd_bound: the MMD at M = 10 from the ideal divide-by-2 source at 1.1 times half of FAST_GHZ, the fastest input the cold start gives it. The figure is a lower bound on fmax, which is all the model's assertion needs |
+
+## Runs
+
+All on the schematic, one run at a time or two side by side on the eight-core machine with
+nothing else of ours running. Loop and jitter figures are from the model, and random jitter is an
+estimate from .noise and simulated sensitivities.
+
+    signoff sim signoff/hazel.toml model --corner tt --samples 0 -j 1 --out build/signoff/r_model_tt   (commit 4b4fded)
+    signoff sim signoff/hazel.toml model --corner ss --samples 0 -j 1 --out build/signoff/r_model_ss   (commit 41e1865)
+    signoff sim signoff/hazel.toml model --corner ff --samples 0 -j 1 --out build/signoff/r_model_ff   (commit 41e1865)
+
+Commit 4b4fded differs from 41e1865 only in where the trim width and the ilfd_bias port list are
+kept. ss and ff ran side by side.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| trim codes tried (divider GHz) | 8 (0.5706), 4 (0.4057), 6 (0.4909), 7 (0.5308) | 8 (0.5702), 4 (0.4611), 6 (0.5182), 5 (0.4905) | 8 (0.5203), 4 (0.3789), 6 (0.4505), 7 (0.4847) |
+| start_trim_code | 6 | 5 | 7 |
+| start_free_ghz | 0.4909 | 0.4905 | 0.4847 |
+| start_trim_step_ghz | 0.0399 | 0.0277 | 0.0356 |
+| start_fast_ghz / start_slow_ghz | 1.4574 / 0.7816 | 1.2582 / 0.6169 | 1.7511 / 1.0437 |
+| start_fmax_ghz (lower bound) | 0.8016 | 0.6920 | 0.9631 |
+| Kvco (GHz/V) | -0.5932 | -0.532 | -0.623 |
+| Icp up / dn at 50 uA (uA) | 48.733 / 48.699 | 40.613 / 40.592 | 58.777 / 58.711 |
+| R1 (kOhm), C1 (pF), C2 (pF) | 7.118, 47.549, 1.7162 | 8.517, 53.331, 1.9249 | 5.950, 42.069, 1.5186 |
+| start_us (cold_start, at most 30) | 22.12 | 22.12 | 22.12 |
+| bw_mhz, peaking_db, pm_deg | 2.566, 1.76, 61.2 | 2.244, 1.52, 63.0 | 2.802, 2.13, 58.3 |
+| rj_ps (estimate) | 8.97 | 11.35 | 8.44 |
+| start_cpu_s | 78.2 | 69.7 | 82.0 |
+| cpu_s (whole bench) | 161.5 | 153.5 | 168.7 |
+
+The codes found agree with the ilfd bench's (6, 5 and 7 in runs/ilfd/bias-repair.md), and the free
+rates with the ilfd bench's to 0.3%, although the ilfd bench starts the ring with a current kick
+and times it after 20 ns. Every loop figure is the same as on commit 575b6c3.
+
+The whole bench stays within 5 CPU-minutes a corner (2.6 to 2.8). The cold start's own share
+grew from 14.3 CPU-seconds (the model bench at tt on commit 575b6c3, cpu_s 103.0, run alone in
+build/signoff/base_model_tt) to 70 to 82, most of it the four divider runs at about 13 s each.
+
+## Why start_us does not move
+
+start_us is still 22.12 us at all three corners, now because the logic sets it. The band and trim
+searches take a fixed number of count windows, and lock_detect declares lock after a fixed
+number of good windows, so the time to lock is the same whenever each search ends in one attempt
+and the loop settles inside the first lock windows. We checked this on the tt parameters of this
+run (tests/cases/cold_start/model_tt.txt) by running the cold-start bench under Icarus with one
+parameter changed at a time: Kvco halved, the pump at half its current, C1 doubled, the free rate
+at 0.47 GHz, a trim step of 0.02 GHz, and the band ends of the ss and ff runs. Each locked at
+22.12 us in one attempt. Band 0 at 0.9 GHz (and band 31 at 0.5 GHz) moves it to 22.56 us, because
+the loop must then pull vctl away from vmid, and band 0 at 0.6 GHz ends in cal_fail after three
+attempts (tests/test_cold_start.py keeps both cases). So the figure now follows the blocks, but
+only changes where a corner changes a search's outcome or needs a retry.
+
+## Not run
+
+The cold start at the crossings and with mismatch samples was not run here. tests/cases/model_corners.txt
+still feeds the logic bench, and model/ilfd_model.sv still sets the lock range as a share of twice
+the free rate; both are the other half of the design review's W3 and are not changed here.
