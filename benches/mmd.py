@@ -348,6 +348,11 @@ Xrun run_src 0 0 vaux vaux run sky130_fd_sc_hd__buf_1
 * KIT CELLS
 {kit.subcircuits(KIT_CELLS)}
 
+* 10 GOhm from every node to ground lets the operating point converge with the divide-by-2 boosted
+* at ff and -40 C. Without it ngspice falls back to a transient operating point that ran for over
+* 20 CPU-minutes.
+.option rshunt=1e10
+
 .control
 set num_threads=1
 set wr_singlescale
