@@ -60,6 +60,9 @@ LOW_GHZ = 0.40
 HELD_CODE = 2
 DUTY_BEGIN_CYCLES = RUN_CYCLES + 15  # run low, then the first div edge at most 15 input cycles later
 DUTY_PERIODS = 2          # div periods over which the supply currents are averaged
+# The run also holds the SKIP_EDGES div edges that the count leaves out, because with rshunt the
+# first div edge at tt came 7 input cycles after run rose and the last counted edge fell past the
+# end.
 
 # HELD CODES
 # The MASH registers take a code from sources that step from 0 up to 7, each held for two of its
@@ -316,7 +319,7 @@ def deck(corner, ghz, mode, taps=None):
     release = RUN_CYCLES * period
     if mode == "duty":
         logic = code_sources(vdd, HELD_CODE)
-        stop = (DUTY_BEGIN_CYCLES + (DUTY_PERIODS + 1) * (8 + HELD_CODE) + 2) * period
+        stop = (DUTY_BEGIN_CYCLES + (SKIP_EDGES + DUTY_PERIODS) * (8 + HELD_CODE) + 2) * period
     else:
         logic, stop = modulator(mode == "held", period, vdd)
     if taps is None:
