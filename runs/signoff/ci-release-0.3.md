@@ -1,0 +1,174 @@
+# CI budget of release 0.3
+
+CI builds the project from a clean clone and runs `make unit rtl` and `signoff run` on every
+configuration in signoff/, with each fault rerunning its row's bench at every corner. It must stay
+at about 120 CPU-minutes on the idle eight-core machine and under 180 on a busy one, with no bench
+over 25 CPU-minutes at one corner. The table below has a row for every run, from the release 0.2
+CI run through the runs that release 0.3 (part 2, the drawn divider) and release 0.4 (the flow)
+will add.
+
+## How the figures are taken
+
+- The release 0.2 column is the CI run of commit 7d03740 (runs/signoff/ci-release-0.2.md), read by
+  `make cpu-record` from the runs' own logs, with up to eight runs side by side on the otherwise
+  idle eight-core machine. Those figures are the idle-machine figures here.
+- A run made alone or two at a time is faster than the same run in CI. The model bench at tt on
+  commit 575b6c3 took 103.0 CPU-seconds alone (build/signoff/base_model_tt) against 133.8 in that
+  CI run, so a figure measured here is multiplied by 1.30 to stand for CI.
+- The same code took 139.1 CPU-minutes in signoff in that run and 173.6 on a busier host (the
+  design review of release 0.2, W12), so the busy figure is the idle one times 1.25.
+- Every figure not measured on the code it stands for is marked as an estimate with its basis.
+  The model rows add the cold start's measured growth (start_cpu_s of 69.7 to 82.0 against 14.3,
+  runs/model/cold-start.md), and the mmd rows are the new bench measured alone at commit dddaeb8
+  (runs/mmd/divider-input.md).
+- Extraction is of capacitance only, so the drawn divider adds no nodes to a deck, only coupling
+  capacitors. No extracted run has been made in this project yet, so the increments on the
+  extracted divider are assumed shares of each bench's time: 50% where the divider is the whole
+  deck (ilfd), 20% where it is a large part (trim_top, mmd) and 5% elsewhere.
+
+## Budget
+
+All figures in CPU-minutes. The last column is left for the final CI run of release 0.3.
+
+| run | release 0.2 CI, measured | budget | basis | final CI of release 0.3, measured |
+|---|---|---|---|---|
+| loop at ff | 15.25 | 15.25 | release 0.2 CI | |
+| loop at ss | 12.80 | 12.80 | release 0.2 CI | |
+| loop at tt | 14.08 | 14.08 | release 0.2 CI | |
+| trim_top at ff | 7.76 | 7.76 | release 0.2 CI | |
+| trim_top at ss | 6.89 | 6.89 | release 0.2 CI | |
+| trim_top at tt | 7.50 | 7.50 | release 0.2 CI | |
+| ilfd at ff | 0.69 | 0.69 | release 0.2 CI | |
+| ilfd at ff, -40 C | 0.73 | 0.73 | release 0.2 CI | |
+| ilfd at ff, 125 C | 0.69 | 0.69 | release 0.2 CI | |
+| ilfd at ss | 1.11 | 1.11 | release 0.2 CI | |
+| ilfd at ss, -40 C | 1.00 | 1.00 | release 0.2 CI | |
+| ilfd at ss, 125 C | 1.14 | 1.14 | release 0.2 CI | |
+| ilfd at tt | 0.62 | 0.62 | release 0.2 CI | |
+| ilfd at tt, -40 C | 0.81 | 0.81 | release 0.2 CI | |
+| ilfd at tt, 125 C | 0.71 | 0.71 | release 0.2 CI | |
+| ilfd at tt, sample 1 | 0.67 | 0.67 | release 0.2 CI | |
+| ilfd at tt, sample 2 | 0.64 | 0.64 | release 0.2 CI | |
+| ilfd at tt, sample 3 | 0.69 | 0.69 | release 0.2 CI | |
+| ilfd at tt, sample 4 | 0.66 | 0.66 | release 0.2 CI | |
+| ilfd at tt, sample 5 | 0.69 | 0.69 | release 0.2 CI | |
+| ilfd at ss, sample 1 (new) |  | 1.20 | estimate: ilfd at ss times 1.08, the samples' share at tt | |
+| ilfd at ss, sample 2 (new) |  | 1.20 | estimate: ilfd at ss times 1.08, the samples' share at tt | |
+| ilfd at ss, sample 3 (new) |  | 1.20 | estimate: ilfd at ss times 1.08, the samples' share at tt | |
+| ilfd at ss, sample 4 (new) |  | 1.20 | estimate: ilfd at ss times 1.08, the samples' share at tt | |
+| ilfd at ss, sample 5 (new) |  | 1.20 | estimate: ilfd at ss times 1.08, the samples' share at tt | |
+| ilfd at ff, sample 1 (new) |  | 0.75 | estimate: ilfd at ff times 1.08, the samples' share at tt | |
+| ilfd at ff, sample 2 (new) |  | 0.75 | estimate: ilfd at ff times 1.08, the samples' share at tt | |
+| ilfd at ff, sample 3 (new) |  | 0.75 | estimate: ilfd at ff times 1.08, the samples' share at tt | |
+| ilfd at ff, sample 4 (new) |  | 0.75 | estimate: ilfd at ff times 1.08, the samples' share at tt | |
+| ilfd at ff, sample 5 (new) |  | 0.75 | estimate: ilfd at ff times 1.08, the samples' share at tt | |
+| ilfd at ff, fault ilfd_trim_reversed | 0.68 | 0.68 | release 0.2 CI | |
+| ilfd at ss, fault ilfd_trim_reversed | 8.87 | 8.87 | release 0.2 CI | |
+| ilfd at tt, fault ilfd_trim_reversed | 0.74 | 0.74 | release 0.2 CI | |
+| mmd at ff | 2.75 | 3.56 | estimate: this bench measured alone, times 1.30 | |
+| mmd at ss | 5.44 | 5.97 | estimate: this bench measured alone, times 1.30 | |
+| mmd at tt | 2.71 | 3.70 | estimate: this bench measured alone, times 1.30 | |
+| model at ff | 2.21 | 3.68 | estimate: release 0.2 plus the cold start's growth measured alone, times 1.30 | |
+| model at ss | 2.29 | 3.49 | estimate: release 0.2 plus the cold start's growth measured alone, times 1.30 | |
+| model at tt | 2.23 | 3.61 | estimate: release 0.2 plus the cold start's growth measured alone, times 1.30 | |
+| model at ff, fault filter_swap | 1.85 | 3.32 | estimate: release 0.2 plus the cold start's growth measured alone, times 1.30 | |
+| model at ss, fault filter_swap | 1.84 | 3.04 | estimate: release 0.2 plus the cold start's growth measured alone, times 1.30 | |
+| model at tt, fault filter_swap | 1.92 | 3.30 | estimate: release 0.2 plus the cold start's growth measured alone, times 1.30 | |
+| supply at ff | 2.76 | 2.76 | release 0.2 CI | |
+| supply at ss | 2.63 | 2.63 | release 0.2 CI | |
+| supply at tt | 2.62 | 2.62 | release 0.2 CI | |
+| pump at ff | 0.88 | 0.88 | release 0.2 CI | |
+| pump at ss | 0.83 | 0.83 | release 0.2 CI | |
+| pump at tt | 0.82 | 0.82 | release 0.2 CI | |
+| pump at tt, sample 1 | 0.85 | 0.85 | release 0.2 CI | |
+| pump at tt, sample 2 | 0.91 | 0.91 | release 0.2 CI | |
+| pump at tt, sample 3 | 0.98 | 0.98 | release 0.2 CI | |
+| pump at tt, sample 4 | 0.97 | 0.97 | release 0.2 CI | |
+| pump at tt, sample 5 | 0.96 | 0.96 | release 0.2 CI | |
+| vco at ff | 2.34 | 2.34 | release 0.2 CI | |
+| vco at ss | 2.26 | 2.26 | release 0.2 CI | |
+| vco at tt | 2.36 | 2.36 | release 0.2 CI | |
+| logic at tt | 2.18 | 2.18 | release 0.2 CI | |
+| logic at tt, fault band_search_sign | 2.26 | 2.26 | release 0.2 CI | |
+| vco_drift at ff | 1.03 | 1.03 | release 0.2 CI | |
+| vco_drift at ss | 1.06 | 1.06 | release 0.2 CI | |
+| vco_drift at tt | 1.18 | 1.18 | release 0.2 CI | |
+| pfd_reset at ff | 0.20 | 0.20 | release 0.2 CI | |
+| pfd_reset at ss | 0.20 | 0.20 | release 0.2 CI | |
+| pfd_reset at tt | 0.19 | 0.19 | release 0.2 CI | |
+| ilfd_drawn at tt (new) |  | 0.62 | estimate: the ilfd bench's run at the same corner and temperature | |
+| ilfd_drawn at tt, -40 C (new) |  | 0.81 | estimate: the ilfd bench's run at the same corner and temperature | |
+| ilfd_drawn at tt, 125 C (new) |  | 0.71 | estimate: the ilfd bench's run at the same corner and temperature | |
+| ilfd_drawn at ss (new) |  | 1.11 | estimate: the ilfd bench's run at the same corner and temperature | |
+| ilfd_drawn at ss, -40 C (new) |  | 1.00 | estimate: the ilfd bench's run at the same corner and temperature | |
+| ilfd_drawn at ss, 125 C (new) |  | 1.14 | estimate: the ilfd bench's run at the same corner and temperature | |
+| ilfd_drawn at ff (new) |  | 0.69 | estimate: the ilfd bench's run at the same corner and temperature | |
+| ilfd_drawn at ff, -40 C (new) |  | 0.73 | estimate: the ilfd bench's run at the same corner and temperature | |
+| ilfd_drawn at ff, 125 C (new) |  | 0.69 | estimate: the ilfd bench's run at the same corner and temperature | |
+| GDS of the drawn divider from its script (new) |  | 0.20 | estimate: KLayout script on two small cells | |
+| DRC of ilfd_core and ilfd_bias (new) |  | 0.50 | estimate | |
+| LVS of ilfd_core and ilfd_bias (new) |  | 0.30 | estimate: notes give seconds for signoff extract | |
+| extraction of ilfd_core and ilfd_bias (new) |  | 0.20 | estimate: notes give seconds for signoff extract | |
+| GDS and LVS of the patched copy, fault fault_ilfd_via (new) |  | 0.50 | estimate: as the two rows above | |
+| ilfd: its 27 runs on the extracted divider, increment (new) |  | 15.43 | estimate: 50% of 30.9 | |
+| trim_top: its 3 runs on the extracted divider, increment (new) |  | 4.43 | estimate: 20% of 22.1 | |
+| mmd: its 3 runs on the extracted divider, increment (new) |  | 2.65 | estimate: 20% of 13.2 | |
+| loop: its 3 runs on the extracted divider, increment (new) |  | 2.11 | estimate: 5% of 42.1 | |
+| model: its 6 runs on the extracted divider, increment (new) |  | 1.02 | estimate: 5% of 20.4 | |
+| supply: its 3 runs on the extracted divider, increment (new) |  | 0.40 | estimate: 5% of 8.0 | |
+| pump: its 8 runs on the extracted divider, increment (new) |  | 0.36 | estimate: 5% of 7.2 | |
+| vco: its 3 runs on the extracted divider, increment (new) |  | 0.35 | estimate: 5% of 7.0 | |
+| vco_drift: its 3 runs on the extracted divider, increment (new) |  | 0.16 | estimate: 5% of 3.3 | |
+| OpenROAD flow of the logic, slow and fast corners (new, release 0.4) |  | 10.00 | estimate: about 10 CPU-minutes | |
+| make unit rtl, outside signoff | 3.10 | 3.10 | release 0.2, measured by /usr/bin/time | |
+| virtual environment install, outside signoff | 0.50 | 0.50 | release 0.2 | |
+
+## Totals
+
+| part | release 0.2 CI, measured | budget | final CI of release 0.3, measured |
+|---|---|---|---|
+| signoff, hazel configuration with its faults | 139.1 | 159.3 | |
+| signoff, ilfd configuration (drawn divider, DRC, LVS, extraction, fault_ilfd_via) | | 9.2 | |
+| the flow (release 0.4) | | 10.0 | |
+| increment of the hazel benches on the extracted divider | | 26.9 | |
+| outside signoff (tests, virtual environment) | 3.6 | 3.6 | |
+| whole of CI, idle machine (about 120 allowed) | 142.7 | 209.0 | |
+| whole of CI, busy host, times 1.25 (under 180 allowed) | 178.1 | 260.8 | |
+| largest run at one corner (25 allowed) | 15.25 (loop at ff) | 15.25, 19.0 on a busy host | |
+
+The budget does not hold. On the idle machine it comes to about 209 CPU-minutes against about
+120, and on a busy host to about 261 against 180. No run passes 25 CPU-minutes at one corner.
+Release 0.2 itself was already over the idle figure (142.7).
+
+## What must shrink
+
+To stay under 180 on a busy host, about 65 CPU-minutes must go at idle figures, and to come back
+to about 120, about 89. These are the runs that must shrink, largest first:
+
+| runs | budget | target | saving | where the time goes |
+|---|---|---|---|---|
+| loop, 3 runs with the extracted increment | 44.2 | 23 | 21.2 | the repeated open run before the closed one, and the 25 ps step over all 70 reference cycles (the design review of release 0.2, W12) |
+| ilfd, ilfd_drawn and their fault, 39 runs with the extracted increment | 53.8 | 30 | 24 | the fault ilfd_trim_reversed at ss (8.9) runs the search to the slow end; the ten new samples at ss and ff run the boost, drift, supply and steer cases that the sample rows do not use; ilfd_drawn repeats the ilfd bench's search on the same extracted divider |
+| trim_top, 3 runs with the extracted increment | 26.5 | 12 | 14.5 | the 160 ns wait after every code change (W12) |
+| model and its fault filter_swap, 6 runs | 21.5 | 16 | 5.5 | the cold start's four divider runs, each from the enable edge, could be one transient with the codes changed on the fly as the chip does |
+| mmd, 3 runs with the extracted increment | 15.8 | 10 | 5.8 | four counting runs at ss, where the divide-by-2 now fails before the MMD's own edge |
+| every other run | 47.2 | 47.2 | 0 | |
+
+The savings above come to about 71 CPU-minutes, which brings the idle figure to about 138 and the
+busy one to about 173. That is under 180 on a busy host but still about 18 over the idle figure,
+so the loop and trim_top must go further than the targets above, or the extracted increments
+must turn out smaller than assumed. The first
+extracted run of the drawn divider must be timed before its benches are added to CI.
+
+## Not in the table
+
+- The divider's 5-bit trim and the logic's band-search wait of about 4 us lengthen trim_top, the
+  ilfd bench and the logic bench. They were not measured here.
+- `make crossings` runs outside CI. Its pfd_reset run at ss_cold took 9.8 CPU-seconds (commit
+  23fff07). The whole target, eight benches at four crossings, is estimated at about 80
+  CPU-minutes from the release 0.2 CI times of the same benches.
+
+## Final CI run of release 0.3
+
+To be filled from the final CI run: the commit, the verdict, the wall time, the last column of
+both tables above from `make cpu-record`, and the time of `make unit rtl`.
