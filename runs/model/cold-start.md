@@ -52,6 +52,11 @@ The whole bench stays within 5 CPU-minutes a corner (2.6 to 2.8). The cold start
 grew from 14.3 CPU-seconds (the model bench at tt on commit 575b6c3, cpu_s 103.0, run alone in
 build/signoff/base_model_tt) to 70 to 82, most of it the four divider runs at about 13 s each.
 
+The mmd bench's decks changed after these runs (rshunt, a longer duty run, run held low for 12
+input cycles), and the MMD bound uses them. The model bench at tt was run again on commit ab1cdfa
+(`--out build/signoff/u_model_tt`, load average about 6.5): the same figures, start_fmax_ghz
+0.8016 and start_us 22.12, with start_cpu_s 87.7 and cpu_s 187.8.
+
 ## Why start_us does not move
 
 start_us is still 22.12 us at all three corners, now because the logic sets it. The band and trim

@@ -65,8 +65,8 @@ All figures in CPU-minutes. The last column is left for the final CI run of rele
 | ilfd at ff, fault ilfd_trim_reversed | 0.68 | 0.68 | release 0.2 CI | |
 | ilfd at ss, fault ilfd_trim_reversed | 8.87 | 8.87 | release 0.2 CI | |
 | ilfd at tt, fault ilfd_trim_reversed | 0.74 | 0.74 | release 0.2 CI | |
-| mmd at ff | 2.75 | 3.56 | estimate: this bench measured alone, times 1.30 | |
-| mmd at ss | 5.44 | 5.97 | estimate: this bench measured alone, times 1.30 | |
+| mmd at ff | 2.75 | 3.96 | estimate: this bench measured alone, times 1.30 | |
+| mmd at ss | 5.44 | 8.25 | estimate: this bench measured alone, times 1.30 | |
 | mmd at tt | 2.71 | 3.70 | estimate: this bench measured alone, times 1.30 | |
 | model at ff | 2.21 | 3.68 | estimate: release 0.2 plus the cold start's growth measured alone, times 1.30 | |
 | model at ss | 2.29 | 3.49 | estimate: release 0.2 plus the cold start's growth measured alone, times 1.30 | |
@@ -112,7 +112,7 @@ All figures in CPU-minutes. The last column is left for the final CI run of rele
 | GDS and LVS of the patched copy, fault fault_ilfd_via (new) |  | 0.50 | estimate: as the two rows above | |
 | ilfd: its 27 runs on the extracted divider, increment (new) |  | 15.43 | estimate: 50% of 30.9 | |
 | trim_top: its 3 runs on the extracted divider, increment (new) |  | 4.43 | estimate: 20% of 22.1 | |
-| mmd: its 3 runs on the extracted divider, increment (new) |  | 2.65 | estimate: 20% of 13.2 | |
+| mmd: its 3 runs on the extracted divider, increment (new) |  | 3.18 | estimate: 20% of 15.9 | |
 | loop: its 3 runs on the extracted divider, increment (new) |  | 2.11 | estimate: 5% of 42.1 | |
 | model: its 6 runs on the extracted divider, increment (new) |  | 1.02 | estimate: 5% of 20.4 | |
 | supply: its 3 runs on the extracted divider, increment (new) |  | 0.40 | estimate: 5% of 8.0 | |
@@ -127,23 +127,23 @@ All figures in CPU-minutes. The last column is left for the final CI run of rele
 
 | part | release 0.2 CI, measured | budget | final CI of release 0.3, measured |
 |---|---|---|---|
-| signoff, hazel configuration with its faults | 139.1 | 159.3 | |
+| signoff, hazel configuration with its faults | 139.1 | 161.9 | |
 | signoff, ilfd configuration (drawn divider, DRC, LVS, extraction, fault_ilfd_via) | | 9.2 | |
 | the flow (release 0.4) | | 10.0 | |
-| increment of the hazel benches on the extracted divider | | 26.9 | |
+| increment of the hazel benches on the extracted divider | | 27.5 | |
 | outside signoff (tests, virtual environment) | 3.6 | 3.6 | |
-| whole of CI, idle machine (about 120 allowed) | 142.7 | 209.0 | |
-| whole of CI, busy host, times 1.25 (under 180 allowed) | 178.1 | 260.8 | |
+| whole of CI, idle machine (about 120 allowed) | 142.7 | 212.2 | |
+| whole of CI, busy host, times 1.25 (under 180 allowed) | 178.1 | 264.8 | |
 | largest run at one corner (25 allowed) | 15.25 (loop at ff) | 15.25, 19.0 on a busy host | |
 
-The budget does not hold. On the idle machine it comes to about 209 CPU-minutes against about
-120, and on a busy host to about 261 against 180. No run passes 25 CPU-minutes at one corner.
+The budget does not hold. On the idle machine it comes to about 212 CPU-minutes against about
+120, and on a busy host to about 265 against 180. No run passes 25 CPU-minutes at one corner.
 Release 0.2 itself was already over the idle figure (142.7).
 
 ## What must shrink
 
-To stay under 180 on a busy host, about 65 CPU-minutes must go at idle figures, and to come back
-to about 120, about 89. These are the runs that must shrink, largest first:
+To stay under 180 on a busy host, about 68 CPU-minutes must go at idle figures, and to come back
+to about 120, about 92. These are the runs that must shrink, largest first:
 
 | runs | budget | target | saving | where the time goes |
 |---|---|---|---|---|
@@ -151,11 +151,11 @@ to about 120, about 89. These are the runs that must shrink, largest first:
 | ilfd, ilfd_drawn and their fault, 39 runs with the extracted increment | 53.8 | 30 | 24 | the fault ilfd_trim_reversed at ss (8.9) runs the search to the slow end; the ten new samples at ss and ff run the boost, drift, supply and steer cases that the sample rows do not use; ilfd_drawn repeats the ilfd bench's search on the same extracted divider |
 | trim_top, 3 runs with the extracted increment | 26.5 | 12 | 14.5 | the 160 ns wait after every code change (W12) |
 | model and its fault filter_swap, 6 runs | 21.5 | 16 | 5.5 | the cold start's four divider runs, each from the enable edge, could be one transient with the codes changed on the fly as the chip does |
-| mmd, 3 runs with the extracted increment | 15.8 | 10 | 5.8 | four counting runs at ss, where the divide-by-2 now fails before the MMD's own edge |
-| every other run | 47.2 | 47.2 | 0 | |
+| mmd, 3 runs with the extracted increment | 19.1 | 10 | 9.1 | five counting and held runs at ss, two of them at frequencies where the divide-by-2 fails before the MMD can be judged |
+| every other run | 47.1 | 47.1 | 0 | |
 
-The savings above come to about 71 CPU-minutes, which brings the idle figure to about 138 and the
-busy one to about 173. That is under 180 on a busy host but still about 18 over the idle figure,
+The savings above come to about 74 CPU-minutes, which brings the idle figure to about 138 and the
+busy one to about 172. That is under 180 on a busy host but still about 18 over the idle figure,
 so the loop and trim_top must go further than the targets above, or the extracted increments
 must turn out smaller than assumed. The first
 extracted run of the drawn divider must be timed before its benches are added to CI.
