@@ -59,8 +59,8 @@ plots: tuning lock phase-noise
 
 # CROSSINGS
 # Every block's shortest bench once at each crossing, outside CI, in a run folder of its own under
-# build/crossings/BENCH/CROSSING. make -j N sets how many run at once, e.g.
-# make crossings -j 2 CROSSING_BENCHES=pfd_reset CROSSINGS=ss_cold
+# build/crossings/BENCH/CROSSING. make -j N sets how many run at once, and -k lets the other runs
+# go on past a failed one, e.g. make -k crossings -j 2 CROSSING_BENCHES=pfd_reset CROSSINGS=ss_cold
 CROSSING_CONFIG := benches/crossings.toml
 CROSSINGS ?= ss_cold ff_hot_low ss_low_passives ff_high_passives
 CROSSING_BENCHES ?= pfd_reset pump vco supply mmd ilfd trim_top model

@@ -23,3 +23,12 @@ The deck was run again at the four crossings on commit 2ef781f, where R1 is 7.15
 reference sits on ten of its units. held_mv was 0, 0.0002, 0.0002 and 0 mV at ss_cold,
 ff_hot_low, ss_low_passives and ff_high_passives, with open_mv of 529.1, 649.7, 653.3 and
 539.0 mV. The row holds at every crossing.
+
+## Through make crossings
+
+The crossings now run from the committed configuration benches/crossings.toml, which takes every
+bench, row and locked limit from signoff/hazel.toml and adds the four crossings as corners. On
+commit 23fff07, `make crossings -j 1 CROSSING_BENCHES=pfd_reset CROSSINGS=ss_cold` ran the deck
+once into build/crossings/pfd_reset/ss_cold and gave held_mv = 0 and open_mv = 529.12, as the
+rerun above, in 9.8 CPU-seconds (the deck's elapsed time, read by benches/cpu_time.py). The other
+benches and crossings of the target were not run here.
