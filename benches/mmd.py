@@ -41,7 +41,7 @@ HALF_TOLERANCE = 0.25  # of a tap period, for each divide-by-2 output period
 # The run gate stays shut from the operating point until run rises, so the cells leave their
 # operating-point state only after the release, and the chain can take two short periods to
 # reach its running state (2 and then 4 input cycles at M = 8, ff, -40 C, 1.89 V). The divide-by-2
-# takes up to 22 tap cycles to start at ss and 125 C, so run stays low for 12 of its output cycles.
+# takes up to 22 tap cycles to start at ss and 125 C, so run stays low for 12 MMD input cycles.
 RUN_CYCLES = 12       # input cycles with run low at the start
 SKIP_EDGES = 2        # div edges after the release of run before the count starts
 SETTLE_CYCLES = 30    # longest wait for those edges, as the operating point leaves any state
@@ -60,9 +60,6 @@ LOW_GHZ = 0.40
 HELD_CODE = 2
 DUTY_BEGIN_CYCLES = RUN_CYCLES + 15  # run low, then the first div edge at most 15 input cycles later
 DUTY_PERIODS = 2          # div periods over which the supply currents are averaged
-# The run also holds the SKIP_EDGES div edges that the count leaves out, because with rshunt the
-# first div edge at tt came 7 input cycles after run rose and the last counted edge fell past the
-# end.
 
 # HELD CODES
 # The MASH registers take a code from sources that step from 0 up to 7, each held for two of its
@@ -319,6 +316,8 @@ def deck(corner, ghz, mode, taps=None):
     release = RUN_CYCLES * period
     if mode == "duty":
         logic = code_sources(vdd, HELD_CODE)
+        # The run also holds the div edges that the count skips, because the first div edge can come
+        # 7 input cycles after run rises (tt), and the last counted edge then fell past a shorter end.
         stop = (DUTY_BEGIN_CYCLES + (SKIP_EDGES + DUTY_PERIODS) * (8 + HELD_CODE) + 2) * period
     else:
         logic, stop = modulator(mode == "held", period, vdd)
