@@ -45,3 +45,24 @@ map of release 0.4:
 At 25 uA the peaking passes 3 dB at ff and at two crossings, and at 62.5 uA the bandwidth passes
 4 MHz at ff with high passives. A register map that offers these settings must say so, or limit
 them.
+
+## Cold start on the blocks of the run, ss_cold
+
+On commit 965b8db, where the cold start takes its parameters from the blocks of the same run
+(runs/model/cold-start.md), `make crossings -j 1 CROSSING_BENCHES=model CROSSINGS=ss_cold` ran
+the model bench once into build/crossings/model/ss_cold. Block figures are from the schematic,
+the rest from the model, and random jitter is an estimate.
+
+| figure | ss_cold |
+|---|---|
+| trim codes tried (divider GHz) | 8 (0.6528), 4 (0.4933), 6 (0.5812), 5 (0.5396) |
+| start_trim_code, start_free_ghz, start_trim_step_ghz | 4, 0.4933, 0.0463 |
+| start_fast_ghz / start_slow_ghz, start_fmax_ghz | 1.2990 / 0.5938, 0.7144 |
+| start_us (at most 30) | 22.12 |
+| band code, Kvco (GHz/V) | 7, -0.5158 |
+| bw_mhz, peaking_db, pm_deg | 2.127, 1.68, 62.4 |
+| rj_ps, rj_spread_ps (estimates) | 8.11, 70.6 |
+| start_cpu_s, cpu_s | 89.8, 196.0 |
+
+The code and free rate agree with the ilfd bench's at ss_cold (code 4, 0.4935 GHz). The loop
+figures are those of the earlier run above. The other crossings were not run here.
