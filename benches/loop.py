@@ -9,6 +9,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import blocks  # noqa: E402
 import edges  # noqa: E402
 import ilfd  # noqa: E402
+import kit  # noqa: E402
 import spice  # noqa: E402
 import vco  # noqa: E402
 from model import step  # noqa: E402
@@ -94,8 +95,13 @@ vmmd_run mmd_run 0 {vdd}
 vpfd_rst pfd_rst 0 pwl(0 {vdd} {HOLD} {vdd})
 
 xpll ref_clk en en en en en pfd_rst cp_en preset isel0 isel1 band0 band1 band2 band3 band4
-+ trim0 trim1 trim2 trim3 boost p_next0 p_next1 p_next2 mmd_run clk_out div_clk vctl vdda vddd 0 hazel_pll
++ trim0 trim1 trim2 trim3 boost p_next0 p_next1 p_next2 mmd_run clk_out div_clk up_mon dn_mon vctl vdda vddd 0 hazel_pll
 cserializer clk_out 0 150f
+
+* LOCK DETECTOR
+* The logic's input cells sit on the bench's supply, so their current stays out of the IP's power.
+{kit.monitor_load("up_mon", "vbench")}
+{kit.monitor_load("dn_mon", "vbench")}
 
 * PRESET STATE
 * The filter holds the preset vctl. The ring, the divide-by-2 and the 2/3 cells start from

@@ -27,12 +27,23 @@ vsel0 isel0 0 0
 vsel1 isel1 0 {vdd}
 vpreset preset 0 0
 xbias en iref_cp iref_vco iref_ilfd vref vdda 0 beta_bias
-xpfd ref_clk div_clk pfd_rst up upb dn dnb vdda 0 pfd
+xpfd ref_clk div_clk pfd_rst up upb dn dnb up_mon dn_mon vdda 0 pfd
 xpump up upb dn dnb en isel0 isel1 iref_cp vctl vdda 0 charge_pump
 xfilter vctl preset vmid vdda 0 loop_filter
 * other mirrors of the bias, loaded as in the loop
 vload_vco iref_vco 0 1.2
 vload_ilfd iref_ilfd 0 1.2
+
+* LOCK DETECTOR INPUTS
+* lock_detect's cells on each monitor (xor2, mux4, dlygate4sd3) and 100 um of wire
+Xup_mon_toggle 0 up_mon 0 0 vbench vbench up_mon_toggle sky130_fd_sc_hd__xor2_1
+Xup_mon_group up_mon 0 0 0 0 0 0 0 vbench vbench up_mon_group sky130_fd_sc_hd__mux4_1
+Xup_mon_stage up_mon 0 0 vbench vbench up_mon_stage sky130_fd_sc_hd__dlygate4sd3_1
+Cw_up_mon up_mon 0 12f
+Xdn_mon_toggle 0 dn_mon 0 0 vbench vbench dn_mon_toggle sky130_fd_sc_hd__xor2_1
+Xdn_mon_group dn_mon 0 0 0 0 0 0 0 vbench vbench dn_mon_group sky130_fd_sc_hd__mux4_1
+Xdn_mon_stage dn_mon 0 0 vbench vbench dn_mon_stage sky130_fd_sc_hd__dlygate4sd3_1
+Cw_dn_mon dn_mon 0 12f
 
 * BEHAVIOURAL OSCILLATOR AND DIVIDER
 * -0.5 GHz/V through 1.0 GHz at vdd/2

@@ -11,6 +11,7 @@ import numpy
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import edges  # noqa: E402
+import kit  # noqa: E402
 import spice  # noqa: E402
 import vco  # noqa: E402
 
@@ -25,9 +26,9 @@ SETTINGS = ((0, 0), (1, 0), (0, 1), (1, 1))
 KVCO_STEP = 0.02  # V either side of vmid
 BAND_SPAN = (1.6, 0.35)  # GHz, fastest and slowest a band-search run is sized for
 
-# filter capacitors at nominal density; only their ratio sets the balance point
-C1_NOMINAL = 33 * 2e-15 * 32.15 ** 2
-C2_NOMINAL = 2e-15 * 29.15 ** 2
+FILTER_CELL = "loop_filter"
+FILTER_NODES = ("zero", "vctl")  # C1 and C2 are every capacitor on these nets of the filter
+CAP_FREQUENCY = 1e6
 
 SEARCH_PAIR = (0.0, 10e-12)  # skews of the two opening runs, one reference edge each
 OPENING_START = 2e-9  # after the reset release
@@ -48,8 +49,102 @@ class BenchError(RuntimeError):
 
 # MEASUREMENTS
 
-def filter_charge(time, vctl, zero, start, stop):
+def subcircuit_lines(text, name):
+    """Element lines of subcircuit NAME in netlist TEXT, with continuations joined and comments dropped."""
+    joined = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not joined:
+                raise BenchError("netlist starts with a continuation line")
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    body = None
+    for line in joined:
+        fields = line.split()
+        if body is None:
+            if fields[0].lower() == ".subckt" and len(fields) > 1 and fields[1] == name:
+                body = []
+        elif fields[0].lower() == ".ends":
+            return body
+        else:
+            body.append(line)
+    raise BenchError(f"netlist holds no whole subcircuit {name}")
+
+
+def capacitors_on(lines, net):
+    """Fields of every capacitor among element LINES with a terminal on NET.
+
+    A capacitor is a C element or an instance of a kit capacitor (sky130_fd_pr__cap_*), each with
+    two terminals.
+    """
+    found = []
+    for line in lines:
+        fields = line.split()
+        kind = fields[0][0].lower()
+        if kind == "c":
+            terminals = fields[1:3] if len(fields) > 3 else fields[1:-1]
+        elif kind == "x":
+            positional = [field for field in fields[1:] if "=" not in field]
+            if not positional[-1].lower().startswith("sky130_fd_pr__cap_"):
+                continue
+            terminals = positional[:-1]
+        else:
+            continue
+        if len(terminals) != 2:
+            raise BenchError(f"capacitor line {line!r} does not have two terminals")
+        if net in terminals:
+            found.append(fields)
+    if not found:
+        raise BenchError(f"no capacitor on {net}")
+    return found
+
+
+def probe_copies(capacitors, net, probe):
+    """CAPACITORS copied with NET on PROBE and their other terminal on ground."""
+    copies = []
+    for fields in capacitors:
+        copy = [f"{fields[0]}_{probe}"]
+        for field in fields[1:3]:
+            copy.append(probe if field == net else "0")
+        copies.append(" ".join(copy + fields[3:]))
+    return copies
+
+
+def filter_capacitors(corner):
+    """C1 and C2 of the filter in the corner's netlist, in farads, at the corner.
+
+    Each capacitor is copied out of the netlist onto a probe source of its own. A copy draws its own
+    mismatch, which for capacitors of this area is under 0.1% of their value.
+    """
+    lines = subcircuit_lines(corner.netlist.read_text(errors="replace"), FILTER_CELL)
+    body = []
+    for index, net in enumerate(FILTER_NODES, start=1):
+        body.append(f"Vc{index} c{index}_probe 0 dc {corner.vdd / 2} ac 1")
+        body += probe_copies(capacitors_on(lines, net), net, f"c{index}_probe")
+    body += [".control", "set num_threads=1", f"ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}"]
+    for index in (1, 2):
+        body += [f"let c{index}_farad = abs(imag(i(vc{index}))) / (2 * pi * {CAP_FREQUENCY:g})",
+                 f'echo "c{index}_farad = $&c{index}_farad"']
+    body.append(".endc")
+    figures = spice.run(corner, "pump_filter_caps", "\n".join(body) + "\n")
+    return tuple(capacitance(figures, f"c{index}_farad") for index in (1, 2))
+
+
+def capacitance(figures, name):
+    value = figures.get(name)
+    if value is None or not math.isfinite(value) or not 1e-15 < value < 1e-9:
+        raise BenchError(f"capacitor figure {name} is {value}")
+    return value
+
+
+def filter_charge(time, vctl, zero, start, stop, capacitors):
     """Charge into the filter between START and STOP, from its two capacitor voltages, in coulombs.
+
+    CAPACITORS is (C1, C2) in farads, C1 on the R1-C1 node and C2 on vctl.
 
     The integral of the pump current would follow the time step; the capacitor voltages do not.
     """
@@ -62,7 +157,8 @@ def filter_charge(time, vctl, zero, start, stop):
         raise BenchError(f"waveform {time[0]:.3e} to {time[-1]:.3e} s does not cover {start:.3e} to {stop:.3e} s")
     zero_step = numpy.interp(stop, time, zero) - numpy.interp(start, time, zero)
     vctl_step = numpy.interp(stop, time, vctl) - numpy.interp(start, time, vctl)
-    return float(C1_NOMINAL * zero_step + C2_NOMINAL * vctl_step)
+    c1, c2 = capacitors
+    return float(c1 * zero_step + c2 * vctl_step)
 
 
 def balance_skew(pair, pair_charges, charge_at, runs=LOCK_RUNS, tolerance=SKEW_TOLERANCE, limit=MAX_OFFSET):
@@ -182,10 +278,11 @@ Ven en 0 {vdd}
 Vsel0 isel0 0 {isel0}
 Vsel1 isel1 0 {isel1}
 Vpreset preset 0 0
+Vlogic vlogic 0 {vdd}
 
 * BLOCKS
 xbias en iref_cp iref_vco iref_ilfd vref vdda 0 beta_bias
-xpfd ref_clk div_clk rst up upb dn dnb vdda 0 pfd
+xpfd ref_clk div_clk rst up upb dn dnb up_mon dn_mon vdda 0 pfd
 xpump {pump_nodes} en isel0 isel1 iref_cp {vctl_pump} vdda 0 charge_pump
 xfilter vctl preset vmid vdda 0 loop_filter
 
@@ -208,6 +305,10 @@ Cw_up up 0 2f
 Cw_upb upb 0 2f
 Cw_dn dn 0 2f
 Cw_dnb dnb 0 2f
+
+* LOCK DETECTOR
+{kit.monitor_load("up_mon", "vlogic")}
+{kit.monitor_load("dn_mon", "vlogic")}
 """
 
 
@@ -234,7 +335,7 @@ def locked_runs(corner, name, skews, cycles):
             for index in range(len(skews))]
 
 
-def cycle_charge(waves, cycles):
+def cycle_charge(waves, cycles, capacitors):
     """Net charge per reference cycle in a run of CYCLES reference edges.
 
     A run of one edge is taken from after the reset release to mid-cycle. A longer run leaves its
@@ -244,20 +345,20 @@ def cycle_charge(waves, cycles):
         raise BenchError("a run needs at least one reference edge")
     start = FIRST_EDGE + 0.5 * PERIOD if cycles > 1 else OPENING_START
     stop = FIRST_EDGE + (cycles - 0.5) * PERIOD
-    charge = filter_charge(waves["time"], waves["v(vctl)"], waves["v(xfilter.zero)"], start, stop)
+    charge = filter_charge(waves["time"], waves["v(vctl)"], waves["v(xfilter.zero)"], start, stop, capacitors)
     return charge / max(cycles - 1, 1)
 
 
-def locked_skew(corner):
+def locked_skew(corner, capacitors):
     """Ref-to-div skew at which the net charge per reference cycle is zero, and the long run there."""
     opening = locked_runs(corner, "pump_search", SEARCH_PAIR, 1)
     attempts = itertools.count()
 
     def long_run(skew):
         waves = locked_runs(corner, f"pump_lock{next(attempts)}", [skew], RIPPLE_CYCLES)[0]
-        return cycle_charge(waves, RIPPLE_CYCLES), waves
+        return cycle_charge(waves, RIPPLE_CYCLES, capacitors), waves
 
-    return balance_skew(SEARCH_PAIR, [cycle_charge(waves, 1) for waves in opening], long_run)
+    return balance_skew(SEARCH_PAIR, [cycle_charge(waves, 1, capacitors) for waves in opening], long_run)
 
 
 def ripple_amplitude(waves):
@@ -420,7 +521,8 @@ def main():
     corner = spice.Corner.from_environment()
     static = bias_and_filter(corner)
     mismatch = pump_mismatch(corner)
-    skew, locked = locked_skew(corner)
+    capacitors = filter_capacitors(corner)
+    skew, locked = locked_skew(corner, capacitors)
     amplitude, peak_to_peak = ripple_amplitude(locked)
     before = children_cpu()
     kvco, code = vco_gain(corner)
@@ -434,6 +536,8 @@ def main():
     print(f"filter_leak_pa = {max(static['leak_low_pa'], static['leak_high_pa']):.2f}")
     # pump and filter as measured, plus the 8 fF wire between the blocks
     print(f"vctl_cap_ff = {static['filter_cap_ff'] + static['pump_cap_ff'] + 8:.1f}")
+    print(f"c1_pf = {capacitors[0] * 1e12:.3f}")
+    print(f"c2_pf = {capacitors[1] * 1e12:.4f}")
     print(f"mismatch_pct = {mismatch:.3f}")
     print(f"offset_ps = {skew * 1e12:.3f}")
     print(f"ripple_uv = {amplitude * 1e6:.3f}")

@@ -19,7 +19,7 @@ PARENTS = [ROOT / "circuits" / name for name in ("vco.spice", "mmd.spice", "haze
 KIT_CELLS = ["sky130_fd_sc_hd__clkinv_16", "sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__nand2_1",
              "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__dlclkp_1", "sky130_fd_sc_hd__o21bai_1",
              "sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__buf_4",
-             "sky130_fd_sc_hd__dfstp_1"]
+             "sky130_fd_sc_hd__dfstp_1", "sky130_fd_sc_hd__buf_1"] + kit.MONITOR_CELLS
 
 # TRIM COUNT
 # The logic restarts the MMD on the ref_clk edge that opens its window, so the window starts on a
@@ -210,6 +210,7 @@ def top_deck(corner):
 * SUPPLIES
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vdd}
+Vlogic vlogic 0 {vdd}
 
 * CONTROLS
 * The fall of the three enables is moved by alter once the search is done.
@@ -231,8 +232,12 @@ Vboost boost 0 0
 {bits("p_next", MODULUS - 8, 3, vdd)}
 
 xpll ref_clk bias_en vco_en ilfd_en scl_en out_en pfd_rst cp_en preset isel0 isel1 band0 band1 band2 band3 band4
-+ trim0 trim1 trim2 trim3 boost p_next0 p_next1 p_next2 mmd_run clk_out div_clk vctl vdda vddd 0 hazel_pll
++ trim0 trim1 trim2 trim3 boost p_next0 p_next1 p_next2 mmd_run clk_out div_clk up_mon dn_mon vctl vdda vddd 0 hazel_pll
 Cserializer clk_out 0 150f
+
+* LOCK DETECTOR
+{kit.monitor_load("up_mon", "vlogic")}
+{kit.monitor_load("dn_mon", "vlogic")}
 
 {mmd_state}
 

@@ -1,12 +1,12 @@
 .subckt hazel_pll ref_clk bias_en vco_en ilfd_en scl_en out_en pfd_rst cp_en preset isel0 isel1
 + band0 band1 band2 band3 band4 trim0 trim1 trim2 trim3 boost p_next0 p_next1 p_next2 mmd_run
-+ clk_out div_clk vctl vdda vddd vss
++ clk_out div_clk up_mon dn_mon vctl vdda vddd vss
 
 * BIAS
 xbias bias_en iref_cp iref_vco iref_ilfd vref vdda vss beta_bias
 
 * DETECTOR, PUMP AND FILTER
-xpfd ref_clk div_clk pfd_rst up upb dn dnb vdda vss pfd
+xpfd ref_clk div_clk pfd_rst up upb dn dnb up_mon dn_mon vdda vss pfd
 xpump up upb dn dnb cp_en isel0 isel1 iref_cp vctl vdda vss charge_pump
 xfilter vctl preset vmid vdda vss loop_filter
 

@@ -1,4 +1,4 @@
-.subckt pfd ref div rst up upb dn dnb vdda vss
+.subckt pfd ref div rst up upb dn dnb up_mon dn_mon vdda vss
 
 * FLIP-FLOPS
 Xffup ref vdda clear vss vss vdda vdda qup sky130_fd_sc_hd__dfrtp_1 $ kit flip-flop
@@ -35,9 +35,18 @@ Xdngp qdn vss dnc vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=
 Xdnci dnc vss vss vdda vdda dnd sky130_fd_sc_hd__inv_1 $ as Xupa
 Xdno dnd vss vss vdda vdda dn sky130_fd_sc_hd__inv_2 $ as Xupo
 
+* MONITOR OUTPUTS
+* The lock detector's copies are taken from the flip-flops, not from up and dn, because the
+* pump pair's balance was set with the pump switches alone on the inv_2 outputs. Both buffers
+* load qup and qdn alike.
+Xupm qup vss vss vdda vdda up_mon sky130_fd_sc_hd__buf_1 $ smallest kit buffer, drives the logic's three input pins and the wire
+Xdnm qdn vss vss vdda vdda dn_mon sky130_fd_sc_hd__buf_1 $ as Xupm
+
 Cw_up up vss 1f $ wire estimate inside the block
 Cw_upb upb vss 1f $ wire estimate inside the block
 Cw_dn dn vss 1f $ wire estimate inside the block
 Cw_dnb dnb vss 1f $ wire estimate inside the block
+Cw_up_mon up_mon vss 1f $ wire estimate inside the block
+Cw_dn_mon dn_mon vss 1f $ wire estimate inside the block
 
 .ends

@@ -9,6 +9,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
 import pump  # noqa: E402
 
 PERIOD = 20e-9
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+CAPACITORS = (40e-12, 2e-12)  # C1, C2
 
 
 def ripple(time, amplitude, second=0.0, slope=0.0, offset=0.9):
@@ -22,36 +24,100 @@ class FilterChargeTest(unittest.TestCase):
     def setUp(self):
         self.time = numpy.linspace(0, 40e-9, 4001)
 
-    def test_known_charge(self):
-        # 10 uV on C1 and 20 uV on C2 between the two instants
+    def steps(self, zero_step, vctl_step):
         share = numpy.clip((self.time - 10e-9) / 5e-9, 0, 1)
-        zero = 0.9 + 1e-5 * share
-        vctl = 0.9 + 2e-5 * share
-        charge = pump.filter_charge(self.time, vctl, zero, 5e-9, 30e-9)
-        self.assertAlmostEqual(charge, pump.C1_NOMINAL * 1e-5 + pump.C2_NOMINAL * 2e-5, delta=1e-20)
+        return 0.9 + vctl_step * share, 0.9 + zero_step * share
+
+    def test_known_charge(self):
+        # 10 uV on 40 pF and 20 uV on 2 pF: 400 aC and 40 aC
+        vctl, zero = self.steps(1e-5, 2e-5)
+        charge = pump.filter_charge(self.time, vctl, zero, 5e-9, 30e-9, CAPACITORS)
+        self.assertAlmostEqual(charge, 4.4e-16, delta=1e-20)
+
+    def test_swapped_nodes_differ(self):
+        # 20 uV on 40 pF and 10 uV on 2 pF
+        vctl, zero = self.steps(2e-5, 1e-5)
+        charge = pump.filter_charge(self.time, vctl, zero, 5e-9, 30e-9, CAPACITORS)
+        self.assertAlmostEqual(charge, 8.2e-16, delta=1e-20)
 
     def test_redistribution_moves_no_charge(self):
         # C2 discharging into C1 through R1: the charge stays in the filter
         decay = numpy.exp(-self.time / 11e-9)
         vctl = 0.9 + 1e-3 * decay
-        zero = 0.9 - 1e-3 * pump.C2_NOMINAL / pump.C1_NOMINAL * decay
-        self.assertAlmostEqual(pump.filter_charge(self.time, vctl, zero, 1e-9, 39e-9), 0.0, delta=1e-21)
+        zero = 0.9 - 1e-3 * 0.05 * decay
+        self.assertAlmostEqual(pump.filter_charge(self.time, vctl, zero, 1e-9, 39e-9, CAPACITORS), 0.0,
+                               delta=1e-21)
 
     def test_window_outside_waveform_fails(self):
         flat = numpy.full_like(self.time, 0.9)
         with self.assertRaises(pump.BenchError):
-            pump.filter_charge(self.time, flat, flat, 5e-9, 50e-9)
+            pump.filter_charge(self.time, flat, flat, 5e-9, 50e-9, CAPACITORS)
         with self.assertRaises(pump.BenchError):
-            pump.filter_charge(self.time, flat, flat, 20e-9, 10e-9)
+            pump.filter_charge(self.time, flat, flat, 20e-9, 10e-9, CAPACITORS)
 
     def test_ragged_or_garbled_fails(self):
         flat = numpy.full_like(self.time, 0.9)
         with self.assertRaises(pump.BenchError):
-            pump.filter_charge(self.time, flat[:-1], flat, 5e-9, 30e-9)
+            pump.filter_charge(self.time, flat[:-1], flat, 5e-9, 30e-9, CAPACITORS)
         garbled = flat.copy()
         garbled[100] = float("nan")
         with self.assertRaises(pump.BenchError):
-            pump.filter_charge(self.time, flat, garbled, 5e-9, 30e-9)
+            pump.filter_charge(self.time, flat, garbled, 5e-9, 30e-9, CAPACITORS)
+
+
+class FilterNetlistTest(unittest.TestCase):
+
+    def lines(self, name="loop_filter_caps.spice"):
+        return pump.subcircuit_lines((CASES / name).read_text(), "loop_filter")
+
+    def test_capacitors_of_each_node(self):
+        lines = self.lines()
+        zero = pump.capacitors_on(lines, "zero")
+        vctl = pump.capacitors_on(lines, "vctl")
+        self.assertEqual([fields[0] for fields in zero], ["Xc1"])
+        self.assertEqual(sorted(fields[0] for fields in vctl), ["Cw_vctl", "Xc2"])
+
+    def test_continuation_keeps_parameters(self):
+        zero = pump.capacitors_on(self.lines(), "zero")
+        self.assertIn("m=23", zero[0])
+
+    def test_other_subcircuit_is_not_read(self):
+        # the same net names in another cell carry a 9 pF capacitor
+        fields = [line.split()[0] for line in self.lines()]
+        self.assertNotIn("Cdecoy", fields)
+
+    def test_probe_copies(self):
+        copies = pump.probe_copies(pump.capacitors_on(self.lines(), "vctl"), "vctl", "c2_probe")
+        self.assertIn("Cw_vctl_c2_probe c2_probe 0 10f", copies)
+        self.assertIn("Xc2_c2_probe c2_probe 0 sky130_fd_pr__cap_mim_m3_1 w=29 l=29", copies)
+
+    def test_capacitor_on_the_other_side(self):
+        # C1 drawn with the zero node second
+        zero = pump.capacitors_on(self.lines("loop_filter_caps_flipped.spice"), "zero")
+        copies = pump.probe_copies(zero, "zero", "c1_probe")
+        self.assertEqual(copies, ["Xc1_c1_probe 0 c1_probe sky130_fd_pr__cap_mim_m3_1 w=32 l=32 m=23"])
+
+    def test_missing_cell_fails(self):
+        with self.assertRaises(pump.BenchError):
+            pump.subcircuit_lines((CASES / "loop_filter_caps.spice").read_text(), "nocell")
+
+    def test_unclosed_cell_fails(self):
+        with self.assertRaises(pump.BenchError):
+            self.lines("loop_filter_caps_unclosed.spice")
+
+    def test_node_without_capacitor_fails(self):
+        with self.assertRaises(pump.BenchError):
+            pump.capacitors_on(self.lines(), "vmid")
+
+    def test_garbled_capacitor_fails(self):
+        with self.assertRaises(pump.BenchError):
+            pump.capacitors_on(["Cbad zero 10f"], "zero")
+
+    def test_capacitance_figure(self):
+        self.assertEqual(pump.capacitance({"c1_farad": 4.76e-11}, "c1_farad"), 4.76e-11)
+        for figures in ({}, {"c1_farad": float("nan")}, {"c1_farad": 0.0}, {"c1_farad": 2.0}):
+            with self.assertRaises(pump.BenchError):
+                pump.capacitance(figures, "c1_farad")
 
 
 def pump_line(root, current=50e-6, curve=0.0):
@@ -120,7 +186,7 @@ def locked_waves(cycles, charge_per_cycle, amplitude=3e-5):
     carries a tone that passes zero at mid-cycle."""
     time = numpy.linspace(0, pump.FIRST_EDGE + (cycles - 0.5) * PERIOD + pump.RUN_TAIL, 20001)
     edges_passed = numpy.clip(numpy.floor((time - pump.FIRST_EDGE) / PERIOD) + 1, 0, cycles)
-    zero = 0.9 + edges_passed * charge_per_cycle / (pump.C1_NOMINAL + pump.C2_NOMINAL)
+    zero = 0.9 + edges_passed * charge_per_cycle / sum(CAPACITORS)
     vctl = zero + amplitude * numpy.sin(2 * math.pi * (time - pump.FIRST_EDGE) / PERIOD)
     return {"time": time, "v(vctl)": vctl, "v(xfilter.zero)": zero}
 
@@ -129,18 +195,18 @@ class CycleChargeTest(unittest.TestCase):
 
     def test_charge_per_cycle_of_a_long_run(self):
         waves = locked_waves(3, 2e-16)
-        self.assertAlmostEqual(pump.cycle_charge(waves, 3), 2e-16, delta=1e-19)
+        self.assertAlmostEqual(pump.cycle_charge(waves, 3, CAPACITORS), 2e-16, delta=1e-19)
 
     def test_opening_run_takes_its_one_edge(self):
         waves = locked_waves(1, -3e-16, amplitude=0.0)
-        self.assertAlmostEqual(pump.cycle_charge(waves, 1), -3e-16, delta=1e-19)
+        self.assertAlmostEqual(pump.cycle_charge(waves, 1, CAPACITORS), -3e-16, delta=1e-19)
 
     def test_short_waveform_fails(self):
         waves = locked_waves(2, 2e-16)
         with self.assertRaises(pump.BenchError):
-            pump.cycle_charge(waves, 3)
+            pump.cycle_charge(waves, 3, CAPACITORS)
         with self.assertRaises(pump.BenchError):
-            pump.cycle_charge(waves, 0)
+            pump.cycle_charge(waves, 0, CAPACITORS)
 
     def test_ripple_of_the_last_cycle(self):
         waves = locked_waves(pump.RIPPLE_CYCLES, 0.0, amplitude=3e-5)
