@@ -21,31 +21,39 @@ REFERENCE_PERIOD = 20e-9
 MODULUS = 10                  # spread off
 RATIO = 2 * MODULUS           # VCO cycles a reference cycle
 START_ERROR = 1.5e-9          # divider lags, so the first pulse is up (R10)
-PAUSE = 3 * REFERENCE_PERIOD  # the reference is placed here, from the divider edges so far
-PAUSE_EDGES = 2               # divider edges needed before the pause
+PAUSE_EDGES = 2               # divider edges needed before the pause, both after the move
 START_EDGES = 3               # divider edges before release; the first period is left out
 GUARD = 0.5e-9                # least time from the pause to the release
 LOOP_CYCLES = 70              # compared reference edges after release, past the undershoot
 SETTLED_CYCLES = 20           # lock_typical and lock_all judge these last cycles
 HOLD = 1.0                    # s, a source edge that never comes in the run
-PRESET_RUN = 4.5 * REFERENCE_PERIOD  # open run that measures the loop's own frequency at the lock point, with three edges after the MMD's retimed start
+PRESET_RUN = 4.5 * REFERENCE_PERIOD  # open part that measures the loop's own frequency at the lock point, with three edges after the MMD's retimed start
 PRESET_LIMIT = 0.05           # V, largest move of the preset from the lock point
+MOVE_START = 0.2e-9           # after the open part's stop
+MOVE_EDGE = 100e-12
+MOVE_CHARGE_TIME = 1e-9       # the move's charge is its current times this
+MOVE_SETTLE = 2e-9            # before the first divider edge that places the reference
+PAUSE_MARGIN = 2e-9           # after the second such edge, as predicted
 STEP_LIMIT = 25e-12           # s, largest time step, 40 a VCO cycle
+MONITOR_WINDOW = 5e-9         # lock_detect's pulse window, a quarter reference period
 
 PRESET_WAVE = "loop_preset_wave.txt"
+MOVE_SCRIPT = "loop_move.cmd"
 PAUSE_WAVE = "loop_pause_wave.txt"
 PLACE_SCRIPT = "loop_place.cmd"
 WAVE = "loop_wave.txt"
 SUPPLY_WAVE = "loop_supply.txt"
+MONITOR_WAVE = "loop_monitor.txt"
 WAVE_NAMES = ["v(ref_clk)", "v(div_clk)", "v(vctl)"]
 SUPPLY_NAMES = ["i(vdda)", "i(vddd)"]
+MONITOR_NAMES = ["v(up_mon)", "v(dn_mon)"]
 
 
 @dataclasses.dataclass
 class LoopRun:
     """One closed run. Phase errors are divider edge minus reference edge, so positive means the
     divider lags; the frequency error is the VCO's at release less RATIO / REFERENCE_PERIOD.
-    vctl_preset is where the run starts, moved from the searched lock point by the open run."""
+    vctl_preset is the searched lock point moved by the open part of the run."""
     reference_edges: numpy.ndarray   # s, the compared reference edges after release
     phase_errors: numpy.ndarray      # s, one for each reference edge
     start_error: float               # s, at the first compared edge
@@ -57,6 +65,9 @@ class LoopRun:
     preset_frequency_error: float    # Hz, at the lock point in the open run
     gain: float                      # Hz/V at the VCO output, from the oscillator bench
     power: float                     # W, over the last SETTLED_CYCLES reference periods
+    monitor_up: float                # s, widest up_mon pulse in the last SETTLED_CYCLES cycles
+    monitor_dn: float                # s, widest dn_mon pulse there
+    monitor_errors: int              # cycles there that lock_detect would mark as errors
 
 
 def bits(name, code, width, vdd):
@@ -103,8 +114,15 @@ cserializer clk_out 0 150f
 {kit.monitor_load("up_mon", "vbench")}
 {kit.monitor_load("dn_mon", "vbench")}
 
+* PRESET MOVE
+* The open part's frequency error is taken out by charge into both filter capacitors at once, so
+* vctl and the zero move together and R1 carries no settling current. C1's plate is reached by
+* its flattened name. The move script sets both pulses.
+ipreset_zero 0 xpll.xfilter.zero pwl(0 0 {HOLD} 0)
+ipreset_vctl 0 vctl pwl(0 0 {HOLD} 0)
+
 * PRESET STATE
-* The filter holds the preset vctl. The ring, the divide-by-2 and the 2/3 cells start from
+* The filter holds the lock point. The ring, the divide-by-2 and the 2/3 cells start from
 * set states.
 .ic v(vctl)={vctl} v(xpll.xfilter.zero)={vctl}
 .ic v(xpll.xvco.ring1p)={vdd - 0.3} v(xpll.xvco.ring1n)={vdd - 0.7}
@@ -119,47 +137,48 @@ cserializer clk_out 0 150f
 * phase error by more than 0.1 ps.
 .option abstol=1e-9 vntol=1e-5
 
-.save v(ref_clk) v(div_clk) v(vctl) i(vdda) i(vddd)
+.save v(ref_clk) v(div_clk) v(vctl) i(vdda) i(vddd) v(up_mon) v(dn_mon)
 """
 
 
-def preset_deck(corner, trim, band, vctl):
+def deck(corner, trim, band, vctl, gain, capacitors, limit):
+    bench = pathlib.Path(__file__).resolve()
+    move = f"{sys.executable} {bench} move {corner.vdd} {gain:.6e} {capacitors[0]:.6e} {capacitors[1]:.6e}"
+    place = f"{sys.executable} {bench} place {corner.vdd}"
     return circuit(corner, trim, band, vctl) + f"""
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10p {PRESET_RUN} 0 {STEP_LIMIT}
+
+* OPEN PART AND MOVE
+* The run stops once the divider has three edges, a script moves the filter by the frequency
+* error seen so far and sets the pause, and the same run goes on. ngspice keeps a met stop
+* condition, so every stop is deleted before the next is set.
+stop when time > {PRESET_RUN}
+tran 10p {limit} 0 {STEP_LIMIT}
 wrdata {PRESET_WAVE} v(div_clk)
-rusage all
-.endc
-"""
-
-
-def deck(corner, trim, band, vctl, limit):
-    place = f"{sys.executable} {pathlib.Path(__file__).resolve()} place {corner.vdd}"
-    return circuit(corner, trim, band, vctl) + f"""
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
+shell {move}
+source {MOVE_SCRIPT}
+delete all
+stop when time > $loop_pause
+resume
 
 * PAUSE AND PLACE
-* The run stops once the divider has settled, a script places the reference and the release
-* from the divider edges so far, and the same run goes on. The end of the run is known only
-* then, so the script hands it back in loop_end, rounded up because ngspice keeps six digits
-* of a variable. ngspice may print "Too many iterations
-* without convergence" at the pause although the run goes on, with no step in any waveform.
-stop when time > {PAUSE}
-tran 10p {limit} 0 {STEP_LIMIT}
+* A script places the reference and the release from the divider edges after the move. The end
+* of the run is known only then, so the script hands it back in loop_end, rounded up because
+* ngspice keeps six digits of a variable. ngspice may print "Too many iterations without
+* convergence" at a stop although the run goes on, with no step in any waveform.
 wrdata {PAUSE_WAVE} v(div_clk)
 shell {place}
 source {PLACE_SCRIPT}
+delete all
 stop when time > $loop_end
 resume
 
 wrdata {WAVE} {" ".join(WAVE_NAMES)}
 wrdata {SUPPLY_WAVE} {" ".join(SUPPLY_NAMES)}
+wrdata {MONITOR_WAVE} {" ".join(MONITOR_NAMES)}
 
 * time points, Newton iterations and load time, for the run-time record
 rusage all
@@ -167,7 +186,7 @@ rusage all
 """
 
 
-def placement(divider, pause=PAUSE, start_error=START_ERROR, period=REFERENCE_PERIOD):
+def placement(divider, pause, start_error=START_ERROR, period=REFERENCE_PERIOD):
     """Release and first reference edge, placed START_ERROR ahead of a predicted divider edge.
 
     The divider edges before PAUSE give the last divider period. The target is the first predicted
@@ -212,10 +231,128 @@ def place_script(release, first, vdd):
 def place(vdd, folder="."):
     """Run by the deck at the pause, in the run's folder."""
     folder = pathlib.Path(folder)
-    waves = edges.read_wrdata(folder / PAUSE_WAVE, ["v(div_clk)"])
-    divider = edges.crossings(waves["time"], waves["v(div_clk)"], edges.level(vdd))
-    release, first = placement(divider)
+    release, first = paused_placement(vdd, folder)
     (folder / PLACE_SCRIPT).write_text(place_script(release, first, vdd))
+
+
+def paused_placement(vdd, folder):
+    """Release and first reference edge from the divider edges up to the pause, which is set by the
+    open part. The two edges that give the period must both come after the move has settled."""
+    _, pause = preset_move(vdd, folder)
+    waves = edges.read_wrdata(pathlib.Path(folder) / PAUSE_WAVE, ["v(div_clk)"])
+    divider = edges.crossings(waves["time"], waves["v(div_clk)"], edges.level(vdd))
+    settled = after_move(divider[divider < pause])
+    if settled.size < PAUSE_EDGES:
+        raise edges.WaveformError(f"{settled.size} divider edges between the move and the pause, {PAUSE_EDGES} needed")
+    return placement(divider, pause)
+
+
+# PRESET MOVE
+
+def pause_after_move(divider, start=PRESET_RUN, period=REFERENCE_PERIOD):
+    """The pause, a margin after the second divider edge predicted once the move has settled.
+
+    The edges come on from the open part's last one at its last period. Returns the pause rounded
+    up to the six digits an ngspice variable keeps.
+    """
+    divider = numpy.asarray(divider, dtype=float)
+    divider = divider[divider < start]
+    if divider.size < START_EDGES:
+        raise edges.WaveformError(f"{divider.size} divider edges in the open part, {START_EDGES} needed")
+    cycle = divider[-1] - divider[-2]
+    if not 0.8 * period < cycle < 1.2 * period:
+        raise edges.WaveformError(f"divider period {cycle * 1e9:.3f} ns, reference {period * 1e9:.3f} ns")
+    settled = start + MOVE_START + 2 * MOVE_EDGE + MOVE_CHARGE_TIME + MOVE_SETTLE
+    count = math.ceil((settled - divider[-1]) / cycle)
+    return rounded_up(divider[-1] + (count + 1) * cycle + PAUSE_MARGIN)
+
+
+def after_move(divider, start=PRESET_RUN):
+    """Divider edges that come after the move has settled."""
+    divider = numpy.asarray(divider, dtype=float)
+    return divider[divider > start + MOVE_START + 2 * MOVE_EDGE + MOVE_CHARGE_TIME + MOVE_SETTLE]
+
+
+def move_script(move, capacitors, pause, start=PRESET_RUN):
+    """ngspice lines that put MOVE (V) on both filter capacitors (C1, C2 in F) and set the pause."""
+    begin = start + MOVE_START
+    lines = ["*ng_script"]
+    for source, capacitor in zip(("ipreset_zero", "ipreset_vctl"), capacitors):
+        current = capacitor * move / MOVE_CHARGE_TIME
+        points = [(0, 0), (begin, 0), (begin + MOVE_EDGE, current),
+                  (begin + MOVE_CHARGE_TIME, current), (begin + MOVE_CHARGE_TIME + MOVE_EDGE, 0)]
+        lines.append(f"alter @{source}[pwl] = [ " + " ".join(f"{time:.6e} {value:.6e}" for time, value in points) + " ]")
+    lines += [f"set loop_pause = {pause:.5e}", ""]
+    return "\n".join(lines)
+
+
+def preset_move(vdd, folder, gain=None, lock_point=0.0):
+    """The frequency error of the open part and the pause after it, from its divider wave in FOLDER.
+
+    With GAIN (Hz/V) it also returns the preset that takes the error out, LOCK_POINT moved.
+    """
+    opened = edges.read_wrdata(pathlib.Path(folder) / PRESET_WAVE, ["v(div_clk)"])
+    divider = edges.crossings(opened["time"], opened["v(div_clk)"], edges.level(vdd))
+    error, _ = start_frequency_error(divider, PRESET_RUN)
+    pause = pause_after_move(divider)
+    if gain is None:
+        return error, pause
+    return error, pause, corrected_preset(lock_point, error, gain)
+
+
+def move(vdd, gain, capacitors, folder="."):
+    """Run by the deck at the end of the open part, in the run's folder."""
+    folder = pathlib.Path(folder)
+    _, pause, shift = preset_move(vdd, folder, gain, lock_point=0.0)
+    (folder / MOVE_SCRIPT).write_text(move_script(shift, capacitors, pause))
+
+
+# MONITORS
+
+def monitor_pulses(time, value, level):
+    """Rise time and width of every pulse on VALUE. A pulse still high at the end has a width of
+    None, and its rise is kept with the end of the record as a second entry."""
+    rises = edges.crossings(time, value, level)
+    falls = edges.crossings(time, value, level, rising=False)
+    pulses = []
+    for rise in rises:
+        later = falls[falls > rise]
+        pulses.append((float(rise), float(later[0] - rise) if later.size else None))
+    return pulses
+
+
+def monitor_check(time, up, dn, level, reference, period=REFERENCE_PERIOD, window=MONITOR_WINDOW):
+    """Widest up and dn monitor pulse, and the count of cycles of REFERENCE (edges) with a pulse
+    that lock_detect would find still high WINDOW after its rising edge.
+
+    A cycle owns the pulses that rise within half a period of its reference edge, and must hold at
+    least one of each, since the detector resets both outputs together every cycle. A pulse still
+    high when the record ends is an error once it has lasted WINDOW, and undecided before.
+    """
+    time = numpy.asarray(time, dtype=float)
+    reference = numpy.asarray(reference, dtype=float)
+    if reference.size == 0:
+        raise edges.WaveformError("no reference edges to judge the monitors on")
+    end = time[-1]
+    widest = {}
+    flagged = set()
+    for name, value in (("up", up), ("dn", dn)):
+        pulses = monitor_pulses(time, value, level)
+        widest[name] = 0.0
+        for cycle, edge in enumerate(reference):
+            owned = [(rise, width) for rise, width in pulses if edge - period / 2 <= rise < edge + period / 2]
+            if not owned:
+                raise edges.WaveformError(f"no {name} monitor pulse at the reference edge {edge:.4e} s")
+            for rise, width in owned:
+                if width is None:
+                    if end - rise < window:
+                        raise edges.WaveformError(f"{name} monitor still high at the end, {(end - rise) * 1e9:.2f} ns "
+                                                  "after its rise, so the window is undecided")
+                    width = end - rise
+                widest[name] = max(widest[name], width)
+                if width >= window:
+                    flagged.add(cycle)
+    return widest["up"], widest["dn"], len(flagged)
 
 
 def window_mean(time, value, start, stop):
@@ -265,31 +402,26 @@ def oscillator_gain(corner, band, vctl):
     return (high - low) * 1e9 / (2 * vco.KVCO_STEP)
 
 
-def closed_run(corner, trim, band, vctl, gain=None):
+def closed_run(corner, trim, band, vctl, capacitors, gain=None):
     """The whole transistor loop from the preset codes, through the step response.
 
     VCTL is the lock point that the searches found on the oscillator bench. The loop's oscillator
-    runs a few MHz away from it, so a short open run measures that error, and the closed run
-    starts from a preset that the oscillator bench's gain moves by the error.
+    runs a few MHz away from it, so the run starts open at VCTL, measures that error, moves the
+    filter by it at the oscillator bench's gain, and closes from there. CAPACITORS is the filter's
+    (C1, C2) in farads.
     """
-    for name in (PRESET_WAVE, PAUSE_WAVE, PLACE_SCRIPT, WAVE, SUPPLY_WAVE):
+    for name in (PRESET_WAVE, MOVE_SCRIPT, PAUSE_WAVE, PLACE_SCRIPT, WAVE, SUPPLY_WAVE, MONITOR_WAVE):
         (corner.workdir / name).unlink(missing_ok=True)
     half = edges.level(corner.vdd)
-
-    # lock point in the loop
     if gain is None:
         gain = oscillator_gain(corner, band, vctl)
-    spice.run(corner, "loop_preset", preset_deck(corner, trim, band, vctl), includes=PARENTS, kit=True)
-    opened = edges.read_wrdata(corner.workdir / PRESET_WAVE, ["v(div_clk)"])
-    preset_error, _ = start_frequency_error(edges.crossings(opened["time"], opened["v(div_clk)"], half), PRESET_RUN)
-    preset = corrected_preset(vctl, preset_error, gain)
 
-    limit = PAUSE + 4 * REFERENCE_PERIOD + end_of_run(0.0)
-    spice.run(corner, "loop", deck(corner, trim, band, preset, limit), includes=PARENTS, kit=True)
+    limit = PRESET_RUN + 4 * REFERENCE_PERIOD + end_of_run(0.0) + 4 * REFERENCE_PERIOD
+    spice.run(corner, "loop", deck(corner, trim, band, vctl, gain, capacitors, limit), includes=PARENTS, kit=True)
 
-    # the deck's own placement, again from the same edges
-    paused = edges.read_wrdata(corner.workdir / PAUSE_WAVE, ["v(div_clk)"])
-    release, first = placement(edges.crossings(paused["time"], paused["v(div_clk)"], half))
+    # the deck's own move and placement, again from the same edges
+    preset_error, _, preset = preset_move(corner.vdd, corner.workdir, gain, vctl)
+    release, first = paused_placement(corner.vdd, corner.workdir)
     stop = end_of_run(first)
 
     waves = edges.read_wrdata(corner.workdir / WAVE, WAVE_NAMES)
@@ -307,8 +439,12 @@ def closed_run(corner, trim, band, vctl, gain=None):
     current = supply["i(vdda)"] + supply["i(vddd)"]
     power = -corner.vdd * window_mean(supply["time"], current, stop - SETTLED_CYCLES * REFERENCE_PERIOD, stop)
 
+    monitors = edges.read_wrdata(corner.workdir / MONITOR_WAVE, MONITOR_NAMES)
+    monitor_up, monitor_dn, monitor_errors = monitor_check(monitors["time"], monitors["v(up_mon)"],
+                                                           monitors["v(dn_mon)"], half, reference[-SETTLED_CYCLES:])
+
     return LoopRun(reference, errors, float(errors[0]), frequency_error, divider_period, release, preset, vctl,
-                   preset_error, gain, power)
+                   preset_error, gain, power, monitor_up, monitor_dn, monitor_errors)
 
 
 def main():
@@ -327,7 +463,7 @@ def main():
     print(f"codes_cpu_s = {spice.cpu_seconds():.1f}")
 
     # TRANSISTOR LOOP
-    run = closed_run(corner, trim, band, vctl, gain=measured["kvco"])
+    run = closed_run(corner, trim, band, vctl, (measured["c1"], measured["c2"]), gain=measured["kvco"])
     print(f"vctl_preset_v = {run.vctl_preset:.4f}")
     print(f"preset_freq_err_mhz = {run.preset_frequency_error * 1e-6:.3f}")
     numpy.savetxt(corner.workdir / "phase_error.txt", numpy.column_stack([run.reference_edges, run.phase_errors]),
@@ -339,6 +475,10 @@ def main():
     print(f"drift_ps_per_cycle = {edges.slope_per_cycle(run.phase_errors, SETTLED_CYCLES) * 1e12:.3f}")
     print(f"start_freq_err_mhz = {run.frequency_error * 1e-6:.3f}")
     print(f"power_mw = {run.power * 1e3:.3f}")
+    print(f"monitor_up_ps = {run.monitor_up * 1e12:.1f}")
+    print(f"monitor_dn_ps = {run.monitor_dn * 1e12:.1f}")
+    print(f"monitor_pulse_ps = {max(run.monitor_up, run.monitor_dn) * 1e12:.1f}")
+    print(f"monitor_errors = {run.monitor_errors}")
 
     # AGREEMENT
     # The model starts from the transistor run's own phase and frequency error at release.
@@ -347,7 +487,9 @@ def main():
 
 
 if __name__ == "__main__":
-    if sys.argv[1:2] == ["place"]:
+    if sys.argv[1:2] == ["move"]:
+        move(float(sys.argv[2]), float(sys.argv[3]), (float(sys.argv[4]), float(sys.argv[5])))
+    elif sys.argv[1:2] == ["place"]:
         place(float(sys.argv[2]))
     else:
         main()

@@ -139,29 +139,183 @@ class WindowMeanTest(unittest.TestCase):
             loop.window_mean(numpy.arange(5.0), numpy.arange(4.0), 1, 2)
 
 
-class PauseWaveTest(unittest.TestCase):
+def square(edges_at, stop, high=1.8, step=10e-12, width=10e-9):
+    """A divider-like wave rising at EDGES_AT, high for WIDTH, sampled every STEP up to STOP."""
+    time = numpy.arange(0, stop, step)
+    value = numpy.zeros_like(time)
+    for edge in edges_at:
+        value[(time >= edge) & (time < edge + width)] = high
+    return time, value
 
-    def test_place_writes_the_script(self):
+
+def write_wave(path, time, value):
+    lines = ["time v(div_clk)"] + [f"{moment:.6e} {level:.6e}" for moment, level in zip(time, value)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+class MoveTest(unittest.TestCase):
+
+    def test_pause_after_two_settled_edges(self):
+        # settled at 93.4 ns: edges at 113 and 133 ns, so the pause is 2 ns after 133
+        self.assertAlmostEqual(loop.pause_after_move(33e-9 + numpy.arange(3) * 20e-9), 135e-9, delta=1e-15)
+        # settled before the edge at 95 ns, which counts
+        self.assertAlmostEqual(loop.pause_after_move(35e-9 + numpy.arange(3) * 20e-9), 117e-9, delta=1e-15)
+
+    def test_pause_follows_the_last_period(self):
+        slow = loop.pause_after_move(35e-9 + numpy.arange(3) * 20.1e-9)
+        self.assertAlmostEqual(slow, 35e-9 + 4 * 20.1e-9 + 2e-9, delta=1e-15)
+
+    def test_open_part_without_three_edges_fails(self):
+        for divider in (numpy.array([50e-9, 70e-9]), numpy.array([50e-9, 70e-9, 95e-9]), numpy.arange(3) * 30e-9):
+            with self.subTest(divider=divider):
+                with self.assertRaises(edges.WaveformError):
+                    loop.pause_after_move(divider)
+
+    def test_move_charges_both_capacitors(self):
+        # 4 mV on 47.6 pF and 1.8 pF: 190.4 and 7.2 uA for 1 ns
+        text = loop.move_script(4e-3, (47.6e-12, 1.8e-12), 1.35e-7)
+        lines = text.splitlines()
+        self.assertEqual(lines[0], "*ng_script")
+        self.assertIn("alter @ipreset_zero[pwl] = [ 0.000000e+00 0.000000e+00 9.020000e-08 0.000000e+00 "
+                      "9.030000e-08 1.904000e-04", text)
+        self.assertIn("9.030000e-08 7.200000e-06", lines[2])
+        self.assertEqual(lines[-1], "set loop_pause = 1.35000e-07")
+
+    def test_charge_of_the_pulse(self):
+        for move, capacitor in ((4e-3, 47.6e-12), (-2.5e-3, 1.8e-12)):
+            with self.subTest(move=move):
+                line = loop.move_script(move, (capacitor, capacitor), 1e-7).splitlines()[1]
+                values = [float(field) for field in line.split("= [")[1].split("]")[0].split()]
+                time, current = numpy.array(values[0::2]), numpy.array(values[1::2])
+                charge = numpy.sum(numpy.diff(time) * (current[1:] + current[:-1]) / 2)
+                self.assertAlmostEqual(charge, capacitor * move, delta=abs(capacitor * move) * 1e-6)
+
+    def test_deck_scripts_from_the_waves(self):
+        # open part: edges at 33, 53 and 73 ns, 50 kHz slow at the divider (1 MHz at the VCO)
+        cycle = 20e-9 * (1 + 1e-3)
+        opened = 33e-9 + numpy.arange(3) * cycle
         with tempfile.TemporaryDirectory() as folder:
             folder = pathlib.Path(folder)
-            (folder / loop.PAUSE_WAVE).write_text((CASES / "loop_pause_wave.txt").read_text())
+            write_wave(folder / loop.PRESET_WAVE, *square(opened, loop.PRESET_RUN))
+            loop.move(1.8, -0.6e9, (47.6e-12, 1.8e-12), folder)
+            text = (folder / loop.MOVE_SCRIPT).read_text()
+            pause = float(text.splitlines()[-1].split()[-1])
+            # rounded up to six digits, from edges found between 10 ps samples
+            self.assertAlmostEqual(pause, opened[-1] + 3 * cycle + 2e-9, delta=20e-12)
+            # the move is -1 MHz / -0.6 GHz/V, 1.67 mV down: 79.3 uA out of C1's plate
+            current = float(text.splitlines()[1].split()[9])
+            self.assertAlmostEqual(current, -47.6e-12 * (1e6 * 1 / (1 + 1e-3)) / 0.6e9 / 1e-9, delta=1e-9)
+
+            # the pause wave goes on at 20 ns from the move
+            settled = opened[-1] + 2 * cycle + numpy.arange(2) * 20e-9
+            write_wave(folder / loop.PAUSE_WAVE, *square(numpy.concatenate([opened, settled]), pause + 1e-10))
             loop.place(1.8, folder)
-            text = (folder / loop.PLACE_SCRIPT).read_text()
-        # an ngspice run at tt: divider edges at 16.34, 36.28 and 56.23 ns before the pause
-        self.assertTrue(text.startswith("*ng_script\n"))
-        self.assertIn("alter @vref_source[pulse] = [ 0 1.8 7.46", text)
-        self.assertIn("alter @vpfd_rst[pwl] = [ 0 1.8 6.46", text)
-        self.assertIn("set loop_end = 1.459", text)
+            place = (folder / loop.PLACE_SCRIPT).read_text()
+            release, first = loop.placement(numpy.concatenate([opened, settled]), pause)
+            placed = float(place.split("@vpfd_rst[pwl] = [ 0 1.8 ")[1].split()[0])
+            self.assertAlmostEqual(placed, release, delta=20e-12)
+            self.assertAlmostEqual(first, settled[-1] + 20e-9 - loop.START_ERROR, delta=1e-11)
+
+    def test_move_from_an_ngspice_wave(self):
+        # divider edges at 16.34, 36.29 and 56.24 ns of a run at tt: 19.949 ns, 2.56 MHz fast at the VCO,
+        # so vctl goes up 4.27 mV at -0.6 GHz/V, and the pause is 2 ns after the edge near 116.08 ns
+        with tempfile.TemporaryDirectory() as folder:
+            folder = pathlib.Path(folder)
+            (folder / loop.PRESET_WAVE).write_text((CASES / "loop_pause_wave.txt").read_text())
+            loop.move(1.8, -0.6e9, (47.6e-12, 1.8e-12), folder)
+            lines = (folder / loop.MOVE_SCRIPT).read_text().splitlines()
+        self.assertEqual(lines[-1], "set loop_pause = 1.18082e-07")
+        self.assertAlmostEqual(float(lines[1].split()[9]), 47.6e-12 * 4.27e-3 / 1e-9, delta=0.5e-6)
+        self.assertAlmostEqual(float(lines[2].split()[9]), 1.8e-12 * 4.27e-3 / 1e-9, delta=0.02e-6)
+
+    def test_edges_before_the_move_do_not_place(self):
+        opened = 33e-9 + numpy.arange(3) * 20e-9
+        with tempfile.TemporaryDirectory() as folder:
+            folder = pathlib.Path(folder)
+            write_wave(folder / loop.PRESET_WAVE, *square(opened, loop.PRESET_RUN))
+            # the divider stops after the open part
+            write_wave(folder / loop.PAUSE_WAVE, *square(opened, 140e-9))
+            with self.assertRaises(edges.WaveformError):
+                loop.place(1.8, folder)
+            self.assertFalse((folder / loop.PLACE_SCRIPT).exists())
 
     def test_missing_or_garbled_wave_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             folder = pathlib.Path(folder)
             with self.assertRaises(edges.WaveformError):
-                loop.place(1.8, folder)
-            (folder / loop.PAUSE_WAVE).write_text("time v(div_clk)\n0 0\n1e-12 zz\n2e-12 0\n")
+                loop.move(1.8, -0.6e9, (47.6e-12, 1.8e-12), folder)
+            (folder / loop.PRESET_WAVE).write_text("time v(div_clk)\n0 0\n1e-12 zz\n2e-12 0\n")
+            with self.assertRaises(edges.WaveformError):
+                loop.move(1.8, -0.6e9, (47.6e-12, 1.8e-12), folder)
             with self.assertRaises(edges.WaveformError):
                 loop.place(1.8, folder)
-            self.assertFalse((folder / loop.PLACE_SCRIPT).exists())
+            self.assertFalse((folder / loop.MOVE_SCRIPT).exists())
+
+
+def monitors(reference, up_widths, dn_widths, dn_delay=50e-12, stop=None, step=5e-12):
+    """up_mon and dn_mon with one pulse of the given width at each reference edge, dn DN_DELAY later."""
+    stop = stop or reference[-1] + PERIOD / 2
+    time = numpy.arange(0, stop, step)
+    up = numpy.zeros_like(time)
+    dn = numpy.zeros_like(time)
+    for edge, up_width, dn_width in zip(reference, up_widths, dn_widths):
+        up[(time >= edge) & (time < edge + up_width)] = 1.8
+        dn[(time >= edge + dn_delay) & (time < edge + dn_delay + dn_width)] = 1.8
+    return time, up, dn
+
+
+class MonitorTest(unittest.TestCase):
+
+    def setUp(self):
+        self.reference = 10e-9 + numpy.arange(5) * PERIOD
+
+    def check(self, up_widths, dn_widths, **options):
+        time, up, dn = monitors(self.reference, up_widths, dn_widths, **options)
+        return loop.monitor_check(time, up, dn, 0.9, self.reference)
+
+    def test_widest_pulses_in_lock(self):
+        up, dn, errors = self.check([300e-12, 320e-12, 310e-12, 300e-12, 300e-12], [250e-12] * 5)
+        self.assertAlmostEqual(up, 320e-12, delta=6e-12)
+        self.assertAlmostEqual(dn, 250e-12, delta=6e-12)
+        self.assertEqual(errors, 0)
+
+    def test_up_and_dn_are_not_swapped(self):
+        up, dn, _ = self.check([250e-12] * 5, [640e-12] * 5)
+        self.assertAlmostEqual(up, 250e-12, delta=6e-12)
+        self.assertAlmostEqual(dn, 640e-12, delta=6e-12)
+
+    def test_window_edge(self):
+        _, _, errors = self.check([4.9e-9] + [300e-12] * 4, [250e-12] * 5)
+        self.assertEqual(errors, 0)
+        up, _, errors = self.check([5.1e-9] + [300e-12] * 4, [250e-12] * 5)
+        self.assertEqual(errors, 1)
+        self.assertAlmostEqual(up, 5.1e-9, delta=6e-12)
+
+    def test_each_cycle_counts_once(self):
+        _, _, errors = self.check([300e-12, 6e-9, 300e-12, 7e-9, 300e-12], [250e-12, 6e-9, 250e-12, 250e-12, 9e-9])
+        self.assertEqual(errors, 3)
+
+    def test_pulse_high_at_the_end(self):
+        # the last dn pulse has lasted 6 ns when the record ends: an error
+        _, dn, errors = self.check([300e-12] * 5, [250e-12] * 4 + [8e-9], stop=self.reference[-1] + 6.05e-9)
+        self.assertEqual(errors, 1)
+        self.assertAlmostEqual(dn, 6e-9, delta=10e-12)
+        # only 1 ns: undecided
+        with self.assertRaises(edges.WaveformError):
+            self.check([300e-12] * 5, [250e-12] * 4 + [8e-9], stop=self.reference[-1] + 1.05e-9)
+
+    def test_missing_pulse_fails(self):
+        with self.assertRaises(edges.WaveformError):
+            self.check([300e-12, 300e-12, 0.0, 300e-12, 300e-12], [250e-12] * 5)
+        with self.assertRaises(edges.WaveformError):
+            self.check([300e-12] * 5, [0.0] * 5)
+
+    def test_garbled_input_fails(self):
+        time, up, dn = monitors(self.reference, [300e-12] * 5, [250e-12] * 5)
+        with self.assertRaises(edges.WaveformError):
+            loop.monitor_check(time, up[:-1], dn, 0.9, self.reference)
+        with self.assertRaises(edges.WaveformError):
+            loop.monitor_check(time, up, dn, 0.9, numpy.array([]))
 
 
 if __name__ == "__main__":
