@@ -48,3 +48,9 @@ run time in release 0.2").
 In the CI run of commit da3d80e, with the VCO's single cascode bias and the 25 ps step limit, the
 loop bench took 16.0, 14.5 and 18.6 CPU-minutes at tt, ss and ff with up to eight runs side by
 side, inside the 25-minute cap (runs/signoff/ci-release-0.2.md).
+
+In release 0.3 the open run and the closed run became one run. It stops after the divider's third
+edge, moves both filter capacitors by the measured frequency error with bench current sources, and
+places the reference two divider periods later. At tt this took 2.7% of the Newton iterations, one
+netlist load and one operating point off, about 27 s a corner at the speed of the release 0.2 run
+(runs/loop/run-time-release-0.3.md).
