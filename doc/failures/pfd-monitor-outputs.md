@@ -19,6 +19,7 @@ pump switches as the only load. Bringing those nets out to the logic would have 
 
 pfd has two more ports, up_mon and dn_mon, each a buf_1 driven from its flip-flop's output, and
 hazel_pll brings them out after div_clk. The benches load them with lock_detect's input cells and
-100 um of wire. The pump rows did not move (runs/pump/monitor-release-0.3.md), and the loop bench
-judges the monitor pulses against lock_detect's 5 ns window (rows monitor_pulse and
-monitor_errors, runs/loop/monitor-release-0.3.md).
+100 um of wire. The pump rows stayed met and the pump bench's balance skew moved by 2.5 ps at most
+(runs/pump/monitor-release-0.3.md). The loop bench judges the monitor pulses against lock_detect's
+5 ns window (rows monitor_pulse and monitor_errors, runs/loop/monitor-release-0.3.md). The
+buffers moved the loop's offset at ff by 10 ps (doc/failures/pfd-monitor-offset-ff.md).

@@ -48,14 +48,25 @@ the first cycle after the 1.42 ns step, and no cycle outlasts the window.
 
 Against the release 0.2 CI run (README: 30.7, 69.2 and 7.1 ps lock error, 1421.7, 1421.7 and
 1437.1 ps start error, 3.47, 5.08 and 3.88% agreement, 6.286, 5.141 and 7.538 mW) the runs with the
-monitors moved as follows.
+monitors moved as below. The 575b6c3 runs at tt and ff repeat the CI run's figures to the last
+digit.
 
 | figure | corner | 575b6c3 | 4859a4b | 31d5fce |
 |---|---|---|---|---|
 | lock_err_ps | tt | 30.7 | 32.5 | 32.5 |
 | offset_ps | tt | -21.3 | -21.6 | -21.6 |
-| lock_err_ps | ff | 7.1 (CI) | 19.5 | 17.9 |
-| offset_ps | ff | | -16.4 | -15.6 |
-| start_err_ps | ff | 1437.1 (CI) | 1437.1 | 1437.6 |
-| agree_pct | ff | 3.88 (CI) | 3.32 | 3.24 |
-| cpu_s | ff | | 1190.8 | 1150.0 |
+| agree_pct | tt | 3.47 | 3.48 | 3.54 |
+| lock_err_ps | ff | 7.1 | 19.5 | 17.9 |
+| offset_ps | ff | -6.1 | -16.4 | -15.6 |
+| drift_ps_per_cycle | ff | -0.080 | -0.161 | -0.049 |
+| start_err_ps | ff | 1437.1 | 1437.1 | 1437.6 |
+| agree_pct | ff | 3.88 | 3.32 | 3.24 |
+| power_mw | ff | 7.538 | 7.545 | 7.545 |
+| cpu_s | ff | 915.9 | 1190.8 | 1150.0 |
+
+At ff the monitor buffers moved the loop's static phase offset by 10.3 ps (4859a4b against
+575b6c3, both with the separate open run), and lock_err_ps, which is set by the offset there,
+from 7.1 to 19.5 ps. At tt they moved it by 0.3 ps. The pump bench's balance skew moved by only
+1.7 ps at ff, so the loop sees more of the change than the pump bench does. The cause was not
+found in this session (doc/failures/pfd-monitor-offset-ff.md). lock_all keeps 80 ps of margin at
+ff, and ss (69.6 ps) stays the corner that sets it. ss was not run without the monitors.

@@ -32,6 +32,8 @@ compared by Newton iterations and time points as well.
 | after: monitors, one run | 31d5fce | one | 1.522 | 277559 | 63778 | 773.1 | 2.77 | 819.4 |
 
 The ms an iteration is the closed run's (or the one run's) analysis time over its iterations.
+At ff the same two benches took 21355 + 303644 iterations and 3884 + 62112 time points (4859a4b)
+against 316069 and 64725 (31d5fce), 2.7% and 1.9% fewer, with cpu_s of 1190.8 and 1150.0.
 The one run simulates 30 ns less than the two runs together, its reference placed at 136.6 ns
 instead of 76.9 ns. It takes 7732 fewer Newton iterations (2.7%) and 1269 fewer time points
 (2.0%), and one netlist load and one operating point fewer. In the release 0.2 run these took
@@ -62,5 +64,6 @@ runs at every corner to show that the judged figures stay.
 | power_mw | 6.286 | 6.292 | 6.292 |
 
 The monitor outputs moved lock_err_ps by 1.8 ps and power by 6 uW. The one run moved start_err_ps
-by 1.0 ps, the frequency error at release by 29 kHz and agree_pct by 0.06 points. The loop at ss
-and ff with the one run is in runs/loop/monitor-release-0.3.md.
+by 1.0 ps, the frequency error at release by 29 kHz and agree_pct by 0.06 points. At ff the one
+run moved lock_err_ps by -1.6 ps, start_err_ps by 0.5 ps and agree_pct by -0.08 points against
+4859a4b. The loop at ss and ff with the one run is in runs/loop/monitor-release-0.3.md.

@@ -31,24 +31,27 @@ commit, on the shared machine with other engineers' runs at load averages of 5 t
     signoff sim signoff/hazel.toml pump --corner tt --samples 5 -j 1
     signoff sim signoff/hazel.toml pfd_reset --corner CORNER --samples 0 -j 1
 
-The runs with the monitors are of commit 4859a4b. The comparison run is of commit 575b6c3 (the
-release 0.2 CI record, no monitors, C1 of 68.2 pF in the bench), at tt with its five samples. Its
-nominal figures equal those of the CI run in the README.
+The runs with the monitors are of commit 4859a4b. The comparison runs are of commit 575b6c3 (the
+release 0.2 CI record, no monitors, C1 of 68.2 pF in the bench), at tt with its five samples and
+at ff. Their figures equal those of the CI run in the README.
 
-| figure (row, limit) | tt | ss | ff | tt at 575b6c3 |
-|---|---|---|---|---|
-| spur_dbc (ref_spur, at most -35 dBc) | -74.78 | -71.65 | -76.14 | -74.47 |
-| mismatch_pct (pump_mismatch, at most 5%) | 0.114 | 0.175 | 0.136 | 0.114 |
-| filter_leak_pa (filter_leakage, at most 1000 pA) | 12.36 | 12.33 | 12.37 | 12.36 |
-| offset_ps, balance skew | -1.860 | 1.983 | -1.972 | 0.606 |
-| ripple_uv | 30.756 | 49.781 | 24.692 | 31.893 |
-| c1_pf, c2_pf | 47.547, 1.7094 | 53.328, 1.9173 | 42.067, 1.5127 | |
-| band_code, kvco_ghz_per_v | 15, -0.5930 | 7, -0.5255 | 31, -0.6317 | 15, -0.5930 |
-| cpu_s | 52.1 | 54.9 | 49.1 | 47.6 |
-| user + system s of signoff sim | 53.2 | 55.9 | 50.1 | |
+| figure (row, limit) | tt | ss | ff | tt at 575b6c3 | ff at 575b6c3 |
+|---|---|---|---|---|---|
+| spur_dbc (ref_spur, at most -35 dBc) | -74.78 | -71.65 | -76.14 | -74.47 | -76.64 |
+| mismatch_pct (pump_mismatch, at most 5%) | 0.114 | 0.175 | 0.136 | 0.114 | 0.136 |
+| filter_leak_pa (filter_leakage, at most 1000 pA) | 12.36 | 12.33 | 12.37 | 12.36 | 12.37 |
+| offset_ps, balance skew | -1.860 | 1.983 | -1.972 | 0.606 | -0.252 |
+| ripple_uv | 30.756 | 49.781 | 24.692 | 31.893 | 23.319 |
+| c1_pf, c2_pf | 47.547, 1.7094 | 53.328, 1.9173 | 42.067, 1.5127 | | |
+| band_code, kvco_ghz_per_v | 15, -0.5930 | 7, -0.5255 | 31, -0.6317 | 15, -0.5930 | 31, -0.6317 |
+| cpu_s | 52.1 | 54.9 | 49.1 | 47.6 | 52.4 |
+| user + system s of signoff sim | 53.2 | 55.9 | 50.1 | | 53.5 |
 
-The balance skew stays within 2 ps of zero at every corner. mismatch_pct is read with the pump's
-inputs driven by sources, so the detector cannot move it, and it is unchanged.
+The balance skew stays within 2 ps of zero at every corner, and moved by -2.5 ps at tt and -1.7 ps
+at ff. At the balance skew the filter's two voltages repeat from cycle to cycle, so we expect the
+value of C1 to move the skew found very little and take the move to be mostly that of the monitor
+buffers on the flip-flop outputs. No run separated the two. mismatch_pct is read with the pump's inputs driven by sources, so the detector
+cannot move it, and it is unchanged.
 
 ### Mismatch samples at tt
 
