@@ -70,3 +70,20 @@ from 7.1 to 19.5 ps. At tt they moved it by 0.3 ps. The pump bench's balance ske
 1.7 ps at ff, so the loop sees more of the change than the pump bench does. The cause was not
 found in this session (doc/failures/pfd-monitor-offset-ff.md). lock_all keeps 80 ps of margin at
 ff, and ss (69.6 ps) stays the corner that sets it. ss was not run without the monitors.
+
+## Other benches with the monitor load
+
+trim_top and the behavioural loop deck also instantiate pfd or hazel_pll and were run once at
+commit 31d5fce to show that they still run with the new ports and load.
+
+    signoff sim signoff/hazel.toml trim_top --corner CORNER --samples 0 -j 1
+    make loop-behavioural
+
+| bench | corner | figures | cpu_s | user + system s |
+|---|---|---|---|---|
+| trim_top | tt | rate_gap_steps 0.317, trim_ok 1, scl_off_ua 0.0017, out_off_ua 0.0009, parked_v 0.0001, runt_pulses 0 | 566.9 | 569.1 |
+| trim_top | ss | rate_gap_steps 0.454, trim_ok 1, scl_off_ua 0.0261, out_off_ua 0.0158, parked_v 0, runt_pulses 0 | 419.3 | 421.3 |
+| loop-behavioural | tt | start_err_ps 2959.7, lock_err_ps 2.1 | | 407.8 |
+
+Every trim_top row is met at both corners with the figures of the release 0.2 CI run, except
+rate_gap_steps at ss, 0.454 against 0.453. trim_top was not run at ff.
