@@ -2,6 +2,7 @@
 """Divide-by-2 under its adaptive bias, loaded by scl_to_cmos and the MMD: trim search, lock, drift, boost and supply-step ranges."""
 
 import math
+import os
 import pathlib
 import sys
 
@@ -25,18 +26,33 @@ SOURCE_OHM = 2400
 STEPS_PER_CYCLE = 50
 
 # TRIM COUNT
-# The start-up logic counts div_clk at M = 10 over 64 reference cycles, from a div_clk edge, and
-# keeps a trim bit while the count is below 64. The bench times the free-running fin edges over a
-# short window and takes the count that window would give, so the result does not depend on where
-# the count starts.
+# The calibration runs as the chip does, in one transient with the codes changed on the fly.
+# beta_bias is settled at the operating point and ilfd_en rises at ENABLE_AT with the search's
+# first code set. The search starts DIVIDER_START reference cycles later, and each trial then
+# waits SETTLE cycles for the new code and HOLD cycles with the MMD stopped before the count
+# window of WINDOW cycles opens. The MMD restarts as the window opens, so the logic reads the fin
+# rising edges inside the window divided by the modulus, rounded down.
 MODULUS = 10
 REFERENCE_HZ = 50e6
-COUNT_CYCLES = 64
+TRIM_BITS = 5
+CODES = 1 << TRIM_BITS
 TARGET_COUNT = 64
-FREE_SETTLE = 20e-9           # the ring's swing still grows for 20 ns at ss and 125 C
-FREE_WINDOW = 12e-9           # six ring cycles
-FREE_STEP = 40e-12            # 50 steps a cycle of the ring at 0.5 GHz
+ACCEPT_BELOW = 5              # one trim step of at most 4 counts, and one count of window phase
+ACCEPT_ABOVE = 1              # window phase
+DIVIDER_START = 16
+SETTLE = 8
+HOLD = 6
+WINDOW = 64
+ENABLE_AT = 2e-9
+CAL_STEP = 40e-12             # 50 steps a cycle of the ring at 0.5 GHz
 
+# Only the start of a window is simulated when the ring is already running steadily as it opens:
+# there must be an edge within two periods before the opening, TIMED_EDGES edges after it at
+# periods within PERIOD_SPREAD of their mean, and the count is then taken from that rate. Any
+# other trial is simulated to the end of its window and its edges are counted, so a ring that
+# starts late or stops reads exactly as the logic would read it.
+TIMED_EDGES = 25
+PERIOD_SPREAD = 0.03
 # DIVISION CHECK
 # Each case is judged on the converter output fin, which is what the MMD counts: after the settle
 # time every fin period must last two input periods. The MMD is replaced there by its input cell,
@@ -79,37 +95,49 @@ TRIM_TEMP = 27
 # vddd stays where it is.
 SUPPLY_STEPS = (0.95, 1.05)
 
+# WEAK INPUT
+# With the code held, the row frequencies are run again at a quarter of the tap swing.
+QUARTER_SWING = 0.25
+
 
 # MEASUREMENT
 
-def trim_count(rises, start, stop):
-    """The count of the trim logic, from the fin rising edges between START and STOP.
+def window_count(rises, opened):
+    """The logic's count from a window that opens at OPENED: whole div periods, so fin edges over M."""
+    window = WINDOW / REFERENCE_HZ
+    rises = numpy.asarray(rises, dtype=float)
+    return int(numpy.count_nonzero((rises >= opened) & (rises < opened + window))) // MODULUS
 
-    The count window opens on a div_clk edge, so it holds the whole div periods that fit in
-    COUNT_CYCLES reference cycles. With fewer than three fin edges the divider is stopped or too
-    slow to time, and the count is scaled from the edges seen in the window.
+
+def count_from_rate(hz):
+    """The count of a window over a ring that runs at HZ throughout."""
+    if hz < 0 or not math.isfinite(hz):
+        raise edges.WaveformError(f"fin rate {hz} Hz")
+    return math.floor(hz * WINDOW / REFERENCE_HZ / MODULUS + 1e-9)
+
+
+def steady_rate(rises, opened, edges_needed=TIMED_EDGES):
+    """The fin rate over EDGES_NEEDED rising edges from OPENED, or None.
+
+    None means the ring was not running steadily through the opening: no edge before it, too
+    few after it, or a period (the one across the opening included) more than PERIOD_SPREAD
+    from the mean.
     """
-    if stop <= start:
-        raise edges.WaveformError("empty counting window")
-    inside = [t for t in rises if start <= t <= stop]
-    window = COUNT_CYCLES / REFERENCE_HZ
-    if len(inside) < 3:
-        return math.floor(len(inside) / MODULUS * window / (stop - start))
-    fin_period = (inside[-1] - inside[0]) / (len(inside) - 1)
-    return math.floor(window / (MODULUS * fin_period))
+    rises = numpy.asarray(rises, dtype=float)
+    before = rises[rises < opened]
+    after = rises[rises >= opened][:edges_needed]
+    if before.size == 0 or after.size < max(edges_needed, 2):
+        return None
+    periods = numpy.diff(numpy.concatenate([before[-1:], after]))
+    mean = periods[1:].mean()
+    if mean <= 0 or numpy.any(numpy.abs(periods - mean) > PERIOD_SPREAD * mean):
+        return None
+    return 1 / mean
 
 
-def free_running_hz(rises, start, stop):
-    """Mean fin frequency from the rising edges between START and STOP.
-
-    With fewer than three edges the rate is the count over the window, as for trim_count.
-    """
-    if stop <= start:
-        raise edges.WaveformError("empty counting window")
-    inside = [t for t in rises if start <= t <= stop]
-    if len(inside) < 3:
-        return len(inside) / (stop - start)
-    return (len(inside) - 1) / (inside[-1] - inside[0])
+def accepted(count, target=TARGET_COUNT):
+    """The logic's verdict on the verifying count."""
+    return target - ACCEPT_BELOW <= count <= target + ACCEPT_ABOVE
 
 
 def divides(rises, input_period, start, ratio, periods):
@@ -150,20 +178,25 @@ def steer_percent(ref_amps, rep_amps):
     return 100 * abs(ref_amps) / total
 
 
-def search_trim(too_slow):
-    """Successive approximation over trim bits 3 to 0, as the start-up logic runs it.
+def search_trim(count_at, bits=TRIM_BITS, target=TARGET_COUNT):
+    """Binary search of the trim from its MSB as the start-up logic runs it, then the verifying count.
 
-    TOO_SLOW(code) is the counter's verdict at that code. Each bit is set, and kept while the
-    divider is still too slow. Returns the final code and the codes tried, in order.
+    COUNT_AT(code) is the logic's count at that code. A bit is kept while the count is below
+    TARGET, because a higher code runs the divider faster. Returns the code, the verifying
+    count, the logic's verdict on it and the (code, count) trials in order.
     """
-    code = 0
-    tried = []
-    for bit in (3, 2, 1, 0):
-        trial = code | (1 << bit)
-        tried.append(trial)
-        if too_slow(trial):
-            code = trial
-    return code, tried
+    mask = 1 << (bits - 1)
+    code = mask
+    trials = []
+    while mask:
+        count = count_at(code)
+        trials.append((code, count))
+        kept = code if count < target else code & ~mask
+        mask >>= 1
+        code = kept | mask
+    count = count_at(code)
+    trials.append((code, count))
+    return code, count, accepted(count, target), trials
 
 
 def edge_search(divides_at, inside, outside, resolution=RESOLUTION_GHZ):
@@ -244,11 +277,16 @@ def worst_range(ranges):
 INPUT_CELLS = ["sky130_fd_sc_hd__dlclkp_1", "sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__dfstp_1"]
 MMD_CELLS = INPUT_CELLS + ["sky130_fd_sc_hd__o21bai_1", "sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__clkbuf_4",
                            "sky130_fd_sc_hd__inv_1"]
-CONTROLS = ["trim0", "trim1", "trim2", "trim3", "boost"]
+TRIMS = [f"trim{bit}" for bit in range(TRIM_BITS)]
+CONTROLS = TRIMS + ["boost"]
 
 
-def deck(corner, whole_mmd):
-    """The divider chain with its bias, for a session. Codes, input and temperature are set per run."""
+def deck(corner, whole_mmd, counted=False):
+    """The divider chain with its bias, for a session. Codes, input and temperature are set per run.
+
+    COUNTED replaces the MMD's input cell by the capacitance of its clock pins, for the long
+    calibration runs: fin does not act back on the divider, and the cells cost half the run time.
+    """
     vdd = corner.vdd
     controls = "\n".join(f"V{name} {name} 0 0" for name in CONTROLS)
     if whole_mmd:
@@ -260,7 +298,9 @@ Xclock fin vddd 0 0 vddd vddd fin_gated sky130_fd_sc_hd__dlclkp_1
 Xrun_s fin vddd vddd 0 0 vddd vddd run_s sky130_fd_sc_hd__dfrtp_1
 Xarmed_s fin 0 vddd 0 0 vddd vddd armed_b sky130_fd_sc_hd__dfstp_1
 Cgated fin_gated 0 15f  $ clock pins of the first 2/3 cell and its wire"""
-    cells = kit.subcircuits(MMD_CELLS if whole_mmd else INPUT_CELLS)
+    if counted:
+        load = "Cinput fin 0 7f  $ clock pins of the MMD's input cell"
+    cells = "" if counted else kit.subcircuits(MMD_CELLS if whole_mmd else INPUT_CELLS)
     # The whole-MMD deck falls back at ss, 125 C with low passives, and 20 ns leaves beta_bias
     # off there, so the MMD never toggles. 2 us lets it start, at about a minute a run.
     settle = "2u" if whole_mmd else "20n"
@@ -270,7 +310,8 @@ Vdda vdda 0 {vdd}
 Vcore vdda_core 0 {vdd}
 Vbias vdda_bias 0 {vdd}
 Vddd vddd 0 {vdd}
-Ven en 0 {vdd}
+Vbias_en bias_en 0 {vdd}
+Ven en 0 pwl(0 {vdd} 1 {vdd})
 Vrun run 0 {vdd}
 Vp0 p_next0 0 0
 Vp1 p_next1 0 {vdd}
@@ -278,7 +319,7 @@ Vp2 p_next2 0 0
 {controls}
 
 * BIAS
-Xbeta en iref_cp iref_vco iref_ilfd vref vdda 0 beta_bias
+Xbeta bias_en iref_cp iref_vco iref_ilfd vref vdda 0 beta_bias
 * the pump's and the VCO's mirror inputs, as PMOS diodes
 Xload_cp iref_cp iref_cp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xload_vco iref_vco iref_vco vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -291,16 +332,10 @@ Rtap_p tap_p inp {SOURCE_OHM}
 Rtap_n tap_n inn {SOURCE_OHM}
 
 * DIVIDER
-Xbias en trim0 trim1 trim2 trim3 boost iref_ilfd vref vtail vdda_bias 0 ilfd_bias
+Xbias en {' '.join(TRIMS)} boost iref_ilfd vref vtail vdda_bias 0 ilfd_bias
 Xcore inp inn outp outn vtail vdda_core 0 ilfd_core
 Xconv outp outn en fin vdda 0 scl_to_cmos
 {load}
-
-* START KICK
-* A current into one master output, present at the operating point and removed after 300 ps,
-* starts the ring from one side. An .ic on the latch instead stops the operating point from
-* converging at -40 C.
-Ikick vdda xcore.mp pwl(0 30u 300p 30u 310p 0)
 
 * 10 GOhm from every node to ground lets the operating point settle the MMD's dynamic nodes;
 * without it some cases fall back to a transient operating point. That fallback is cut to
@@ -320,28 +355,28 @@ option numdgt=7
 """
 
 
-def set_commands(vdd, code, boost, ghz, temp, supply=None):
+def set_commands(vdd, code, boost, ghz, temp, supply=None, swing=1.0):
     """Commands that set the codes, supplies, input and temperature of one case in a session.
 
     SUPPLY is the vdda of the case, vdd when not given. GHZ None holds both taps at vdda.
     """
     supply = vdd if supply is None else supply
-    levels = [(code >> b) & 1 for b in range(4)] + [int(boost)]
+    levels = [(code >> b) & 1 for b in range(TRIM_BITS)] + [int(boost)]
     lines = [f"option temp={temp:g}"]
     lines += [f"alter v{name} = {vdd if on else 0}" for name, on in zip(CONTROLS, levels)]
     lines += [f"alter {source} = {supply:g}" for source in ("vdda", "vcore", "vbias")]
     if ghz is None:
         middle, amplitude, hz = supply, 0.0, 1e9
     else:
-        middle, amplitude, hz = 0.5 * (TAP_HIGH + TAP_LOW) + supply - vdd, 0.5 * (TAP_HIGH - TAP_LOW), ghz * 1e9
+        middle, amplitude, hz = 0.5 * (TAP_HIGH + TAP_LOW) + supply - vdd, 0.5 * swing * (TAP_HIGH - TAP_LOW), ghz * 1e9
     lines += [f"alter @vtap_p[sin] = [ {middle:g} {amplitude:g} {hz:.6e} ]",
               f"alter @vtap_n[sin] = [ {middle:g} {-amplitude:g} {hz:.6e} ]"]
     return lines
 
 
-def run_commands(vdd, code, boost, ghz, temp, stop, step, probe, supply=None):
+def run_commands(vdd, code, boost, ghz, temp, stop, step, probe, supply=None, swing=1.0):
     """Commands that set one case in a session, run it and write its waveform."""
-    lines = set_commands(vdd, code, boost, ghz, temp, supply)
+    lines = set_commands(vdd, code, boost, ghz, temp, supply, swing)
     lines += [f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
               f"meas tran core_a avg i(vcore) from={0.5 * stop:.6e} to={stop:.6e}",
               f"meas tran bias_a avg i(vbias) from={0.5 * stop:.6e} to={stop:.6e}",
@@ -349,6 +384,144 @@ def run_commands(vdd, code, boost, ghz, temp, stop, step, probe, supply=None):
               f"wrdata waves.dat {probe}",
               "destroy all"]
     return lines
+
+
+class Calibration:
+    """The start-up search as one transient from the divider's enable edge, in a session of its own."""
+
+    def __init__(self, corner, temp, name):
+        self.corner = corner
+        self.temp = temp
+        self.session = session.Session(corner, f"ilfd_{name}_{temp:g}", deck(corner, False, counted=True),
+                                       temp=corner.temp)
+        self.now = 0.0
+        self.code = None
+        self.period = 2e-9
+        self.rises = numpy.array([])
+        self.rates = {}
+
+    def close(self):
+        self.session.close()
+
+    def advance(self, to):
+        lines = ["delete all", f"stop when time > {to:.6e}"]
+        lines.append(f"tran {CAL_STEP:.4e} 1e-4 0 {CAL_STEP:.4e}" if self.now == 0 else "resume")
+        lines.append("wrdata ilfd_cal.dat v(fin)")
+        self.session.command(lines)
+        waves = edges.read_wrdata(self.corner.workdir / "ilfd_cal.dat", ["v(fin)"])
+        self.now = float(waves["time"][-1])
+        if self.now < to:
+            raise spice.SimulationError(f"the calibration run stopped at {self.now:.4e} s, short of {to:.4e} s")
+        self.rises = edges.crossings(waves["time"], waves["v(fin)"], edges.level(self.corner.vdd))
+
+    def set_code(self, code):
+        vdd = self.corner.vdd
+        if self.now == 0:
+            ramp = ENABLE_AT + 100e-12
+            lines = set_commands(vdd, code, False, None, self.temp)
+            lines.append(f"alter @ven[pwl] = [ 0 0 {ENABLE_AT:.4e} 0 {ramp:.4e} {vdd:g} 1 {vdd:g} ]")
+        else:
+            lines = [f"alter v{name} = {vdd if code >> bit & 1 else 0}" for bit, name in enumerate(TRIMS)]
+        self.session.command(lines)
+        self.code = code
+
+    def count(self, code, first_wait=DIVIDER_START + SETTLE + HOLD, running=False):
+        """The logic's count at CODE, with the logic's waits before the window.
+
+        FIRST_WAIT is the wait in reference cycles from the enable edge when CODE is the run's
+        first code. RUNNING moves the taps from vdda to the running VCO's common mode with the code.
+        """
+        if self.now == 0:
+            self.set_code(code)
+            opened = ENABLE_AT + first_wait / REFERENCE_HZ
+        else:
+            if code != self.code:
+                self.set_code(code)
+            if running:
+                middle = 0.5 * (TAP_HIGH + TAP_LOW)
+                self.session.command([f"alter @vtap_{side}[sin] = [ {middle:g} 0 1e9 ]" for side in "pn"])
+            opened = self.now + (SETTLE + HOLD) / REFERENCE_HZ
+        closed = opened + WINDOW / REFERENCE_HZ
+        target = opened + 1.2 * TIMED_EDGES * self.period
+        while True:
+            self.advance(min(target, closed))
+            if numpy.count_nonzero(self.rises >= opened) >= TIMED_EDGES or self.now >= closed:
+                break
+            target = self.now + 0.5 * (self.now - opened)
+        hz = steady_rate(self.rises, opened)
+        if hz is None:
+            if self.now < closed:
+                self.advance(closed)
+            count = window_count(self.rises, opened)
+            hz = count * MODULUS * REFERENCE_HZ / WINDOW
+            how = "whole window"
+        else:
+            count = count_from_rate(hz)
+            self.period = 1 / hz
+            how = f"{TIMED_EDGES} edges"
+        self.rates[code] = hz
+        print(f"trim {code:2d} at {self.temp:g} C{', running input bias' if running else ''}: fin {hz / 1e6:.1f} MHz, "
+              f"count {count} ({how}, window from {opened * 1e9:.0f} ns)", file=sys.stderr)
+        return count
+
+    def start_time(self):
+        """From the enable edge to the first fin rise."""
+        after = self.rises[self.rises > ENABLE_AT]
+        return float(after[0] - ENABLE_AT) if after.size else math.inf
+
+
+class CalibrationResult:
+
+    def __init__(self, code, count, ok, trials, hz, start):
+        self.code = code
+        self.count = count
+        self.ok = ok
+        self.trials = trials
+        self.hz = hz
+        self.start = start
+        self.step_counts = None
+        self.running_hz = None
+        self.lowest = None
+        self.highest = None
+        self.lowest_start = None
+        self.rates = {}
+
+    def rising(self):
+        """True when every rate measured rises with the code."""
+        codes = sorted(self.rates)
+        return all(self.rates[low] < self.rates[high] for low, high in zip(codes, codes[1:]))
+
+
+def calibrate(corner, temp, full=True):
+    """The chip's search at TEMP. FULL adds the step at the code picked and the rate there at the
+    running input bias, in the same transient, and a second run from the enable edge at the
+    lowest code, then the highest."""
+    run = Calibration(corner, temp, "cal")
+    try:
+        code, count, ok, trials = search_trim(run.count)
+        found = CalibrationResult(code, count, ok, trials, run.rates[code], run.start_time())
+        if full:
+            neighbour = code + 1 if code < CODES - 1 else code - 1
+            run.count(neighbour)
+            found.step_counts = abs(run.rates[neighbour] - run.rates[code]) * WINDOW / REFERENCE_HZ / MODULUS
+            found.rates = dict(run.rates)
+            run.count(code, running=True)
+            found.running_hz = run.rates[code]
+    finally:
+        run.close()
+    if not full:
+        return found
+
+    ends = Calibration(corner, temp, "ends")
+    try:
+        ends.count(0, first_wait=DIVIDER_START)
+        found.lowest_start = ends.start_time()
+        ends.count(CODES - 1)
+    finally:
+        ends.close()
+    found.lowest, found.highest = ends.rates[0], ends.rates[CODES - 1]
+    found.rates.update(ends.rates)
+    return found
 
 
 class Bench:
@@ -362,7 +535,7 @@ class Bench:
         self.corner = corner
         self.runs = 0
         self.sessions = {}
-        self.counts = {}
+        self.calibrations = {}
         self.verdicts = {}
         self.currents = {}
         self.late = set()
@@ -380,12 +553,12 @@ class Bench:
                 includes=[ROOT / "circuits" / "mmd.spice"] if whole_mmd else [])
         return self.sessions[whole_mmd]
 
-    def simulate(self, code, boost, ghz, temp, whole_mmd, stop, step, label, supply=None):
+    def simulate(self, code, boost, ghz, temp, whole_mmd, stop, step, label, supply=None, swing=1.0):
         running = self.session(whole_mmd)
         self.runs += 1
         probe = "v(div)" if whole_mmd else "v(fin)"
         lines = [f"echo run {self.runs}: {temp:g} C, trim {code}{', boost' if boost else ''}, {label}"]
-        lines += run_commands(self.corner.vdd, code, boost, ghz, temp, stop, step, probe, supply)
+        lines += run_commands(self.corner.vdd, code, boost, ghz, temp, stop, step, probe, supply, swing)
         found = running.figures(lines)
         missing = [key for key in ("core_a", "bias_a") if key not in found]
         if missing:
@@ -393,52 +566,46 @@ class Bench:
         waves = edges.read_wrdata(self.corner.workdir / "waves.dat", [probe])
         return edges.crossings(waves["time"], waves[probe], edges.level(self.corner.vdd)), found
 
-    def free_count(self, code, temp):
-        """The trim logic's count and the free-running fin frequency at CODE."""
-        key = (code, temp)
-        if key not in self.counts:
-            stop = FREE_SETTLE + FREE_WINDOW
-            rises, _ = self.simulate(code, False, None, temp, False, stop, FREE_STEP, "free")
-            self.counts[key] = (trim_count(rises, FREE_SETTLE, stop), free_running_hz(rises, FREE_SETTLE, stop))
-            count, hz = self.counts[key]
-            print(f"trim {code:2d} at {temp:g} C: fin {hz / 1e6:.1f} MHz, count {count}", file=sys.stderr)
-        return self.counts[key]
+    def calibrate(self, temp, full=False):
+        """The start-up search at TEMP as the chip runs it, kept for the other figures."""
+        if temp not in self.calibrations or (full and self.calibrations[temp].running_hz is None):
+            self.calibrations[temp] = calibrate(self.corner, temp, full)
+        return self.calibrations[temp]
 
     def trim(self, temp, keep=False):
-        """The start-up search, then the verifying count at the code found.
+        """The code the start-up search picks at TEMP and the fin rate there.
 
-        Returns the code and the free-running fin frequency there. The sessions are closed
-        afterwards unless KEEP.
+        The sessions are closed afterwards unless KEEP.
         """
         try:
-            code, _ = search_trim(lambda trial: self.free_count(trial, temp)[0] < TARGET_COUNT)
-            hz = self.free_count(code, temp)[1]
+            found = self.calibrate(temp)
         finally:
             if not keep:
                 self.close()
-        return code, hz
+        return found.code, found.hz
 
-    def fin_divides(self, ghz, code, boost, temp, supply=None):
-        key = (round(ghz, 6), code, boost, temp, supply)
+    def fin_divides(self, ghz, code, boost, temp, supply=None, swing=1.0):
+        key = (round(ghz, 6), code, boost, temp, supply, swing)
         if key not in self.verdicts:
-            condition = (code, boost, temp, supply)
+            condition = (code, boost, temp, supply, swing)
             good = False
             if condition not in self.late:
-                good = self.fin_run(ghz, code, boost, temp, SHORT_SETTLE_CYCLES, supply)
+                good = self.fin_run(ghz, code, boost, temp, SHORT_SETTLE_CYCLES, supply, swing)
             if not good:
                 self.late.add(condition)
-                good = self.fin_run(ghz, code, boost, temp, LONG_SETTLE_CYCLES, supply)
+                good = self.fin_run(ghz, code, boost, temp, LONG_SETTLE_CYCLES, supply, swing)
             self.verdicts[key] = good
         return self.verdicts[key]
 
-    def fin_run(self, ghz, code, boost, temp, settle, supply=None):
+    def fin_run(self, ghz, code, boost, temp, settle, supply=None, swing=1.0):
         period = 1e-9 / ghz
         stop = (settle + 2 * FIN_CHECK_PERIODS + STOP_MARGIN_CYCLES) * period
         rises, found = self.simulate(code, boost, ghz, temp, False, stop, period / STEPS_PER_CYCLE,
-                                     f"{ghz * 1000:.0f}mhz_fin{settle}", supply)
+                                     f"{ghz * 1000:.0f}mhz_fin{settle}", supply, swing)
         good = divides(rises, period, settle * period, 2, FIN_CHECK_PERIODS)
-        self.currents[(round(ghz, 6), code, boost, temp, supply)] = (-found["core_a"], -found["bias_a"])
+        self.currents[(round(ghz, 6), code, boost, temp, supply, swing)] = (-found["core_a"], -found["bias_a"])
         vdda = f", vdda {supply:.3f} V" if supply is not None else ""
+        vdda += f", {swing:g} of the tap swing" if swing != 1.0 else ""
         print(f"{ghz:.4f} GHz trim {code} {'boost ' if boost else ''}at {temp:g} C{vdda}, settle {settle}: "
               f"fin {'divides' if good else 'fails'}", file=sys.stderr)
         return good
@@ -454,6 +621,11 @@ class Bench:
         if missing:
             raise spice.SimulationError(f"operating point at trim {code}: no {' '.join(missing)}")
         return steer_percent(found["pair_ref"], found["pair_rep"])
+
+    def quarter_range(self, code, temp):
+        """The row frequencies at CODE with a quarter of the tap swing."""
+        return range_search(lambda ghz: self.fin_divides(ghz, code, False, temp, swing=QUARTER_SWING),
+                            LOCK_ROWS_GHZ, LOCK_ROWS_GHZ)
 
     def supplies(self):
         return [round(scale * self.corner.vdd, 4) for scale in SUPPLY_STEPS]
@@ -499,18 +671,40 @@ def print_edge(name, edge):
               f"searched span, and its edge lies further out", file=sys.stderr)
 
 
+def print_calibration(found):
+    print("trials: " + ", ".join(f"{code} ({count})" for code, count in found.trials), file=sys.stderr)
+    print(f"trim_code = {found.code}")
+    print(f"trim_count = {found.count}")
+    print(f"trim_ok = {int(found.ok)}")
+    print(f"free_ghz = {found.hz / 1e9:.4f}")
+    print(f"search_start_ns = {found.start * 1e9:.1f}")
+    if found.running_hz is None:
+        return
+    print(f"start_ns = {found.lowest_start * 1e9:.1f}")
+    print(f"free_lowest_ghz = {found.lowest / 1e9:.4f}")
+    print(f"free_highest_ghz = {found.highest / 1e9:.4f}")
+    print(f"step_counts = {found.step_counts:.2f}")
+    print(f"rate_rises = {int(found.rising())}")
+    print(f"running_free_ghz = {found.running_hz / 1e9:.4f}")
+    print(f"running_gap_pct = {100 * abs(found.running_hz - found.hz) / found.hz:.2f}")
+
+
 def main():
     corner = spice.Corner.from_environment()
     bench = Bench(corner)
     try:
-        report(bench, corner.temp)
+        # ILFD_CALIBRATION=only runs the start-up search alone, for the mismatch sweep outside CI
+        if os.environ.get("ILFD_CALIBRATION") == "only":
+            print_calibration(bench.calibrate(corner.temp, full=True))
+        else:
+            report(bench, corner.temp)
     finally:
         bench.close()
 
 
 def report(bench, temp):
-    code, free_hz = bench.trim(temp, keep=True)
-    count = bench.free_count(code, temp)[0]
+    found = bench.calibrate(temp, full=True)
+    code = found.code
     low, high = bench.confirmed_range(code, temp)
     boost_low, boost_high = bench.lock_range(code, True, temp, BOOST_ROWS_GHZ, BOOST_SPAN_GHZ, rows_first=False)
 
@@ -525,21 +719,22 @@ def report(bench, temp):
     drift_low, drift_high = worst_range(ends)
 
     supply_low, supply_high = bench.supply_range(code, temp)
+    quarter_low, quarter_high = bench.quarter_range(code, temp)
     shares = [bench.steer(code, temp, supply) for supply in [None] + bench.supplies()]
 
-    core_a, bias_a = bench.currents[(LOCK_ROWS_GHZ[1], code, False, temp, None)]
+    core_a, bias_a = bench.currents[(LOCK_ROWS_GHZ[1], code, False, temp, None, 1.0)]
     print_edge("lock_low", low)
     print_edge("lock_high", high)
     print_edge("drift_low", drift_low)
     print_edge("drift_high", drift_high)
-    print(f"trim_code = {code}")
-    print(f"trim_count = {count}")
+    print_calibration(found)
     print(f"drift_trim_code = {drift_code}")
-    print(f"free_ghz = {free_hz / 1e9:.4f}")
     print_edge("boost_low", boost_low)
     print_edge("boost_high", boost_high)
     print_edge("supply_low", supply_low)
     print_edge("supply_high", supply_high)
+    print_edge("quarter_low", quarter_low)
+    print_edge("quarter_high", quarter_high)
     print(f"steer_pct = {shares[0]:.1f}")
     print(f"steer_min_pct = {min(shares):.1f}")
     print(f"steer_max_pct = {max(shares):.1f}")

@@ -29,9 +29,9 @@ KIT_CELLS = ["sky130_fd_sc_hd__clkinv_16", "sky130_fd_sc_hd__dfrtp_1", "sky130_f
 REFERENCE_HZ = 50e6
 WINDOW_CYCLES = 64
 TARGET_COUNT = 64
-TOLERANCE = 4                 # verifying count, as trim_search.sv
+TOLERANCE = (ilfd.ACCEPT_BELOW, ilfd.ACCEPT_ABOVE)  # verifying count under and over the target, as trim_search.sv
 MODULUS = 10
-BITS = 4
+BITS = ilfd.TRIM_BITS
 
 # RUN
 # One transient runs the whole search, as the chip does: the divider and scl_to_cmos are enabled
@@ -84,24 +84,13 @@ def div_rate(rises, start, count=RATE_EDGES):
     return (count - 1) / (inside[-1] - inside[0])
 
 
-def search(count_at, target=TARGET_COUNT, tolerance=TOLERANCE):
+def search(count_at, target=TARGET_COUNT):
     """Binary search of trim from the MSB as trim_search.sv runs it, then the verifying count.
 
     COUNT_AT(code) is the logic's count at that code. Returns the code, the verifying count, the
     ok flag and the (code, count) trials in order.
     """
-    mask = 1 << (BITS - 1)
-    trim = mask
-    trials = []
-    while mask:
-        count = count_at(trim)
-        trials.append((trim, count))
-        kept = trim if count < target else trim & ~mask
-        mask >>= 1
-        trim = kept | mask
-    count = count_at(trim)
-    trials.append((trim, count))
-    return trim, count, abs(count - target) <= tolerance, trials
+    return ilfd.search_trim(count_at, BITS, target)
 
 
 def trim_step(rates):
@@ -227,11 +216,11 @@ Visel0 isel0 0 {vdd if ISEL[0] else 0}
 Visel1 isel1 0 {vdd if ISEL[1] else 0}
 Vboost boost 0 0
 {bits("band", BAND, 5, vdd)}
-{bits("trim", 8, BITS, vdd)}
+{bits("trim", 1 << (BITS - 1), BITS, vdd)}
 {bits("p_next", MODULUS - 8, 3, vdd)}
 
 xpll ref_clk bias_en vco_en ilfd_en scl_en out_en pfd_rst cp_en preset isel0 isel1 band0 band1 band2 band3 band4
-+ trim0 trim1 trim2 trim3 boost p_next0 p_next1 p_next2 mmd_run clk_out div_clk vctl vdda vddd 0 hazel_pll
++ {' '.join(f'trim{bit}' for bit in range(BITS))} boost p_next0 p_next1 p_next2 mmd_run clk_out div_clk vctl vdda vddd 0 hazel_pll
 Cserializer clk_out 0 150f
 
 {mmd_state}
@@ -297,7 +286,7 @@ class Top:
         self.session = session.Session(corner, "trim_top", top_deck(corner), includes=PARENTS)
         self.standby = None
         self.now = 0.0
-        self.code = 8
+        self.code = 1 << (BITS - 1)
         self.rates = {}
         self.period = FIRST_PERIOD
         self.waves = None

@@ -1,3 +1,4 @@
+import math
 import pathlib
 import sys
 import unittest
@@ -12,62 +13,81 @@ INPUT = 1e-9
 STEP = ilfd.RESOLUTION_GHZ
 
 
-class FreeRunningTest(unittest.TestCase):
-
-    def test_mean_frequency(self):
-        rises = 5e-9 + 2.1e-9 * numpy.arange(12)
-        hz = ilfd.free_running_hz(rises, 4e-9, 40e-9)
-        self.assertAlmostEqual(hz / 1e6, 1e3 / 2.1, places=6)
-
-    def test_edges_outside_the_window_are_ignored(self):
-        rises = numpy.concatenate([[0.5e-9, 1.0e-9], 10e-9 + 2e-9 * numpy.arange(12)])
-        self.assertAlmostEqual(ilfd.free_running_hz(rises, 5e-9, 40e-9) / 1e6, 500.0, places=6)
-
-    def test_stopped_divider_reads_its_count(self):
-        self.assertEqual(ilfd.free_running_hz([], 0, 20e-9), 0)
-        self.assertAlmostEqual(ilfd.free_running_hz([10e-9, 12e-9], 0, 20e-9), 1e8)
-
-    def test_empty_window_fails(self):
-        with self.assertRaises(edges.WaveformError):
-            ilfd.free_running_hz([1e-9, 2e-9, 3e-9], 5e-9, 5e-9)
-
-
-class TrimCountTest(unittest.TestCase):
+class WindowCountTest(unittest.TestCase):
     WINDOW = 64 / 50e6
 
-    def count(self, fin_period, phase=0.3e-9):
-        rises = phase + fin_period * numpy.arange(30)
-        return ilfd.trim_count(rises, 1e-9, 1e-9 + 16 * fin_period)
-
     def test_count_at_the_target_rate(self):
-        # div at exactly 50 MHz fits 64 periods in 64 reference cycles
-        self.assertEqual(self.count(2e-9), 64)
+        # fin at 0.5 GHz gives 640 edges in the window, 64 div periods
+        rises = 0.3e-9 + 2e-9 * numpy.arange(700)
+        self.assertEqual(ilfd.window_count(rises, 0.2e-9), 64)
 
     def test_whole_periods_only(self):
-        # 0.4958 GHz at fin gives 63.46 div periods: the window opens on a div edge, so 63
-        self.assertEqual(self.count(1 / 0.4958e9), 63)
-        self.assertEqual(self.count(1 / 0.5e9 * 0.999), 64)
-        self.assertEqual(self.count(1 / 0.5e9 * 1.001), 63)
+        # 639 fin edges inside the window are 63 div periods
+        rises = 1e-9 + 2e-9 * numpy.arange(639)
+        self.assertEqual(ilfd.window_count(rises, 0.5e-9), 63)
 
-    def test_rate_and_count_move_together(self):
-        self.assertEqual(self.count(1e-9), 128)
-        self.assertEqual(self.count(4e-9), 32)
+    def test_edges_outside_the_window_are_left_out(self):
+        rises = numpy.concatenate([0.1e-9 * numpy.arange(50), 10e-9 + 2e-9 * numpy.arange(400),
+                                   10e-9 + self.WINDOW + 1e-9 * numpy.arange(100)])
+        self.assertEqual(ilfd.window_count(rises, 10e-9), 40)
 
-    def test_phase_of_the_edges_does_not_matter(self):
-        for phase in (0.0, 0.5e-9, 1.3e-9, 1.99e-9):
-            self.assertEqual(self.count(1 / 0.4958e9, phase), 63)
+    def test_late_start_counts_less(self):
+        rises = 300e-9 + 2e-9 * numpy.arange(700)
+        self.assertEqual(ilfd.window_count(rises, 0), 49)
 
-    def test_stopped_divider_counts_zero(self):
-        self.assertEqual(ilfd.trim_count([], 0, 20e-9), 0)
-        self.assertEqual(ilfd.trim_count([3e-9], 0, 20e-9), 6)
+    def test_stopped_ring_counts_zero(self):
+        self.assertEqual(ilfd.window_count([], 0), 0)
 
-    def test_empty_window_fails(self):
-        with self.assertRaises(edges.WaveformError):
-            ilfd.trim_count([1e-9, 2e-9, 3e-9], 5e-9, 4e-9)
 
-    def test_threshold_decides_too_slow(self):
-        self.assertFalse(self.count(2e-9) < ilfd.TARGET_COUNT)
-        self.assertTrue(self.count(2.002e-9) < ilfd.TARGET_COUNT)
+class CountFromRateTest(unittest.TestCase):
+
+    def test_target_and_whole_periods(self):
+        self.assertEqual(ilfd.count_from_rate(0.5e9), 64)
+        self.assertEqual(ilfd.count_from_rate(0.4958e9), 63)
+        self.assertEqual(ilfd.count_from_rate(0.25e9), 32)
+        self.assertEqual(ilfd.count_from_rate(1e9), 128)
+
+    def test_bad_rate_fails(self):
+        for hz in (-1.0, math.nan, math.inf):
+            with self.assertRaises(edges.WaveformError):
+                ilfd.count_from_rate(hz)
+
+
+class SteadyRateTest(unittest.TestCase):
+
+    def test_rate_of_a_running_ring(self):
+        rises = 0.7e-9 + 2.1e-9 * numpy.arange(60)
+        self.assertAlmostEqual(ilfd.steady_rate(rises, 20e-9) / 1e6, 1e3 / 2.1, places=6)
+
+    def test_ring_not_running_at_the_opening_is_refused(self):
+        # starts 30 ns after the window opens
+        rises = 50e-9 + 2e-9 * numpy.arange(60)
+        self.assertIsNone(ilfd.steady_rate(rises, 20e-9))
+        # stopped for a while across the opening
+        rises = numpy.concatenate([2e-9 * numpy.arange(5), 19e-9 + 2e-9 * numpy.arange(60)])
+        self.assertIsNone(ilfd.steady_rate(rises, 15e-9))
+
+    def test_too_few_edges_are_refused(self):
+        rises = 2e-9 * numpy.arange(20)
+        self.assertIsNone(ilfd.steady_rate(rises, 5e-9))
+        self.assertIsNone(ilfd.steady_rate([], 0))
+
+    def test_rate_still_moving_is_refused(self):
+        periods = numpy.linspace(2e-9, 2.4e-9, 60)
+        self.assertIsNone(ilfd.steady_rate(numpy.cumsum(periods), 10e-9))
+
+
+class AcceptanceTest(unittest.TestCase):
+
+    def test_window_around_the_target(self):
+        accepted = [count for count in range(40, 90) if ilfd.accepted(count)]
+        self.assertEqual(accepted, list(range(59, 66)))
+
+    def test_other_target(self):
+        self.assertTrue(ilfd.accepted(75, 80))
+        self.assertFalse(ilfd.accepted(74, 80))
+        self.assertTrue(ilfd.accepted(81, 80))
+        self.assertFalse(ilfd.accepted(82, 80))
 
 
 class DivisionTest(unittest.TestCase):
@@ -126,27 +146,48 @@ class DivisionTest(unittest.TestCase):
 class TrimSearchTest(unittest.TestCase):
 
     @staticmethod
-    def divider(threshold):
-        """A divider whose rate rises with the code and crosses the target above THRESHOLD."""
-        return lambda code: code <= threshold
+    def divider(counts):
+        return lambda code: counts[code]
 
-    def test_tried_codes_and_result(self):
-        code, tried = ilfd.search_trim(self.divider(5))
-        self.assertEqual(tried, [8, 4, 6, 5])
+    def linear(self, offset, slope=3):
+        return self.divider([offset + slope * code for code in range(1 << ilfd.TRIM_BITS)])
+
+    def test_trials_and_result(self):
+        top = 1 << (ilfd.TRIM_BITS - 1)
+        code, count, ok, trials = ilfd.search_trim(self.linear(64 - 3 * 5 - 1))
         self.assertEqual(code, 5)
+        self.assertEqual(count, 63)
+        self.assertTrue(ok)
+        self.assertEqual(trials[0][0], top)
+        self.assertEqual(len(trials), ilfd.TRIM_BITS + 1)
+        self.assertEqual(trials[-1], (5, 63))
 
     def test_every_crossing_gives_the_largest_slow_code(self):
-        for threshold in range(-1, 16):
-            code, tried = ilfd.search_trim(self.divider(threshold))
-            self.assertEqual(code, max(threshold, 0))
-            self.assertEqual(tried[0], 8)
-            self.assertEqual(len(tried), 4)
+        for last in range(1 << ilfd.TRIM_BITS):
+            counts = [60 if code <= last else 67 for code in range(1 << ilfd.TRIM_BITS)]
+            code, count, ok, _ = ilfd.search_trim(self.divider(counts))
+            self.assertEqual((code, count, ok), (last, 60, True))
+
+    def test_verify_window(self):
+        # one step of 4 counts under the target is kept, a step of 6 is not
+        self.assertTrue(ilfd.search_trim(self.linear(59 - 4 * 9, 4))[2])
+        self.assertFalse(ilfd.search_trim(self.linear(58 - 6 * 9, 6))[2])
+
+    def test_ends_of_the_range_fail_the_verify(self):
+        code, count, ok, _ = ilfd.search_trim(self.divider([70] * (1 << ilfd.TRIM_BITS)))
+        self.assertEqual((code, ok), (0, False))
+        code, count, ok, _ = ilfd.search_trim(self.divider([20] * (1 << ilfd.TRIM_BITS)))
+        self.assertEqual((code, ok), ((1 << ilfd.TRIM_BITS) - 1, False))
+
+    def test_stopped_ring_reads_too_slow(self):
+        counts = [0] * 4 + [50 + code for code in range(4, 1 << ilfd.TRIM_BITS)]
+        code, count, ok, _ = ilfd.search_trim(self.divider(counts))
+        self.assertEqual((code, count), (13, 63))
 
     def test_verdict_sign_matters(self):
-        # a search that keeps bits when the divider is fast would run to the other end
-        self.assertEqual(ilfd.search_trim(lambda code: True)[0], 15)
-        self.assertEqual(ilfd.search_trim(lambda code: False)[0], 0)
-        self.assertNotEqual(ilfd.search_trim(lambda code: code > 5)[0], 5)
+        # a divider that slows with the code runs the search to an end
+        falling = self.divider([90 - 3 * code for code in range(1 << ilfd.TRIM_BITS)])
+        self.assertFalse(ilfd.search_trim(falling)[2])
 
 
 class SteerShareTest(unittest.TestCase):
@@ -201,9 +242,9 @@ class SupplyRangeTest(unittest.TestCase):
 class TrimApiTest(unittest.TestCase):
 
     def test_trim_returns_the_code_and_the_rate(self):
-        # the loop bench unpacks exactly these two
+        # the loop and trim_top benches unpack exactly these two
         bench = ilfd.Bench(None)
-        bench.free_count = lambda code, temp: (60 + code if code <= 6 else 80, 0.49e9 + code * 1e6)
+        bench.calibrations[27] = ilfd.CalibrationResult(3, 62, True, [], 0.493e9, 50e-9)
         code, hz = bench.trim(27)
         self.assertEqual(code, 3)
         self.assertAlmostEqual(hz, 0.493e9)

@@ -61,39 +61,43 @@ class DivRateTest(unittest.TestCase):
 
 
 class SearchTest(unittest.TestCase):
+    CODES = 1 << trim_top.BITS
+    TOP = 1 << (trim_top.BITS - 1)
 
     def run_search(self, counts):
         return trim_top.search(lambda code: counts[code])
 
     def test_rising_rate_finds_the_last_slow_code(self):
         # count 40 + 3 x code: codes up to 7 are below 64
-        code, count, ok, trials = self.run_search([40 + 3 * code for code in range(16)])
+        code, count, ok, trials = self.run_search([40 + 3 * code for code in range(self.CODES)])
         self.assertEqual(code, 7)
         self.assertEqual(count, 61)
         self.assertTrue(ok)
-        self.assertEqual([trial for trial, _ in trials], [8, 4, 6, 7, 7])
+        self.assertEqual(trials[0][0], self.TOP)
+        self.assertEqual(trials[-1], (7, 61))
+        self.assertEqual(len(trials), trim_top.BITS + 1)
 
     def test_count_at_the_target_is_not_kept(self):
-        counts = [56 + code for code in range(16)]
+        counts = [56 + code for code in range(self.CODES)]
         code, count, ok, _ = self.run_search(counts)
         self.assertEqual(code, 7)
         self.assertEqual(count, 63)
         self.assertTrue(ok)
 
     def test_msb_kept_when_slow(self):
-        code, _, ok, trials = self.run_search([30 + 3 * code for code in range(16)])
-        self.assertEqual(code, 11)
-        self.assertEqual([trial for trial, _ in trials], [8, 12, 10, 11, 11])
-        self.assertTrue(ok)
+        counts = [64 - 2 * self.TOP - 1 + 2 * code for code in range(self.CODES)]
+        code, count, ok, trials = self.run_search(counts)
+        self.assertEqual((code, count, ok), (self.TOP, 63, True))
+        self.assertEqual(trials[0], (self.TOP, 63))
 
-    def test_far_verifying_count_is_not_ok(self):
-        code, count, ok, _ = self.run_search([20 + 3 * code for code in range(16)])
-        self.assertEqual((code, count, ok), (14, 62, True))
-        code, count, ok, _ = self.run_search([10 + 3 * code for code in range(16)])
-        self.assertEqual((code, count, ok), (15, 55, False))
+    def test_verify_window_is_the_logic_rule(self):
+        self.assertEqual(trim_top.TOLERANCE, (5, 1))
+        for low, ok in ((59, True), (58, False)):
+            counts = [low if code <= 3 else 66 for code in range(self.CODES)]
+            self.assertEqual(self.run_search(counts)[1:3], (low, ok))
 
     def test_falling_rate_runs_to_an_end(self):
-        code, _, ok, _ = self.run_search([100 - 3 * code for code in range(16)])
+        code, _, ok, _ = self.run_search([100 - 2 * code for code in range(self.CODES)])
         self.assertEqual(code, 0)
         self.assertFalse(ok)
 
