@@ -4,7 +4,7 @@ CONFIG := signoff/hazel.toml
 CORNER ?= tt
 RUNS := build/signoff/hazel.sim
 
-.PHONY: test venv unit rtl signoff pending cpu-record lock plots tuning phase-noise bench loop-behavioural clean
+.PHONY: test venv unit rtl signoff pending cpu-record lock plots tuning phase-noise bench loop-behavioural ilfd-sweep clean
 
 # PYTHON
 # The benches and tests run in a virtual environment of their own, so nothing is installed into the
@@ -44,6 +44,16 @@ lock: venv
 # One bench at one corner while designing, e.g. make bench BENCH=vco CORNER=ss
 bench: venv
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# CALIBRATION SWEEP
+# The divide-by-2's start-up search alone, timed as the chip runs it, over 30 fixed-seed mismatch
+# samples at tt, ss and ff. Outside CI: about 40 CPU-minutes.
+SWEEP := build/signoff/ilfd-sweep
+SWEEP_JOBS ?= 3
+
+ilfd-sweep: venv
+	ILFD_CALIBRATION=only signoff sim $(CONFIG) ilfd --corner tt,ss,ff --samples 30 -j $(SWEEP_JOBS) --out $(SWEEP)
+	$(PYTHON) benches/ilfd_sweep.py $(SWEEP)/spec/ilfd
 
 # PLOTS
 tuning: venv
