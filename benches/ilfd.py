@@ -13,16 +13,22 @@ import edges  # noqa: E402
 import kit  # noqa: E402
 import session  # noqa: E402
 import spice  # noqa: E402
+import vco  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 # STIMULUS
-# The tap stage of circuits/vco.spice, run near 1 GHz: its smallest swing was 1.20 to 1.64 V
-# (ff, 125 C, band 31), and its output resistance 2.4 kOhm with the output high (tt). The
-# smallest swing is the weakest injection, so it is used at every corner.
+# The taps are driven as the VCO's tap stage drives them at the corner. A short run of the VCO
+# with its loads (band TAP_BAND at vdd/2, near 1 GHz) gives the tap levels, and the source
+# resistance is the swing over the tap stage's tail current. The levels below only stand until
+# that run replaces them.
 TAP_LOW = 1.20
 TAP_HIGH = 1.64
 SOURCE_OHM = 2400
+TAP_BAND = 16
+TAP_RUN = 12e-9
+TAP_SETTLED = 6e-9            # the levels are taken after this, once the kicked ring is at full swing
+TAP_TAIL = "@m.xvco.xstage3.xtail.msky130_fd_pr__nfet_01v8[id]"
 STEPS_PER_CYCLE = 50
 
 # TRIM COUNT
@@ -101,6 +107,28 @@ QUARTER_SWING = 0.25
 
 
 # MEASUREMENT
+
+def tap_levels(time, tap, settled):
+    """Lowest and highest tap voltage after SETTLED, which must hold at least two cycles."""
+    time = numpy.asarray(time, dtype=float)
+    tap = numpy.asarray(tap, dtype=float)
+    later = tap[time >= settled]
+    if later.size < 2 or not numpy.all(numpy.isfinite(later)):
+        raise edges.WaveformError("no tap samples after the settle time")
+    low, high = float(later.min()), float(later.max())
+    middle = 0.5 * (low + high)
+    if high - low < 0.05 or edges.crossings(time[time >= settled], later, middle).size < 2:
+        raise edges.WaveformError(f"the tap does not swing: {low:.3f} to {high:.3f} V")
+    return low, high
+
+
+def source_ohm(low, high, tail_amps):
+    """Large-signal source resistance of the tap: its swing over the tap stage's tail current."""
+    if not (math.isfinite(tail_amps) and tail_amps > 0) or high <= low:
+        raise edges.WaveformError(f"tap swing {low}..{high} V with tail current {tail_amps} A")
+    return (high - low) / tail_amps
+
+
 
 def window_count(rises, opened):
     """The logic's count from a window that opens at OPENED: whole div periods, so fin edges over M."""
@@ -689,8 +717,36 @@ def print_calibration(found):
     print(f"running_gap_pct = {100 * abs(found.running_hz - found.hz) / found.hz:.2f}")
 
 
+def measure_taps(corner):
+    """Tap levels and source resistance from a short run of the VCO and its loads at the corner."""
+    body = vco.circuit().replace("Vband4 band4 0 0", "Vband4 band4 0 {vdd}") + f"""
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+op
+let tap_tail_a = {TAP_TAIL}
+print tap_tail_a
+tran 10p {TAP_RUN:.3e} 0 10p
+wrdata ilfd_taps.dat v(vco_p)
+.endc
+"""
+    found = spice.run(corner, "ilfd_taps", body, includes=[ROOT / "circuits" / "vco.spice"], kit=True)
+    if "tap_tail_a" not in found:
+        raise spice.SimulationError("the tap run printed no tail current")
+    waves = edges.read_wrdata(corner.workdir / "ilfd_taps.dat", ["v(vco_p)"])
+    low, high = tap_levels(waves["time"], waves["v(vco_p)"], TAP_SETTLED)
+    return low, high, source_ohm(low, high, abs(found["tap_tail_a"]))
+
+
 def main():
+    global TAP_LOW, TAP_HIGH, SOURCE_OHM
     corner = spice.Corner.from_environment()
+    TAP_LOW, TAP_HIGH, SOURCE_OHM = measure_taps(corner)
+    print(f"tap_low_v = {TAP_LOW:.4f}")
+    print(f"tap_high_v = {TAP_HIGH:.4f}")
+    print(f"tap_source_kohm = {SOURCE_OHM / 1e3:.3f}")
     bench = Bench(corner)
     try:
         # ILFD_CALIBRATION=only runs the start-up search alone, for the mismatch sweep outside CI

@@ -90,6 +90,39 @@ class AcceptanceTest(unittest.TestCase):
         self.assertFalse(ilfd.accepted(82, 80))
 
 
+class TapTest(unittest.TestCase):
+
+    def wave(self, low, high, start=0.0):
+        time = numpy.linspace(0, 12e-9, 1201)
+        middle, half = 0.5 * (low + high), 0.5 * (high - low)
+        tap = middle + half * numpy.sin(2 * numpy.pi * 1e9 * (time - start))
+        tap[time < 2e-9] = 1.8
+        return time, tap
+
+    def test_levels_after_the_settle(self):
+        low, high = ilfd.tap_levels(*self.wave(0.7, 1.65), 6e-9)
+        self.assertAlmostEqual(low, 0.7, places=3)
+        self.assertAlmostEqual(high, 1.65, places=3)
+
+    def test_start_is_left_out(self):
+        low, high = ilfd.tap_levels(*self.wave(1.2, 1.64), 3e-9)
+        self.assertAlmostEqual(high, 1.64, places=3)
+
+    def test_still_tap_fails(self):
+        time = numpy.linspace(0, 12e-9, 1201)
+        with self.assertRaises(edges.WaveformError):
+            ilfd.tap_levels(time, numpy.full(time.size, 1.8), 6e-9)
+        with self.assertRaises(edges.WaveformError):
+            ilfd.tap_levels(time, numpy.full(time.size, 1.8), 13e-9)
+
+    def test_source_resistance(self):
+        self.assertAlmostEqual(ilfd.source_ohm(1.2, 1.64, 0.22e-3), 2000.0)
+        self.assertAlmostEqual(ilfd.source_ohm(0.7, 1.6, 0.3e-3), 3000.0)
+        for bad in ((1.6, 1.2, 1e-4), (1.2, 1.6, 0.0), (1.2, 1.6, float("nan"))):
+            with self.assertRaises(edges.WaveformError):
+                ilfd.source_ohm(*bad)
+
+
 class DivisionTest(unittest.TestCase):
     RATIO = 20
 
