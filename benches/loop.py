@@ -85,7 +85,7 @@ vpreset preset 0 0
 visel0 isel0 0 0
 visel1 isel1 0 {vdd}
 {bits("band", band, 5, vdd)}
-{bits("trim", trim, 4, vdd)}
+{bits("trim", trim, ilfd.TRIM_BITS, vdd)}
 vboost boost 0 0
 {bits("p_next", MODULUS - 8, 3, vdd)}
 vmmd_run mmd_run 0 {vdd}
@@ -94,7 +94,7 @@ vmmd_run mmd_run 0 {vdd}
 vpfd_rst pfd_rst 0 pwl(0 {vdd} {HOLD} {vdd})
 
 xpll ref_clk en en en en en pfd_rst cp_en preset isel0 isel1 band0 band1 band2 band3 band4
-+ trim0 trim1 trim2 trim3 boost p_next0 p_next1 p_next2 mmd_run clk_out div_clk vctl vdda vddd 0 hazel_pll
++ trim0 trim1 trim2 trim3 trim4 boost p_next0 p_next1 p_next2 mmd_run clk_out div_clk vctl vdda vddd 0 hazel_pll
 cserializer clk_out 0 150f
 
 * PRESET STATE

@@ -82,8 +82,8 @@ def circuit(vlock, ripple):
         "Ven en 0 {vdd}",
         "Vzero zero_level 0 0",
     ]
-    trim = [(vco.ILFD_TRIM >> bit) & 1 for bit in range(4)]
-    lines += [f"Vtrim{bit} trim{bit} 0 {{vdd*{trim[bit]}}}" for bit in range(4)]
+    trim = [(vco.ILFD_TRIM >> bit) & 1 for bit in range(5)]
+    lines += [f"Vtrim{bit} trim{bit} 0 {{vdd*{trim[bit]}}}" for bit in range(5)]
     lines += [
         "Vboost boost 0 0",
         "* BIAS",
@@ -94,7 +94,7 @@ def circuit(vlock, ripple):
         "Cw_vctl vctl 0 8f $ wire estimate, pump to filter and VCO",
         "* OSCILLATOR, DIVIDER LOAD, CONVERTER AND BUFFER",
         "xvco vctl en band0 band1 band2 band3 band4 iref_vco vco_p vco_n vdda 0 vco",
-        "xilfd_bias en trim0 trim1 trim2 trim3 boost iref_ilfd vref vtail vdda 0 ilfd_bias",
+        "xilfd_bias en trim0 trim1 trim2 trim3 trim4 boost iref_ilfd vref vtail vdda 0 ilfd_bias",
         "xilfd vco_p vco_n scl_p scl_n vtail vdda 0 ilfd_core",
         "xout vco_p vco_n en clk_int vdda 0 diff_to_cmos",
         "xbuf clk_int 0 0 vddd vddd clk_out sky130_fd_sc_hd__clkinv_16",

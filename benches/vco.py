@@ -36,7 +36,7 @@ KVCO_STEP = 0.02  # V either side of the lock point
 LOCK_SPAN = (1.3, 0.75)  # GHz, sets the settling time and run length of the lock runs
 KVCO_SPAN = (1.2, 0.85)  # GHz, the same for the two gain runs
 LOCK_TOLERANCE_GHZ = 0.002
-ILFD_TRIM = 8  # mid code; the divider's trim changes its clock-pair bias only slightly
+ILFD_TRIM = 16  # mid code; the divider's trim changes its input load only slightly
 EXTRA_LOAD_FF = 10  # on every ring node, for the loaded ends of the bank
 RING_NODES = ("ring1p", "ring1n", "ring2p", "ring2n", "outp", "outn")
 LOADED_SHARE = 0.7  # the loaded ring runs at least this share of its unloaded rate, for sizing runs only
@@ -309,8 +309,8 @@ def circuit():
         "Vctl vctl 0 {vdd/2}",
     ]
     lines += [f"Vband{bit} band{bit} 0 0" for bit in range(BITS)]
-    trim = [(ILFD_TRIM >> bit) & 1 for bit in range(4)]
-    lines += [f"Vtrim{bit} trim{bit} 0 {{vdd*{trim[bit]}}}" for bit in range(4)]
+    trim = [(ILFD_TRIM >> bit) & 1 for bit in range(5)]
+    lines += [f"Vtrim{bit} trim{bit} 0 {{vdd*{trim[bit]}}}" for bit in range(5)]
     lines += [
         "Vboost boost 0 0",
         "* BIAS",
@@ -319,7 +319,7 @@ def circuit():
         "Xcp_load iref_cp iref_cp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
         "* OSCILLATOR AND ITS LOADS",
         "xvco vctl en band0 band1 band2 band3 band4 iref_vco vco_p vco_n vdda 0 vco",
-        "xilfd_bias en trim0 trim1 trim2 trim3 boost iref_ilfd vref vtail vdda 0 ilfd_bias",
+        "xilfd_bias en trim0 trim1 trim2 trim3 trim4 boost iref_ilfd vref vtail vdda 0 ilfd_bias",
         "xilfd vco_p vco_n scl_p scl_n vtail vdda 0 ilfd_core",
         "xout vco_p vco_n en clk_int vdda 0 diff_to_cmos",
         "xbuf clk_int 0 0 vdda vdda clk_out sky130_fd_sc_hd__clkinv_16",

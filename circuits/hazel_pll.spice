@@ -1,5 +1,5 @@
 .subckt hazel_pll ref_clk bias_en vco_en ilfd_en scl_en out_en pfd_rst cp_en preset isel0 isel1
-+ band0 band1 band2 band3 band4 trim0 trim1 trim2 trim3 boost p_next0 p_next1 p_next2 mmd_run
++ band0 band1 band2 band3 band4 trim0 trim1 trim2 trim3 trim4 boost p_next0 p_next1 p_next2 mmd_run
 + clk_out div_clk vctl vdda vddd vss
 
 * BIAS
@@ -16,7 +16,7 @@ xout vco_p vco_n out_en clk_int vdda vss diff_to_cmos
 xbuf clk_int vss vss vddd vddd clk_out sky130_fd_sc_hd__clkinv_16
 
 * FEEDBACK DIVIDER
-xilfd_bias ilfd_en trim0 trim1 trim2 trim3 boost iref_ilfd vref vtail vdda vss ilfd_bias
+xilfd_bias ilfd_en trim0 trim1 trim2 trim3 trim4 boost iref_ilfd vref vtail vdda vss ilfd_bias
 xilfd vco_p vco_n scl_p scl_n vtail vdda vss ilfd_core
 xscl scl_p scl_n scl_en mmd_in vdda vss scl_to_cmos
 xmmd mmd_in p_next0 p_next1 p_next2 mmd_run div_clk vddd vss mmd
