@@ -438,7 +438,8 @@ class Calibration:
         self.session.command(lines)
         waves = edges.read_wrdata(self.corner.workdir / "ilfd_cal.dat", ["v(fin)"])
         self.now = float(waves["time"][-1])
-        if self.now < to:
+        # wrdata rounds the time to seven digits
+        if self.now < to * (1 - 1e-6):
             raise spice.SimulationError(f"the calibration run stopped at {self.now:.4e} s, short of {to:.4e} s")
         self.rises = edges.crossings(waves["time"], waves["v(fin)"], edges.level(self.corner.vdd))
 
@@ -453,11 +454,12 @@ class Calibration:
         self.session.command(lines)
         self.code = code
 
-    def count(self, code, first_wait=DIVIDER_START + SETTLE + HOLD, running=False):
+    def count(self, code, first_wait=DIVIDER_START + SETTLE + HOLD, running=False, wait=SETTLE + HOLD):
         """The logic's count at CODE, with the logic's waits before the window.
 
         FIRST_WAIT is the wait in reference cycles from the enable edge when CODE is the run's
-        first code. RUNNING moves the taps from vdda to the running VCO's common mode with the code.
+        first code, and WAIT the wait after a change. RUNNING moves the taps from vdda to the
+        running VCO's common mode with the code.
         """
         if self.now == 0:
             self.set_code(code)
@@ -468,7 +470,7 @@ class Calibration:
             if running:
                 middle = 0.5 * (TAP_HIGH + TAP_LOW)
                 self.session.command([f"alter @vtap_{side}[sin] = [ {middle:g} 0 1e9 ]" for side in "pn"])
-            opened = self.now + (SETTLE + HOLD) / REFERENCE_HZ
+            opened = self.now + wait / REFERENCE_HZ
         closed = opened + WINDOW / REFERENCE_HZ
         target = opened + 1.2 * TIMED_EDGES * self.period
         while True:
@@ -523,17 +525,17 @@ class CalibrationResult:
 def calibrate(corner, temp, full=True):
     """The chip's search at TEMP. FULL adds the step at the code picked and the rate there at the
     running input bias, in the same transient, and a second run from the enable edge at the
-    lowest code, then the highest."""
+    lowest code, then the highest. These extra counts are the bench's own and wait SETTLE only."""
     run = Calibration(corner, temp, "cal")
     try:
         code, count, ok, trials = search_trim(run.count)
         found = CalibrationResult(code, count, ok, trials, run.rates[code], run.start_time())
         if full:
             neighbour = code + 1 if code < CODES - 1 else code - 1
-            run.count(neighbour)
+            run.count(neighbour, wait=SETTLE)
             found.step_counts = abs(run.rates[neighbour] - run.rates[code]) * WINDOW / REFERENCE_HZ / MODULUS
             found.rates = dict(run.rates)
-            run.count(code, running=True)
+            run.count(code, running=True, wait=SETTLE)
             found.running_hz = run.rates[code]
     finally:
         run.close()
@@ -544,7 +546,7 @@ def calibrate(corner, temp, full=True):
     try:
         ends.count(0, first_wait=DIVIDER_START)
         found.lowest_start = ends.start_time()
-        ends.count(CODES - 1)
+        ends.count(CODES - 1, wait=SETTLE)
     finally:
         ends.close()
     found.lowest, found.highest = ends.rates[0], ends.rates[CODES - 1]
