@@ -163,6 +163,22 @@ def steady_rate(rises, opened, edges_needed=TIMED_EDGES):
     return 1 / mean
 
 
+def ring_start(rises, enabled, until, period):
+    """Time from ENABLED to the first fin rise of the train that runs on, each gap under 1.5
+    PERIOD, to the last rise before UNTIL. Infinite when no such train reaches UNTIL.
+
+    A single edge that the converter gives as it is enabled is not a start.
+    """
+    rises = numpy.asarray(rises, dtype=float)
+    rises = rises[(rises > enabled) & (rises <= until)]
+    if rises.size < 2 or not (period > 0 and math.isfinite(period)) or until - rises[-1] > 1.5 * period:
+        return math.inf
+    first = rises.size - 1
+    while first > 0 and rises[first] - rises[first - 1] < 1.5 * period:
+        first -= 1
+    return float(rises[first] - enabled)
+
+
 def accepted(count, target=TARGET_COUNT):
     """The logic's verdict on the verifying count."""
     return target - ACCEPT_BELOW <= count <= target + ACCEPT_ABOVE
@@ -427,6 +443,7 @@ class Calibration:
         self.period = 2e-9
         self.rises = numpy.array([])
         self.rates = {}
+        self.start = math.inf
 
     def close(self):
         self.session.close()
@@ -461,7 +478,8 @@ class Calibration:
         first code, and WAIT the wait after a change. RUNNING moves the taps from vdda to the
         running VCO's common mode with the code.
         """
-        if self.now == 0:
+        first = self.now == 0
+        if first:
             self.set_code(code)
             opened = ENABLE_AT + first_wait / REFERENCE_HZ
         else:
@@ -490,15 +508,11 @@ class Calibration:
             self.period = 1 / hz
             how = f"{TIMED_EDGES} edges"
         self.rates[code] = hz
+        if first:
+            self.start = ring_start(self.rises, ENABLE_AT, self.now, 1 / hz) if hz > 0 else math.inf
         print(f"trim {code:2d} at {self.temp:g} C{', running input bias' if running else ''}: fin {hz / 1e6:.1f} MHz, "
               f"count {count} ({how}, window from {opened * 1e9:.0f} ns)", file=sys.stderr)
         return count
-
-    def start_time(self):
-        """From the enable edge to the first fin rise."""
-        after = self.rises[self.rises > ENABLE_AT]
-        return float(after[0] - ENABLE_AT) if after.size else math.inf
-
 
 class CalibrationResult:
 
@@ -529,7 +543,7 @@ def calibrate(corner, temp, full=True):
     run = Calibration(corner, temp, "cal")
     try:
         code, count, ok, trials = search_trim(run.count)
-        found = CalibrationResult(code, count, ok, trials, run.rates[code], run.start_time())
+        found = CalibrationResult(code, count, ok, trials, run.rates[code], run.start)
         if full:
             neighbour = code + 1 if code < CODES - 1 else code - 1
             run.count(neighbour, wait=SETTLE)
@@ -545,7 +559,7 @@ def calibrate(corner, temp, full=True):
     ends = Calibration(corner, temp, "ends")
     try:
         ends.count(0, first_wait=DIVIDER_START)
-        found.lowest_start = ends.start_time()
+        found.lowest_start = ends.start
         ends.count(CODES - 1, wait=SETTLE)
     finally:
         ends.close()

@@ -77,6 +77,27 @@ class SteadyRateTest(unittest.TestCase):
         self.assertIsNone(ilfd.steady_rate(numpy.cumsum(periods), 10e-9))
 
 
+class RingStartTest(unittest.TestCase):
+
+    def test_train_from_its_first_edge(self):
+        rises = 70e-9 + 2e-9 * numpy.arange(200)
+        self.assertAlmostEqual(ilfd.ring_start(rises, 2e-9, 400e-9, 2e-9), 68e-9)
+
+    def test_enable_glitch_is_not_a_start(self):
+        rises = numpy.concatenate([[8e-9], 150e-9 + 2.5e-9 * numpy.arange(100)])
+        self.assertAlmostEqual(ilfd.ring_start(rises, 2e-9, 390e-9, 2.5e-9), 148e-9)
+
+    def test_slow_growth_counts_from_the_first_regular_edge(self):
+        rises = numpy.concatenate([[40e-9, 46e-9, 51e-9], 53e-9 + 2e-9 * numpy.arange(150)])
+        self.assertAlmostEqual(ilfd.ring_start(rises, 0, 340e-9, 2e-9), 51e-9)
+
+    def test_ring_that_stopped_is_no_start(self):
+        rises = 20e-9 + 2e-9 * numpy.arange(50)
+        self.assertEqual(ilfd.ring_start(rises, 0, 400e-9, 2e-9), math.inf)
+        self.assertEqual(ilfd.ring_start([], 0, 400e-9, 2e-9), math.inf)
+        self.assertEqual(ilfd.ring_start(rises, 0, 110e-9, 0), math.inf)
+
+
 class AcceptanceTest(unittest.TestCase):
 
     def test_window_around_the_target(self):
