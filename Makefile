@@ -47,7 +47,7 @@ bench: venv
 
 # CALIBRATION SWEEP
 # The divide-by-2's start-up search alone, timed as the chip runs it, over 30 fixed-seed mismatch
-# samples at tt, ss and ff. Outside CI: about 40 CPU-minutes.
+# samples at tt, ss and ff. Outside CI: about 70 CPU-minutes.
 SWEEP := build/signoff/ilfd-sweep
 SWEEP_JOBS ?= 3
 

@@ -759,17 +759,19 @@ wrdata ilfd_taps.dat v(vco_p)
 def main():
     global TAP_LOW, TAP_HIGH, SOURCE_OHM
     corner = spice.Corner.from_environment()
+
+    # ILFD_CALIBRATION=only runs the start-up search alone, for the mismatch sweep outside CI
+    if os.environ.get("ILFD_CALIBRATION") == "only":
+        print_calibration(calibrate(corner, corner.temp, full=False))
+        return
+
     TAP_LOW, TAP_HIGH, SOURCE_OHM = measure_taps(corner)
     print(f"tap_low_v = {TAP_LOW:.4f}")
     print(f"tap_high_v = {TAP_HIGH:.4f}")
     print(f"tap_source_kohm = {SOURCE_OHM / 1e3:.3f}")
     bench = Bench(corner)
     try:
-        # ILFD_CALIBRATION=only runs the start-up search alone, for the mismatch sweep outside CI
-        if os.environ.get("ILFD_CALIBRATION") == "only":
-            print_calibration(bench.calibrate(corner.temp, full=True))
-        else:
-            report(bench, corner.temp)
+        report(bench, corner.temp)
     finally:
         bench.close()
 
