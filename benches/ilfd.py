@@ -735,7 +735,11 @@ def print_calibration(found):
 
 def measure_taps(corner):
     """Tap levels and source resistance from a short run of the VCO and its loads at the corner."""
-    body = vco.circuit().replace("Vband4 band4 0 0", "Vband4 band4 0 {vdd}") + f"""
+    body = vco.circuit()
+    for bit in range(vco.BITS):
+        if TAP_BAND >> bit & 1:
+            body = body.replace(f"Vband{bit} band{bit} 0 0", f"Vband{bit} band{bit} 0 {{vdd}}")
+    body += f"""
 .control
 set num_threads=1
 set wr_singlescale

@@ -1,0 +1,53 @@
+# Divider calibration over 30 mismatch samples
+
+The sweep runs the start-up search alone, as the chip runs it, over 30 fixed-seed mismatch
+samples at each of tt (1.80 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C). The divider is
+enabled with beta_bias settled and trim at the search's first code, the first window opens
+16 + 8 + 6 reference cycles after the enable edge, each later code waits 8 + 6 cycles, and the
+count is the fin edges of a 64-cycle window over M = 10 (runs/ilfd/run-time.md gives how the bench
+takes it from the edges). A sample calibrates when its verifying count is accepted by the logic,
+target - 5 to target + 1 (59 to 65). The figures are from the schematic.
+
+    make ilfd-sweep          # ILFD_CALIBRATION=only signoff sim signoff/hazel.toml ilfd --corner tt,ss,ff --samples 30
+
+## Before: release 0.2 circuits
+
+Circuits of commit 575b6c3 (4-bit trim, search from code 8), calibration code of commit 8b7ced9
+with four trim bits, run from a copy of the project under build/before_project with
+`-j 2`, 23:50 to 00:30 UTC. Two runs stopped on a bench fault (the calibration's stop time was
+compared with wrdata's seven-digit time, fixed in commit 53961d1) and were run again with the fix
+on the same header and netlist that signoff had written for them.
+
+| corner | calibrated (59 to 65) | with release 0.2's 64 +- 4 | CPU s a run, mean and largest |
+|---|---|---|---|
+| tt | 29 of 30 | 24 of 30 | 43.1, 47.1 |
+| ss | 18 of 30 | 18 of 30 | 62.2, 120.7 |
+| ff | 25 of 30 | 23 of 30 | 49.6, 57.8 |
+
+Failing samples, with their trials as code (count):
+
+| sample | trials | cause |
+|---|---|---|
+| tt 13 | 8 (58), 12 (95), 10 (78), 9 (69), 8 (58) | step of 11 counts from code 8 to 9, where the 2.5 times multiplier scales the step |
+| ss 2 | 8 (0), 12 (88), 10 (78), 9 (72), 8 (0) | ring stops at code 8 and runs at 0.56 GHz at code 9 |
+| ss 3 | 8 (0), 12 (101), 10 (92), 9 (0), 9 (0) | ring stops at codes 8 and 9 |
+| ss 7 | 8 (82), 4 (0), 6 (75), 5 (72), 4 (0) | ring stops at code 4 and runs at 0.57 GHz at code 5 |
+| ss 10 | 8 (0), 12 (102), 10 (92), 9 (0), 9 (0) | ring stops at codes 8 and 9 |
+| ss 11 | 8 (79), 4 (0), 6 (0), 7 (77), 6 (0) | ring stops at codes 4 and 6 |
+| ss 12 | 8 (0), 12 (97), 10 (87), 9 (81), 8 (0) | ring stops at code 8 |
+| ss 14 | 8 (79), 4 (0), 6 (72), 5 (68), 4 (0) | ring stops at code 4 |
+| ss 16 | 8 (0), 12 (98), 10 (0), 11 (94), 10 (0) | ring stops at codes 8 and 10 |
+| ss 17 | 8 (0), 12 (98), 10 (89), 9 (83), 8 (0) | ring stops at code 8 |
+| ss 26 | RERUN_SS26 | RERUN_SS26_CAUSE |
+| ss 27 | 8 (77), 4 (64), 2 (0), 3 (0), 3 (0) | ring stops at codes 2 and 3 |
+| ss 28 | 8 (82), 4 (0), 6 (75), 5 (71), 4 (0) | ring stops at code 4 |
+| ff 2 | RERUN_FF2 | RERUN_FF2_CAUSE |
+| ff 8 | 8 (64), 4 (45), 6 (54), 7 (59), 7 (58) | step of 5 counts from code 7 to 8, and the verify read one count lower |
+| ff 10 | 8 (73), 4 (53), 6 (64), 5 (58), 5 (58) | step of 6 counts from code 5 to 6 |
+| ff 13 | 8 (57), 12 (91), 10 (75), 9 (66), 8 (57) | step of 9 counts from code 8 to 9 |
+| ff 19 | 8 (58), 12 (93), 10 (77), 9 (68), 8 (58) | step of 10 counts from code 8 to 9 |
+
+At ss every failing sample has a code at which the ring does not run, while the codes above it
+run at 0.56 GHz and more: the ring stops well above the target, as design review W14 describes.
+At tt and ff the failures are trim steps larger than the verify window, three of them just above
+code 8, where the multiplier makes every step 2.5 times larger (W1).
