@@ -51,3 +51,27 @@ At ss every failing sample has a code at which the ring does not run, while the 
 run at 0.56 GHz and more: the ring stops well above the target, as design review W14 describes.
 At tt and ff the failures are trim steps larger than the verify window, three of them just above
 code 8, where the multiplier makes every step 2.5 times larger (W1).
+
+## After: release 0.3 circuits
+
+Circuits of commit 21a54aa (5-bit linear trim, search from code 16), bench of commit ef0c325 for
+the first six ss samples and the two ss temperature runs, and of commit 9413997 (or later, with
+no change to the search) for the rest. 9413997's calibration-only mode leaves out the tap run
+and the extra counts but runs the same search. ss was run alone first, then tt and
+ff, each with `-j 2`:
+
+    ILFD_CALIBRATION=only signoff sim signoff/hazel.toml ilfd --corner ss --samples 30 -j 2 --out build/signoff/sweep_after_ss
+    ILFD_CALIBRATION=only signoff sim signoff/hazel.toml ilfd --corner tt,ff --samples 30 -j 2 --out build/signoff/sweep_after_ttff
+
+| corner | calibrated (59 to 65) | verifying counts | free rate at the picked code (GHz) | codes picked | CPU s a run, mean and largest |
+|---|---|---|---|---|---|
+| tt | 30 of 30 | 61 to 63 | 0.4806 to 0.4989 | 2 to 24 | 59.4, 66.9 |
+| ss | 30 of 30 | 62 to 63 | 0.4880 to 0.5000 | 2 to 19 | 66.4, 97.0 |
+| ff | 30 of 30 | 61 to 63 | 0.4841 to 0.4993 | 6 to 27 | 59.9, 65.6 |
+
+Every sample calibrates, and no ring stopped at any code that a search visited. The samples use
+the range from code 2 (tt sample, ss sample 20) to code 27 (ff), so two codes are left at the
+bottom and four at the top. In ss sample 20 code 2 counts 63 and code 3 counts 64, so code 0 runs
+near 0.47 GHz there, above the 0.45 GHz that ilfd_trim_lowest asks of the five samples in CI.
+A centre branch two or three steps smaller (60 or 56 units instead of 68) would even out the two
+ends. It was not tried in this release for lack of time.

@@ -129,3 +129,40 @@ run at tt (27 C) and at ff (-40 C) gave:
 | ss, fault | 12 | 0.3636 | failed | 130.8 |
 
 The three reruns come to 3.4 CPU-minutes.
+
+## Release 0.3: the search as the chip runs it
+
+The trim search now runs as one transient from the divider's enable edge, with beta_bias settled
+at the operating point and no start kick. The first window opens 16 + 8 + 6 reference cycles
+(600 ns) after ilfd_en and every later one 8 + 6 cycles (280 ns) after its code change, as
+seq.sv and count_window.sv wait. Those waits are always simulated in full. Of each 1.28 us
+window only the start is simulated when the ring runs steadily through its opening: an edge no
+more than one period (within 3%) before the opening, then 25 fin edges at periods within 3% of
+their mean, and the count is floor(f_fin x 1.28 us / 10) from that rate. Any other window is
+simulated to its end and its fin edges are counted and divided by 10, rounded down, which is the
+logic's count of a window that restarts the MMD as it opens. A ring that starts late or stops is
+therefore counted as the chip would count it. The next code is then set at the end of what was
+simulated. The divider chain in these runs has the MMD's input cell replaced by its pin
+capacitance (7 fF), because fin does not act back on the divider.
+
+After the search and its verifying count the same transient counts the next code up (step_counts)
+and the picked code with the taps at the running common mode (running_free_ghz), each after the
+8-cycle settle only. A second transient starts at code 0 from the enable edge, counts it after
+the 320 ns wait (start_ns, free_lowest_ghz) and then counts code 31 (free_highest_ghz). The tap
+levels and source resistance come from a 12 ns run of the VCO with its loads at band 16 and
+vdd/2. A run away from 27 C searches once more at 27 C (without the extra counts) for the drift
+rows.
+
+These runs are longer than release 0.2's. The waits alone are 2.0 us of the 0.5 GHz ring for
+five trials and the verify, at about 20 CPU seconds a microsecond on this machine.
+
+    signoff sim signoff/hazel.toml ilfd --corner ss -j 1 --out build/signoff/ilfd_ss     # commit ef0c325
+
+The machine carried other simulations throughout (load average 7 to 9 on eight cores).
+
+| run | simulations | cpu_s |
+|---|---|---|
+| ss (125 C) | 19 | 187.4 |
+| ss, -40 C | 17 | 204.7 |
+| ss, 125 C | 19 | 194.4 |
+| ss, samples 1 to 5 | 14 to 16 | 174.1 to 215.3 |
