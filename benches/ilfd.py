@@ -19,9 +19,9 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 # STIMULUS
 # The taps are driven as the VCO's tap stage drives them at the corner. A short run of the VCO
-# with its loads (band TAP_BAND at vdd/2, near 1 GHz) gives the tap levels, and the source
-# resistance is the swing over the tap stage's tail current. The levels below only stand until
-# that run replaces them.
+# with its loads (band TAP_BAND at vdd/2, 0.8 to 1.26 GHz over the corners) gives the tap
+# levels, and the source resistance is the swing over the tap stage's tail current. The levels
+# below only stand until that run replaces them.
 TAP_LOW = 1.20
 TAP_HIGH = 1.64
 SOURCE_OHM = 2400

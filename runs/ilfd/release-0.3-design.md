@@ -9,7 +9,11 @@ the first trial, 280 ns after each code, and the count taken from 25 fin edges a
 the window when the ring runs steadily through it (runs/ilfd/run-time.md).
 
 Scratch runs at ss and ff made before 00:06 UTC read the typical resistor and capacitor parameter
-files by mistake. None of their figures is quoted here or in the failure notes.
+files by mistake. None of their figures is quoted here or in the failure notes. The scratch runs
+also lacked signoff's .spiceinit (ngbehavior=hsa among others), which changes the mismatch draws
+but not the nominal figures: the scratch run of C2 at ss, 125 C gave 0.3736 GHz at code 0 and
+signoff's run 0.3737 GHz. The figures that the rows judge are those of the signoff runs in
+runs/ilfd/release-0.3-runs.md.
 
 ## Input bias (W13)
 
