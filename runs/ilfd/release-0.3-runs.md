@@ -60,9 +60,11 @@ given code. The gap is at most a third of a step, and the ilfd bench's load was 
 
 ## vco bench
 
-    signoff sim signoff/hazel.toml vco --corner tt -j 1 --out build/signoff/vco_tt   # commit da13b01
-    signoff sim signoff/hazel.toml vco --corner ss -j 1 --out build/signoff/vco_ss   # commit da13b01
+    signoff sim signoff/hazel.toml vco --corner tt -j 1 --out build/signoff/vco_tt   # commit fe776e6
+    signoff sim signoff/hazel.toml vco --corner ss -j 1 --out build/signoff/vco_ss   # commit fe776e6
     signoff sim signoff/hazel.toml vco --corner ff -j 1 --out build/signoff/vco_ff   # commit da13b01
+
+fe776e6 adds only records to da13b01.
 
 With the divider's clock pair now behind 52 fF coupling capacitors (trim code 16 in the VCO's
 deck) every VCO row holds:
