@@ -39,13 +39,13 @@ tap_high_v below).
 
 ## trim_top bench
 
-    signoff sim signoff/hazel.toml trim_top --corner tt -j 1 --out build/signoff/trim_top_tt   # commit da13b01
+    signoff sim signoff/hazel.toml trim_top --corner tt -j 1 --out build/signoff/trim_top_tt   # commit fe776e6
     signoff sim signoff/hazel.toml trim_top --corner ss -j 1 --out build/signoff/trim_top_ss   # commit da13b01
-    signoff sim signoff/hazel.toml trim_top --corner ff -j 1 --out build/signoff/trim_top_ff   # commit da13b01
+    signoff sim signoff/hazel.toml trim_top --corner ff -j 1 --out build/signoff/trim_top_ff   # commit fe776e6
 
 The top netlist carries the 5-bit trim port. The bench's own search still times div_clk edges
 after its 360 ns start and 160 ns code settle (its timing is unchanged in this release), with the
-logic's acceptance of 59 to 65.
+logic's acceptance of 59 to 65. fe776e6 adds only records to da13b01.
 
 | corner | trim_code, trim_count (top) | ilfd bench's code | free_ghz top, ilfd | step_mhz | rate_gap_steps (trim_on_top, at most 1) | trim_ok | runt_pulses | divider_start_ns | cpu_s |
 |---|---|---|---|---|---|---|---|---|---|
@@ -62,7 +62,7 @@ given code. The gap is at most a third of a step, and the ilfd bench's load was 
 
     signoff sim signoff/hazel.toml vco --corner tt -j 1 --out build/signoff/vco_tt   # commit fe776e6
     signoff sim signoff/hazel.toml vco --corner ss -j 1 --out build/signoff/vco_ss   # commit fe776e6
-    signoff sim signoff/hazel.toml vco --corner ff -j 1 --out build/signoff/vco_ff   # commit da13b01
+    signoff sim signoff/hazel.toml vco --corner ff -j 1 --out build/signoff/vco_ff   # commit fe776e6
 
 fe776e6 adds only records to da13b01.
 
