@@ -25,3 +25,13 @@ The latch pair is 6 um, three times the data pair. With it the nominal ring at s
 runs at 73 MHz with 20 uA, an eighth of the lowest code's current. The wider pair slowed the ring
 by about 20% at every corner, and at ff and -40 C code 31 then reached only 0.60 GHz, so the
 timing capacitors were cut from 32 to 25 fF, which brought code 31 back to 0.69 GHz there.
+
+## Still open
+
+The 6 um pair is not the whole repair. In ss sample 20 of the release 0.3 calibration sweep the
+ring runs at 0.4935 GHz at code 2, where that sample calibrates, but stays still at code 0, both
+from the enable edge and when the code falls from 2 on the fly, with 174 uA in the core. So in that
+sample the ring still stops close to the target rate. Its search never visits codes 0 or 1, so it
+calibrates, but a faster sample could end on a dead code. The cause was not found in this
+release; an offset that lets the stronger latch pair hold the ring still is suspected, because
+the nominal ring runs down to 20 uA.

@@ -16,7 +16,7 @@ Circuits of commit 575b6c3 (4-bit trim, search from code 8), calibration code of
 with four trim bits, run from a copy of the project under build/before_project with
 `-j 2`, 23:50 to 00:30 UTC. Two runs stopped on a bench fault (the calibration's stop time was
 compared with wrdata's seven-digit time, fixed in commit 53961d1) and were run again with the fix
-on the same header and netlist that signoff had written for them.
+on the header, netlist and .spiceinit that signoff had used for them (45.3 and 84.6 CPU s).
 
 | corner | calibrated (59 to 65) | with release 0.2's 64 +- 4 | CPU s a run, mean and largest |
 |---|---|---|---|
@@ -38,10 +38,10 @@ Failing samples, with their trials as code (count):
 | ss 14 | 8 (79), 4 (0), 6 (72), 5 (68), 4 (0) | ring stops at code 4 |
 | ss 16 | 8 (0), 12 (98), 10 (0), 11 (94), 10 (0) | ring stops at codes 8 and 10 |
 | ss 17 | 8 (0), 12 (98), 10 (89), 9 (83), 8 (0) | ring stops at code 8 |
-| ss 26 | RERUN_SS26 | RERUN_SS26_CAUSE |
+| ss 26 | 8 (83), 4 (0), 6 (76), 5 (0), 5 (0) | ring stops at codes 4 and 5 (run again after the bench fault) |
 | ss 27 | 8 (77), 4 (64), 2 (0), 3 (0), 3 (0) | ring stops at codes 2 and 3 |
 | ss 28 | 8 (82), 4 (0), 6 (75), 5 (71), 4 (0) | ring stops at code 4 |
-| ff 2 | RERUN_FF2 | RERUN_FF2_CAUSE |
+| ff 2 | 8 (58), 12 (92), 10 (76), 9 (68), 8 (58) | step of 10 counts from code 8 to 9 (run again after the bench fault) |
 | ff 8 | 8 (64), 4 (45), 6 (54), 7 (59), 7 (58) | step of 5 counts from code 7 to 8, and the verify read one count lower |
 | ff 10 | 8 (73), 4 (53), 6 (64), 5 (58), 5 (58) | step of 6 counts from code 5 to 6 |
 | ff 13 | 8 (57), 12 (91), 10 (75), 9 (66), 8 (57) | step of 9 counts from code 8 to 9 |
