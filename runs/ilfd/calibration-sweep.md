@@ -75,3 +75,24 @@ bottom and four at the top. In ss sample 20 code 2 counts 63 and code 3 counts 6
 near 0.47 GHz there, above the 0.45 GHz that ilfd_trim_lowest asks of the five samples in CI.
 A centre branch two or three steps smaller (60 or 56 units instead of 68) would even out the two
 ends. It was not tried in this release for lack of time.
+
+## Code 0 in every ss sample
+
+The sweep does not count code 0 unless a search reaches it, so code 0 was run on its own in each
+ss sample of the after sweep: the bench's Calibration class of commit 822c752 on the header,
+netlist and .spiceinit that signoff wrote for that sample, enabled at code 0 and counted from
+600 ns after the enable edge (30 runs, 513 CPU s in all, one at a time).
+
+| ss sample | code picked by the sweep | code 0 (GHz) |
+|---|---|---|
+| 19 | 6 | stopped |
+| 20 | 2 | stopped |
+| 30 | 8 | stopped |
+| 27 | 3 | 0.4496 |
+| the other 26 | 2 to 19 | 0.2841 to 0.4084 |
+
+In three samples of thirty the ring does not run at code 0, although each of them calibrates,
+because its search stays at codes that run. In sample 30 the ring runs at code 8 at 0.495 GHz
+(count 63) and is still at code 0, so it stops somewhere between the two, close to the target.
+This is the W14 mechanism, made rarer but not removed by the 6 um latch pair
+(doc/failures/ilfd-ring-stops-mismatch.md). tt and ff were not screened.
