@@ -28,10 +28,11 @@ timing capacitors were cut from 32 to 25 fF, which brought code 31 back to 0.69 
 
 ## Still open
 
-The 6 um pair is not the whole repair. In ss sample 20 of the release 0.3 calibration sweep the
-ring runs at 0.4935 GHz at code 2, where that sample calibrates, but stays still at code 0, both
-from the enable edge and when the code falls from 2 on the fly, with 174 uA in the core. So in that
-sample the ring still stops close to the target rate. Its search never visits codes 0 or 1, so it
-calibrates, but a faster sample could end on a dead code. The cause was not found in this
+The 6 um pair is not the whole repair. In ss samples 19, 20 and 30 of the release 0.3 calibration
+sweep the ring stays still at code 0. Sample 20 runs at 0.4935 GHz at code 2, where it
+calibrates, and stops at code 0 both from the enable edge and when the code falls from 2 on the
+fly. Sample 30 runs down to code 1 at 0.4152 GHz. So in those samples the ring still stops within
+about 20% of the target rate. Their searches never visit those codes, so they
+calibrate, but a faster sample could end on a dead code. The cause was not found in this
 release; an offset that lets the stronger latch pair hold the ring still is suspected, because
 the nominal ring runs down to 20 uA.

@@ -92,7 +92,9 @@ netlist and .spiceinit that signoff wrote for that sample, enabled at code 0 and
 | the other 26 | 2 to 19 | 0.2841 to 0.4084 |
 
 In three samples of thirty the ring does not run at code 0, although each of them calibrates,
-because its search stays at codes that run. In sample 30 the ring runs at code 8 at 0.495 GHz
-(count 63) and is still at code 0, so it stops somewhere between the two, close to the target.
+because its search stays at codes that run. Sample 30, stepped down in one run from code 8
+(81.1 CPU s), runs at 0.4973, 0.4777, 0.4546, 0.4400, 0.4280 and 0.4152 GHz at codes 8, 6, 4, 3,
+2 and 1 and stops at code 0 with 142 uA in the core, so its ring stops near 0.41 GHz, only 17%
+under the target.
 This is the W14 mechanism, made rarer but not removed by the 6 um latch pair
 (doc/failures/ilfd-ring-stops-mismatch.md). tt and ff were not screened.
