@@ -52,7 +52,9 @@ stepped down in one run until the ring stopped):
 
 C0 stops at 0.33 GHz, so a sample whose offsets cost it a few tens of percent of loop gain stops
 above the target. That is what the release 0.2 sweep shows at ss (runs/ilfd/calibration-sweep.md).
-C2 keeps running at an eighth of its lowest code's current. C1 has the same margin but sits high
+The nominal C2 keeps running at an eighth of its lowest code's current. With mismatch it does
+not always: three of thirty ss samples stop at code 0 (runs/ilfd/calibration-sweep.md), which
+is still open. C1 has the same margin but sits high
 in the range (target near code 17 at ss and 21 at ff), so C2's smaller timing capacitors were
 kept, which centre the nominal corners near codes 10 (ss), 12 (tt) and 15 (ff).
 
