@@ -9,9 +9,9 @@ so CPU times are higher than on an idle machine.
 
     signoff sim signoff/hazel.toml ilfd --corner ss -j 1 --out build/signoff/ilfd_ss   # commit ef0c325, 1537 s wall
     signoff sim signoff/hazel.toml ilfd --corner tt -j 1 --out build/signoff/ilfd_tt   # commit da13b01, 1148 s wall
-    signoff sim signoff/hazel.toml ilfd --corner ff -j 2 --out build/signoff/ilfd_ff   # commit FF_COMMIT, FF_WALL s wall
+    signoff sim signoff/hazel.toml ilfd --corner ff -j 2 --out build/signoff/ilfd_ff   # commit fe776e6, 731 s wall
 
-The commits differ only in the calibration-only mode and comments, which these runs do not use.
+The commits differ only in the calibration-only mode, comments and records, which these runs do not use.
 Every own and binding ilfd row was met in every run: lock and drift ranges from 0.45 to 1.60 GHz
 (both span ends, printed as bounds), boost from 0.45 to 1.60 GHz, the supply-step and quarter-swing
 rows at 0.90 and 1.10 GHz (bounds), trim_ok = 1, rate_rises = 1 and running_gap_pct at most
@@ -36,6 +36,14 @@ tap_high_v below).
 | ss_sample_5 | 14 | 63 | 0.499 | 1.3 | 0.3342 | 0.6388 | 77 | 0 | 0.7169 | 1.5671 | 3.849 | 255.4 | 174.1 |
 | ss_temp_-40 | 7 | 63 | 0.4957 | 1.99 | 0.3516 | 0.6666 | 90.6 | 0 | 0.4136 | 1.5472 | 4.655 | 282.6 | 204.7 |
 | ss_temp_125 | 10 | 63 | 0.4988 | 1.4 | 0.3737 | 0.6767 | 83.7 | 0 | 0.7247 | 1.576 | 3.817 | 245.6 | 194.4 |
+| ff | 14 | 62 | 0.4876 | 1.63 | 0.2992 | 0.6906 | 65.2 | 0 | 0.7578 | 1.6982 | 3.131 | 409.6 | 191.5 |
+| ff_sample_1 | 12 | 63 | 0.4927 | 1.75 | 0.3135 | 0.7409 | 65.8 | 0 | 0.7401 | 1.6753 | 3.191 | 400.2 | 187.7 |
+| ff_sample_2 | 22 | 63 | 0.4929 | 1.49 | 0.2575 | 0.5881 | 70.1 | 0 | 0.7437 | 1.6853 | 3.061 | 480.8 | 185.9 |
+| ff_sample_3 | 13 | 62 | 0.4906 | 1.39 | 0.2871 | 0.6922 | 68.3 | 0 | 0.7522 | 1.7078 | 3.162 | 410.2 | 176.1 |
+| ff_sample_4 | 13 | 63 | 0.4975 | 1.26 | 0.3116 | 0.7152 | 70.9 | 0 | 0.7565 | 1.6862 | 3.096 | 395.6 | 174 |
+| ff_sample_5 | 19 | 63 | 0.4941 | 1.28 | 0.2563 | 0.6197 | 71 | 0 | 0.7491 | 1.678 | 3.115 | 425.2 | 190.4 |
+| ff_temp_-40 | 14 | 62 | 0.4876 | 1.63 | 0.2992 | 0.6906 | 65.2 | 0 | 0.7578 | 1.6982 | 3.131 | 409.6 | 178 |
+| ff_temp_125 | 16 | 63 | 0.4967 | 1.42 | 0.29 | 0.6497 | 63.8 | 0 | 1.1134 | 1.7385 | 2.855 | 325.1 | 173.7 |
 
 ## trim_top bench
 

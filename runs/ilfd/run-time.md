@@ -156,13 +156,19 @@ rows.
 These runs are longer than release 0.2's. The waits alone are 2.0 us of the 0.5 GHz ring for
 five trials and the verify, at about 20 CPU seconds a microsecond on this machine.
 
-    signoff sim signoff/hazel.toml ilfd --corner ss -j 1 --out build/signoff/ilfd_ss     # commit ef0c325
+The runs are those of runs/ilfd/release-0.3-runs.md (commands and commits there). The machine
+carried other simulations throughout (load average 7 to 9 on eight cores).
 
-The machine carried other simulations throughout (load average 7 to 9 on eight cores).
-
-| run | simulations | cpu_s |
+| runs | cpu_s each | cpu_s in all |
 |---|---|---|
-| ss (125 C) | 19 | 187.4 |
-| ss, -40 C | 17 | 204.7 |
-| ss, 125 C | 19 | 194.4 |
-| ss, samples 1 to 5 | 14 to 16 | 174.1 to 215.3 |
+| tt (27 C) and tt samples 1 to 5 | 118.4 to 134.9 | 767.4 |
+| tt at -40 C and 125 C | 190.6, 188.7 | 379.3 |
+| ss (125 C), ss at -40 C and 125 C, ss samples 1 to 5 | 174.1 to 215.3 | 1534.5 |
+| ff (-40 C), ff at -40 C and 125 C, ff samples 1 to 5 | 173.7 to 191.5 | 1457.3 |
+
+The 24 runs that CI now makes come to 4138.5 CPU s, 69 CPU-minutes, or 2.9 a run against the aim of
+about 1.2. Runs away from 27 C (every ss and ff run) cost about 60 s more for the second search at
+27 C that the drift rows need. The fault ilfd_trim_reversed reruns ilfd_free_rate at three
+corners, about 9.5 CPU-minutes. With trim_top at 396 to 518 CPU s a corner, CI grows by roughly
+65 CPU-minutes over release 0.2's run, to about 190 on this machine. No single run came near the
+25-minute limit (the largest, 215 CPU s).
