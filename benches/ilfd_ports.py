@@ -1,6 +1,6 @@
 # The trim width and ilfd_bias's port order are kept here alone, for every bench that builds the
 # divider from Python.
-TRIM_BITS = 4
+TRIM_BITS = 5
 TRIM_PINS = tuple(f"trim{bit}" for bit in range(TRIM_BITS))
 ILFD_BIAS_PORTS = ("en", *TRIM_PINS, "boost", "iref", "vref", "vtail", "vdda", "vss")
 

@@ -129,3 +129,46 @@ run at tt (27 C) and at ff (-40 C) gave:
 | ss, fault | 12 | 0.3636 | failed | 130.8 |
 
 The three reruns come to 3.4 CPU-minutes.
+
+## Release 0.3: the search as the chip runs it
+
+The trim search now runs as one transient from the divider's enable edge, with beta_bias settled
+at the operating point and no start kick. The first window opens 16 + 8 + 6 reference cycles
+(600 ns) after ilfd_en and every later one 8 + 6 cycles (280 ns) after its code change, as
+seq.sv and count_window.sv wait. Those waits are always simulated in full. Of each 1.28 us
+window only the start is simulated when the ring runs steadily through its opening: an edge no
+more than one period (within 3%) before the opening, then 25 fin edges at periods within 3% of
+their mean, and the count is floor(f_fin x 1.28 us / 10) from that rate. Any other window is
+simulated to its end and its fin edges are counted and divided by 10, rounded down, which is the
+logic's count of a window that restarts the MMD as it opens. A ring that starts late or stops is
+therefore counted as the chip would count it. The next code is then set at the end of what was
+simulated. The divider chain in these runs has the MMD's input cell replaced by its pin
+capacitance (7 fF), because fin does not act back on the divider.
+
+After the search and its verifying count the same transient counts the next code up (step_counts)
+and the picked code with the taps at the running common mode (running_free_ghz), each after the
+8-cycle settle only. A second transient starts at code 0 from the enable edge, counts it after
+the 320 ns wait (start_ns, free_lowest_ghz) and then counts code 31 (free_highest_ghz). The tap
+levels and source resistance come from a 12 ns run of the VCO with its loads at band 16 and
+vdd/2. A run away from 27 C searches once more at 27 C (without the extra counts) for the drift
+rows.
+
+These runs are longer than release 0.2's. The waits alone are 2.0 us of the 0.5 GHz ring for
+five trials and the verify, at about 20 CPU seconds a microsecond on this machine.
+
+The runs are those of runs/ilfd/release-0.3-runs.md (commands and commits there). The machine
+carried other simulations throughout (load average 7 to 9 on eight cores).
+
+| runs | cpu_s each | cpu_s in all |
+|---|---|---|
+| tt (27 C) and tt samples 1 to 5 | 118.4 to 134.9 | 767.4 |
+| tt at -40 C and 125 C | 190.6, 188.7 | 379.3 |
+| ss (125 C), ss at -40 C and 125 C, ss samples 1 to 5 | 174.1 to 215.3 | 1534.5 |
+| ff (-40 C), ff at -40 C and 125 C, ff samples 1 to 5 | 173.7 to 191.5 | 1457.3 |
+
+The 24 runs that CI now makes come to 4138.5 CPU s, 69 CPU-minutes, or 2.9 a run against the aim of
+about 1.2. Runs away from 27 C (every ss and ff run) cost about 60 s more for the second search at
+27 C that the drift rows need. The fault ilfd_trim_reversed reruns ilfd_free_rate at three
+corners, about 9.5 CPU-minutes. With trim_top at 396 to 518 CPU s a corner, CI grows by roughly
+65 CPU-minutes over release 0.2's run, to about 190 on this machine. No single run came near the
+25-minute limit (the largest, 215 CPU s).
