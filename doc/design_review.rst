@@ -321,3 +321,139 @@ corners on its own, and the whole set was then run together by the CI run of rel
      - The loop stays a whole transistor run at every corner, from a 1.5 ns step for 70
        reference cycles, judged over its last 20, with the signed offset and slope printed.
      - loop bench, lock_err_ps, offset_ps, drift_ps_per_cycle, agree_pct
+
+Review of release 0.2
+---------------------
+
+Release 0.2 was read as a design review, with one clean-clone CI run, the ilfd bench over 30
+fixed-seed mismatch samples at each corner and a separate measurement of the divider's input
+sensitivity. Fourteen findings came back (W1 to W14). The divider's three (W1, W13, W14) were
+repaired first, because the logic's rules, the model and the crossings follow from it. W4 and W9
+come with the drawn divider in the second part of release 0.3, and W7 and W11 with the modes in
+release 0.4. Their rows stand in signoff/pending until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W1
+     - One trim step was 4.5 counts at tt and 6.2 at ff with high passives, and the verify took
+       64 +- 4, so a typical part (tt sample 4: code 5 at 59 counts, code 6 at 65) ended in
+       cal_fail with a working divider.
+     - serious
+     - ilfd_bias has a 5-bit linear DAC (68 units and 4 a step, no multiplying bit), so one step
+       is 1.1 to 2.4 counts at tt, ss and ff and their samples. trim_search is 5 bits wide and its
+       verify accepts target - 5 to target + 1, one step of at most 4 counts under the target up
+       to the target, widened by the window phase (doc/logic.md).
+     - ilfd bench: step_counts (ilfd_trim_step at both temperature ends, ilfd_trim_step_samples
+       at tt, ss and ff) and trim_ok (ilfd_trim_verify, ilfd_trim_verify_samples); logic bench
+       cases trim_step_4, verify_59, verify_65, verify_58, verify_66 and sample_4_old_step; the
+       30-sample sweep (``make ilfd-sweep``, runs/ilfd/calibration-sweep.md)
+   * - W2
+     - lock_detect times up and dn, but hazel_pll brought out neither.
+     - serious
+     - pfd has up_mon and dn_mon, one sky130_fd_sc_hd__buf_1 each off the detector's
+       flip-flops, so the pump's up and dn nets carry no new load. hazel_pll brings them out.
+       Every bench loads them with lock_detect's input cells from a synthesis and 12 fF of wire.
+     - loop bench: monitor_pulse_ps and monitor_errors, the widest monitor pulse and the cycles
+       lock_detect's 5 ns window would mark over the judged cycles (rows monitor_pulse,
+       monitor_errors); pump and pfd_reset benches rerun with the load
+       (runs/pump/monitor-release-0.3.md)
+   * - W3
+     - The cold start and the logic bench took their blocks from a committed table, so
+       model.start_us read 22.12 us at every corner.
+     - serious
+     - The model bench runs the cold start on the blocks it measures in the same run at that
+       corner. The logic bench's tables are written by benches/corner_table.py from a whole
+       signoff run (``make corner-table``) and say which run. The divider model takes its free
+       rate by code and its lock range from the ilfd bench's figures.
+     - model bench, start_us (cold_start row); tests/test_cold_start.py and
+       tests/test_corner_table.py; logic bench
+   * - W4
+     - The noise budget takes the ring's device noise at the balanced crossing, where the stage
+       tails drop out.
+     - moderate
+     - Comes with the second part of release 0.3: the ring's noise over the cycle weighted by
+       the impulse sensitivity, each device's 1/f through its gate, the pump's measured on-time.
+     - pending: the noise budget over the cycle (release 0.3, second part)
+   * - W5
+     - A stopped div_clk gave one detector error and never a loss of lock.
+     - moderate
+     - lock_detect also declares loss when the 32-cycle div_clk count leaves 31 to 33.
+     - logic bench case divider_stop: loss_of_lock 14 reference cycles after div_clk stops, within
+       the stated 40
+   * - W6
+     - The band search's first count came before the VCO's load bias settled (4.9% low at ff).
+     - moderate
+     - seq waits 200 reference cycles (4 us) after vco_en before the first band count. The VCO
+       model settles with one time constant fitted to the ff readings. After the wait the first
+       count still reads up to 1.2% slow, which doc/logic.md states.
+     - logic bench case band_wait_ff: band 16 at 1.025 GHz would read 0.975 GHz without the wait,
+       and the search ends at the right band
+   * - W7
+     - clk_out runs through the band search and relock at up to 1.27 GHz.
+     - moderate
+     - Comes with the modes in release 0.4: clk_out held low until lock and opened without a
+       runt.
+     - pending: modes (release 0.4)
+   * - W8
+     - The crossings rested on stale runs, and vco_gain was not shown out of reach.
+     - moderate
+     - Every block's shortest bench is run again at the four crossings on the release 0.3
+       circuits by ``make crossings`` (configuration benches/crossings.toml, outside CI).
+     - runs/crossings/; signoff/pending, crossings row
+   * - W9
+     - The MMD's arming RC drives asynchronous set and reset pins with a 300 ns ramp.
+     - moderate
+     - Comes with the second part of release 0.3: a logic-level arming signal.
+     - pending: the MMD's run gate (release 0.3, second part)
+   * - W10
+     - Bench constants stood for circuit values: the pump's C1 of 68.2 pF, the ilfd bench's tap
+       swing from one VCO run, the mmd bench's ideal input.
+     - minor
+     - The pump bench measures C1 and C2 from the corner's netlist with an AC run. The ilfd bench
+       takes the tap levels and source resistance from a short VCO run at the corner. The mmd
+       bench drives scl_to_cmos from the divide-by-2 under its bias.
+     - tests/test_pump.py (netlist cases); pump bench at every corner; ilfd bench tap figures;
+       mmd bench duty_pct and fmax_ghz (mmd_input_duty, mmd_fmax)
+   * - W11
+     - Standby keeps the vmid divider on, two pump settings break loop rows at crossings, and
+       the bit-0 plates of VCO stages 2 and 3 can never switch.
+     - minor
+     - Comes with the register map and the modes in release 0.4.
+     - pending: registers, modes (release 0.4)
+   * - W12
+     - CI had room only if the drawn divider's runs were budgeted.
+     - minor
+     - One budget table of every run (runs/signoff/ci-release-0.3.md). The loop bench closes
+       its loop in one run instead of an open run and a closed run.
+     - runs/signoff/ci-release-0.3.md; signoff/pending, ci_budget row while the budget is over
+   * - W13
+     - The trim centred the divider's free rate with its inputs at vdda, not at the running
+       common mode, where the self-oscillation sat 14 to 26% off and at ss stopped.
+     - serious
+     - The clock pair is driven through 52 fF MIM capacitors onto a gate bias of its own, held
+       at vdda through 100 kOhm, so it sees the same bias whether the VCO runs or is stopped.
+       The rate at the running bias is within 0.01% of the trimmed rate.
+     - ilfd bench at every corner and both temperature ends: running_gap_pct (ilfd_running_gap,
+       at most 5%), running_free_ghz (ilfd_running_free), quarter_low_ghz and quarter_high_ghz at
+       a quarter of the tap swing (ilfd_quarter_low, ilfd_quarter_high); vco bench rows with the
+       new input load
+   * - W14
+     - At ss, 125 C the ring stopped below a code that mismatch moved past the target, so 5 of 30
+       samples ended on a dead code and 3 started late.
+     - serious
+     - The latch pair is 6 um (was 4) with 25 fF timing capacitors, so the ring at ss, 125 C runs
+       down to 0.07 GHz nominal. ilfd_bias's branch line settles within 80 ns of en. The ilfd bench
+       starts the ring from its enable edge with the bias settled and no kick, and counts it with
+       the logic's waits and window. The sweep now calibrates 30 of 30 samples at tt, ss and ff
+       (29, 18 and 25 before). In 3 of 30 ss samples the ring still stops at code 0, which no
+       search visits there.
+     - ilfd bench: start_ns (ilfd_start, ilfd_start_samples), free_lowest_ghz (ilfd_trim_lowest,
+       ilfd_trim_lowest_samples), rate_rises (ilfd_trim_rising), trim_ok; the 30-sample sweep;
+       signoff/pending, ilfd_ring_lowest_code

@@ -2,7 +2,7 @@
 
 hazel-spread is a 1.0 GHz spread-spectrum clock generator for the transmit serializer of a serial-link PHY, on SKY130 at 1.8 V. It is a type-II charge-pump PLL from a 50 MHz reference, with a three-stage differential ring VCO, an injection-locked divide-by-2 under adaptive bias as the first feedback stage, and a TSPC multi-modulus divider behind it. A MASH 1-1 on the divider gives an optional 0.5% triangular down-spread at 31.25 kHz.
 
-Release 0.1 was the whole loop as first-cut transistor circuits, locking in ngspice from preset codes. Release 0.2, in progress, adds the start-up logic (sequencer, trim and band searches, lock detection) with its real-number block models and self-checking bench, the loop model and noise budget that give bandwidth, peaking, phase margin, spread and random jitter from block measurements at each corner, the model's agreement with the transistor loop, the repairs of the review of release 0.1 (one enable a block, the divider's adaptive bias, the pump reference, the VCO's fast end, band steps and bias noise, the converters' enables), and benches cut to a CPU budget. The register block, the modes, the flow and the layout, and the items listed in signoff/pending, are still open.
+Release 0.1 was the whole loop as first-cut transistor circuits, locking in ngspice from preset codes. Release 0.2 added the start-up logic with its real-number block models and self-checking bench, the loop model and noise budget, and the repairs of the review of release 0.1. Release 0.3, first part, makes the divider calibrate in every mismatch sample and repairs the review of release 0.2 (doc/design_review.rst, W1 to W14): the divide-by-2's clock pair is AC-coupled onto a gate bias of its own, so the free rate that the trim search centres is the rate it has in operation, its ring starts and runs at the codes a search visits, and its trim is a 5-bit DAC whose step is at most 2.4 counts of the verifying window. The detector brings out monitor copies of up and dn for the lock detector, loss of lock is also declared on the divider's count, the band search waits for the VCO's load bias, and the cold start runs on the blocks measured at its corner. The drawn and extracted divider (release 0.3, second part), the register block, the modes, the flow and the items listed in signoff/pending are still open.
 
 ```
  ref_clk 50 MHz                                                       clk_out 1.0 GHz
@@ -11,7 +11,7 @@ Release 0.1 was the whole loop as first-cut transistor circuits, locking in ngsp
           │           loop_filter (R1 C1 C2 to vdda, preset to vmid)
           │                                        │ vco_p/n
       div_clk 50 MHz                               ▼
-          └── mmd (3 x mmd_cell, p retimed, /8..15) ◄─ scl_to_cmos ◄─ ilfd_core (/2) ◄─ ilfd_bias (trim[3:0], boost)
+          └── mmd (3 x mmd_cell, p retimed, /8..15) ◄─ scl_to_cmos ◄─ ilfd_core (/2) ◄─ ilfd_bias (trim[4:0], boost)
                  ▲ p_next[2:0]                                                           ▲ vref, iref
            spread (profile, MASH 1-1; rtl/)                                            beta_bias
 ```
@@ -107,6 +107,9 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 | `make lock` | the main job: the whole transistor loop at tt, from the codes the start-up searches pick, and its plot doc/lock_tt.png |
 | `make test` | the tests: the measurement tests, the RTL tests, `signoff run signoff/hazel.toml`, and the open items |
 | `make cpu-record` | the CPU time of every run of the last `signoff run`, from the runs' own logs |
+| `make corner-table` | the logic bench's block tables (tests/cases/model_corners.txt, model_divider.txt) from the last whole `signoff run` |
+| `make ilfd-sweep` | outside CI: the divider's calibration with the chip's timing over 30 mismatch samples at tt, ss and ff (runs/ilfd/calibration-sweep.md) |
+| `make crossings` | outside CI: every block's shortest bench at the four crossings of process, supply, temperature and passives (runs/crossings/) |
 
 `make bench BENCH=vco CORNER=ss` runs one bench at one corner, `make plots` remakes the committed plots (doc/tuning_tt.png, doc/lock_tt.png), and `make loop-behavioural` runs the loop with a behavioural oscillator and divider around the transistor detector, pump and filter. `bash tests/rtl/logic.sh` runs the logic bench and the reset test alone. The Python packages (numpy, scipy, matplotlib) are installed by `make venv` into build/venv, which every bench and test uses. CI (.ci/run) checks that the tools are there and runs `make test`.
 
@@ -117,19 +120,19 @@ Each leaf is one hand-written SPICE subcircuit in circuits/. The parents vco, mm
 | cell | ports, in order | notes |
 |---|---|---|
 | beta_bias | en iref_cp iref_vco iref_ilfd vref vdda vss | iref_vco and iref_ilfd sink 10 uA (PTAT); iref_cp sinks vref over eleven units of R1's resistor, so Icp x R1 holds; vref about 0.70 V, flat over temperature |
-| pfd | ref div rst up upb dn dnb vdda vss | two sky130_fd_sc_hd__dfrtp_1 with a delayed reset; rst clears and holds both |
+| pfd | ref div rst up upb dn dnb up_mon dn_mon vdda vss | two sky130_fd_sc_hd__dfrtp_1 with a delayed reset; rst clears and holds both; up_mon and dn_mon are buf_1 copies off the flip-flops for lock_detect |
 | charge_pump | up upb dn dnb en isel0 isel1 iref vctl vdda vss | up sinks Icp from vctl; Icp = 12.5 uA x (2 + isel0 + 2 isel1) |
 | loop_filter | vctl preset vmid vdda vss | R1 7.15 k, C1 47.6 pF, C2 1.7 pF to vdda; preset ties vctl to vmid = vdda/2 |
 | vco_cell | inp inn outp outn vctl vbp_fix vbn vcasc band0 band1 band2 band3 band4 vdda vss | band code 0 is the fastest |
 | vco_replica | vctl en iref vbn vbp_fix vcasc vdda vss | swing, load and cascode bias, one for the three stages |
 | vco | vctl en band0 band1 band2 band3 band4 iref outp outn vdda vss | parent; outp/outn is the tap stage; en low stops it with outp = outn |
 | diff_to_cmos | inp inn en out vdda vss | at the VCO output; en low cuts its tail and parks out high |
-| ilfd_core | inp inn outp outn vtail vdda vss | SCL master-slave flip-flop in negative feedback |
-| ilfd_bias | en trim0 trim1 trim2 trim3 boost iref vref vtail vdda vss | a higher trim code runs the divider faster |
+| ilfd_core | inp inn outp outn vtail vdda vss | SCL master-slave flip-flop in negative feedback; its clock pair is driven through 52 fF MIM capacitors onto a gate bias at vdda, the same whether the VCO runs or is stopped |
+| ilfd_bias | en trim0 trim1 trim2 trim3 trim4 boost iref vref vtail vdda vss | 5-bit linear trim DAC, 68 units and 4 a step; a higher trim code runs the divider faster |
 | scl_to_cmos | inp inn en out vdda vss | NMOS input, after the ILFD; en low cuts its tail and parks out low |
 | mmd_cell | fin mod_in p fout mod_out vddd vss | TSPC 2/3 cell |
 | mmd | fin p_next0 p_next1 p_next2 run div vddd vss | parent; M = 8 + p, p retimed by cell 0's mod_out; run low holds it still |
-| hazel_pll | ref_clk bias_en vco_en ilfd_en scl_en out_en pfd_rst cp_en preset isel0 isel1 band0..band4 trim0..trim3 boost p_next0..p_next2 mmd_run clk_out div_clk vctl vdda vddd vss | parent, with the output clkinv_16; one enable a block, driven by hazel_logic |
+| hazel_pll | ref_clk bias_en vco_en ilfd_en scl_en out_en pfd_rst cp_en preset isel0 isel1 band0..band4 trim0..trim4 boost p_next0..p_next2 mmd_run clk_out div_clk up_mon dn_mon vctl vdda vddd vss | parent, with the output clkinv_16; one enable a block, driven by hazel_logic |
 
 The VCO gain is negative, so an up pulse (reference leading) lowers vctl. The charge pump's working range is 0.45 V to vdda - 0.45 V, and the preset level vmid is its middle.
 
@@ -145,7 +148,7 @@ The spread logic (rtl/spread.sv with rtl/profile.sv and rtl/mash.sv) runs on div
 
 ## Logic and model
 
-The start-up logic (rtl/, top module hazel_logic) is described in doc/logic.md, with its sequence, the search rules and the lock-detect rules. Its bench (tests/rtl/logic_tb.sv) closes the loops around real-number SystemVerilog block models (model/*.sv) whose parameters by corner are in tests/cases/model_corners.txt, and prints logic.failures. An Icarus test of the whole logic through reset prints logic.reset_unknown.
+The start-up logic (rtl/, top module hazel_logic) is described in doc/logic.md, with its sequence, the search rules and the lock-detect rules. Its bench (tests/rtl/logic_tb.sv) closes the loops around real-number SystemVerilog block models (model/*.sv) whose parameters by corner are in tests/cases/model_corners.txt and tests/cases/model_divider.txt, written by benches/corner_table.py from a whole signoff run (`make corner-table`), and prints logic.failures. An Icarus test of the whole logic through reset prints logic.reset_unknown.
 
 The loop model (model/*.py) takes Icp, Kvco and the filter's R1, C1 and C2 from short block simulations at the corner (benches/blocks.py), and gives the closed-loop bandwidth, peaking and phase margin with the detector's half-period sampling lag. Spread depth and profile error come from the spread RTL's moduli run through the model's time-domain loop and a 1 MHz measurement low-pass. The noise budget (model/noise.py) takes each bias node of the VCO and beta_bias (vbn with vbp_fix jointly), the ring's own devices, the pump and R1 from ngspice .noise at the VCO's operating point, with sensitivities from small steps on each bias node and the ring's impulse sensitivity from charge kicks in one transient, shapes them by the loop and integrates 10 kHz to 25 MHz (model.rj_ps, an estimate). The loop bench takes the same block measurements and compares the model's step response, started from the transistor run's own phase and frequency error, with the transistors' phase error at each reference edge (loop.agree_pct).
 
