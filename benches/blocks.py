@@ -8,10 +8,8 @@ BENCHES = pathlib.Path(__file__).resolve().parent
 ROOT = BENCHES.parent
 sys.path.insert(0, str(BENCHES))
 import edges  # noqa: E402
-import ilfd_ports  # noqa: E402
-import kit  # noqa: E402
+import ilfd  # noqa: E402
 import mmd  # noqa: E402
-import session  # noqa: E402
 import spice  # noqa: E402
 import vco  # noqa: E402
 
@@ -202,124 +200,35 @@ def read_moduli(path):
 
 
 # DIVIDE-BY-2 FREE RATE
-# The chip trims with the VCO stopped and both taps at vdda, and counts div_clk at M = 10 over 64
-# reference cycles. Each code is run from the divider's enable edge without a start kick, and its
-# rate is timed after the sequencer's wait from ilfd_en to mmd_run, so a ring that starts late
-# or not at all reads slow, as it does in the chip.
-TAP_OHM = 2400                # tap stage's output resistance with its output high (tt)
-ENABLE_AT = 2e-9
-START_WAIT = 320e-9           # DIVIDER_START of seq.sv, 16 reference cycles
-RATE_WINDOW = 40e-9           # twenty cycles of the divider at 0.5 GHz
-FREE_STEP = 40e-12            # 50 steps a cycle at 0.5 GHz
-COUNT_CYCLES = 64
-TARGET_COUNT = 64
-INPUT_CELLS = ("sky130_fd_sc_hd__dlclkp_1", "sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__dfstp_1")
+# The figures come from the ilfd bench's own calibration, run at this corner: its tap levels and
+# source resistance, the chip-timed search with its verifying count, the next code up, and codes
+# 0 and 31 each counted after the sequencer's wait.
 
+def divider_figures(found):
+    """Code found, free rates at it, at code 0 and at the last code, and the step to the next code, in Hz.
 
-def logic_count(fin_hz):
-    """The trim logic's count of div_clk at M = MODULUS over COUNT_CYCLES reference periods."""
-    if fin_hz < 0 or not numpy.isfinite(fin_hz):
-        raise BenchError(f"divider rate {fin_hz} Hz")
-    return int(numpy.floor(fin_hz / MODULUS * COUNT_CYCLES * REFERENCE_PERIOD + 1e-9))
-
-
-def window_rate(rises, start, stop):
-    """Mean rate of the rising edges in START..STOP, or edges over the window with fewer than three."""
-    if stop <= start:
-        raise BenchError("empty rate window")
-    inside = numpy.asarray([t for t in rises if start <= t <= stop], dtype=float)
-    if inside.size < 3:
-        return inside.size / (stop - start)
-    return (inside.size - 1) / (inside[-1] - inside[0])
-
-
-def search_trim(rate_at, bits=ilfd_ports.TRIM_BITS, target=TARGET_COUNT):
-    """Successive approximation from the top bit, as trim_search.sv runs it. A bit is kept while the
-    count at the trial code stays under TARGET. Returns the code found."""
-    code = 0
-    for bit in reversed(range(bits)):
-        trial = code | 1 << bit
-        if logic_count(rate_at(trial)) < target:
-            code = trial
-    return code
-
-
-def trim_figures(rate_at, bits=ilfd_ports.TRIM_BITS):
-    """Code found by the search, its free rate in Hz and the rate step a code to the next code up.
-
-    At the top code the step is taken from the code below. A code that does not run, or a rate
-    that falls as the code rises, fails: the cold-start model takes the rate as a straight line
-    through these two codes.
+    FOUND is an ilfd.CalibrationResult with its extra counts. A verifying count outside the logic's
+    window, a code that does not run or a rate that does not rise with the code fails.
     """
-    code = search_trim(rate_at, bits)
-    rate = rate_at(code)
-    if logic_count(rate) < 1:
-        raise BenchError(f"the divider does not run at trim code {code}")
-    other = code + 1 if code + 1 < 1 << bits else code - 1
-    step = (rate_at(other) - rate) / (other - code)
-    if step <= 0:
-        raise BenchError(f"free rate does not rise from code {min(code, other)} to {max(code, other)}")
-    return code, rate, step
-
-
-def free_rate_deck(vdd):
-    return f"""
-* SUPPLIES AND CONTROLS
-Vdda vdda 0 {vdd}
-Vddd vddd 0 {vdd}
-Vbias_en bias_en 0 {vdd}
-Ven en 0 pwl(0 0 {ENABLE_AT:.4e} 0 {ENABLE_AT + 100e-12:.4e} {vdd})
-Vboost boost 0 0
-{ilfd_ports.trim_sources(0, vdd)}
-
-* BIAS
-Xbeta bias_en iref_cp iref_vco iref_ilfd vref vdda 0 beta_bias
-Xload_cp iref_cp iref_cp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xload_vco iref_vco iref_vco vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* STOPPED VCO
-Rtap_p vdda inp {TAP_OHM}
-Rtap_n vdda inn {TAP_OHM}
-
-* DIVIDER AND THE MMD'S INPUT CELL
-{ilfd_ports.bias_instance("bias", {"iref": "iref_ilfd", "vss": "0"})}
-Xcore inp inn outp outn vtail vdda 0 ilfd_core
-Xconv outp outn en fin vdda 0 scl_to_cmos
-Xclock fin vddd 0 0 vddd vddd fin_gated sky130_fd_sc_hd__dlclkp_1
-Xrun_s fin vddd vddd 0 0 vddd vddd run_s sky130_fd_sc_hd__dfrtp_1
-Xarmed_s fin 0 vddd 0 0 vddd vddd armed_b sky130_fd_sc_hd__dfstp_1
-Cgated fin_gated 0 15f  $ clock pins of the first 2/3 cell and its wire
-
-{kit.subcircuits(INPUT_CELLS)}
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-.endc
-"""
+    if found.lowest is None or found.step_counts is None:
+        raise BenchError("the calibration ran without the counts at the ends and the next code")
+    if not found.ok:
+        raise BenchError(f"verifying count {found.count} at trim code {found.code} is outside the logic's window")
+    if not found.hz > 0:
+        raise BenchError(f"the divider does not run at trim code {found.code}")
+    if not found.lowest > 0:
+        raise BenchError("the divider does not run at trim code 0, which the cold-start model cannot take")
+    if not found.rising():
+        rates = ", ".join(f"{code} ({hz / 1e9:.4f})" for code, hz in sorted(found.rates.items()))
+        raise BenchError(f"free rate does not rise with the code: {rates}")
+    step = found.step_counts * ilfd.MODULUS * ilfd.REFERENCE_HZ / ilfd.WINDOW
+    return {"code": found.code, "free": found.hz, "lowest": found.lowest, "highest": found.highest, "step": step}
 
 
 def free_rates(corner):
-    """Search the trim code as the logic does. Returns the code, its rate and the step in Hz."""
-    vdd = corner.vdd
-    stop = ENABLE_AT + START_WAIT + RATE_WINDOW
-    rates = {}
-    with session.Session(corner, "model_free", free_rate_deck(vdd)) as running:
-        def rate_at(code):
-            if code not in rates:
-                lines = [f"alter v{pin} dc = {vdd if code >> bit & 1 else 0}"
-                         for bit, pin in enumerate(ilfd_ports.TRIM_PINS)]
-                lines += [f"tran {FREE_STEP:.4e} {stop:.4e} 0 {FREE_STEP:.4e}", "wrdata free.dat v(fin)", "destroy all"]
-                running.command(lines)
-                waves = edges.read_wrdata(corner.workdir / "free.dat", ["v(fin)"])
-                rises = edges.crossings(waves["time"], waves["v(fin)"], edges.level(vdd))
-                rates[code] = window_rate(rises, stop - RATE_WINDOW, stop)
-                print(f"trim {code:2d}: divider {rates[code] / 1e9:.4f} GHz", file=sys.stderr)
-            return rates[code]
-
-        return trim_figures(rate_at)
+    """divider_figures from the ilfd bench's taps and calibration at the corner's own temperature."""
+    ilfd.TAP_LOW, ilfd.TAP_HIGH, ilfd.SOURCE_OHM = ilfd.measure_taps(corner)
+    return divider_figures(ilfd.calibrate(corner, corner.temp, full=True))
 
 
 # MMD BOUND

@@ -35,11 +35,10 @@ def parameters(vdd, ends, measured, divider, fmax_ghz):
 
     ENDS are band_ends. MEASURED is blocks.measure: the VCO's gain at the lock point, the pump's
     currents at the default setting and the filter's fitted R1, C1 and C2. DIVIDER is
-    blocks.free_rates: the trim code the logic's search finds, the free rate there and the step
-    to the next code, in Hz. FMAX_GHZ is blocks.mmd_bound.
+    blocks.free_rates: the trim code the calibration finds and the free rates at that code, at
+    code 0 and at code 31, in Hz. FMAX_GHZ is blocks.mmd_bound.
     """
     sink, source = measured["currents"][blocks.DEFAULT_SETTING]
-    code, rate, step = divider
     return {
         "VDD": vdd,
         "FAST_GHZ": ends[0],
@@ -50,9 +49,10 @@ def parameters(vdd, ends, measured, divider, fmax_ghz):
         "R1": measured["r1"],
         "C1": measured["c1"],
         "C2": measured["c2"],
-        "FREE_GHZ": rate / 1e9,
-        "FREE_CODE": int(code),
-        "TRIM_STEP": step / 1e9,
+        "FREE_GHZ": divider["free"] / 1e9,
+        "FREE_CODE": int(divider["code"]),
+        "FREE_LOWEST_GHZ": divider["lowest"] / 1e9,
+        "FREE_HIGHEST_GHZ": divider["highest"] / 1e9,
         "FMAX_GHZ": fmax_ghz,
     }
 
@@ -94,7 +94,13 @@ def read_result(path):
 
 
 def start_us(corner, measured):
-    """Cold start to lock of the model at this corner in us, and the parameters it ran on."""
+    """Cold start to lock of the model at this corner in us, the parameters it ran on and the divider figures.
+
+    LOCK_LOW_GHZ and LOCK_HIGH_GHZ stay at the testbench's 0.45 and 1.60 GHz. They are the ends of
+    the span the ilfd bench searches, where the divider still divided, and not a measurement,
+    because the model run does not search the lock range.
+    """
     ends = band_ends(corner)
-    values = parameters(corner.vdd, ends, measured, blocks.free_rates(corner), blocks.mmd_bound(corner, ends[0] / 2))
-    return read_result(run(corner.workdir, values)), values
+    divider = blocks.free_rates(corner)
+    values = parameters(corner.vdd, ends, measured, divider, blocks.mmd_bound(corner, ends[0] / 2))
+    return read_result(run(corner.workdir, values)), values, divider

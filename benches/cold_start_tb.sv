@@ -16,8 +16,8 @@ module cold_start_tb #(
   parameter real TRIM_STEP = 0.02,   // GHz a code, where the ends below are not given
   parameter real FREE_LOWEST_GHZ  = -1.0,  // free rate at code 0
   parameter real FREE_HIGHEST_GHZ = -1.0,  // free rate at code 31
-  parameter real LOCK_LOW_GHZ  = 0.45,     // divider's lock range at FREE_CODE: the ilfd bench's
-  parameter real LOCK_HIGH_GHZ = 1.60,     // span ends, where it still divided in release 0.2
+  parameter real LOCK_LOW_GHZ  = 0.45,     // divider's lock range at FREE_CODE: the ends of the span
+  parameter real LOCK_HIGH_GHZ = 1.60,     // the ilfd bench searches, not measured edges
   parameter real SETTLE_SHARE  = 0.0688,   // VCO load bias, fitted to a cold start at ff
   parameter real SETTLE_US     = 2.78,
   parameter real FMAX_GHZ  = 1.68,

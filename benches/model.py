@@ -44,12 +44,14 @@ def main():
         print(f"area_{name}_mm2 = {value:.4f}")
     before = spice.cpu_seconds()
     try:
-        lock_us, values = cold_start.start_us(corner, measured)
+        lock_us, values, divider = cold_start.start_us(corner, measured)
         print(f"start_fast_ghz = {values['FAST_GHZ']:.4f}")
         print(f"start_slow_ghz = {values['SLOW_GHZ']:.4f}")
         print(f"start_trim_code = {values['FREE_CODE']}")
         print(f"start_free_ghz = {values['FREE_GHZ']:.4f}")
-        print(f"start_trim_step_ghz = {values['TRIM_STEP']:.4f}")
+        print(f"start_free_lowest_ghz = {values['FREE_LOWEST_GHZ']:.4f}")
+        print(f"start_free_highest_ghz = {values['FREE_HIGHEST_GHZ']:.4f}")
+        print(f"start_trim_step_ghz = {divider['step'] / 1e9:.4f}")
         print(f"start_fmax_ghz = {values['FMAX_GHZ']:.4f}")
         print(f"start_us = {lock_us:.2f}")
     except (cold_start.BenchError, blocks.BenchError, mmd.CountError, edges.WaveformError, kit.KitError,

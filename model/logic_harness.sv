@@ -18,8 +18,8 @@ module logic_harness #(
 
   // OPEN LOOP
   input  logic       div_clk_in,
-  input  logic       up_in,
-  input  logic       dn_in,
+  input  logic       up_in,         // stands for up_mon
+  input  logic       dn_in,         // stands for dn_mon
 
   // MODEL SETTINGS
   input  real        vdd,
@@ -69,8 +69,8 @@ module logic_harness #(
 
   // LOOP
   output logic       div_clk,
-  output logic       up,
-  output logic       dn,
+  output logic       up,            // what hazel_logic reads as up_mon
+  output logic       dn,            // what hazel_logic reads as dn_mon
   output real        f_vco,
   output real        f_ilfd,
   output real        vctl,

@@ -6,8 +6,8 @@ module hazel_logic #(
 ) (
   input  logic       ref_clk,
   input  logic       div_clk,
-  input  logic       up,
-  input  logic       dn,
+  input  logic       up,            // hazel_pll's up_mon, the detector's buffered copy of up
+  input  logic       dn,            // hazel_pll's dn_mon
   input  logic       rst_n,
 
   // CONTROLS

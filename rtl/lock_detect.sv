@@ -6,8 +6,8 @@ module lock_detect #(
   input  logic       clk,           // ref_clk
   input  logic       rst_n,
   input  logic       run,
-  input  logic       up,            // asynchronous pulses from the detector
-  input  logic       dn,
+  input  logic       up,            // up_mon, asynchronous pulses from the detector's monitor copy
+  input  logic       dn,            // dn_mon
   input  logic [7:0] count,         // synchronised div_clk count
   output logic       lock,
   output logic       loss           // one cycle
