@@ -3,11 +3,14 @@ import shutil
 import sys
 import tempfile
 import unittest
+from unittest import mock
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import blocks  # noqa: E402
 import cold_start  # noqa: E402
+import edges  # noqa: E402
+import ilfd  # noqa: E402
 import ilfd_ports  # noqa: E402
 import spice  # noqa: E402
 
@@ -25,69 +28,112 @@ def read_rates(name):
 
 
 def model_run(name="model_tt.txt"):
-    """Block figures, divider figures, band ends and MMD bound from a model bench's printed lines."""
+    """Block figures, divider figures, band ends, MMD bound and lock time from a model bench's printed lines."""
     found = spice.figures((CASES / name).read_text())
     setting = blocks.setting_name(blocks.DEFAULT_SETTING)
     measured = {"currents": {blocks.DEFAULT_SETTING: (found[f"icp_up_ua_{setting}"] * 1e-6,
                                                       found[f"icp_dn_ua_{setting}"] * 1e-6)},
                 "kvco": found["kvco_ghz_per_v"] * 1e9, "r1": found["r1_kohm"] * 1e3,
                 "c1": found["c1_pf"] * 1e-12, "c2": found["c2_pf"] * 1e-12}
-    divider = (int(found["start_trim_code"]), found["start_free_ghz"] * 1e9, found["start_trim_step_ghz"] * 1e9)
+    divider = {"code": int(found["start_trim_code"]), "free": found["start_free_ghz"] * 1e9,
+               "lowest": found["start_free_lowest_ghz"] * 1e9, "highest": found["start_free_highest_ghz"] * 1e9,
+               "step": found["start_trim_step_ghz"] * 1e9}
     ends = (found["start_fast_ghz"], found["start_slow_ghz"])
     return measured, divider, ends, found["start_fmax_ghz"], found["start_us"]
 
 
+class TableRun:
+    """Stands in for ilfd.Calibration: each count reads its code's rate from a case table."""
+
+    def __init__(self, rates):
+        self.table = rates
+        self.rates = {}
+        self.start = 70e-9
+        self.tried = []
+
+    def count(self, code, first_wait=None, running=False, wait=None):
+        self.tried.append(code)
+        self.rates[code] = self.table[code]
+        return ilfd.count_from_rate(self.table[code])
+
+    def close(self):
+        pass
+
+
 class TrimTest(unittest.TestCase):
 
-    def figures(self, name):
-        rates = read_rates(name)
-        tried = []
+    def calibrate(self, name):
+        """ilfd.calibrate over a case table, and the codes counted in order."""
+        runs = []
 
-        def rate_at(code):
-            tried.append(code)
-            return rates[code]
+        def table_run(corner, temp, label):
+            runs.append(TableRun(read_rates(name)))
+            return runs[-1]
 
-        # the case tables hold 16 codes, so they are searched at their own width
-        return blocks.trim_figures(rate_at, bits=(len(rates) - 1).bit_length()), tried
+        with mock.patch.object(ilfd, "Calibration", table_run):
+            found = ilfd.calibrate(None, 27, full=True)
+        return found, [code for run in runs for code in run.tried]
 
     def test_count(self):
-        self.assertEqual(blocks.logic_count(0.5e9), 64)
-        self.assertEqual(blocks.logic_count(0.4999e9), 63)
-        self.assertEqual(blocks.logic_count(0.25e9), 32)
+        self.assertEqual(ilfd.count_from_rate(0.5e9), 64)
+        self.assertEqual(ilfd.count_from_rate(0.4999e9), 63)
+        self.assertEqual(ilfd.count_from_rate(0.25e9), 32)
         for bad in (-1.0, float("nan")):
-            with self.subTest(rate=bad), self.assertRaises(blocks.BenchError):
-                blocks.logic_count(bad)
+            with self.subTest(rate=bad), self.assertRaises(edges.WaveformError):
+                ilfd.count_from_rate(bad)
+
+    def test_search_order_at_four_bits(self):
+        # the release 0.2 tables, searched at their own width
+        for name, code in (("rates_even.txt", 4), ("rates_uneven.txt", 6), ("rates_slow.txt", 15)):
+            rates = read_rates(name)
+            with self.subTest(name=name):
+                found, _, _, trials = ilfd.search_trim(lambda trial: ilfd.count_from_rate(rates[trial]), bits=4)
+                self.assertEqual(found, code)
+        rates = read_rates("rates_even.txt")
+        trials = ilfd.search_trim(lambda trial: ilfd.count_from_rate(rates[trial]), bits=4)[3]
+        self.assertEqual([code for code, _ in trials[:4]], [8, 4, 6, 5])
 
     def test_even_rates(self):
-        (code, rate, step), tried = self.figures("rates_even.txt")
-        self.assertEqual(code, 4)
-        self.assertAlmostEqual(rate, 0.48e9)
-        self.assertAlmostEqual(step, 0.02e9, delta=1)
-        self.assertEqual(tried[:4], [8, 4, 6, 5])
+        found, tried = self.calibrate("rates_even_5bit.txt")
+        figures = blocks.divider_figures(found)
+        self.assertEqual(figures["code"], 19)
+        self.assertAlmostEqual(figures["free"], 0.49e9)
+        self.assertAlmostEqual(figures["step"], 0.01e9, delta=1)
+        self.assertAlmostEqual(figures["lowest"], 0.30e9)
+        self.assertAlmostEqual(figures["highest"], 0.61e9)
+        self.assertEqual(tried[:5], [16, 24, 20, 18, 19])
 
     def test_uneven_rates_take_the_step_at_the_code(self):
-        (code, rate, step), _ = self.figures("rates_uneven.txt")
-        self.assertEqual(code, 6)
-        self.assertAlmostEqual(rate, 0.4909e9)
-        self.assertAlmostEqual(step, 0.0399e9, delta=1)
+        figures = blocks.divider_figures(self.calibrate("rates_uneven_5bit.txt")[0])
+        self.assertEqual(figures["code"], 12)
+        self.assertAlmostEqual(figures["free"], 0.4922e9)
+        self.assertAlmostEqual(figures["step"], 0.0156e9, delta=1)
+        self.assertAlmostEqual(figures["lowest"], 0.2853e9)
+        self.assertAlmostEqual(figures["highest"], 0.7293e9)
 
     def test_top_code_takes_the_step_below(self):
-        (code, rate, step), _ = self.figures("rates_slow.txt")
-        self.assertEqual(code, 15)
-        self.assertAlmostEqual(rate, 0.46e9)
-        self.assertAlmostEqual(step, 0.02e9, delta=1)
+        figures = blocks.divider_figures(self.calibrate("rates_slow_5bit.txt")[0])
+        self.assertEqual(figures["code"], 31)
+        self.assertAlmostEqual(figures["free"], 0.49e9)
+        self.assertAlmostEqual(figures["step"], 0.01e9, delta=1)
 
     def test_dead_or_falling_divider_fails(self):
-        for name in ("rates_dead.txt", "rates_falling.txt"):
+        for name in ("rates_dead_5bit.txt", "rates_falling_5bit.txt"):
             with self.subTest(name=name), self.assertRaises(blocks.BenchError):
-                self.figures(name)
+                blocks.divider_figures(self.calibrate(name)[0])
 
-    def test_window_rate(self):
-        rises = [1e-9 * k for k in range(10)]
-        self.assertAlmostEqual(blocks.window_rate(rises, 2.5e-9, 9.5e-9), 1e9, delta=1)
-        self.assertAlmostEqual(blocks.window_rate([3e-9], 0, 10e-9), 1e8, delta=1)
+    def test_calibration_without_its_extra_counts_fails(self):
+        rates = read_rates("rates_even_5bit.txt")
+        code, count, ok, trials = ilfd.search_trim(lambda trial: ilfd.count_from_rate(rates[trial]))
+        found = ilfd.CalibrationResult(code, count, ok, trials, rates[code], 70e-9)
         with self.assertRaises(blocks.BenchError):
-            blocks.window_rate(rises, 5e-9, 5e-9)
+            blocks.divider_figures(found)
+
+    def test_window_count(self):
+        rises = [1e-9 * k for k in range(2000)]
+        self.assertEqual(ilfd.window_count(rises, 0.0), 128)
+        self.assertEqual(ilfd.window_count(rises[::2], 0.0), 64)
+        self.assertEqual(ilfd.window_count([3e-9], 0.0), 0)
 
 
 class PortTest(unittest.TestCase):
@@ -117,11 +163,15 @@ class ParameterTest(unittest.TestCase):
         values = cold_start.parameters(1.8, ends, measured, divider, fmax)
         self.assertAlmostEqual(values["C1"], measured["c1"])
         self.assertAlmostEqual(values["KVCO"], measured["kvco"] / 1e9)
-        self.assertEqual(values["FREE_CODE"], divider[0])
-        self.assertAlmostEqual(values["FREE_GHZ"], divider[1] / 1e9)
-        self.assertAlmostEqual(values["TRIM_STEP"], divider[2] / 1e9)
+        self.assertEqual(values["FREE_CODE"], divider["code"])
+        self.assertAlmostEqual(values["FREE_GHZ"], divider["free"] / 1e9)
+        self.assertAlmostEqual(values["FREE_LOWEST_GHZ"], divider["lowest"] / 1e9)
+        self.assertAlmostEqual(values["FREE_HIGHEST_GHZ"], divider["highest"] / 1e9)
         self.assertEqual(values["FMAX_GHZ"], fmax)
         self.assertEqual((values["FAST_GHZ"], values["SLOW_GHZ"]), ends)
+        # the lock range stays at the testbench's span ends, because the model run does not measure it
+        self.assertNotIn("LOCK_LOW_GHZ", values)
+        self.assertNotIn("LOCK_HIGH_GHZ", values)
 
     def test_pump_scale_and_mismatch_sign(self):
         measured, divider, ends, fmax, _ = model_run()
@@ -163,13 +213,15 @@ class IcarusTest(unittest.TestCase):
     def test_typical_start_finds_the_measured_code(self):
         lock_us, trim = self.start()
         self.assertAlmostEqual(lock_us, model_run()[4], delta=0.05)
-        self.assertEqual(trim, model_run()[1][0])
+        self.assertEqual(trim, model_run()[1]["code"])
 
     def test_search_follows_the_free_rate(self):
         # one step slower at every code moves the search one code up
         _, divider, _, _, _ = model_run()
-        _, trim = self.start(FREE_GHZ=divider[1] / 1e9 - divider[2] / 1e9)
-        self.assertEqual(trim, divider[0] + 1)
+        step = divider["step"] / 1e9
+        _, trim = self.start(FREE_GHZ=divider["free"] / 1e9 - step, FREE_LOWEST_GHZ=divider["lowest"] / 1e9 - step,
+                             FREE_HIGHEST_GHZ=divider["highest"] / 1e9 - step)
+        self.assertEqual(trim, divider["code"] + 1)
 
     def test_slow_oscillator_locks_later_or_not_at_all(self):
         # band 0 at 0.9 GHz still locks, with vctl pulled away from vmid, but later

@@ -6,7 +6,6 @@ import unittest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
-import cold_start  # noqa: E402
 import corner_table  # noqa: E402
 
 CASE = pathlib.Path(__file__).resolve().parent / "cases" / "corner_report"
@@ -52,7 +51,7 @@ class RowsTest(unittest.TestCase):
         self.assertEqual(divider_rows[1], ["ss", "0.3350", "0.6207", "61", "2.40", "0.5200", "1.6000"])
         self.assertEqual(divider_rows[2][1:3], ["0.3901", "0.8810"])
 
-    def test_written_tables_are_read_by_both_benches(self):
+    def test_written_tables_are_read_as_the_logic_bench_reads_them(self):
         with tempfile.TemporaryDirectory() as folder:
             corners = pathlib.Path(folder) / "corners.txt"
             divider = pathlib.Path(folder) / "divider.txt"
@@ -60,11 +59,43 @@ class RowsTest(unittest.TestCase):
             lines = corners.read_text().splitlines()
             self.assertTrue(lines[0].startswith("# Written by benches/corner_table.py"))
             self.assertTrue(divider.read_text().startswith("# Written by benches/corner_table.py"))
-            row = cold_start.table_row(cold_start.read_table(corners), "ss")
-            self.assertEqual(row["trim_code"], 19)
-            self.assertAlmostEqual(row["trim_step_ghz"], 2.40 / 128, places=5)
-            data = [line.split() for line in divider.read_text().splitlines() if not line.startswith("#")]
-            self.assertEqual([len(fields) for fields in data], [7, 7, 7])
+            corner_rows = read_as_logic_bench(corners, CORNER_FIELDS)
+            divider_rows = read_as_logic_bench(divider, DIVIDER_FIELDS)
+        self.assertEqual(sorted(corner_rows), ["ff", "ss", "tt"])
+        self.assertEqual(sorted(divider_rows), ["ff", "ss", "tt"])
+        self.assertEqual(corner_rows["ss"][5], 19)
+        self.assertAlmostEqual(corner_rows["ss"][6], 2.40 / 128, places=5)
+        self.assertEqual(divider_rows["ss"][2], 61)
+        self.assertAlmostEqual(divider_rows["ss"][0], 0.3350)
+        self.assertAlmostEqual(divider_rows["ss"][1], 0.6207)
+
+    def test_logic_bench_reader_refuses_a_short_or_fractional_line(self):
+        with tempfile.TemporaryDirectory() as folder:
+            table = pathlib.Path(folder) / "divider.txt"
+            for line in ("tt 0.2749 0.8149 62 2.30 0.45", "tt 0.2749 0.8149 62.5 2.30 0.45 1.60",
+                         "tt 0.2749 0.8149 62 2.30 0.45 1.60 7"):
+                table.write_text(f"# header\n{line}\n")
+                with self.subTest(line=line), self.assertRaises(ValueError):
+                    read_as_logic_bench(table, DIVIDER_FIELDS)
+
+
+# The $sscanf formats of read_table in tests/rtl/logic_tb.sv, after the corner name
+CORNER_FIELDS = "fffffdfff"
+DIVIDER_FIELDS = "ffdfff"
+
+
+def read_as_logic_bench(path, fields):
+    """{corner: values} read line by line as logic_tb.sv reads its tables: lines starting with # are
+    skipped, and every other line must hold the name and exactly FIELDS, %d as a whole number."""
+    rows = {}
+    for line in pathlib.Path(path).read_text().splitlines():
+        if len(line) < 2 or line.startswith("#"):
+            continue
+        words = line.split()
+        if len(words) != len(fields) + 1:
+            raise ValueError(f"{len(words)} fields in {line!r}")
+        rows[words[0]] = [int(word) if kind == "d" else float(word) for kind, word in zip(fields, words[1:])]
+    return rows
 
 
 class BrokenInputTest(unittest.TestCase):
