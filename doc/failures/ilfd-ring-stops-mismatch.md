@@ -29,10 +29,24 @@ timing capacitors were cut from 32 to 25 fF, which brought code 31 back to 0.69 
 ## Still open
 
 The 6 um pair is not the whole repair. In ss samples 19, 20 and 30 of the release 0.3 calibration
-sweep the ring stays still at code 0. Sample 20 runs at 0.4935 GHz at code 2, where it
-calibrates, and stops at code 0 both from the enable edge and when the code falls from 2 on the
-fly. Sample 30 runs down to code 1 at 0.4152 GHz. So in those samples the ring still stops within
-about 20% of the target rate. Their searches never visit those codes, so they
-calibrate, but a faster sample could end on a dead code. The cause was not found in this
-release; an offset that lets the stronger latch pair hold the ring still is suspected, because
-the nominal ring runs down to 20 uA.
+sweep the ring stays still at code 0 from the enable edge, although all three calibrate because
+their searches never visit code 0. Sample 30 runs down to code 1 at 0.4152 GHz.
+
+The cause has since been found (runs/ilfd/ring-code0-attempts.md). At ss and 125 C the latch pair
+runs in weak inversion and the loads in triode, and the ratio gm_l / G of latch transconductance
+to load conductance at the balanced point is only 1.195 at code 0 and barely rises with the code
+(1.251 at code 8). Over the 30 ss samples it spans 0.984 to 1.359. Three kinds of mismatch take
+the margin away:
+
+- a latch pair offset, which the latch amplifies near unity gain into a DC split that lowers its
+  gm (sample 30, gain 0.984)
+- a low vbp from the load bias diode, which makes the loads conduct more (sample 20)
+- a smaller hold share of the tail and more load conductance (sample 19)
+
+Because the margin is flat in current, a sample that loses it stops close to the target rate. No
+latch holds the ring in a latched state. The stopped ring settles near its DC operating point.
+
+Narrower loads repair the stop. Loads of 3.2 um (gain 1.42 in the worst sample) and of 3.6 um
+(gain 1.17) both make the three samples run at code 0, but with the timing capacitors tried they
+move the trim range, down at tt and ss with 3.2 um and up past 0.45 GHz at code 0 with 3.6 um.
+The repair is not in the product yet.
