@@ -72,7 +72,8 @@ Attempt 1's row is our run of commit 94bd831 (the same figures as the design rec
 | attempt 2, nominal | tt, ss, ff | 0, 1, 30, 31 | tt 0.2657, 0.2784, 0.5651, 0.5724; ss 0.2978, 0.3103, 0.5501, 0.5549; ff 0.3155, 0.3330, 0.6878, 0.6969 | 65.1, 66.4, 70.9 |
 | attempt 3, samples 19, 20, 30 | ss | 0 | 0.4653, 0.5389, 0.4549 | 15.8, 14.3, 14.3 |
 | attempt 3, nominal | tt, ss, ff | 0, 1, 30, 31 | tt 0.3228, 0.3406, 0.7583, 0.7685; ss 0.4178, 0.4343, 0.7560, 0.7628; ff 0.3689, 0.3886, 0.7952, 0.8063 | 65.0, 69.0, 70.1 |
-| operating points, attempts 1, 2 and 3 | ss, 30 samples and both temperature ends | 0 | table below | 26.4, not timed, 30.3 |
+| operating points, attempts 1, 2 and 3 | ss, 30 samples and both temperature ends | 0 | tables below | 26.4, not timed, 30.3 |
+| operating points, attempt 1 | tt and ff, 30 samples each and both temperature ends | 0 | table below | 61.2 |
 
 ## Cause
 
@@ -121,6 +122,22 @@ form. No latch is held. The offset matters because it shifts the operating point
 gain is lower. The clock pair runs in triode (its gates sit at vdda), so the 6 um latch pair's
 higher source gives the hold side 56% more current than the track side. That helps the gain
 and is not the cause.
+
+The same figure at the other corners and temperature ends (release 0.3, code 0, operating points
+only, 30 samples at the corner's own temperature, 61.2 CPU s for tt and ff together) shows that the
+margin is smallest when hot and at ss:
+
+| corner | nominal gain | 30 samples |
+|---|---|---|
+| ss, 125 C | 1.195 | 0.984 to 1.359 |
+| ss, -40 C | 1.785 | not run |
+| tt, 27 C | 2.028 | 1.580 to 3.292 |
+| tt, 125 C | 1.453 | not run |
+| ff, -40 C | 4.590 | 3.605 to 4.860 |
+| ff, 125 C | 1.739 | not run |
+
+No tt or ff sample comes near one at its own temperature. Samples at 125 C are run only at ss, so a
+tt or ff sample at 125 C was not checked.
 
 Raising gain raises the margin, and both attempts confirm it:
 
