@@ -120,8 +120,9 @@ pair's offset and the hold node's impedance, which the imbalance makes matter.
 The suspicion that an offset lets the stronger latch hold the ring still is not borne out in this
 form. No latch is held. The offset matters because it shifts the operating point, where the
 gain is lower. The clock pair runs in triode (its gates sit at vdda), so the 6 um latch pair's
-higher source gives the hold side 56% more current than the track side. That helps the gain
-and is not the cause.
+higher source gives the hold side 56% more current than the track side. That share helps the
+gain. A sample whose share comes out smaller loses gain (sample 19), which is one of the mismatch
+terms above.
 
 The same figure at the other corners and temperature ends (release 0.3, code 0, operating points
 only, 30 samples at the corner's own temperature, 61.2 CPU s for tt and ff together) shows that the
