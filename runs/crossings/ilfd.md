@@ -1,10 +1,10 @@
 # ilfd bench at the crossings
 
-The ilfd bench was run once at four crossings that the signoff corners do not reach, through a
-development configuration under build/dev/ that is not committed. It lists the same cells,
-schematics, bench and spice init as signoff/hazel.toml, the four corners below, and the ilfd
-rows of signoff/hazel.toml and signoff/hazel.limits.toml without their temperature ends, so each
-crossing is judged at its own temperature.
+The ilfd bench was run once at each of the four crossings on commit cb943ee, the release 0.3
+divide-by-2 (5-bit trim on a 68-unit centre branch, clock pair AC coupled onto its own gate bias,
+6 um latch pair; runs/ilfd/release-0.3-design.md), on the schematic, through `make -j 4 -k
+crossings`, for example
+`signoff sim benches/crossings.toml ilfd --corner ss_cold --samples 0 -j 1 --out build/crossings/ilfd/ss_cold`.
 
 | crossing | process | vdd (V) | temp (C) | res, cap |
 |---|---|---|---|---|
@@ -13,43 +13,74 @@ crossing is judged at its own temperature.
 | ss_low_passives | ss | 1.71 | 125 | low |
 | ff_high_passives | ff | 1.89 | -40 | high |
 
-Each was run alone, for example
-`signoff sim build/dev/ilfd.toml ilfd --corner ss_low_passives --samples 0 -j 1`. ss_cold is the
-same case as the ss corner's run at -40 C and gave the same figures.
+The rows with temperature ends make signoff run the bench three times at each crossing: at the
+crossing's own temperature and at -40 C and 125 C with the crossing's process, supply and
+passives. One of the ends repeats the crossing's own run and gave the same figures. ss_cold is
+also the -40 C end of the ss corner, and ss_cold at 125 C is the ss corner itself, and both gave
+the figures of runs/ilfd/release-0.3-runs.md.
 
-## Figures at commit 1c14802
+## Figures
 
-All from the schematic. The lock and boost ranges reached both ends of the searched span (0.45 to
-1.60 GHz) at every crossing, and the supply case divided at 0.90 and 1.10 GHz with vdda 5% under
-and over.
+Each cell gives -40 C, then 125 C. The lock, drift, boost, supply-step and quarter-swing searches
+print a span end (0.45 or 1.60 GHz, 0.90 or 1.10 GHz) where the divider still divides there.
 
-| figure | ss_cold | ff_hot_low | ss_low_passives | ff_high_passives |
+| figure (row) | ss_cold | ff_hot_low | ss_low_passives | ff_high_passives |
 |---|---|---|---|---|
-| trim_code | 4 | 8 | 0 | 11 |
-| free_ghz (0.42 to 0.51) | 0.4935 | 0.4894 | 0.4931 | 0.4649 |
-| drift_high_ghz, drift code | 1.5375, 4 | 1.60 bound, 8 | 1.60 bound, 0 | 1.60 bound, 12 |
-| steer_min_pct to steer_max_pct (10 to 90) | 75.7 to 77.5 | 18.1 to 18.2 | 31.4 to 31.6 | 51.3 to 52.2 |
-| core_ua | 247.5 | 259.1 | 150.9 | 426.9 |
-| bias_ua | 44.6 | 61.9 | 48.8 | 66.4 |
-| cpu_s | 32.3 | 23.6 | 28.7 | 29.9 |
+| trim_code | 7; 10 | 18; 19 | 0; 0 | 31; 31 |
+| trim_count, trim_ok (ilfd_trim_verify, 1) | 63, 1; 63, 1 | 63, 1; 63, 1 | 73, 0; 70, 0, missed | 57, 0; 54, 0, missed |
+| free_ghz (ilfd_free_rate, 0.42 to 0.51, own temperature) | 0.4957 | 0.4967 | 0.5497, missed | 0.4455 |
+| running_free_ghz (ilfd_running_free, 0.42 to 0.51) | 0.4957; 0.4988 | 0.4949; 0.4967 | 0.5774; 0.5497, missed | 0.4455; 0.4221 |
+| running_gap_pct (ilfd_running_gap, at most 5) | 0.00; 0.00 | 0.00; 0.00 | 0.01; 0.00 | 0.00; 0.01 |
+| step_counts (ilfd_trim_step, at most 4) | 1.99; 1.40 | 1.43; 1.34 | 3.66; 2.49 | 0.98; 0.84 |
+| free_lowest_ghz (ilfd_trim_lowest, at most 0.45) | 0.3516; 0.3737 | 0.2746; 0.2687 | 0.5774; 0.5497, missed | 0.1822; 0.1765 |
+| free_highest_ghz | 0.6666; 0.6767 | 0.6282; 0.6112 | 0.7267; 0.8918 | 0.4455; 0.4221 |
+| rate_rises (ilfd_trim_rising, 1) | 1; 1 | 1; 1 | 0, missed; 1 | 1; 1 |
+| start_ns (ilfd_start, at most 320) | 90.6; 83.7 | 71.4; 63.9 | 67.3; 58.8 | 87.4; 86.7 |
+| lock_low_ghz, lock_high_ghz (ilfd_lock_low and _high, 0.9 and 1.1) | 0.45, 1.60 both | 0.45, 1.60 both | 0.45, 1.60 both | 0.45, 1.60 both |
+| quarter_low_ghz, quarter_high_ghz (ilfd_quarter_low and _high, 0.9 and 1.1) | 0.90, 1.10; 0.90, 1.10 | 0.90, 1.10; 0.90, 1.10 | 0.90, 1.10; 0.90, 1.10 | 0.90, 1.10; 0.90, 1.00, missed |
+| drift_low_ghz, drift_high_ghz (stretch, 0.9 and 1.1), drift code | 0.45, 1.60, 6 | 0.45, 1.60, 20 | 0.45, 1.60, 0 | 0.45, 1.60, 31 |
+| boost_low_ghz, boost_high_ghz (own, 0.6 and 1.6) | 0.45, 1.60 | 0.45, 1.60 | 0.45, 1.60 | 0.45, 1.60 |
+| supply_low_ghz, supply_high_ghz (own, 0.9 and 1.1) | 0.90, 1.10 | 0.90, 1.10 | 0.90, 1.10 | 0.90, 1.10 |
+| steer_min_pct to steer_max_pct (ilfd_steer_low and _high, 10 to 90) | 75.5 to 77.2; 29.3 to 29.4 | 53.0 to 54.1; 18.0 to 18.0 | 75.9 to 77.8; 31.3 to 31.4 | 51.1 to 52.0; 16.2 to 16.3 |
+| core_ua, bias_ua | 282.6, 51.1; 245.6, 52.1 | 420.9, 70.8; 326.5, 67.8 | 275.6, 58.3; 219.3, 59.1 | 457.2, 67.2; 331.7, 59.7 |
+| tap_low_v, tap_high_v | 0.414, 1.547; 0.725, 1.576 | 0.575, 1.509; 0.930, 1.559 | 0.327, 1.502; 0.636, 1.531 | 0.825, 1.726; 1.193, 1.758 |
+| cpu_s, own temperature run and the two ends | 197.7, 219.5, 190.0 | 210.0, 201.8, 187.9 | 188.0, 203.4, 189.5 | 208.4, 213.3, 216.0 |
 
-Every ilfd row holds at the four crossings.
+At ss_cold and ff_hot_low every row is met. The divide-by-2 divides over the whole searched span
+at all four crossings, so no lock-range row is at risk.
 
-## Misses on the way
+## The passive crossings
 
-Two crossings missed ilfd_free_rate with the first linear trims of the repaired bias, and were
-mended by the trim multiplier (failure note "ilfd_bias: trim range short at the passive
-crossings"):
+ss_low_passives and ff_high_passives miss because the 5-bit trim does not reach the target free
+rate there. The centre branch is 68 units and the five bits add 4 units a step, so the trim spans
+a current ratio of 2.8, and the design record of the release 0.3 divider expected these two
+crossings to need about 4.1.
 
-| commit | crossing | trim_code | free_ghz |
-|---|---|---|---|
-| 0dd7884 | ff_high_passives | 15 | 0.3577 |
-| 73b1fc8 | ss_low_passives | 0 | 0.6188 |
+- ss_low_passives: code 0 runs at 0.5497 GHz at 125 C and 0.5774 GHz at -40 C, counts 70 and 73
+  against the logic's 59 to 65. ilfd_free_rate, ilfd_running_free, ilfd_trim_verify and
+  ilfd_trim_lowest are missed. The ring would have to run 10 to 14% slower at code 0.
+- ff_high_passives: code 31 runs at 0.4455 GHz at -40 C and 0.4221 GHz at 125 C, counts 57 and 54.
+  ilfd_free_rate and ilfd_running_free still hold (0.4221 GHz at 125 C is 0.5% inside), but
+  ilfd_trim_verify is missed at both ends. At 125 C the quarter-swing lock range ends between 1.00
+  and 1.05 GHz, short of 1.10 GHz, which we take to follow from the ring's own rate, 16% under
+  0.5 GHz, that a quarter of the tap swing can no longer pull to 1.1 GHz.
 
-With the circuits of 31ff681 and the bench of 73b1fc8, ss_low_passives trimmed to code 0 and its
-lock edge lay inside the span (1.475 GHz on the converter output). The whole-MMD confirmation
-then failed at every point, because the whole-MMD deck's operating point fell back to a 20 ns
-transient run that left beta_bias off (failure note "ilfd bench: whole-MMD runs started with
-beta_bias off"). In a scratch run of the same case with a 2 us fallback, as the bench now has, the
-whole MMD divided at 1.0 and 1.4 GHz, at 133 CPU-seconds for the two runs. At 1c14802 code 0
-carries more current and the lock range reached the span ends, so no whole-MMD run was needed.
+The model bench's cold start ends in cal_fail at both points (runs/crossings/model.md), so the
+part does not start there.
+
+## Rate falls at the top codes at ss_low_passives, -40 C
+
+At ss_low_passives and -40 C code 31 ran at 0.7267 GHz and code 16 at 0.7985 GHz (counts 93 and
+102), so the rate does not rise over the upper half of the trim and ilfd_trim_rising is missed.
+At 125 C code 31 runs at 0.8918 GHz, above code 16. The search at this point only visits codes
+16 and below, so the miss does not change the code it picks. The cause was not looked into in
+these runs. The core draws 275.6 uA at code 0 there, and code 31 sets 192 units of tail current
+against code 0's 68.
+
+## Against release 0.2
+
+On the release 0.2 divider (4-bit trim with a multiplying top bit, a ratio of 5.7) every ilfd row
+was met at the four crossings, at the crossing's own temperature only, with codes 4, 8, 0 and 11.
+ilfd_free_rate, ilfd_trim_verify, ilfd_trim_lowest, ilfd_running_free, ilfd_trim_rising and
+ilfd_quarter_high at the two passive crossings are misses of release 0.3. Several of these rows
+are new in release 0.3 (design review of release 0.2, W13 and W14).

@@ -1,31 +1,32 @@
 # mmd bench at the crossings
 
-The mmd bench was run once at each of the four crossings of runs/crossings/ilfd.md on commit
-ca529fa (the MMD with its run gate armed and retimed), on the schematic, through a development
-configuration under build/dev/ that is not committed. It holds the mmd bench of
-signoff/hazel.toml and the rows on mmd figures from signoff/hazel.limits.toml and
-signoff/hazel.toml, for example
-`signoff sim build/dev/crossings.toml mmd --corner ss_cold --samples 0 -j 1 --out build/signoff/arm2.mmd.ss_cold`.
+The mmd bench was run once at each of the four crossings of runs/crossings/trim_top.md on commit
+cb943ee, on the schematic, through `make -j 4 -k crossings`, for example
+`signoff sim benches/crossings.toml mmd --corner ss_cold --samples 0 -j 1 --out build/crossings/mmd/ss_cold`.
+The four runs went side by side on the shared machine. The bench now drives scl_to_cmos from the
+divide-by-2 under its bias, fed at twice the MMD's frequency between the VCO tap levels measured
+at the crossing (runs/mmd/divider-input.md), so a counting run can fail in the divide-by-2 before
+the MMD is judged.
 
 | figure (row) | ss_cold | ff_hot_low | ss_low_passives | ff_high_passives |
 |---|---|---|---|---|
-| fmax_ghz (mmd_fmax, at least 0.8) | 1.24 | 1.68, bound | 1.24 | 1.68, bound |
-| fmax_fail_ghz | 1.46 | | 1.46 | |
-| duty_pct (mmd_input_duty, own, 45 to 55) | 51.90 | 49.64 | 50.31 | 50.09 |
-| converter_ua | 98.6 | 123.9 | 120.1 | 121.7 |
-| divider_ua | 58.6 | 64.6 | 61.8 | 67.3 |
-| cpu_s | 351.0 | 189.6 | 323.8 | 200.2 |
+| tap_low_v, tap_high_v | 0.4160, 1.5408 | 0.9334, 1.5580 | 0.6382, 1.5322 | 0.8299, 1.7096 |
+| counting runs (GHz at the MMD) | 1.68 fails, 0.80, 1.24, 1.46 fails | 1.68 fails, 0.80, 1.24 fails, 1.02 | 1.68 fails, 0.80, 1.24, 1.46 fails | 1.68 fails, 0.80, 1.24, 1.46 fails |
+| fmax_ghz (mmd_fmax, at least 0.8) | 1.24 | 1.02 | 1.24 | 1.24 |
+| fmax_fail_ghz, failing block | 1.46, MMD | 1.24, divide-by-2 | 1.46, MMD | 1.46, divide-by-2 |
+| duty_pct (mmd_input_duty, own, 45 to 55) | 52.03 | 50.09 | 50.69 | 50.51 |
+| converter_ua | 97.9 | 120.0 | 117.8 | 119.7 |
+| divider_ua | 59.0 | 66.3 | 61.6 | 66.3 |
+| cpu_s | 321.0 | 330.1 | 344.1 | 349.3 |
 
-The ff_high_passives column is from commit 55a2f52, where the bench drops two div edges after
-the release of run instead of one (build/signoff/arm3.mmd.ff_high_passives). On commit ca529fa
-the bench stopped there with "a held modulus fails at 1.680 GHz", because the cells' second
-period from their operating-point state was counted (runs/mmd/run-gate-arming.md). The counting
-run was later made one period longer for the second dropped edge (commit f7e1df9). On that
-commit ff_high_passives gave the same figures (cpu_s 199.5, build/signoff/arm4.mmd.ff_high_passives),
-and the other three crossings were not run again.
+Both rows are met at the four crossings. The held-modulus run at the passing frequency divided at
+each crossing (19 to 22 periods, none wrong).
 
-Both rows are met at the four crossings. Where the search does not reach its top, the edge lies
-in the same step as at ss (1.24 to 1.46 GHz). At ss_cold the bench on commit 4eaf0eb, before
-the retiming flops, gave fmax_ghz 1.24 and duty_pct 52.01 (build/signoff/arm1.mmd.ss_cold). The
-two retiming flops add about 7 uA to divider_ua, which is measured at 0.40 GHz with the input
-running through them.
+With the ideal input of release 0.2 the MMD reached the top of the span (1.68 GHz) at ff_hot_low
+and ff_high_passives. Driven through the divide-by-2 at its top code with boost, the search now
+stops where the divide-by-2 stops dividing: between 2.04 and 2.48 GHz at its input at ff_hot_low,
+and between 2.48 and 2.92 GHz at ff_high_passives. At the two ss crossings the MMD itself fails
+at 1.46 GHz (wrong periods in the counting run), as it did with the ideal input. The chip drives
+the MMD at about 0.5 GHz and never above about 0.80 GHz, so the lowest figure, 1.02 GHz at
+ff_hot_low, still leaves 28% over the row. The same bench gave 1.02 GHz at the ss corner for the
+same reason (runs/mmd/divider-input.md).

@@ -1,68 +1,72 @@
-# model bench at the corners and crossings
+# model bench at the crossings
 
-The model bench measures the blocks at a corner (VCO by band, pump currents of every setting,
-filter, noise sources and sensitivities) and runs the loop model, the noise budget, the spread
-model and the cold start on those figures. It was run on the release 0.2 circuits after the VCO
-bank of commit c50b593 and the filter with R1 of 7.15 k: at tt, ss and ff on the tree of commit
-be63454 (runs r1_model_tt, _ss, _ff) and at the four crossings of runs/crossings/ilfd.md on
-commit 2ef781f (runs y_model_CROSSING), which differs from be63454 only in the area estimate,
-which now counts the logic. Block figures are from the schematic, loop and jitter figures from
-the model; random jitter is an estimate from .noise and simulated sensitivities.
+The model bench measures the blocks at the crossing (VCO by band, pump currents of every setting,
+filter, noise sources and sensitivities, the divide-by-2's free rate by code) and runs the loop
+model, the noise budget, the spread model and the cold start on those figures. It was run once at
+each of the four crossings of runs/crossings/trim_top.md on commit cb943ee, through
+`make -j 4 -k crossings`, for example
+`signoff sim benches/crossings.toml model --corner ss_cold --samples 0 -j 1 --out build/crossings/model/ss_cold`.
+The four runs went side by side on the shared machine. Block figures are from the schematic, loop
+and jitter figures from the model, and random jitter is an estimate from .noise and simulated
+sensitivities.
 
-## Default pump setting (50 uA, the setting both modes use)
+## Default pump setting (50 uA)
 
-| figure (row) | tt | ss | ff | ss_cold | ff_hot_low | ss_low_passives | ff_high_passives |
-|---|---|---|---|---|---|---|---|
-| band code | 15 | 7 | 31 | 7 | 31 | 31 | 9 |
-| Kvco (GHz/V) | -0.593 | -0.532 | -0.623 | -0.516 | -0.629 | -0.392 | -0.799 |
-| Icp up (uA) | 48.73 | 40.61 | 58.78 | 43.28 | 54.06 | 54.73 | 43.70 |
-| R1 (kOhm) | 7.118 | 8.517 | 5.950 | 7.816 | 6.484 | 6.383 | 7.939 |
-| bw_mhz (1 to 4) | 2.566 | 2.244 | 2.802 | 2.128 | 2.812 | 1.797 | 3.605 |
-| peaking_db (at most 3) | 1.76 | 1.52 | 2.13 | 1.68 | 1.98 | 2.70 | 1.24 |
-| pm_deg (at least 50) | 61.2 | 63.0 | 58.3 | 62.4 | 59.4 | 55.0 | 61.2 |
-| spread_pct, profile_err_pct | 0.5071, 0.0199 | 0.5070, 0.0188 | 0.5073, 0.0209 | 0.5071, 0.0188 | 0.5071, 0.0206 | 0.5078, 0.0198 | 0.5067, 0.0198 |
-| rj_ps (at most 15) | 8.97 | 11.35 | 8.42 | 8.11 | 12.19 | 10.39 | 8.53 |
-| rj_spread_ps (stretch, at most 70) | 89.1 | 73.0 | 102.4 | 70.7 | 101.9 | 62.9 | 113.9 |
-| cpu_s | 172.7 | 167.4 | 176.3 | 148.9 | 144.1 | 147.4 | 152.1 |
+| figure (row) | ss_cold | ff_hot_low | ss_low_passives | ff_high_passives |
+|---|---|---|---|---|
+| band code, lock_vctl_v | 6, 0.9089 | 31, 0.9003 | 31, 0.9242 | 9, 0.9475 |
+| Kvco (GHz/V) | -0.5100 | -0.6254 | -0.3887 | -0.7933 |
+| Icp up, down (uA) | 43.28, 43.26 | 54.06, 54.09 | 54.73, 54.70 | 43.70, 43.63 |
+| R1 (kOhm), C1 (pF), C2 (pF) | 7.816, 53.33, 1.925 | 6.484, 42.07, 1.519 | 6.383, 42.07, 1.519 | 7.939, 53.33, 1.924 |
+| bw_mhz (loop_bandwidth_low and _high, 1 to 4) | 2.102 | 2.795 | 1.787 | 3.574 |
+| peaking_db (loop_peaking, at most 3) | 1.69 | 1.99 | 2.71 | 1.24 |
+| pm_deg (phase_margin, at least 50) | 62.4 | 59.3 | 54.9 | 61.3 |
+| spread_pct (spread_depth_low and _high, 0.45 to 0.55) | 0.5071 | 0.5072 | 0.5078 | 0.5067 |
+| profile_err_pct (spread_profile_error, at most 0.05) | 0.0188 | 0.0206 | 0.0198 | 0.0198 |
+| rj_ps (random_jitter, at most 15, estimate) | 8.53 | 12.29 | 10.33 | 8.53 |
+| rj_ring_ps, rj_bias_total_ps | 4.94, 6.75 | 9.94, 6.97 | 7.35, 7.09 | 5.17, 6.49 |
+| rj_spread_ps (random_jitter_spread, stretch, at most 70) | 69.9 | 101.3, missed | 62.5 | 113.1, missed |
+| start_us (cold_start, stretch, at most 30) | 27.8 | 27.8 | none, cal_fail | none, cal_fail |
+| area_mm2 (area_estimate, stretch, at most 0.05) | 0.0708, missed | 0.0708, missed | 0.0708, missed | 0.0708, missed |
+| cpu_s (of which the cold start) | 202.2 (113.6) | 201.4 (112.7) | 231.3 (129.1) | 222.5 (117.8) |
 
-Every binding row of the bench holds at the three corners and the four crossings. Before R1 was
-lengthened (the release 0.2 filter with R1 of 6.5 k), the same bench at ss_low_passives gave
-3.047 dB of peaking and 52.2 deg of margin with Kvco at -0.391 GHz/V (run x_model_ss_low_passives
-on commit 894ba0c), over the peaking row; runs/loop/filter-r1-crossings.md gives the change.
-start_us is 22.12 us and the area 0.0700 mm2 (stretch, missed) everywhere. The stretch row
-random_jitter_spread is listed in signoff/pending (runs/model/stretch-attempts.md).
+Every binding row of the bench is met at the four crossings. The loop figures are within 2% of
+release 0.2's at every crossing (bandwidth 2.128, 2.812, 1.797 and 3.605 MHz then), and the least
+room is again the peaking at ss_low_passives, 2.71 dB against 3. random_jitter_spread and
+area_estimate are the stretch rows that signoff/pending already lists.
+
+## Cold start
+
+The cold start now runs the logic's searches on the divide-by-2 and the VCO measured in the same
+run (runs/model/cold-start.md).
+
+| figure | ss_cold | ff_hot_low | ss_low_passives | ff_high_passives |
+|---|---|---|---|---|
+| trim codes tried (divider GHz) | 16 (0.6165), 8 (0.5101), 4 (0.4377), 6 (0.4764), 7 (0.4946) | 16 (0.4649), 24 (0.5466), 20 (0.5070), 18 (0.4862), 19 (0.4965) | 16 (0.7886), 8 (0.6864), 4 (0.6231), 2 (0.5878), 1 (0.5691), 0 (0.5497) | 16 (0.3292), 24 (0.3913), 28 (0.4219), 30 (0.4372), 31 (0.4448) |
+| start_trim_code, start_free_ghz | 7, 0.4946 | 19, 0.4965 | 0, none | 31, none |
+| attempts, cal_fail | 1, 0 | 1, 0 | 3, 1 | 3, 1 |
+| start_us | 27.8 | 27.8 | no lock after 60 us | no lock after 60 us |
+
+At ss_low_passives and ff_high_passives the trim search runs to the end of the 5-bit trim, the
+verifying count falls outside the logic's window, and after three attempts the logic ends in
+cal_fail, so the part never locks. The bench prints no start_us there, and signoff reports
+cold_start as not measured. This is the same shortfall of the trim range as in
+runs/crossings/trim_top.md, seen through the logic: code 0 runs 12% over 0.49 GHz at
+ss_low_passives and code 31 9% under it at ff_high_passives.
+
+Where the part starts, it locks in 27.8 us against 30. Release 0.2's 22.12 us came from the fixed
+table of tests/cases/model_corners.txt and not from the blocks of the run.
 
 ## Other pump settings (printed, no row)
 
-The modes use only 50 uA, so the rows take that setting. The others are printed for the register
-map of release 0.4:
+| setting | figure | ss_cold | ff_hot_low | ss_low_passives | ff_high_passives |
+|---|---|---|---|---|---|
+| 25 uA | bw_mhz, peaking_db, pm_deg | 1.11, 2.64, 56.2 | 1.49, 3.05, 52.3 | 1.05, 4.09, 44.5 | 1.67, 1.94, 61.4 |
+| 37.5 uA | bw_mhz, peaking_db, pm_deg | 1.58, 2.04, 60.8 | 2.11, 2.38, 57.3 | 1.41, 3.23, 50.9 | 2.55, 1.49, 62.6 |
+| 62.5 uA | bw_mhz, peaking_db, pm_deg | 2.68, 1.46, 62.4 | 3.56, 1.73, 59.8 | 2.18, 2.36, 57.4 | 4.69, 1.10, 58.9 |
+| spread on, 50 uA | bw_mhz, peaking_db, pm_deg | 2.11, 1.69, 62.4 | 2.80, 1.98, 59.3 | 1.79, 2.70, 55.0 | 3.59, 1.24, 61.2 |
 
-| setting | figure | tt | ss | ff | ss_cold | ff_hot_low | ss_low_passives | ff_high_passives |
-|---|---|---|---|---|---|---|---|---|
-| 25 uA | bw_mhz, peaking_db | 1.34, 2.73 | 1.15, 2.39 | 1.52, 3.25 | 1.12, 2.62 | 1.50, 3.04 | 1.06, 4.07 | 1.68, 1.93 |
-| 62.5 uA | bw_mhz, peaking_db | 3.29, 1.53 | 2.89, 1.32 | 3.55, 1.86 | 2.72, 1.45 | 3.59, 1.73 | 2.19, 2.35 | 4.73, 1.10 |
-
-At 25 uA the peaking passes 3 dB at ff and at two crossings, and at 62.5 uA the bandwidth passes
-4 MHz at ff with high passives. A register map that offers these settings must say so, or limit
-them.
-
-## Cold start on the blocks of the run, ss_cold
-
-On commit 965b8db, where the cold start takes its parameters from the blocks of the same run
-(runs/model/cold-start.md), `make crossings -j 1 CROSSING_BENCHES=model CROSSINGS=ss_cold` ran
-the model bench once into build/crossings/model/ss_cold. Block figures are from the schematic,
-the rest from the model, and random jitter is an estimate.
-
-| figure | ss_cold |
-|---|---|
-| trim codes tried (divider GHz) | 8 (0.6528), 4 (0.4933), 6 (0.5812), 5 (0.5396) |
-| start_trim_code, start_free_ghz, start_trim_step_ghz | 4, 0.4933, 0.0463 |
-| start_fast_ghz / start_slow_ghz, start_fmax_ghz | 1.2990 / 0.5938, 0.7144 |
-| start_us (at most 30) | 22.12 |
-| band code, Kvco (GHz/V) | 7, -0.5158 |
-| bw_mhz, peaking_db, pm_deg | 2.127, 1.68, 62.4 |
-| rj_ps, rj_spread_ps (estimates) | 8.11, 70.6 |
-| start_cpu_s, cpu_s | 89.8, 196.0 |
-
-The code and free rate agree with the ilfd bench's at ss_cold (code 4, 0.4935 GHz). The loop
-figures are those of the earlier run above. The other crossings were not run here.
+At 25 uA the peaking passes 3 dB at ff_hot_low and ss_low_passives, and the phase margin falls
+under 50 deg at ss_low_passives. At 37.5 uA the peaking passes 3 dB at ss_low_passives. At
+62.5 uA the bandwidth passes 4 MHz at ff_high_passives. Of the four settings only 50 uA holds
+every loop row at the four crossings.

@@ -1,90 +1,69 @@
 # trim_top bench at the crossings
 
-The trim_top bench was run once at each of the four crossings of runs/crossings/ilfd.md on
-commit ca529fa (the MMD with its run gate armed and retimed), on the schematic, through a
-development configuration under build/dev/ that is not committed. It holds the trim_top bench
-of signoff/hazel.toml and the rows on trim_top figures from signoff/hazel.toml, for example
-`signoff sim build/dev/crossings.toml trim_top --corner ss_cold --samples 0 -j 1 --out build/signoff/arm2.trim_top.ss_cold`.
+The trim_top bench was run once at each of the four crossings on commit cb943ee, the release 0.3
+circuits with the 5-bit divide-by-2 trim, on the schematic. The runs came from `make -j 4 -k
+crossings` (benches/crossings.toml), which starts each as, for example,
+`signoff sim benches/crossings.toml trim_top --corner ss_cold --samples 0 -j 1 --out build/crossings/trim_top/ss_cold`.
+The four trim_top runs went side by side on the shared machine (load average about 7 on eight
+cores).
+
+| crossing | process | vdd (V) | temp (C) | res, cap |
+|---|---|---|---|---|
+| ss_cold | ss | 1.71 | -40 | high |
+| ff_hot_low | ff | 1.71 | 125 | low |
+| ss_low_passives | ss | 1.71 | 125 | low |
+| ff_high_passives | ff | 1.89 | -40 | high |
+
+## Figures
 
 | figure (row) | ss_cold | ff_hot_low | ss_low_passives | ff_high_passives |
 |---|---|---|---|---|
-| trim_code (ilfd bench's code) | 3 (4) | 8 (8) | 0 (0) | 11 (11) |
-| codes tried (count) | 8 (81), 4 (64), 2 (47), 3 (55), 3 (55) | 8 (60), 12 (90), 10 (76), 9 (68), 8 (60) | 8 (103), 4 (90), 2 (73), 1 (68), 0 (60) | 8 (39), 12 (64), 10 (52), 11 (58), 11 (58) |
-| rate_gap_steps (trim_on_top, at most 1) | 1.433, missed | 0.281 | 0.425 | 0.224 |
-| trim_ok (trim_verify_on_top, 1) | 0, missed | 1 | 1 | 0 (count 58), missed |
-| scl_off_ua, out_off_ua (at most 1) | 0.0001, 0 | 0.676, 0.4487 | 0.0261, 0.0158 | 0.0016, 0.0002 |
-| parked_v (mmd_parked, at most 0.1) | 0 | 0.0002 | 0 | 0 |
+| trim_code (ilfd bench's code) | 8 (7) | 20 (19) | 0 (0) | 31 (31) |
+| codes tried, top (count) | 16 (76), 8 (63), 12 (71), 10 (67), 9 (65), 8 (63) | 16 (57), 24 (67), 20 (63), 22 (65), 21 (64), 20 (63) | 16 (98), 8 (85), 4 (77), 2 (73), 1 (70), 0 (68) | 16 (41), 24 (48), 28 (52), 30 (54), 31 (55), 31 (55) |
+| free_ghz, top and ilfd bench | 0.4971, 0.4944 | 0.4922, 0.4965 | 0.5344, 0.5496 | 0.4340, 0.4446 |
+| step_mhz | 12.82 | 9.93 | 14.43 | 7.51 |
+| rate_gap_steps (trim_on_top, at most 1) | 0.207 | 0.427 | 1.057, missed | 1.418, missed |
+| trim_count, trim_ok (trim_verify_on_top, 1) | 63, 1 | 63, 1 | 68, 0, missed | 55, 0, missed |
+| scl_off_ua (scl_off_current, at most 1) | 0.0001 | 0.676 | 0.0261 | 0.0016 |
+| out_off_ua (out_off_current, at most 1) | 0 | 0.4487 | 0.0158 | 0.0002 |
+| parked_v (mmd_parked, at most 0.1) | 0 | 0.0003 | 0 | 0 |
 | runt_pulses (enable_runts, 0) | 0 | 0 | 0 | 0 |
 | turned_back_v | 0 | 0 | 0 | 0 |
-| divider_start_ns | 10.9 | 124.6 | 19.3 | 144.1 |
-| standby_ua | 130.51 | 367.72 | 196.45 | 135.14 |
-| cpu_s | 322.0 | 291.3 | 279.4 | 343.0 |
+| divider_start_ns | 10.6 | 60.5 | 19.5 | 83.5 |
+| standby_ua | 130.67 | 368.07 | 196.65 | 135.31 |
+| cpu_s | 567.5 | 481.8 | 514.5 | 565.2 |
 
-enable_runts, mmd_parked and the off currents are met at the four crossings. trim_on_top and
-trim_verify_on_top are missed at ss_cold, and trim_verify_on_top at ff_high_passives.
+The logic accepts a verifying count of 59 to 65 against its target of 64.
 
-## trim_verify_on_top at ff_high_passives
+## The two passive crossings
 
-The top picks the ilfd bench's code (11) and its free rate lies 0.224 steps from the ilfd bench's,
-but one trim step is 48.5 MHz at the divider input there, 6.2 counts of the logic's window. The
-search keeps the highest code whose count is under 64, so its verifying count can lie anywhere
-from about 58 to 63, and 58 is outside the tolerance of 4. The ilfd bench's own free rate at code
-11 (0.4649 GHz) gives a count of 59, also outside. This is the trim DAC's step at this crossing
-and not the MMD. Not mended here.
+At ss_cold and ff_hot_low every row is met, and the top picks one code above the ilfd bench's, as
+at the signoff corners. At ss_low_passives and ff_high_passives both trim rows are missed,
+because the 5-bit trim runs out at its ends:
 
-## The first form of the repair at ss_cold
+- ss_low_passives: code 0 is the slowest setting and still runs at 0.5496 GHz in the ilfd bench's
+  search (count 70) and 0.5344 GHz on the top (count 68). It would have to run about 10% slower to
+  reach the count of 63 that the other crossings settle on.
+- ff_high_passives: code 31 is the fastest setting and runs at 0.4446 GHz in the ilfd bench's
+  search (count 56) and 0.4340 GHz on the top (count 55). It would have to run about 5% faster to
+  reach 59, the lowest count the logic accepts, and about 12% faster to reach 63.
 
-On commit 4eaf0eb, where run and the arming reached the clock gate without retiming, trim_top at
-ss_cold met both trim rows (code 4, the ilfd bench's, rate_gap_steps 0.421, codes 8 (81), 4 (63),
-6 (72), 5 (67), 4 (61)) but counted one runt (turned_back_v 1.146) on the MMD's gated clock at
-the stop (build/signoff/arm1.trim_top.ss_cold). That led to the retiming
-(runs/mmd/run-gate-arming.md).
+Both benches end on the same code at these two points (code_gap 0), so trim_on_top reads the
+difference between the top's divider and the ilfd bench's at one code. That difference is 2.8% and
+2.4% of the free rate, about what one code covers at the other crossings, where the top makes it
+up by picking the next code. The trim_on_top miss is therefore the end of the trim range and not
+a separate fault on the top. The same cause ends the model bench's cold start in cal_fail at both
+points (runs/crossings/model.md).
 
-## The trim rows at ss_cold
+The centre branch of ilfd_bias is 68 units and the five bits add 4 units a step, so the trim
+spans 68 to 192 units, a current ratio of 2.8. The release 0.2 bias reached 5.7 with its
+multiplying bit, and the design record of the release 0.3 divider expected these two crossings
+to need about 4.1.
 
-Code 4 lies at the count boundary at this crossing, and the bench's reading of it moves by more
-than the distance to the boundary. On commit 4eaf0eb the first window at code 4, 15 ns after the
-step down from code 8, read 49.41 MHz (count 63), and the verifying window, after the step down
-from code 5, read 47.69 MHz (61). On commit ca529fa the first window at code 4, also 15 ns after
-the step from code 8, read 50.51 MHz (64), so code 4 was dropped, and the verifying count at
-code 3 came out at 55. The ilfd bench's own search reads 493.4 MHz at the divider input at code 4
-there (count 63). The retimed start moves the div edges by an input cycle or two, so the first
-window closed 13.8 ns later and every following code change fell at another point of the ring's
-cycle.
+## Against release 0.2
 
-A scratch copy of the bench (not committed) that waits 60 ns after each code change instead of
-15 ns, run at ss_cold on commit ca529fa (build/signoff/settle60.trim_top.ss_cold), read code 4
-at 48.24 and 48.15 MHz in its two windows (count 61 both), picked code 4 as the ilfd bench does,
-and met both trim rows (rate_gap_steps 0.308, trim_count 61) with runt_pulses 0. The rate after
-a step down from code 8 has therefore not settled 15 ns after the step at -40 C, which the
-bench's settle, checked at tt, does not allow for. The logic itself waits 8 reference cycles
-(160 ns) after a code change. The bench is unchanged, and the two trim rows at ss_cold stand as
-missed in this record.
-
-## With the logic's wait after a code change
-
-The bench then opened each code's window 160 ns after the code changed, as the logic's count
-window waits eight reference cycles, instead of 15 ns (commit 1eb35cf, with the output buffer of
-the supply work merged, commit 8259dcb). It was run at tt, ss and ff through signoff/hazel.toml
-and at ss_cold and ff_high_passives through the crossings configuration, on the schematic (runs
-z_trim_CORNER):
-
-| figure (row) | tt | ss | ff | ss_cold | ff_high_passives |
-|---|---|---|---|---|---|
-| trim_code (ilfd bench's code) | 6 (6) | 5 (5) | 7 (7) | 4 (4) | 12 (11) |
-| verifying count, trim_ok | 61, 1 | 61, 1 | 60, 1 | 61, 1 | 63, 1 |
-| rate_gap_steps (trim_on_top, at most 1) | 0.317 | 0.453 | 0.395 | 0.308 | 0.732 |
-| runt_pulses (enable_runts, 0) | 0 | 0 | 0 | 0 | 0 |
-| parked_v, scl_off_ua, out_off_ua | 0.0001, 0.0017, 0.0009 | 0, 0.0261, 0.0158 | 0, 0.0016, 0.0002 | 0.0001, 0.0001, 0 | 0, 0.0016, 0.0002 |
-| standby_ua | 159.3 | 146.4 | 181.7 | 130.7 | 135.3 |
-| cpu_s | 530.0 | 450.9 | 553.4 | 521.5 | 602.2 |
-
-Every row of the bench is met at the three corners and both crossings. At ss_cold the settled
-reading of code 4 stays under 64, so the top picks the ilfd bench's code. At ff_high_passives code
-12 now reads 63 after its settle, where the 15 ns reading gave 64, so the search keeps it and the
-verifying count is within the tolerance. The ilfd bench's own search there keeps code 11 (count 59
-from a divider started at the code), and code 12 lies 0.732 steps from it. The trim step there is
-still 46 MHz at the divider input, about 6 counts, so a verifying count can fall outside the
-tolerance of 4 when a code's count lies near a step's lower end. ff_hot_low and ss_low_passives
-were not run again. The longer waits cost about a quarter more simulated time; the runs above
-shared the machine with other benches.
+On the release 0.2 circuits (ilfd_bias with 4 bits and the multiplying trim3) the top picked codes
+4, 8, 0 and 12 and met every row of the bench at the four crossings. ss_cold and ff_high_passives
+were then run with the 160 ns settle, ff_hot_low and ss_low_passives only with the earlier 15 ns
+settle. The misses at ss_low_passives and ff_high_passives are new in release 0.3. enable_runts,
+mmd_parked and the off currents hold at every crossing as before.
