@@ -35,5 +35,7 @@ moves ilfd_bias's step, start time and the rows of the design review of release 
 the calibration sweep again.
 
 At ss_low_passives and -40 C the rate also falls over the top codes (code 31 at 0.7267 GHz against
-code 16 at 0.7985 GHz), which misses ilfd_trim_rising. The search there never visits those codes,
-and the cause is not found yet.
+code 16 at 0.7985 GHz), which misses ilfd_trim_rising. Scratch runs put the ring's fastest point
+near code 16, at about 500 uA of core current (runs/crossings/ilfd.md). The search there never
+visits those codes, and why more current slows the ring is not found yet. A wider trim that adds
+current at the top codes would take them further past that point here.

@@ -73,9 +73,23 @@ part does not start there.
 At ss_low_passives and -40 C code 31 ran at 0.7267 GHz and code 16 at 0.7985 GHz (counts 93 and
 102), so the rate does not rise over the upper half of the trim and ilfd_trim_rising is missed.
 At 125 C code 31 runs at 0.8918 GHz, above code 16. The search at this point only visits codes
-16 and below, so the miss does not change the code it picks. The cause was not looked into in
-these runs. The core draws 275.6 uA at code 0 there, and code 31 sets 192 units of tail current
-against code 0's 68.
+16 and below, so the miss does not change the code it picks.
+
+To see the shape we ran seven scratch copies of the bench's end-code deck from this run's folder
+(ilfd_ends_-40.sp, stopped VCO, no tap swing), each at one code from the enable edge with a 20 ps
+step for 500 ns, and timed fin over its 100th to 300th rising edge. They ran under plain
+`ngspice -b` in /tmp, without signoff's .spiceinit, at about 20 to 25 CPU-seconds each (three
+timed: 20.6, 21.0 and 24.7 s).
+
+| code | 8 | 12 | 16 | 20 | 24 | 28 | 31 |
+|---|---|---|---|---|---|---|---|
+| fin (GHz) | 0.7510 | 0.7904 | 0.7994 | 0.7880 | 0.7668 | 0.7429 | 0.7263 |
+| core current (uA) | 392 | 448 | 499 | 549 | 596 | 640 | 671 |
+
+Codes 16 and 31 agree with the bench's own counts (0.7985 and 0.7267 GHz). The ring's rate peaks
+near code 16, at about 500 uA of core current, and falls as the current rises further, so the top
+half of the trim is past the ring's fastest point at this crossing. Why the rate falls with more
+current (the loads' swing or the tail's headroom) was not taken apart.
 
 ## Against release 0.2
 
