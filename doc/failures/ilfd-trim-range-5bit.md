@@ -7,7 +7,9 @@ At ss, 1.71 V, 125 C with low resistors and capacitors, code 0 of the divide-by-
 ones, code 31 runs at 0.4455 GHz (0.4221 GHz at 125 C), inside ilfd_free_rate but at a count of 57
 (54), under the logic's 59 to 65. The search ends on the end code at both points and its verifying
 count fails, so ilfd_trim_verify, trim_on_top and trim_verify_on_top are missed, and the logic's
-calibration ends in cal_fail after three attempts.
+calibration ends in cal_fail after three attempts. ilfd_trim_lowest and ilfd_running_free are
+missed at ss_low_passives as well, and at ff_high_passives and 125 C the quarter-swing lock range
+ends at 1.00 GHz, short of ilfd_quarter_high's 1.10 GHz.
 
 ## How it was seen
 

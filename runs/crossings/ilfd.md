@@ -3,7 +3,7 @@
 The ilfd bench was run once at each of the four crossings on commit cb943ee, the release 0.3
 divide-by-2 (5-bit trim on a 68-unit centre branch, clock pair AC coupled onto its own gate bias,
 6 um latch pair; runs/ilfd/release-0.3-design.md), on the schematic, through `make -j 4 -k
-crossings`, for example
+crossings` (command in runs/crossings/run-time.md), for example
 `signoff sim benches/crossings.toml ilfd --corner ss_cold --samples 0 -j 1 --out build/crossings/ilfd/ss_cold`.
 
 | crossing | process | vdd (V) | temp (C) | res, cap |

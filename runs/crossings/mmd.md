@@ -1,7 +1,7 @@
 # mmd bench at the crossings
 
 The mmd bench was run once at each of the four crossings of runs/crossings/trim_top.md on commit
-cb943ee, on the schematic, through `make -j 4 -k crossings`, for example
+cb943ee, on the schematic, through `make -j 4 -k crossings` (command in runs/crossings/run-time.md), for example
 `signoff sim benches/crossings.toml mmd --corner ss_cold --samples 0 -j 1 --out build/crossings/mmd/ss_cold`.
 The four runs went side by side on the shared machine. The bench now drives scl_to_cmos from the
 divide-by-2 under its bias, fed at twice the MMD's frequency between the VCO tap levels measured

@@ -4,7 +4,7 @@ The model bench measures the blocks at the crossing (VCO by band, pump currents 
 filter, noise sources and sensitivities, the divide-by-2's free rate by code) and runs the loop
 model, the noise budget, the spread model and the cold start on those figures. It was run once at
 each of the four crossings of runs/crossings/trim_top.md on commit cb943ee, through
-`make -j 4 -k crossings`, for example
+`make -j 4 -k crossings` (command in runs/crossings/run-time.md), for example
 `signoff sim benches/crossings.toml model --corner ss_cold --samples 0 -j 1 --out build/crossings/model/ss_cold`.
 The four runs went side by side on the shared machine. Block figures are from the schematic, loop
 and jitter figures from the model, and random jitter is an estimate from .noise and simulated

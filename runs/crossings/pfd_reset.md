@@ -3,7 +3,7 @@
 The pfd_reset deck (detector with its monitor load, pump, filter and bias, the detector held in
 reset with the divider stopped for ten reference cycles, then the same run with the reset
 released) was run once at each of the four crossings of runs/crossings/trim_top.md on commit
-cb943ee, on the schematic, through `make -j 4 -k crossings`, for example
+cb943ee, on the schematic, through `make -j 4 -k crossings` (command in runs/crossings/run-time.md), for example
 `signoff sim benches/crossings.toml pfd_reset --corner ss_cold --samples 0 -j 1 --out build/crossings/pfd_reset/ss_cold`.
 
 | crossing | held_mv (pfd_reset_hold, own, at most 5) | open_mv | vctl at the start (V) | CPU s |

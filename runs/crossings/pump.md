@@ -3,7 +3,7 @@
 The pump bench (reference, Icp by setting over the control range, filter leakage, the pump's
 ripple on vctl and the reference spur through the VCO's measured gain) was run once at each of
 the four crossings of runs/crossings/trim_top.md on commit cb943ee, on the schematic, through
-`make -j 4 -k crossings`, for example
+`make -j 4 -k crossings` (command in runs/crossings/run-time.md), for example
 `signoff sim benches/crossings.toml pump --corner ss_cold --samples 0 -j 1 --out build/crossings/pump/ss_cold`.
 The detector's monitor outputs carry the logic's input load, and C1 and C2 are read from the
 crossing's netlist (runs/pump/monitor-release-0.3.md).

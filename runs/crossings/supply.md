@@ -2,7 +2,7 @@
 
 The supply bench (10 mV of 20 MHz ripple on vdda and vddd at the lock point, TIE and duty at
 clk_out) was run once at each of the four crossings of runs/crossings/trim_top.md on commit
-cb943ee, on the schematic, through `make -j 4 -k crossings`, for example
+cb943ee, on the schematic, through `make -j 4 -k crossings` (command in runs/crossings/run-time.md), for example
 `signoff sim benches/crossings.toml supply --corner ss_cold --samples 0 -j 1 --out build/crossings/supply/ss_cold`.
 The four runs went side by side on the shared machine.
 

@@ -2,7 +2,7 @@
 
 The trim_top bench was run once at each of the four crossings on commit cb943ee, the release 0.3
 circuits with the 5-bit divide-by-2 trim, on the schematic. The runs came from `make -j 4 -k
-crossings` (benches/crossings.toml), which starts each as, for example,
+crossings` (benches/crossings.toml, command in runs/crossings/run-time.md), which starts each as, for example,
 `signoff sim benches/crossings.toml trim_top --corner ss_cold --samples 0 -j 1 --out build/crossings/trim_top/ss_cold`.
 The four trim_top runs went side by side on the shared machine (load average about 7 on eight
 cores).

@@ -1,7 +1,7 @@
 # vco bench at the crossings
 
 The vco bench was run once at each of the four crossings of runs/crossings/trim_top.md on commit
-cb943ee, on the schematic, through `make -j 4 -k crossings`, for example
+cb943ee, on the schematic, through `make -j 4 -k crossings` (command in runs/crossings/run-time.md), for example
 `signoff sim benches/crossings.toml vco --corner ss_cold --samples 0 -j 1 --out build/crossings/vco/ss_cold`.
 The four runs went side by side on the shared machine. The VCO's tap stage now drives the
 divide-by-2's clock pair through its 52 fF coupling capacitors.
