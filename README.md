@@ -70,29 +70,28 @@ The ilfd and mmd searches stop at the ends of their spans (0.45 and 1.60 GHz for
 
 The loop starts from a 1.5 ns step at the loop's own lock point and is judged over the last 20 of 70 reference cycles, with a 25 ps limit on the time step (runs/loop/run-time-release-0.2.md). The filter is R1 7.15 k, C1 47.6 pF and C2 1.7 pF. C1 was cut from 68.2 pF after a CI run missed lock_all at ss with 104.0 ps (doc/failures/loop_filter-zero-tail-ss.md), and R1 lengthened from 6.5 k after the model gave 3.05 dB of peaking at ss with low passives (runs/loop/filter-r1-crossings.md). The pump's reference is vref over ten units of R1, so Icp x R1 holds over process and temperature (runs/pump/reference.md). The band bank's bit 0 was redrawn for the step at ss and -40 C (doc/failures/vco-band-step-cold.md), the output buffer is clkinv_16 for the supply-ripple TIE (doc/failures/output-buffer-supply-delay.md), and the MMD's run gate is closed from power-up until mmd_run rises, which meets enable_runts at ss (runs/top/trim-search.md). The area estimate counts the logic's cells from a yosys synthesis since this run (doc/failures/model-area-without-logic.md).
 
-Every block's shortest bench was also run once at four crossings of process, supply, temperature and passives, outside CI (runs/crossings/). The figures there are from the schematic, and the loop and jitter figures from the model fed by the schematic's block figures at each point.
+Every block's shortest bench was also run once at four crossings of process, supply, temperature and passives, outside CI, on the release 0.3 circuits (`make crossings`, runs/crossings/). The figures there are from the schematic, and the loop and jitter figures from the model fed by the schematic's block figures at each point.
 
 | figure (row, limit) | ss_cold: ss, 1.71 V, -40 C, R and C high | ff_hot_low: ff, 1.71 V, 125 C, low | ss_low_passives: ss, 1.71 V, 125 C, low | ff_high_passives: ff, 1.89 V, -40 C, high | record |
 |---|---|---|---|---|---|
-| vco step_pct (vco_band_step, at most 4%) | 3.86 | 3.85 | 3.22 | 3.59 | runs/crossings/vco.md |
-| vco kvco_ghz_per_v (vco_gain, -0.75 to -0.35) | -0.5171 | -0.6314 | -0.3913 | -0.7976, missed | runs/crossings/vco.md |
-| vco cover_low / cover_high (GHz) | 0.503 / 1.427 | 0.792 / 1.963 | 0.887 / 1.837 | 0.478 / 1.687 | runs/crossings/vco.md |
-| supply tie_pp_ps (supply_jitter, at most 20 ps) | 24.93, missed | 11.45 | 19.44 | 8.74 | runs/supply/crossings.md |
-| model bw_mhz (1 to 4 MHz) | 2.128 | 2.812 | 1.797 | 3.605 | runs/crossings/model.md |
-| model peaking_db (at most 3 dB) | 1.68 | 1.98 | 2.70 | 1.24 | runs/crossings/model.md |
-| model pm_deg (at least 50 deg) | 62.4 | 59.4 | 55.0 | 61.2 | runs/crossings/model.md |
-| model rj_ps (at most 15 ps, estimate) | 8.11 | 12.19 | 10.39 | 8.53 | runs/crossings/model.md |
-| pump spur_dbc (ref_spur, at most -35 dBc) | -76.49 | -69.71 | -70.25 | -78.70 | runs/crossings/pump.md |
+| vco step_pct (vco_band_step, at most 4%) | 3.92 | 3.80 | 3.17 | 3.57 | runs/crossings/vco.md |
+| vco kvco_ghz_per_v (vco_gain, -0.75 to -0.35) | -0.5113 | -0.6271 | -0.3897 | -0.8056, missed | runs/crossings/vco.md |
+| vco cover_low / cover_high (GHz) | 0.500 / 1.395 | 0.792 / 1.952 | 0.882 / 1.815 | 0.480 / 1.656 | runs/crossings/vco.md |
+| supply tie_pp_ps (supply_jitter, at most 20 ps) | 23.92, missed | 11.62 | 19.92 | 9.24 | runs/crossings/supply.md |
+| model bw_mhz (1 to 4 MHz) | 2.102 | 2.795 | 1.787 | 3.574 | runs/crossings/model.md |
+| model peaking_db (at most 3 dB) | 1.69 | 1.99 | 2.71 | 1.24 | runs/crossings/model.md |
+| model pm_deg (at least 50 deg) | 62.4 | 59.3 | 54.9 | 61.3 | runs/crossings/model.md |
+| model rj_ps (at most 15 ps, estimate) | 8.53 | 12.29 | 10.33 | 8.53 | runs/crossings/model.md |
+| pump spur_dbc (ref_spur, at most -35 dBc) | -76.63 | -69.70 | -70.32 | -78.72 | runs/crossings/pump.md |
 | pump mismatch_pct (at most 5%) | 0.214 | 0.488 | 0.206 | 0.275 | runs/crossings/pump.md |
-| pfd_reset held_mv (at most 5 mV) | 0 | 0.0002 | 0.0002 | 0 | runs/crossings/pfd_reset.md |
-| ilfd lock range, at -40 C and 125 C (0.9 to 1.1 GHz) | below 0.45 to above 1.60 | below 0.45 to above 1.60 | below 0.45 to above 1.60 | below 0.45 to above 1.60 | runs/crossings/ilfd.md |
-| mmd fmax_ghz (at least 0.8 GHz) | 1.24 | above 1.68 | 1.24 | above 1.68 | runs/crossings/mmd.md |
-| trim_top trim code (ilfd bench's), rate_gap_steps (at most 1) | 4 (4), 0.308 | 8 (8), 0.281 | 0 (0), 0.425 | 12 (11), 0.732 | runs/crossings/trim_top.md |
+| mmd fmax_ghz (at least 0.8 GHz), through the divide-by-2 | 1.24 | 1.02 | 1.24 | 1.24 | runs/crossings/mmd.md |
+| ilfd, every row at 27 C and both temperature ends | met | met | free rate 0.5497 GHz and verify counts 73 and 70, missed | verify counts 57 and 54, quarter-swing high 1.00 GHz at 125 C, missed | runs/crossings/ilfd.md |
+| trim_top rate_gap_steps (trim_on_top, at most 1) | 0.207 | 0.427 | 1.057, missed | 1.418, missed | runs/crossings/trim_top.md |
 | trim_top runt_pulses (enable_runts, 0) | 0 | 0 | 0 | 0 | runs/crossings/trim_top.md |
 
-Two rows are missed there after three recorded attempts each, and stand in signoff/pending under crossings. Kvco at ff with high passives is 6% over its range, because the VCO's fixed load current follows the resistor corner while its control device does not (doc/failures/vco-gain-passives.md). The supply-ripple TIE at ss and -40 C is 24.9 ps, most of it the ring's own rate sensitivity and the replica amplifier's late correction through vbn (doc/failures/vco-replica-loop-ripple.md). R1 was lengthened to 7.15 k in this release because ss with low passives had 3.05 dB of peaking on the 6.5 k filter (runs/loop/filter-r1-crossings.md).
+Three groups of rows are missed there, and all stand in signoff/pending under crossings. The divide-by-2's 5-bit trim spans a current ratio of 2.8, but the passive crossings need about 4.1, so at ss with low passives even code 0 runs above the target and at ff with high passives code 31 stays below it, and calibration fails at both (doc/failures/ilfd-trim-range-5bit.md). A wider DAC is the next design. Kvco at ff with high passives is 7% over its range, because the VCO's fixed load current follows the resistor corner while its control device does not (doc/failures/vco-gain-passives.md). The supply-ripple TIE at ss and -40 C is 23.9 ps, most of it the ring's own rate sensitivity and the replica amplifier's late correction through vbn (doc/failures/vco-replica-loop-ripple.md). Both VCO rows are repaired with the VCO's replan in release 0.4.
 
-Still open in signoff/pending: the flow rows (release 0.4), the two crossing misses above, the lock window's gate-level check (release 0.4), and the stretch rows' spread-on jitter and area, which are printed but missed.
+Still open in signoff/pending: the drawn divider with its fault and the repairs that come with it (release 0.3, second part: W4, W9), the flow rows, registers, modes, clk_out gate and datasheet (release 0.4: W7, W11), the crossing misses above, the divide-by-2's ring at code 0 in three of the 30 ss sweep samples (three recorded attempts, runs/ilfd/ring-code0-attempts.md), the CI budget, the lock window's gate-level check, and the stretch rows' spread-on jitter and area, which are printed but missed.
 
 ![Lock transient at tt](doc/lock_tt.png) ![VCO tuning curves at tt](doc/tuning_tt.png) ![Phase noise by source at tt](doc/phase_noise_tt.png)
 
