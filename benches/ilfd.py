@@ -4,7 +4,9 @@
 import math
 import os
 import pathlib
+import re
 import sys
+import tomllib
 
 import numpy
 
@@ -105,6 +107,21 @@ SUPPLY_STEPS = (0.95, 1.05)
 # WEAK INPUT
 # With the code held, the row frequencies are run again at a quarter of the tap swing.
 QUARTER_SWING = 0.25
+
+# RUN PLAN
+# signoff runs the bench once at each corner, once at each temperature end of the rows that have
+# an at list, and once for each mismatch sample, and judges other rows in each. A run simulates
+# only the groups that the rows judged in it need. The corner run keeps the step, the end codes
+# and the lock range because benches/corner_table.py reads them from that run. A corner run at a
+# corner whose own temperature is a temperature end looks exactly like that end's run, so it runs
+# both sets.
+CORNER_FILES = (ROOT / "signoff" / "hazel.limits.toml", ROOT / "benches" / "crossings.toml")
+TEMPERATURE_ENDS = DRIFT_TEMPS
+TYPICAL_CORNER = "tt"        # the lock rows over mismatch samples are judged there only
+CORNER_GROUPS = ("search", "step", "lowest", "highest", "lock", "boost", "drift", "supply")
+TEMPERATURE_GROUPS = ("search", "step", "lowest", "highest", "running", "lock", "quarter", "steer")
+SAMPLE_GROUPS = ("search", "step", "lowest")
+SEED = re.compile(r"^\d+$")
 
 
 # MEASUREMENT
@@ -300,6 +317,63 @@ def confirm_edge(divides_at, edge, inside, step=CONFIRM_STEP_GHZ, steps=CONFIRM_
         if divides_at(ghz):
             return ghz
     raise edges.WaveformError(f"the whole MMD does not divide near {edge:.3f} GHz, where the converter output did")
+
+
+class PlanError(ValueError):
+    pass
+
+
+def corner_temperatures(paths=CORNER_FILES):
+    """Each corner's own temperature, by name, from the [[corner]] tables of PATHS."""
+    temperatures = {}
+    for path in paths:
+        try:
+            table = tomllib.loads(pathlib.Path(path).read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise PlanError(f"{path}: {error}") from None
+        for corner in table.get("corner", []):
+            name, temp = corner.get("name"), corner.get("temp")
+            if not isinstance(name, str) or isinstance(temp, bool) or not isinstance(temp, (int, float)):
+                raise PlanError(f"{path}: a corner without a name and a temperature")
+            temperatures[name] = float(temp)
+    if not temperatures:
+        raise PlanError("no corners found")
+    return temperatures
+
+
+def run_plan(environ, temperatures):
+    """The groups this run needs, and the reason, from the environment that signoff gives the bench.
+
+    A seed makes a sample run. Otherwise a temperature other than the corner's own makes a
+    temperature-end run, and the corner's own makes a corner run. Any other run (a designer's
+    sweep) gets every group. An unknown corner, a temperature that is not a number or a seed that
+    is not a whole number fails.
+    """
+    corner = environ.get("SIGNOFF_CORNER", "")
+    if corner not in temperatures:
+        raise PlanError(f"SIGNOFF_CORNER {corner!r} is not a known corner")
+    try:
+        temp = float(environ.get("SIGNOFF_TEMP", ""))
+    except ValueError:
+        raise PlanError(f"SIGNOFF_TEMP {environ.get('SIGNOFF_TEMP')!r} is not a temperature") from None
+    if not math.isfinite(temp):
+        raise PlanError(f"SIGNOFF_TEMP {temp} is not a temperature")
+    seed = environ.get("SIGNOFF_SEED", "").strip()
+    if seed and not SEED.match(seed):
+        raise PlanError(f"SIGNOFF_SEED {seed!r} is not a whole number")
+    own = temperatures[corner]
+
+    every = frozenset(CORNER_GROUPS + TEMPERATURE_GROUPS)
+    if seed and temp == own:
+        groups = SAMPLE_GROUPS + (("lock",) if corner == TYPICAL_CORNER else ())
+        return frozenset(groups), f"sample run (seed {seed}) at {corner}, {temp:g} C"
+    if seed or temp not in TEMPERATURE_ENDS + (own,):
+        return every, f"run at {corner}, {temp:g} C{' with a seed' if seed else ''}, which no row judges alone"
+    if temp != own:
+        return frozenset(TEMPERATURE_GROUPS), f"temperature-end run at {corner}, {temp:g} C"
+    if own in TEMPERATURE_ENDS:
+        return every, f"corner run at {corner}, {temp:g} C, which is also a temperature end"
+    return frozenset(CORNER_GROUPS), f"corner run at {corner}, {temp:g} C"
 
 
 def worst_range(ranges):
@@ -530,6 +604,7 @@ class CalibrationResult:
         self.highest = None
         self.lowest_start = None
         self.rates = {}
+        self.extras = frozenset()
 
     def rising(self):
         """True when every rate measured rises with the code."""
@@ -537,35 +612,43 @@ class CalibrationResult:
         return all(self.rates[low] < self.rates[high] for low, high in zip(codes, codes[1:]))
 
 
-def calibrate(corner, temp, full=True):
-    """The chip's search at TEMP. FULL adds the step at the code picked and the rate there at the
-    running input bias, in the same transient, and a second run from the enable edge at the
-    lowest code, then the highest. These extra counts are the bench's own and wait SETTLE only."""
+def calibrate(corner, temp, extras=frozenset()):
+    """The chip's search at TEMP, with the bench's own counts in EXTRAS.
+
+    "step" counts the next code up and "running" the picked code with the taps at the running
+    common mode, both in the search's transient. "lowest" starts a second run from the enable
+    edge at the lowest code, and "highest" counts the highest code after it. These extra counts
+    wait SETTLE only.
+    """
     run = Calibration(corner, temp, "cal")
     try:
         code, count, ok, trials = search_trim(run.count)
         found = CalibrationResult(code, count, ok, trials, run.rates[code], run.start)
-        if full:
+        if "step" in extras:
             neighbour = code + 1 if code < CODES - 1 else code - 1
             run.count(neighbour, wait=SETTLE)
             found.step_counts = abs(run.rates[neighbour] - run.rates[code]) * WINDOW / REFERENCE_HZ / MODULUS
-            found.rates = dict(run.rates)
+        found.rates = dict(run.rates)
+        if "running" in extras:
             run.count(code, running=True, wait=SETTLE)
             found.running_hz = run.rates[code]
     finally:
         run.close()
-    if not full:
+    found.extras = frozenset(extras)
+    if not {"lowest", "highest"} & extras:
         return found
 
     ends = Calibration(corner, temp, "ends")
     try:
         ends.count(0, first_wait=DIVIDER_START)
-        found.lowest_start = ends.start
-        ends.count(CODES - 1, wait=SETTLE)
+        found.lowest, found.lowest_start = ends.rates[0], ends.start
+        if "highest" in extras:
+            ends.count(CODES - 1, wait=SETTLE)
+            found.highest = ends.rates[CODES - 1]
     finally:
         ends.close()
-    found.lowest, found.highest = ends.rates[0], ends.rates[CODES - 1]
     found.rates.update(ends.rates)
+    found.extras |= {"lowest"}
     return found
 
 
@@ -611,10 +694,11 @@ class Bench:
         waves = edges.read_wrdata(self.corner.workdir / "waves.dat", [probe])
         return edges.crossings(waves["time"], waves[probe], edges.level(self.corner.vdd)), found
 
-    def calibrate(self, temp, full=False):
+    def calibrate(self, temp, extras=frozenset()):
         """The start-up search at TEMP as the chip runs it, kept for the other figures."""
-        if temp not in self.calibrations or (full and self.calibrations[temp].running_hz is None):
-            self.calibrations[temp] = calibrate(self.corner, temp, full)
+        extras = frozenset(extras)
+        if temp not in self.calibrations or not extras <= self.calibrations[temp].extras:
+            self.calibrations[temp] = calibrate(self.corner, temp, extras)
         return self.calibrations[temp]
 
     def trim(self, temp, keep=False):
@@ -723,15 +807,17 @@ def print_calibration(found):
     print(f"trim_ok = {int(found.ok)}")
     print(f"free_ghz = {found.hz / 1e9:.4f}")
     print(f"search_start_ns = {found.start * 1e9:.1f}")
-    if found.running_hz is None:
-        return
-    print(f"start_ns = {found.lowest_start * 1e9:.1f}")
-    print(f"free_lowest_ghz = {found.lowest / 1e9:.4f}")
-    print(f"free_highest_ghz = {found.highest / 1e9:.4f}")
-    print(f"step_counts = {found.step_counts:.2f}")
-    print(f"rate_rises = {int(found.rising())}")
-    print(f"running_free_ghz = {found.running_hz / 1e9:.4f}")
-    print(f"running_gap_pct = {100 * abs(found.running_hz - found.hz) / found.hz:.2f}")
+    if found.step_counts is not None:
+        print(f"step_counts = {found.step_counts:.2f}")
+    if found.lowest is not None:
+        print(f"start_ns = {found.lowest_start * 1e9:.1f}")
+        print(f"free_lowest_ghz = {found.lowest / 1e9:.4f}")
+    if found.highest is not None:
+        print(f"free_highest_ghz = {found.highest / 1e9:.4f}")
+        print(f"rate_rises = {int(found.rising())}")
+    if found.running_hz is not None:
+        print(f"running_free_ghz = {found.running_hz / 1e9:.4f}")
+        print(f"running_gap_pct = {100 * abs(found.running_hz - found.hz) / found.hz:.2f}")
 
 
 def measure_taps(corner):
@@ -767,8 +853,16 @@ def main():
 
     # ILFD_CALIBRATION=only runs the start-up search alone, for the mismatch sweep outside CI
     if os.environ.get("ILFD_CALIBRATION") == "only":
-        print_calibration(calibrate(corner, corner.temp, full=False))
+        print_calibration(calibrate(corner, corner.temp))
         return
+
+    try:
+        groups, reason = run_plan(os.environ, corner_temperatures())
+    except PlanError as error:
+        raise spice.SimulationError(f"run plan: {error}") from None
+    given = " ".join(f"{key}={os.environ.get(key, '')}" for key in sorted(os.environ)
+                     if key.startswith("SIGNOFF_") and key not in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+    print(f"{given}: {reason}, so the groups run are {', '.join(sorted(groups))}", file=sys.stderr)
 
     TAP_LOW, TAP_HIGH, SOURCE_OHM = measure_taps(corner)
     print(f"tap_low_v = {TAP_LOW:.4f}")
@@ -776,49 +870,55 @@ def main():
     print(f"tap_source_kohm = {SOURCE_OHM / 1e3:.3f}")
     bench = Bench(corner)
     try:
-        report(bench, corner.temp)
+        report(bench, corner.temp, groups)
     finally:
         bench.close()
 
 
-def report(bench, temp):
-    found = bench.calibrate(temp, full=True)
+def report(bench, temp, groups):
+    found = bench.calibrate(temp, groups & {"step", "running", "lowest", "highest"})
     code = found.code
-    low, high = bench.confirmed_range(code, temp)
-    boost_low, boost_high = bench.lock_range(code, True, temp, BOOST_ROWS_GHZ, BOOST_SPAN_GHZ, rows_first=False)
-
-    # drift: the code found at 27 C, run at both temperature ends
-    drift_code = code if temp == TRIM_TEMP else bench.trim(TRIM_TEMP, keep=True)[0]
-    ends = []
-    for end in DRIFT_TEMPS:
-        if end == temp and drift_code == code:
-            ends.append((low, high))
-        else:
-            ends.append(bench.lock_range(drift_code, False, end, LOCK_ROWS_GHZ, LOCK_SPAN_GHZ, rows_first=False))
-    drift_low, drift_high = worst_range(ends)
-
-    supply_low, supply_high = bench.supply_range(code, temp)
-    quarter_low, quarter_high = bench.quarter_range(code, temp)
-    shares = [bench.steer(code, temp, supply) for supply in [None] + bench.supplies()]
-
-    core_a, bias_a = bench.currents[(LOCK_ROWS_GHZ[1], code, False, temp, None, 1.0)]
-    print_edge("lock_low", low)
-    print_edge("lock_high", high)
-    print_edge("drift_low", drift_low)
-    print_edge("drift_high", drift_high)
     print_calibration(found)
-    print(f"drift_trim_code = {drift_code}")
-    print_edge("boost_low", boost_low)
-    print_edge("boost_high", boost_high)
-    print_edge("supply_low", supply_low)
-    print_edge("supply_high", supply_high)
-    print_edge("quarter_low", quarter_low)
-    print_edge("quarter_high", quarter_high)
-    print(f"steer_pct = {shares[0]:.1f}")
-    print(f"steer_min_pct = {min(shares):.1f}")
-    print(f"steer_max_pct = {max(shares):.1f}")
-    print(f"core_ua = {core_a * 1e6:.1f}")
-    print(f"bias_ua = {bias_a * 1e6:.1f}")
+
+    # LOCK AT THE RUN'S TEMPERATURE
+    if "lock" in groups:
+        low, high = bench.confirmed_range(code, temp)
+        print_edge("lock_low", low)
+        print_edge("lock_high", high)
+        core_a, bias_a = bench.currents[(LOCK_ROWS_GHZ[1], code, False, temp, None, 1.0)]
+        print(f"core_ua = {core_a * 1e6:.1f}")
+        print(f"bias_ua = {bias_a * 1e6:.1f}")
+
+    if "boost" in groups:
+        boost_low, boost_high = bench.lock_range(code, True, temp, BOOST_ROWS_GHZ, BOOST_SPAN_GHZ, rows_first=False)
+        print_edge("boost_low", boost_low)
+        print_edge("boost_high", boost_high)
+
+    # DRIFT WITH THE CODE FROM 27 C
+    if "drift" in groups:
+        drift_code = code if temp == TRIM_TEMP else bench.trim(TRIM_TEMP, keep=True)[0]
+        ends = [bench.lock_range(drift_code, False, end, LOCK_ROWS_GHZ, LOCK_SPAN_GHZ, rows_first=False)
+                for end in DRIFT_TEMPS]
+        drift_low, drift_high = worst_range(ends)
+        print_edge("drift_low", drift_low)
+        print_edge("drift_high", drift_high)
+        print(f"drift_trim_code = {drift_code}")
+
+    if "supply" in groups:
+        supply_low, supply_high = bench.supply_range(code, temp)
+        print_edge("supply_low", supply_low)
+        print_edge("supply_high", supply_high)
+
+    if "quarter" in groups:
+        quarter_low, quarter_high = bench.quarter_range(code, temp)
+        print_edge("quarter_low", quarter_low)
+        print_edge("quarter_high", quarter_high)
+
+    if "steer" in groups:
+        shares = [bench.steer(code, temp, supply) for supply in [None] + bench.supplies()]
+        print(f"steer_pct = {shares[0]:.1f}")
+        print(f"steer_min_pct = {min(shares):.1f}")
+        print(f"steer_max_pct = {max(shares):.1f}")
     print(f"{bench.runs} simulations", file=sys.stderr)
 
 
