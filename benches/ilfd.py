@@ -114,13 +114,13 @@ QUARTER_SWING = 0.25
 # only the groups that the rows judged in it need. The corner run keeps the step, the end codes
 # and the lock range because benches/corner_table.py reads them from that run. A corner run at a
 # corner whose own temperature is a temperature end looks exactly like that end's run, so it runs
-# both sets.
+# both sets. A sample run keeps the lock range although the lock rows over samples name only the
+# typical corner, because signoff sim --corner puts those rows at the corner it is given.
 CORNER_FILES = (ROOT / "signoff" / "hazel.limits.toml", ROOT / "benches" / "crossings.toml")
 TEMPERATURE_ENDS = DRIFT_TEMPS
-TYPICAL_CORNER = "tt"        # the lock rows over mismatch samples are judged there only
 CORNER_GROUPS = ("search", "step", "lowest", "highest", "lock", "boost", "drift", "supply")
 TEMPERATURE_GROUPS = ("search", "step", "lowest", "highest", "running", "lock", "quarter", "steer")
-SAMPLE_GROUPS = ("search", "step", "lowest")
+SAMPLE_GROUPS = ("search", "step", "lowest", "lock")
 SEED = re.compile(r"^\d+$")
 
 
@@ -365,8 +365,7 @@ def run_plan(environ, temperatures):
 
     every = frozenset(CORNER_GROUPS + TEMPERATURE_GROUPS)
     if seed and temp == own:
-        groups = SAMPLE_GROUPS + (("lock",) if corner == TYPICAL_CORNER else ())
-        return frozenset(groups), f"sample run (seed {seed}) at {corner}, {temp:g} C"
+        return frozenset(SAMPLE_GROUPS), f"sample run (seed {seed}) at {corner}, {temp:g} C"
     if seed or temp not in TEMPERATURE_ENDS + (own,):
         return every, f"run at {corner}, {temp:g} C{' with a seed' if seed else ''}, which no row judges alone"
     if temp != own:

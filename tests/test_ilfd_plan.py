@@ -76,8 +76,8 @@ class RunPlanTest(unittest.TestCase):
 
     def test_sample_runs(self):
         self.assertEqual(plan("tt", "27", "3"), {"search", "step", "lowest", "lock"})
-        self.assertEqual(plan("ss", "125", "12345"), {"search", "step", "lowest"})
-        self.assertEqual(plan("ff", "-40", "1"), {"search", "step", "lowest"})
+        self.assertEqual(plan("ss", "125", "12345"), {"search", "step", "lowest", "lock"})
+        self.assertEqual(plan("ff", "-40", "1"), {"search", "step", "lowest", "lock"})
 
     def test_empty_seed_is_no_sample(self):
         self.assertEqual(plan("tt", "27", ""), plan("tt", "27"))
@@ -181,7 +181,8 @@ class ReportTest(unittest.TestCase):
                     elif kind == "temperature":
                         judged = "at" in row
                     else:
-                        judged = "samples" in row and corner in row.get("corners", ["tt"])
+                        # signoff sim --corner judges every sample row at the corner it is given
+                        judged = "samples" in row
                     if judged:
                         with self.subTest(corner=corner, kind=kind, temp=temp, row=row["name"]):
                             self.assertIn(row["figure"].split(".")[1], names)
@@ -189,11 +190,11 @@ class ReportTest(unittest.TestCase):
     def test_sample_run_leaves_out_what_no_sample_row_judges(self):
         names, bench = printed(plan("ss", "125", "2"), 125.0)
         for name in ("boost_low_ghz", "drift_low_ghz", "supply_low_ghz", "quarter_low_ghz", "steer_min_pct",
-                     "running_free_ghz", "lock_low_ghz"):
+                     "running_free_ghz", "free_highest_ghz"):
             self.assertNotIn(name, names)
         self.assertIn("free_ghz", names)
-        self.assertNotIn("free_highest_ghz", names)
         self.assertIn("free_lowest_ghz", names)
+        self.assertIn("lock_low_ghz", names)
         self.assertNotIn(("trim", 27), bench.asked)
 
     def test_temperature_end_searches_once(self):
