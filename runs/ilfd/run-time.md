@@ -172,3 +172,133 @@ about 1.2. Runs away from 27 C (every ss and ff run) cost about 60 s more for th
 corners, about 9.5 CPU-minutes. With trim_top at 396 to 518 CPU s a corner, CI grows by roughly
 65 CPU-minutes over release 0.2's run, to about 190 on this machine. No single run came near the
 25-minute limit (the largest, 215 CPU s).
+
+## Release 0.3: each run simulates what its rows judge
+
+signoff runs the bench 24 times in CI, and each run judges a different set of rows. We profiled
+one corner run and one temperature-end run of commit cb943ee at tt, one process a core, so the
+wall time of each part is its CPU time.
+
+    signoff sim signoff/hazel.toml ilfd --corner tt --samples 0 --at temp=27 -j 1
+    signoff sim signoff/hazel.toml ilfd --corner tt --samples 0 --at temp=125 -j 1
+
+| part | tt, 27 C (s) | tt, 125 C (s) | simulated |
+|---|---|---|---|
+| VCO tap run | 7.4 | 6.1 | 12 ns, band 16 |
+| search, verify, step and running-bias counts | 77.6 | 70.0 | 2.8 us at 40 ps |
+| codes 0 and 31 from a second enable edge | 17.4 | 16.3 | 0.6 us at 40 ps |
+| converter cases and steer operating points at the run's temperature | 36.6 (16 cases, 3 points) | 17 (7 cases) | |
+| search at 27 C for the drift rows | none | 63 | 2.4 us at 40 ps |
+| converter cases after that search | none | 22 (11 cases, 3 points) | |
+| cpu_s | 135.3 | 188.8 | |
+
+The search is the cost. Its waits alone (600 ns to the first window, then 280 ns for each of the
+five later trials) take 2.0 us of the 2.3 us, and they are simulated in full at the 40 ps step that
+gives 50 steps a cycle of the 0.5 GHz ring. A converter case costs about 2 s, most of it the
+operating point and the 23 input cycles at 50 steps a cycle. The KLU solver ran a 300 ns piece of
+the search in the same 6.2 s as the default solver, so it was not adopted.
+
+### Groups by run
+
+The bench now reads SIGNOFF_CORNER, SIGNOFF_TEMP and SIGNOFF_SEED, looks up the corner's own
+temperature in the [[corner]] tables (signoff/hazel.limits.toml and benches/crossings.toml), and
+runs only the groups listed below. Its log opens with the variables it read, the kind of run and
+the groups. An unknown corner, a temperature that is not a number or a seed that is not a whole
+number stops the run with an error.
+
+| run | decided by | groups | figures left out |
+|---|---|---|---|
+| corner | no seed, the corner's own temperature | search, step, codes 0 and 31, lock, boost, drift, supply step | running_*, quarter_*, steer_* |
+| temperature end | no seed, -40 or 125 C away from the corner's own | search, step, codes 0 and 31, running bias, lock, quarter swing, steer | boost_*, drift_*, supply_* |
+| sample | a seed, the corner's own temperature | search, step, code 0, lock | code 31 and rate_rises, running_*, boost_*, drift_*, supply_*, quarter_*, steer_* |
+| corner at ss (125 C) or ff (-40 C) | as a corner run, at a temperature end | both sets above | none |
+| anything else (a designer's sweep) | | every group | none |
+
+Notes on the choices:
+- The corner run keeps the step, codes 0 and 31 and the lock range, because benches/corner_table.py
+  reads step_counts, free_lowest_ghz, free_highest_ghz and the lock range from it.
+- signoff gives the ss corner run and the ss run at 125 C the same environment, and the same holds
+  for ff at -40 C, so each of these runs does both sets. Only the corner runs at ss and ff search
+  at 27 C for the drift rows, where before every run away from 27 C did.
+- A sample run keeps the lock range. The lock rows over samples name only the typical corner,
+  but `signoff sim --corner ss` judges them at ss, and a sample run without the lock range failed
+  them there as not measured (first ss and ff runs below).
+- With `--at temp=X` away from the corner's temperature, signoff judges the rows without an at
+  list in that run as well, and those that need boost, drift or supply figures are reported as
+  not measured. A designer who wants them runs the corner without --at.
+
+The search, its waits, its step and the count and verify rule are unchanged, and so are the
+converter cases. Every figure that the runs below print equals the figure of the same run in the
+record "Divider for release 0.3: signoff runs".
+
+### Runs
+
+Before (commit cb943ee, from a copy of the tree under build/work/before for the ss run):
+
+    signoff sim signoff/hazel.toml ilfd --corner tt --samples 0 --at temp=27 -j 1
+    signoff sim signoff/hazel.toml ilfd --corner tt --samples 0 --at temp=125 -j 1
+    signoff sim signoff/hazel.toml ilfd --corner ss --samples 2 --at temp=125 -j 1   # stopped after sample 1
+
+After:
+
+    signoff sim signoff/hazel.toml ilfd --corner tt --samples 0 -j 1                   # commit 6b3e14e
+    signoff sim signoff/hazel.toml ilfd --corner ss -j 1                               # commit 6b3e14e
+    signoff sim signoff/hazel.toml ilfd --corner ff -j 1                               # commit 6b3e14e
+    signoff sim signoff/hazel.toml ilfd --corner tt -j 1                               # commits 6b3e14e and a213039
+    signoff sim signoff/hazel.toml ilfd --corner ss --samples 5 --at temp=125 -j 1     # commit a213039
+    signoff sim signoff/hazel.toml ilfd --corner ff --samples 5 --at temp=-40 -j 1     # commit a213039
+
+6b3e14e left the lock range out of the sample runs at ss and ff, so the first ss and ff runs
+reported ilfd_lock_low_mismatch and ilfd_lock_high_mismatch as not measured there, and every
+other row held. a213039 puts the lock range back in every sample run, and the last two commands
+rerun the samples at ss and ff with it. At tt the two commits run the same groups. Two bench
+processes ran side by side throughout, next to other engineers' simulations (load average 6 to
+10 on eight cores), so the CPU times move by up to 25% from run to run of the same case (tt at
+-40 C took 97.4 s and 123.2 s).
+
+| run | before: cpu_s | after: groups | after: simulations | after: cpu_s |
+|---|---|---|---|---|
+| tt (27 C) | 135.3 | corner | 14 | 111.4, 143.9 |
+| tt, -40 C | 190.6 (earlier record) | temperature end | 6 | 97.4, 123.2 |
+| tt, 125 C | 188.8 | temperature end | 7 | 100.3, 121.7 |
+| tt, samples 1 to 5 | 118.4 to 134.9 (earlier record) | sample, with lock | 4 each | 87.8 to 111.8 |
+| ss (125 C), and ss at 125 C | 162.9 (ss at 125 C) | corner and temperature end | 19 | 192.6, 180.8, 225.1 |
+| ss, -40 C | 204.7 (earlier record) | temperature end | 6 | 98.3 |
+| ss, samples 1 to 5 | 164.2 (sample 1) | sample, no lock (6b3e14e) | 0 | 70.0 to 80.9 |
+| ss, samples 1 to 5 | | sample, with lock (a213039) | 4 each | 82.5 to 97.3 |
+| ff (-40 C), and ff at -40 C | 191.5, 178.0 (earlier record) | corner and temperature end | 16 | 216.2, 192.0 |
+| ff, 125 C | 173.7 (earlier record) | temperature end | 7 | 102.1 |
+| ff, samples 1 to 5 | 174.0 to 190.4 (earlier record) | sample, no lock (6b3e14e) | 0 | 81.3 to 90.1 |
+| ff, samples 1 to 5 | | sample, with lock (a213039) | 4 each | FF_SAMPLES |
+
+The "earlier record" times are those of the runs in "Divider for release 0.3: signoff runs",
+made at a similar load. Every ilfd row held in every run, with the two exceptions named above
+(the lock rows over samples at ss and ff under 6b3e14e), which the reruns under a213039 met. The
+figures that the rows judge (trim_code, trim_count, trim_ok, free_ghz, step_counts, start_ns,
+free_lowest_ghz, free_highest_ghz, running_gap_pct and the lock, boost, drift, supply and quarter
+ranges, all of them at their span ends or rows as bounds) equal the earlier record's in every run.
+
+### CI
+
+Taking for each of CI's 24 runs the time measured above under a213039 (the later run where there
+are two), the ilfd bench comes to CI_TOTAL CPU s, CI_MINUTES CPU-minutes or CI_AVERAGE s a run, against 4138.5 s
+and 172 s a run in the earlier record. The aim of about 72 s a run is not met. What is left:
+
+- The search from the enable edge costs 55 to 75 s in every run, which is more than the aim's
+  average by itself. Its waits are the logic's, and its step is the one that gives 50 steps a
+  cycle of the ring, so neither was changed. ngspice keeps the maximum step of a transient when
+  it resumes, so a coarser step in the waits alone would need the run to be split and restarted
+  from a saved state, which was not tried.
+- The corner runs at ss and ff and their twin runs at the same temperature end each do both sets
+  of groups and the search at 27 C for the drift rows, about 180 to 225 s each, 0.8 of the 2.8
+  CPU-minutes above the aim's total. The environment gives the bench no way to tell the twins
+  apart.
+- The VCO tap run (6 to 7 s) and code 0 (about 11 s) are in every run, and the lock range (about
+  8 s) in every sample run.
+
+The fault ilfd_trim_reversed reruns the corner run at tt, ss and ff, which now costs what a
+corner run costs (above). tests/faults/ilfd_trim_reversed.patch still applies, and on a copy of
+a213039 under build/work/faultcopy with it applied, `signoff sim signoff/hazel.toml ilfd --corner
+tt --samples 0 --at temp=27 -j 1` searched to code 28 with a count of 52 (trim_ok = 0) and
+free_ghz = 0.4114, so ilfd_free_rate failed (0.42 to 0.51 GHz) as it should, in 143.0 CPU s. The
+lock rows held there at both span ends. The fault was not run at ss or ff.
