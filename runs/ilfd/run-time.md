@@ -225,7 +225,9 @@ Notes on the choices:
   them there as not measured (first ss and ff runs below).
 - With `--at temp=X` away from the corner's temperature, signoff judges the rows without an at
   list in that run as well, and those that need boost, drift or supply figures are reported as
-  not measured. A designer who wants them runs the corner without --at.
+  not measured (`signoff sim signoff/hazel.toml ilfd --corner tt --samples 0 --at temp=125 -j 1`
+  under a213039: six rows not measured, the others met, 105.4 CPU s). A designer who wants them
+  runs the corner without --at.
 
 The search, its waits, its step and the count and verify rule are unchanged, and so are the
 converter cases. Every figure that the runs below print equals the figure of the same run in the
@@ -269,7 +271,7 @@ processes ran side by side throughout, next to other engineers' simulations (loa
 | ff (-40 C), and ff at -40 C | 191.5, 178.0 (earlier record) | corner and temperature end | 16 | 216.2, 192.0 |
 | ff, 125 C | 173.7 (earlier record) | temperature end | 7 | 102.1 |
 | ff, samples 1 to 5 | 174.0 to 190.4 (earlier record) | sample, no lock (6b3e14e) | 0 | 81.3 to 90.1 |
-| ff, samples 1 to 5 | | sample, with lock (a213039) | 4 each | FF_SAMPLES |
+| ff, samples 1 to 5 | | sample, with lock (a213039) | 4 each | 97.6 to 106.4 |
 
 The "earlier record" times are those of the runs in "Divider for release 0.3: signoff runs",
 made at a similar load. Every ilfd row held in every run, with the two exceptions named above
@@ -280,9 +282,9 @@ ranges, all of them at their span ends or rows as bounds) equal the earlier reco
 
 ### CI
 
-Taking for each of CI's 24 runs the time measured above under a213039 (the later run where there
-are two), the ilfd bench comes to CI_TOTAL CPU s, CI_MINUTES CPU-minutes or CI_AVERAGE s a run, against 4138.5 s
-and 172 s a run in the earlier record. The aim of about 72 s a run is not met. What is left:
+Taking for each of CI's 24 runs its time above (the full runs at tt, ss and ff, with the ss and
+ff samples from the reruns under a213039), the ilfd bench comes to 2854.6 CPU s, 47.6 CPU-minutes
+or 118.9 s a run, against 4138.5 s and 172 s a run in the earlier record. The aim of about 72 s a run is not met. What is left:
 
 - The search from the enable edge costs 55 to 75 s in every run, which is more than the aim's
   average by itself. Its waits are the logic's, and its step is the one that gives 50 steps a
@@ -290,9 +292,8 @@ and 172 s a run in the earlier record. The aim of about 72 s a run is not met. W
   it resumes, so a coarser step in the waits alone would need the run to be split and restarted
   from a saved state, which was not tried.
 - The corner runs at ss and ff and their twin runs at the same temperature end each do both sets
-  of groups and the search at 27 C for the drift rows, about 180 to 225 s each, 0.8 of the 2.8
-  CPU-minutes above the aim's total. The environment gives the bench no way to tell the twins
-  apart.
+  of groups and the search at 27 C for the drift rows. The four take 781.6 CPU s, 27% of the
+  total. The environment gives the bench no way to tell the twins apart.
 - The VCO tap run (6 to 7 s) and code 0 (about 11 s) are in every run, and the lock range (about
   8 s) in every sample run.
 
