@@ -176,8 +176,9 @@ corners, about 9.5 CPU-minutes. With trim_top at 396 to 518 CPU s a corner, CI g
 ## Release 0.3: each run simulates what its rows judge
 
 signoff runs the bench 24 times in CI, and each run judges a different set of rows. We profiled
-one corner run and one temperature-end run of commit cb943ee at tt, one process a core, so the
-wall time of each part is its CPU time.
+one corner run and one temperature-end run of commit cb943ee at tt from the times at which each
+part's files were written. The bench holds one core, so the wall time of a part stands for its
+CPU time.
 
     signoff sim signoff/hazel.toml ilfd --corner tt --samples 0 --at temp=27 -j 1
     signoff sim signoff/hazel.toml ilfd --corner tt --samples 0 --at temp=125 -j 1
@@ -193,9 +194,9 @@ wall time of each part is its CPU time.
 | cpu_s | 135.3 | 188.8 | |
 
 The search is the cost. Its waits alone (600 ns to the first window, then 280 ns for each of the
-five later trials) take 2.0 us of the 2.3 us, and they are simulated in full at the 40 ps step that
-gives 50 steps a cycle of the 0.5 GHz ring. A converter case costs about 2 s, most of it the
-operating point and the 23 input cycles at 50 steps a cycle. The KLU solver ran a 300 ns piece of
+five later trials) take 2.0 us of the 2.4 us up to the verify, and they are simulated in full at the 40 ps step that
+gives 50 steps a cycle of the 0.5 GHz ring. A converter case costs about 2 s for its operating point
+and about 23 input cycles at 50 steps a cycle. The KLU solver ran a 300 ns piece of
 the search in the same 6.2 s as the default solver, so it was not adopted.
 
 ### Groups by run
