@@ -225,11 +225,14 @@ def divider_figures(found):
     return {"code": found.code, "free": found.hz, "lowest": found.lowest, "highest": found.highest, "step": step}
 
 
+DIVIDER_COUNTS = frozenset({"step", "lowest", "highest"})
+
+
 def free_rates(corner):
     """divider_figures from the ilfd bench's taps and calibration at the corner's own temperature."""
     # The calibration's deck reads the tap figures from the ilfd module, so they are set there as its own main does
     ilfd.TAP_LOW, ilfd.TAP_HIGH, ilfd.SOURCE_OHM = ilfd.measure_taps(corner)
-    return divider_figures(ilfd.calibrate(corner, corner.temp, full=True))
+    return divider_figures(ilfd.calibrate(corner, corner.temp, DIVIDER_COUNTS))
 
 
 # MMD BOUND

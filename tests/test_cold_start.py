@@ -71,7 +71,7 @@ class TrimTest(unittest.TestCase):
             return runs[-1]
 
         with mock.patch.object(ilfd, "Calibration", table_run):
-            found = ilfd.calibrate(None, 27, full=True)
+            found = ilfd.calibrate(None, 27, blocks.DIVIDER_COUNTS)
         return found, [code for run in runs for code in run.tried]
 
     def test_count(self):
