@@ -18,57 +18,69 @@ Release 0.1 was the whole loop as first-cut transistor circuits, locking in ngsp
 
 ## Results
 
-Every figure below is from the clean-clone CI run of the crossing repairs (`.ci/run` with an empty HOME at commit 7d03740, `make test`), recorded with the CPU time of every run in runs/signoff/ci-release-0.2.md. Corners are tt (1.80 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C). The source column says whether a figure comes from the schematic (transistors) or from the model (the loop model and noise budget fed by block simulations of the schematic at that corner). No block is drawn yet, so no figure is from an extracted layout. Rows marked "own" are the project's own rows. Random jitter is an estimate from ngspice .noise and simulated sensitivities, shaped by the loop model, not a noise transient.
+Every figure below is from the clean-clone CI run of the release 0.3 divider (`.ci/run` with an empty HOME at commit f81cbbe, `make test`), recorded with the CPU time of every run in runs/signoff/ci-release-0.3.md. Corners are tt (1.80 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C). The source column says whether a figure comes from the schematic (transistors) or from the model (the loop model and noise budget fed by block simulations of the schematic at that corner). No block is drawn yet, so no figure is from an extracted layout. Rows marked "own" are the project's own rows. Random jitter is an estimate from ngspice .noise and simulated sensitivities, shaped by the loop model, not a noise transient.
 
 | row | limit | tt | ss | ff | bench | source |
 |---|---|---|---|---|---|---|
-| lock_typical, lock_all: phase error over the last 20 of 70 cycles | at most 100 ps | 30.7 ps | 69.2 ps | 7.1 ps | loop | schematic |
-| lock_start_error | at least 1000 ps | 1421.7 ps | 1421.7 ps | 1437.1 ps | loop | schematic |
-| model_agreement: model against transistors after the step | at most 20% | 3.47 % | 5.08 % | 3.88 % | loop | model and schematic |
-| power (power_all at ss, ff) | at most 12 mW | 6.286 mW | 5.141 mW | 7.538 mW | loop | schematic |
-| loop_bandwidth_low, loop_bandwidth_high | 1 to 4 MHz | 2.566 MHz | 2.244 MHz | 2.802 MHz | model | model |
-| loop_peaking | at most 3 dB | 1.76 dB | 1.52 dB | 2.13 dB | model | model |
-| phase_margin | at least 50 deg | 61.2 deg | 63.0 deg | 58.3 deg | model | model |
+| lock_typical, lock_all: phase error over the last 20 of 70 cycles | at most 100 ps | 33.8 ps | 72.7 ps | 14.5 ps | loop | schematic |
+| lock_start_error | at least 1000 ps | 1422.9 ps | 1401.3 ps | 1438.6 ps | loop | schematic |
+| model_agreement: model against transistors after the step | at most 20% | 3.52 % | 5.60 % | 3.57 % | loop | model and schematic |
+| power (power_all at ss, ff) | at most 12 mW | 6.437 mW | 5.275 mW | 7.722 mW | loop | schematic |
+| monitor_pulse (own), widest up_mon or dn_mon pulse in the last 20 cycles | at most 5000 ps | 244.8 ps | 400.5 ps | 162.0 ps | loop | schematic |
+| monitor_errors (own), cycles lock_detect's 5 ns window would mark | 0 | 0 | 0 | 0 | loop | schematic |
+| loop_bandwidth_low, loop_bandwidth_high | 1 to 4 MHz | 2.537 MHz | 2.194 MHz | 2.795 MHz | model | model |
+| loop_peaking | at most 3 dB | 1.77 dB | 1.54 dB | 2.13 dB | model | model |
+| phase_margin | at least 50 deg | 61.1 deg | 63.0 deg | 58.3 deg | model | model |
 | spread_depth_low, spread_depth_high | 0.45 to 0.55% | 0.5071 % | 0.5070 % | 0.5073 % | model | model |
-| spread_profile_error | at most 0.05% | 0.0199 % | 0.0188 % | 0.0209 % | model | model |
-| random_jitter (estimate from .noise and simulated sensitivities) | at most 15 ps | 8.97 ps | 11.35 ps | 8.44 ps | model | model |
-| random_jitter_spread (stretch, estimate) | at most 70 ps | 89.2 ps | 73.0 ps | 102.4 ps | model | model |
-| cold_start (stretch) | at most 30 us | 22.12 us | 22.12 us | 22.12 us | model | model (RTL around the block models) |
-| area_estimate (stretch), analog devices and the logic's cells | at most 0.05 mm2 | 0.0703 mm2 | 0.0703 mm2 | 0.0703 mm2 | model | device sizes and a yosys synthesis |
-| vco_cover_low | at most 0.9 GHz | 0.6104 GHz | 0.4997 GHz | 0.8030 GHz | vco | schematic |
-| vco_cover_high | at least 1.1 GHz | 1.6819 GHz | 1.4149 GHz | 2.0696 GHz | vco | schematic |
-| vco_band_overlap | at least 25% | 1050.7 % | 759.0 % | 1261.2 % | vco | schematic |
-| vco_band_step (own) | at most 4% | 3.30 % | 3.72 % | 3.11 % | vco | schematic |
-| vco_loaded_low (own), 10 fF more on every ring node | at most 0.9 GHz | 0.5539 GHz | 0.4582 GHz | 0.7220 GHz | vco | schematic |
-| vco_loaded_high (own), 10 fF more on every ring node | at least 1.1 GHz | 1.3674 GHz | 1.1625 GHz | 1.6672 GHz | vco | schematic |
-| vco_gain (own), Kvco at the lock point | -0.75 to -0.35 GHz/V | -0.5923 GHz/V | -0.5323 GHz/V | -0.6224 GHz/V | vco | schematic |
-| vco_drift (own), vctl margin after 165 C with the band fixed | at least 0 mV | 377.4 mV | 361.0 mV | 359.4 mV | vco_drift | schematic |
-| supply_jitter (supply_jitter_all at tt, ff) | at most 20 ps | 10.75 ps | 13.25 ps | 9.36 ps | supply | schematic |
-| duty_cycle (stretch) | 45 to 55% | 47.95 % | 49.23 % | 47.42 % | supply | schematic |
-| ilfd_lock_low, ilfd_lock_high, at -40 C and 125 C | at most 0.9, at least 1.1 GHz | below 0.45 GHz to above 1.60 GHz; below 0.45 GHz to above 1.60 GHz | below 0.45 GHz to above 1.60 GHz; below 0.45 GHz to above 1.60 GHz | below 0.45 GHz to above 1.60 GHz; below 0.45 GHz to above 1.60 GHz | ilfd | schematic |
-| ilfd_drift_low, ilfd_drift_high (stretch) | at most 0.9, at least 1.1 GHz | below 0.45 GHz to above 1.60 GHz | below 0.45 GHz to 1.54 GHz | below 0.45 GHz to above 1.60 GHz | ilfd | schematic |
-| ilfd_free_rate (own), at the searched trim code | 0.42 to 0.51 GHz | 0.4909 GHz | 0.4920 GHz | 0.4846 GHz | ilfd | schematic |
-| ilfd_boost_low, ilfd_boost_high (own) | at most 0.6, at least 1.6 GHz | below 0.45 GHz to above 1.60 GHz | below 0.45 GHz to above 1.60 GHz | below 0.45 GHz to above 1.60 GHz | ilfd | schematic |
-| ilfd_supply_low, ilfd_supply_high (own), vdda 5% each way with the trim held | at most 0.9, at least 1.1 GHz | below 0.90 GHz to above 1.10 GHz | below 0.90 GHz to above 1.10 GHz | below 0.90 GHz to above 1.10 GHz | ilfd | schematic |
-| ilfd_steer_low, ilfd_steer_high (own), at -40 C and 125 C | 10 to 90% | 64.3 to 65.7%; 23.7 to 23.7% | 75.7 to 77.5%; 29.5 to 29.6% | 52.3 to 53.2%; 18.2 to 18.3% | ilfd | schematic |
-| mmd_fmax | at least 0.8 GHz | above 1.68 GHz | 1.24 GHz | above 1.68 GHz | mmd | schematic |
-| mmd_input_duty (own) | 45 to 55% | 50.62 % | 50.31 % | 50.07 % | mmd | schematic |
-| ref_spur | at most -35 dBc | -74.47 dBc | -71.75 dBc | -76.64 dBc | pump | schematic |
+| spread_profile_error | at most 0.05% | 0.0199 % | 0.0187 % | 0.0209 % | model | model |
+| random_jitter (estimate from .noise and simulated sensitivities) | at most 15 ps | 9.02 ps | 11.37 ps | 8.46 ps | model | model |
+| random_jitter_spread (stretch, estimate) | at most 70 ps | 88.2 ps | 71.5 ps | 102.1 ps | model | model |
+| cold_start (stretch), on the blocks measured in the same run | at most 30 us | 27.80 us | 27.80 us | 27.80 us | model | model (RTL around the block models) |
+| area_estimate (stretch), analog devices and the logic's cells | at most 0.05 mm2 | 0.0708 mm2 | 0.0708 mm2 | 0.0708 mm2 | model | device sizes and a yosys synthesis |
+| vco_cover_low | at most 0.9 GHz | 0.6084 GHz | 0.4971 GHz | 0.8046 GHz | vco | schematic |
+| vco_cover_high | at least 1.1 GHz | 1.6572 GHz | 1.3924 GHz | 2.0466 GHz | vco | schematic |
+| vco_band_overlap | at least 25% | 1074.0 % | 782.6 % | 1273.1 % | vco | schematic |
+| vco_band_step (own) | at most 4% | 3.22 % | 3.62 % | 3.04 % | vco | schematic |
+| vco_loaded_low (own), 10 fF more on every ring node | at most 0.9 GHz | 0.5528 GHz | 0.4563 GHz | 0.7241 GHz | vco | schematic |
+| vco_loaded_high (own), 10 fF more on every ring node | at least 1.1 GHz | 1.3522 GHz | 1.1474 GHz | 1.6534 GHz | vco | schematic |
+| vco_gain (own), Kvco at the lock point | -0.75 to -0.35 GHz/V | -0.5843 GHz/V | -0.5203 GHz/V | -0.6200 GHz/V | vco | schematic |
+| vco_drift (own), vctl margin after 165 C with the band fixed | at least 0 mV | 392.4 mV | 342.4 mV | 362.3 mV | vco_drift | schematic |
+| supply_jitter (supply_jitter_all at tt, ff) | at most 20 ps | 10.65 ps | 13.17 ps | 9.36 ps | supply | schematic |
+| duty_cycle (stretch) | 45 to 55% | 48.05 % | 49.37 % | 47.47 % | supply | schematic |
+| ilfd_lock_low, ilfd_lock_high, at the corner and at -40 C and 125 C | at most 0.9, at least 1.1 GHz | below 0.45 to above 1.60 GHz at every temperature | the same | the same | ilfd | schematic |
+| ilfd_drift_low, ilfd_drift_high (stretch) | at most 0.9, at least 1.1 GHz | below 0.45 to above 1.60 GHz | the same | the same | ilfd | schematic |
+| ilfd_free_rate (own), at the searched trim code | 0.42 to 0.51 GHz | 0.4922 GHz (code 12) | 0.4988 GHz (code 10) | 0.4876 GHz (code 14) | ilfd | schematic |
+| ilfd_trim_verify (own), verifying count accepted (59 to 65), at the corner and both temperature ends | 1 | 1 (63) | 1 (63) | 1 (62) | ilfd | schematic |
+| ilfd_trim_step (own), largest trim step | at most 4 counts | 1.99 (2.12 at -40 C) | 1.40 (1.99 at -40 C) | 1.63 | ilfd | schematic |
+| ilfd_trim_lowest (own), free rate at code 0 | at most 0.45 GHz | 0.2853 GHz | 0.3737 GHz | 0.2992 GHz | ilfd | schematic |
+| ilfd_start (own), ring start from the enable edge | at most 320 ns | 68.3 ns (79.2 at -40 C) | 83.7 ns (90.6 at -40 C) | 65.2 ns | ilfd | schematic |
+| ilfd_trim_rising (own), free rate rises with the code | 1 | 1 | 1 | 1 | ilfd | schematic |
+| ilfd_running_gap (own), rate at the running input bias against the trimmed rate, at both temperature ends | at most 5% | 0.00 % | 0.00 % | 0.00 % | ilfd | schematic |
+| ilfd_running_free (own), rate at the running input bias, at both temperature ends | 0.42 to 0.51 GHz | 0.4951 to 0.4980 GHz | 0.4957 to 0.4988 GHz | 0.4876 to 0.4967 GHz | ilfd | schematic |
+| ilfd_quarter_low, ilfd_quarter_high (own), a quarter of the tap swing, trim held, both temperature ends | at most 0.9, at least 1.1 GHz | below 0.90 to above 1.10 GHz | the same | the same | ilfd | schematic |
+| ilfd_boost_low, ilfd_boost_high (own) | at most 0.6, at least 1.6 GHz | below 0.45 to above 1.60 GHz | the same | the same | ilfd | schematic |
+| ilfd_supply_low, ilfd_supply_high (own), vdda 5% each way with the trim held | at most 0.9, at least 1.1 GHz | below 0.90 to above 1.10 GHz | the same | the same | ilfd | schematic |
+| ilfd_steer_low, ilfd_steer_high (own), at -40 C and 125 C | 10 to 90% | 64.1 to 65.4%; 23.6% | 75.5 to 77.2%; 29.3 to 29.4% | 52.1 to 53.0%; 18.1% | ilfd | schematic |
+| mmd_fmax, through scl_to_cmos from the divide-by-2 | at least 0.8 GHz | 1.46 GHz | 1.02 GHz | above 1.68 GHz | mmd | schematic |
+| mmd_input_duty (own) | 45 to 55% | 50.74 % | 50.53 % | 50.59 % | mmd | schematic |
+| ref_spur | at most -35 dBc | -74.90 dBc | -71.77 dBc | -76.22 dBc | pump | schematic |
 | pump_mismatch (own) | at most 5% | 0.114 % | 0.175 % | 0.136 % | pump | schematic |
 | filter_leakage (own) | at most 1000 pA | 12.36 pA | 12.33 pA | 12.37 pA | pump | schematic |
 | pfd_reset_hold (own), vctl moved with the detector held | at most 5 mV | 0.0000 mV | 0.0002 mV | 0.0000 mV | pfd_reset | schematic |
-| trim_on_top (own), free rate from the ilfd bench's choice | at most 1 step | 0.317 steps | 0.453 steps | 0.395 steps | trim_top | schematic |
+| trim_on_top (own), free rate from the ilfd bench's choice | at most 1 step | 0.131 steps | 0.115 steps | 0.331 steps | trim_top | schematic |
 | trim_verify_on_top (own) | 1 | 1 | 1 | 1 | trim_top | schematic |
 | scl_off_current (own) | at most 1 uA | 0.0017 uA | 0.0261 uA | 0.0016 uA | trim_top | schematic |
 | out_off_current (own) | at most 1 uA | 0.0009 uA | 0.0158 uA | 0.0002 uA | trim_top | schematic |
-| mmd_parked (own) | at most 0.1 V | 0.0001 V | 0.0000 V | 0.0000 V | trim_top | schematic |
+| mmd_parked (own) | at most 0.1 V | 0.0000 V | 0.0000 V | 0.0000 V | trim_top | schematic |
 | enable_runts (own) | 0 | 0 | 0 | 0 | trim_top | schematic |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | | logic | RTL around the block models |
 | logic_setup_slack, logic_hold_slack, logic_route_violations | | not run | | | flow | open (release 0.4) |
 
-The ilfd and mmd searches stop at the ends of their spans (0.45 and 1.60 GHz for the divide-by-2, 1.68 GHz for the MMD). Where the block still divides there, the bench prints the span end with a bound flag, and the table gives it as "below" or "above". The mmd bench's search at ss takes two bisection steps and prints the highest input it divided (1.24 GHz) with the failing end of its last step. Over five fixed-seed mismatch samples at tt: ref_spur -77.59 to -71.80 dBc, pump_mismatch 0.362 to 2.009%, and the divide-by-2 divides from below 0.45 to above 1.60 GHz in every sample, with free rates of 0.466 to 0.500 GHz at the codes its search picks.
+The ilfd and mmd searches stop at the ends of their spans (0.45 and 1.60 GHz for the divide-by-2, 1.68 GHz for the MMD), and the table gives a span end where the block still divides as "below" or "above". The mmd bench now drives the MMD through the divide-by-2, so its searches at tt and ss end where the divide-by-2 stops dividing (1.46 and 1.02 GHz), not at the MMD's own limit. Over five fixed-seed mismatch samples at each of tt, ss and ff, every sample calibrates with a verifying count of 62 or 63, the largest trim step is 2.38 counts (tt), code 0 runs at 0.224 to 0.398 GHz, the ring starts 66 to 77 ns after its enable, and the divide-by-2 divides from below 0.45 to above 1.60 GHz. Over five samples at tt: ref_spur -79.50 to -71.79 dBc and pump_mismatch 0.780 to 2.913%. The mismatch draws of the pump's samples differ from release 0.2, because the detector's two new cells come before the pump in the netlist.
 
-The loop starts from a 1.5 ns step at the loop's own lock point and is judged over the last 20 of 70 reference cycles, with a 25 ps limit on the time step (runs/loop/run-time-release-0.2.md). The filter is R1 7.15 k, C1 47.6 pF and C2 1.7 pF. C1 was cut from 68.2 pF after a CI run missed lock_all at ss with 104.0 ps (doc/failures/loop_filter-zero-tail-ss.md), and R1 lengthened from 6.5 k after the model gave 3.05 dB of peaking at ss with low passives (runs/loop/filter-r1-crossings.md). The pump's reference is vref over ten units of R1, so Icp x R1 holds over process and temperature (runs/pump/reference.md). The band bank's bit 0 was redrawn for the step at ss and -40 C (doc/failures/vco-band-step-cold.md), the output buffer is clkinv_16 for the supply-ripple TIE (doc/failures/output-buffer-supply-delay.md), and the MMD's run gate is closed from power-up until mmd_run rises, which meets enable_runts at ss (runs/top/trim-search.md). The area estimate counts the logic's cells from a yosys synthesis since this run (doc/failures/model-area-without-logic.md).
+The divider's calibration with the chip's timing (`make ilfd-sweep`, outside CI, runs/ilfd/calibration-sweep.md) calibrates 30 of 30 mismatch samples at tt, ss and ff, against 29, 18 and 25 on the release 0.2 divider with the same timing and verify rule. In three ss samples the ring still stops at code 0, which no search visits in those samples (signoff/pending, ilfd_ring_lowest_code).
+
+The loop starts from a 1.5 ns step at the loop's own lock point and is judged over the last 20 of 70 reference cycles. It now runs as one transient, which measures the open loop's frequency, moves both filter capacitors by it and closes (runs/loop/run-time-release-0.3.md). The filter is R1 7.15 k, C1 47.6 pF and C2 1.7 pF, and the pump's reference is vref over ten units of R1, so Icp x R1 holds over process and temperature (runs/pump/reference.md). The monitor buffers on the detector moved the loop's static offset at ff from -6.1 to -16.4 ps, whose cause is not found yet (doc/failures/pfd-monitor-offset-ff.md). The cold start reads 27.80 us at every corner, because the logic's fixed count windows set it once the blocks are inside their ranges. It rose from 22.12 us with the 4 us band wait and the 5-bit search (runs/model/cold-start.md).
 
 Every block's shortest bench was also run once at four crossings of process, supply, temperature and passives, outside CI, on the release 0.3 circuits (`make crossings`, runs/crossings/). The figures there are from the schematic, and the loop and jitter figures from the model fed by the schematic's block figures at each point.
 
@@ -95,7 +107,7 @@ Still open in signoff/pending: the drawn divider with its fault and the repairs 
 
 ![Lock transient at tt](doc/lock_tt.png) ![VCO tuning curves at tt](doc/tuning_tt.png) ![Phase noise by source at tt](doc/phase_noise_tt.png)
 
-The three plots are drawn from the run folders of the CI run of commit 7d03740 at tt: doc/lock_tt.png from the loop bench (schematic) by benches/plot_lock.py, doc/tuning_tt.png from the vco bench (schematic, three control points a band) by benches/plot_tuning.py, and doc/phase_noise_tt.png from the model bench by benches/plot_phase_noise.py (model estimate from .noise and simulated sensitivities).
+The three plots are drawn from the run folders of the release 0.2 CI run of commit 7d03740 at tt, before the divider's redesign, and were not redrawn in this release: doc/lock_tt.png from the loop bench (schematic) by benches/plot_lock.py, doc/tuning_tt.png from the vco bench (schematic, three control points a band) by benches/plot_tuning.py, and doc/phase_noise_tt.png from the model bench by benches/plot_phase_noise.py (model estimate from .noise and simulated sensitivities).
 
 ## Running it
 
