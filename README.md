@@ -107,7 +107,7 @@ Still open in signoff/pending: the drawn divider with its fault and the repairs 
 
 ![Lock transient at tt](doc/lock_tt.png) ![VCO tuning curves at tt](doc/tuning_tt.png) ![Phase noise by source at tt](doc/phase_noise_tt.png)
 
-The three plots are drawn from the run folders of the release 0.2 CI run of commit 7d03740 at tt, before the divider's redesign, and were not redrawn in this release: doc/lock_tt.png from the loop bench (schematic) by benches/plot_lock.py, doc/tuning_tt.png from the vco bench (schematic, three control points a band) by benches/plot_tuning.py, and doc/phase_noise_tt.png from the model bench by benches/plot_phase_noise.py (model estimate from .noise and simulated sensitivities).
+The three plots are drawn from the run folders of the clean-clone CI run of commit f81cbbe at tt: doc/lock_tt.png from the loop bench (schematic) by benches/plot_lock.py, doc/tuning_tt.png from the vco bench (schematic, three control points a band) by benches/plot_tuning.py, and doc/phase_noise_tt.png from the model bench by benches/plot_phase_noise.py (model estimate from .noise and simulated sensitivities).
 
 ## Running it
 
