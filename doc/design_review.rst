@@ -349,7 +349,9 @@ release 0.4. Their rows stand in signoff/pending until then.
      - ilfd_bias has a 5-bit linear DAC (68 units and 4 a step, no multiplying bit), so one step
        is 1.1 to 2.4 counts at tt, ss and ff and their samples. trim_search is 5 bits wide and its
        verify accepts target - 5 to target + 1, one step of at most 4 counts under the target up
-       to the target, widened by the window phase (doc/logic.md).
+       to the target, widened by the window phase (doc/logic.md). The 5-bit range spans a current
+       ratio of 2.8 and does not reach the two passive crossings, which need about 4.1, so a wider
+       DAC is still to come (signoff/pending, crossings).
      - ilfd bench: step_counts (ilfd_trim_step at both temperature ends, ilfd_trim_step_samples
        at tt, ss and ff) and trim_ok (ilfd_trim_verify, ilfd_trim_verify_samples); logic bench
        cases trim_step_4, verify_59, verify_65, verify_58, verify_66 and sample_4_old_step; the
@@ -431,7 +433,8 @@ release 0.4. Their rows stand in signoff/pending until then.
      - CI had room only if the drawn divider's runs were budgeted.
      - minor
      - One budget table of every run (runs/signoff/ci-release-0.3.md). The loop bench closes
-       its loop in one run instead of an open run and a closed run.
+       its loop in one run instead of an open run and a closed run, and the ilfd bench simulates
+       only what the rows judged in each run need. CI still took 206.4 CPU-minutes in signoff.
      - runs/signoff/ci-release-0.3.md; signoff/pending, ci_budget row while the budget is over
    * - W13
      - The trim centred the divider's free rate with its inputs at vdda, not at the running
