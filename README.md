@@ -122,7 +122,7 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 | `make ilfd-sweep` | outside CI: the divider's calibration with the chip's timing over 30 mismatch samples at tt, ss and ff (runs/ilfd/calibration-sweep.md) |
 | `make crossings` | outside CI: every block's shortest bench at the four crossings of process, supply, temperature and passives (runs/crossings/) |
 
-`make bench BENCH=vco CORNER=ss` runs one bench at one corner, `make plots` remakes the committed plots (doc/tuning_tt.png, doc/lock_tt.png), and `make loop-behavioural` runs the loop with a behavioural oscillator and divider around the transistor detector, pump and filter. `bash tests/rtl/logic.sh` runs the logic bench and the reset test alone. The Python packages (numpy, scipy, matplotlib) are installed by `make venv` into build/venv, which every bench and test uses. CI (.ci/run) checks that the tools are there and runs `make test`.
+`make bench BENCH=vco CORNER=ss` runs one bench at one corner, `make plots` remakes the committed plots (doc/tuning_tt.png, doc/lock_tt.png), and `make loop-behavioural` runs the loop with a behavioural oscillator and divider around the transistor detector, pump and filter. `bash tests/rtl/logic.sh` runs the logic bench and the reset test alone. The Python packages (numpy, scipy, matplotlib) are installed by `make venv` into build/venv, which every bench and test uses. CI (.ci/run) installs a missing tool from Debian's packages, checks that every tool is there (signoff and the kit come with the machine) and runs `make test`.
 
 ## Blocks
 
