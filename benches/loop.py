@@ -186,19 +186,25 @@ rusage all
 """
 
 
+def last_edges(divider, before, needed, where, period=REFERENCE_PERIOD):
+    """Divider edges before BEFORE and the last period between them, checked against the reference."""
+    divider = numpy.asarray(divider, dtype=float)
+    divider = divider[divider < before]
+    if divider.size < needed:
+        raise edges.WaveformError(f"{divider.size} divider edges {where}, {needed} needed")
+    cycle = divider[-1] - divider[-2]
+    if not 0.8 * period < cycle < 1.2 * period:
+        raise edges.WaveformError(f"divider period {cycle * 1e9:.3f} ns, reference {period * 1e9:.3f} ns")
+    return divider, cycle
+
+
 def placement(divider, pause, start_error=START_ERROR, period=REFERENCE_PERIOD):
     """Release and first reference edge, placed START_ERROR ahead of a predicted divider edge.
 
     The divider edges before PAUSE give the last divider period. The target is the first predicted
     edge whose release falls at least GUARD after the pause, with START_EDGES edges before it.
     """
-    divider = numpy.asarray(divider, dtype=float)
-    divider = divider[divider < pause]
-    if divider.size < PAUSE_EDGES:
-        raise edges.WaveformError(f"{divider.size} divider edges before the pause, {PAUSE_EDGES} needed")
-    cycle = divider[-1] - divider[-2]
-    if not 0.8 * period < cycle < 1.2 * period:
-        raise edges.WaveformError(f"divider period {cycle * 1e9:.3f} ns, reference {period * 1e9:.3f} ns")
+    divider, cycle = last_edges(divider, pause, PAUSE_EDGES, "before the pause", period)
     count = max(math.ceil((pause + GUARD + start_error + period / 2 - divider[-1]) / cycle),
                 START_EDGES + 1 - divider.size)
     first = divider[-1] + count * cycle - start_error
@@ -255,13 +261,7 @@ def pause_after_move(divider, start=PRESET_RUN, period=REFERENCE_PERIOD):
     The edges come on from the open part's last one at its last period. Returns the pause rounded
     up to the six digits an ngspice variable keeps.
     """
-    divider = numpy.asarray(divider, dtype=float)
-    divider = divider[divider < start]
-    if divider.size < START_EDGES:
-        raise edges.WaveformError(f"{divider.size} divider edges in the open part, {START_EDGES} needed")
-    cycle = divider[-1] - divider[-2]
-    if not 0.8 * period < cycle < 1.2 * period:
-        raise edges.WaveformError(f"divider period {cycle * 1e9:.3f} ns, reference {period * 1e9:.3f} ns")
+    divider, cycle = last_edges(divider, start, START_EDGES, "in the open part", period)
     settled = start + MOVE_START + 2 * MOVE_EDGE + MOVE_CHARGE_TIME + MOVE_SETTLE
     count = math.ceil((settled - divider[-1]) / cycle)
     return rounded_up(divider[-1] + (count + 1) * cycle + PAUSE_MARGIN)

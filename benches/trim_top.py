@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Trim search on the top netlist with the VCO stopped, against the ilfd bench's own choice, and the converters' enables."""
 
-import math
 import pathlib
 import sys
 
@@ -27,7 +26,6 @@ KIT_CELLS = ["sky130_fd_sc_hd__clkinv_16", "sky130_fd_sc_hd__dfrtp_1", "sky130_f
 # below 64, that is while div_clk runs slower than 50 MHz (the divide-by-2 below 0.5 GHz).
 # Each trial here times a short run of div_clk edges and takes the count from that rate.
 REFERENCE_HZ = 50e6
-WINDOW_CYCLES = 64
 TARGET_COUNT = 64
 TOLERANCE = (ilfd.ACCEPT_BELOW, ilfd.ACCEPT_ABOVE)  # verifying count under and over the target, as trim_search.sv
 MODULUS = 10
@@ -67,9 +65,7 @@ ISEL = (0, 1)
 
 def logic_count(div_hz):
     """The count trim_search reads from a window that opens on a div_clk edge."""
-    if div_hz < 0 or not math.isfinite(div_hz):
-        raise edges.WaveformError(f"div_clk rate {div_hz} Hz")
-    return math.floor(div_hz * WINDOW_CYCLES / REFERENCE_HZ + 1e-9)
+    return ilfd.count_from_rate(div_hz * MODULUS)
 
 
 def div_rate(rises, start, count=RATE_EDGES):

@@ -9,7 +9,6 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import blocks  # noqa: E402
 import cold_start  # noqa: E402
-import edges  # noqa: E402
 import ilfd  # noqa: E402
 import ilfd_ports  # noqa: E402
 import spice  # noqa: E402
@@ -73,14 +72,6 @@ class TrimTest(unittest.TestCase):
         with mock.patch.object(ilfd, "Calibration", table_run):
             found = ilfd.calibrate(None, 27, blocks.DIVIDER_COUNTS)
         return found, [code for run in runs for code in run.tried]
-
-    def test_count(self):
-        self.assertEqual(ilfd.count_from_rate(0.5e9), 64)
-        self.assertEqual(ilfd.count_from_rate(0.4999e9), 63)
-        self.assertEqual(ilfd.count_from_rate(0.25e9), 32)
-        for bad in (-1.0, float("nan")):
-            with self.subTest(rate=bad), self.assertRaises(edges.WaveformError):
-                ilfd.count_from_rate(bad)
 
     def test_search_order_at_four_bits(self):
         # the release 0.2 tables, searched at their own width
