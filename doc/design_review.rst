@@ -460,3 +460,8 @@ release 0.4. Their rows stand in signoff/pending until then.
      - ilfd bench: start_ns (ilfd_start, ilfd_start_samples), free_lowest_ghz (ilfd_trim_lowest,
        ilfd_trim_lowest_samples), rate_rises (ilfd_trim_rising), trim_ok; the 30-sample sweep;
        signoff/pending, ilfd_ring_lowest_code
+   * - W15
+     - Found later: no document named the pump setting of the loop rows.
+     - minor
+     - The README and the logic note name pump = 2 (50 uA) as the setting and reset value.
+     - model bench at pump = 2; runs/crossings/model.md

@@ -80,7 +80,7 @@ The ilfd and mmd searches stop at the ends of their spans (0.45 and 1.60 GHz for
 
 The divider's calibration with the chip's timing (`make ilfd-sweep`, outside CI, runs/ilfd/calibration-sweep.md) calibrates 30 of 30 mismatch samples at tt, ss and ff, against 29, 18 and 25 on the release 0.2 divider with the same timing and verify rule. In three ss samples the ring still stops at code 0, which no search visits in those samples (signoff/pending, ilfd_ring_lowest_code).
 
-The loop starts from a 1.5 ns step at the loop's own lock point and is judged over the last 20 of 70 reference cycles. It now runs as one transient, which measures the open loop's frequency, moves both filter capacitors by it and closes (runs/loop/run-time-release-0.3.md). The filter is R1 7.15 k, C1 47.6 pF and C2 1.7 pF, and the pump's reference is vref over ten units of R1, so Icp x R1 holds over process and temperature (runs/pump/reference.md). The monitor buffers on the detector moved the loop's static offset at ff from -6.1 to -16.4 ps, whose cause is not found yet (doc/failures/pfd-monitor-offset-ff.md). The cold start reads 27.80 us at every corner, because the logic's fixed count windows set it once the blocks are inside their ranges. It rose from 22.12 us with the 4 us band wait and the 5-bit search (runs/model/cold-start.md).
+The loop starts from a 1.5 ns step at the loop's own lock point and is judged over the last 20 of 70 reference cycles. It now runs as one transient, which measures the open loop's frequency, moves both filter capacitors by it and closes (runs/loop/run-time-release-0.3.md). The filter is R1 7.15 k, C1 47.6 pF and C2 1.7 pF, and the pump's reference is vref over ten units of R1, so Icp x R1 holds over process and temperature (runs/pump/reference.md). Both modes run the pump at pump = 2 (isel1 high, isel0 low, Icp 50 uA nominal), and the loop rows above are the model bench's at that setting. Settings 0 and 1 are not for use, because in the model bench at the crossings below both miss loop_peaking and setting 0 also misses phase_margin (runs/crossings/model.md). Setting 3 misses loop_bandwidth_high there at ff_high_passives. The monitor buffers on the detector moved the loop's static offset at ff from -6.1 to -16.4 ps, whose cause is not found yet (doc/failures/pfd-monitor-offset-ff.md). The cold start reads 27.80 us at every corner, because the logic's fixed count windows set it once the blocks are inside their ranges. It rose from 22.12 us with the 4 us band wait and the 5-bit search (runs/model/cold-start.md).
 
 Every block's shortest bench was also run once at four crossings of process, supply, temperature and passives, outside CI, on the release 0.3 circuits (`make crossings`, runs/crossings/). The figures there are from the schematic, and the loop and jitter figures from the model fed by the schematic's block figures at each point.
 

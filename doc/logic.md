@@ -89,7 +89,7 @@ A stopped divider leaves up or dn high after its last edge, so it makes one erro
 | rst_n | in | asynchronous reset, released on each clock |
 | enable, standby, auto_relock | in | CTRL |
 | spread_en, step[7:0] | in | CTRL and SPREAD |
-| pump[1:0] | in | PUMP, passed to isel |
+| pump[1:0] | in | PUMP, passed to isel. Its register will reset to 2 (Icp 50 uA), the setting at which the loop rows are met |
 | trim_override, trim_code[4:0], target_count[7:0] | in | TRIM |
 | band_override, band_code[4:0] | in | BAND |
 | bias_en, vco_en, ilfd_en, scl_en, out_en | out | block enables |
