@@ -213,3 +213,92 @@ into one transient (its per-iteration time varies with the machine's load by up 
 runs/loop/run-time-release-0.3.md). The runs that must shrink are those listed above, with the ilfd
 bench's chip-timed search (55 to 75 CPU-seconds of every run) and the loop first. The open item
 ci_budget in signoff/pending stands until then.
+
+## CI run of commit 066dbc2
+
+`.ci/run` on a clean clone of commit 066dbc2 with an empty HOME and CI=true, on the eight-core
+machine with nothing else running. Against f81cbbe, that commit changed the measurement code of the
+loop and trim_top benches (one count from a rate, one check of the divider's last period), the
+logic bench's block tables and the documents, and no circuit. It took 68.2 minutes of wall time
+and 407.6 CPU-minutes of user and system time by `/usr/bin/time`, and exited 0. The verdict was
+again SIGNOFF OPEN (lock 2 of 2, spec 64 of 67 with the three flow rows pending, faults 3 of 3),
+and every design figure in its spec/table.md equals the README's from the run of f81cbbe.
+
+The 56 runs of the benches that did not change took 1.42 to 2.97 times their CPU time in the run
+of f81cbbe, and the loop, trim_top and logic runs 1.52 to 2.03 times. In all, signoff took 402.9
+CPU-minutes against 206.4. For example, the pump at ff took 2.16 against 0.94 and the ilfd bench
+at tt 3.28 against 2.19. Since unchanged benches slowed as much as the changed ones, the machine
+ran slower in this run. Its speed was not measured, and the cause was not looked into. In this run
+the loop passes 25 CPU-minutes at every corner (28.50 to 32.83), and on a two-core machine the 403
+CPU-minutes would take about 200 minutes of wall time.
+
+The table below is as `make cpu-record` (benches/cpu_time.py) printed it from the run's logs under
+build/signoff/hazel/, in CPU-seconds and CPU-minutes.
+
+| run | CPU s | CPU min |
+|---|---|---|
+| faults/band_search_sign/run/spec/logic/tt | 312.8 | 5.21 |
+| faults/filter_swap/run/spec/model/ff | 345.5 | 5.76 |
+| faults/filter_swap/run/spec/model/ss | 340.7 | 5.68 |
+| faults/filter_swap/run/spec/model/tt | 346.6 | 5.78 |
+| faults/ilfd_trim_reversed/run/spec/ilfd/ff | 330.4 | 5.51 |
+| faults/ilfd_trim_reversed/run/spec/ilfd/ss | 317.6 | 5.29 |
+| faults/ilfd_trim_reversed/run/spec/ilfd/tt | 183.9 | 3.06 |
+| spec/ilfd/ff | 456.1 | 7.60 |
+| spec/ilfd/ff_sample_1 | 214.3 | 3.57 |
+| spec/ilfd/ff_sample_2 | 223.6 | 3.73 |
+| spec/ilfd/ff_sample_3 | 191.5 | 3.19 |
+| spec/ilfd/ff_sample_4 | 217.4 | 3.62 |
+| spec/ilfd/ff_sample_5 | 234.5 | 3.91 |
+| spec/ilfd/ff_temp_-40 | 398.7 | 6.64 |
+| spec/ilfd/ff_temp_125 | 204.7 | 3.41 |
+| spec/ilfd/ss | 391.3 | 6.52 |
+| spec/ilfd/ss_sample_1 | 164.1 | 2.73 |
+| spec/ilfd/ss_sample_2 | 216.4 | 3.61 |
+| spec/ilfd/ss_sample_3 | 185.6 | 3.09 |
+| spec/ilfd/ss_sample_4 | 229.7 | 3.83 |
+| spec/ilfd/ss_sample_5 | 199.7 | 3.33 |
+| spec/ilfd/ss_temp_-40 | 231.5 | 3.86 |
+| spec/ilfd/ss_temp_125 | 359.6 | 5.99 |
+| spec/ilfd/tt | 196.7 | 3.28 |
+| spec/ilfd/tt_sample_1 | 153.4 | 2.56 |
+| spec/ilfd/tt_sample_2 | 165.0 | 2.75 |
+| spec/ilfd/tt_sample_3 | 179.0 | 2.98 |
+| spec/ilfd/tt_sample_4 | 172.6 | 2.88 |
+| spec/ilfd/tt_sample_5 | 159.6 | 2.66 |
+| spec/ilfd/tt_temp_-40 | 199.8 | 3.33 |
+| spec/ilfd/tt_temp_125 | 191.0 | 3.18 |
+| spec/logic/tt | 302.0 | 5.03 |
+| spec/loop/ff | 1969.6 | 32.83 |
+| spec/loop/ss | 1709.7 | 28.50 |
+| spec/loop/tt | 1845.1 | 30.75 |
+| spec/mmd/ff | 456.4 | 7.61 |
+| spec/mmd/ss | 820.4 | 13.67 |
+| spec/mmd/tt | 817.3 | 13.62 |
+| spec/model/ff | 501.4 | 8.36 |
+| spec/model/ss | 469.4 | 7.82 |
+| spec/model/tt | 540.7 | 9.01 |
+| spec/pfd_reset/ff | 38.5 | 0.64 |
+| spec/pfd_reset/ss | 53.8 | 0.90 |
+| spec/pfd_reset/tt | 51.5 | 0.86 |
+| spec/pump/ff | 129.5 | 2.16 |
+| spec/pump/ss | 140.2 | 2.34 |
+| spec/pump/tt | 132.6 | 2.21 |
+| spec/pump/tt_sample_1 | 143.4 | 2.39 |
+| spec/pump/tt_sample_2 | 127.1 | 2.12 |
+| spec/pump/tt_sample_3 | 168.3 | 2.81 |
+| spec/pump/tt_sample_4 | 160.0 | 2.67 |
+| spec/pump/tt_sample_5 | 182.3 | 3.04 |
+| spec/supply/ff | 336.1 | 5.60 |
+| spec/supply/ss | 354.4 | 5.91 |
+| spec/supply/tt | 331.5 | 5.53 |
+| spec/trim_top/ff | 1206.7 | 20.11 |
+| spec/trim_top/ss | 1029.3 | 17.15 |
+| spec/trim_top/tt | 1084.2 | 18.07 |
+| spec/vco/ff | 323.6 | 5.39 |
+| spec/vco/ss | 287.8 | 4.80 |
+| spec/vco/tt | 295.4 | 4.92 |
+| spec/vco_drift/ff | 147.2 | 2.45 |
+| spec/vco_drift/ss | 144.1 | 2.40 |
+| spec/vco_drift/tt | 161.6 | 2.69 |
+| total, 64 runs | 24174.4 | 402.91 |
